@@ -1,0 +1,37 @@
+* kutbeam delay codes: one 6 MHz burst at each code 0 to 7, through the transducer and the whole channel
+.include harness.spice
+
+* PD released at 200 ns, so slot 0 starts at 300 ns and the slot counter wraps every 320 ns after it.
+* Code k is set 60 ns before the wrap at 4.78 us + k x 640 ns, which loads it.
+VPD pd_source 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+VD0 d0_source 0 pwl(0 0 5360n 0 5360.2n {vdd} 6000n {vdd} 6000.2n 0 6640n 0 6640.2n {vdd} 7280n {vdd} 7280.2n 0
++ 7920n 0 7920.2n {vdd} 8560n {vdd} 8560.2n 0 9200n 0 9200.2n {vdd})
+VD1 d1_source 0 pwl(0 0 6000n 0 6000.2n {vdd} 7280n {vdd} 7280.2n 0 8560n 0 8560.2n {vdd})
+VD2 d2_source 0 pwl(0 0 7280n 0 7280.2n {vdd})
+
+* Hann-shaped bursts of 300 ns, one slot after each wrap that loads a new code
+.param first=4.82u spacing=640n length=300n amplitude=4m
+BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + length}
++ && (time - {first}) - {spacing} * floor((time - {first}) / {spacing}) < {length}
++ ? 0.5 - 0.5 * cos(2 * pi * ((time - {first}) - {spacing} * floor((time - {first}) / {spacing})) / {length}) : 0)
++ * sin(2 * pi * 6e6 * ((time - {first}) - {spacing} * floor((time - {first}) / {spacing})))
+
+.save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn) v(d2) v(d1) v(d0)
+
+.control
+tran 0.1n 10.4u 4.7u 2n
+let clk = v(clk)
+let src = v(src)
+let in = v(in)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let busp = v(xdut.busp)
+let busn = v(xdut.busn)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+set wr_vecnames
+set wr_singlescale
+wrdata codes.txt clk src in outp outn busp busn d2 d1 d0
+.endc
+.end

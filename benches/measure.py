@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Figures of the kutbeam benches, read from the records that the decks write with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+SLOT = 40e-9
+FREQUENCY = 6e6
+BAND = (4.5e6, 7.5e6)
+
+
+class RecordError(Exception):
+    pass
+
+
+# records
+
+def read_record(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) < 3:
+        raise RecordError(f"{path}: record has {len(lines)} lines, too short")
+    header = lines[0]
+    width = len(header)
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != width:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {width}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: record holds nan or inf")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise RecordError(f"{path}: missing vectors {', '.join(missing)} (has {', '.join(header)})")
+    scale = data[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise RecordError(f"{path}: first column is not monotonic")
+    columns["scale"] = scale
+    return columns
+
+
+# waveform helpers
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, by linear interpolation."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_edges(record, name="clk"):
+    clock = record[name]
+    level = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.5:
+        raise RecordError(f"clock {name} does not toggle")
+    edges = crossings(record["scale"], clock, level)
+    if len(edges) < 4:
+        raise RecordError(f"clock {name} has only {len(edges)} rising edges")
+    return edges
+
+
+def sample_bus(record, edges, lead=0.2e-9):
+    """Differential bus just before each rising edge, stamped with the edge time."""
+    t = record["scale"]
+    times = edges - lead
+    times = times[(times > t[0]) & (times < t[-1])]
+    bus = np.interp(times, t, record["busp"] - record["busn"])
+    return times + lead, bus
+
+
+# fits
+
+def tone_fit(t, y, frequency, harmonics=1):
+    """Least-squares DC plus harmonics; returns the DC and the complex amplitude of each harmonic.
+
+    y = dc + sum(|a_h| cos(2 pi h f t + angle(a_h))).
+    """
+    columns = [np.ones_like(t)]
+    for h in range(1, harmonics + 1):
+        phase = 2 * math.pi * h * frequency * t
+        columns += [np.cos(phase), np.sin(phase)]
+    matrix = np.column_stack(columns)
+    if len(t) < matrix.shape[1] + 2:
+        raise RecordError(f"{len(t)} points are too few for a fit of {harmonics} harmonics")
+    solution = np.linalg.lstsq(matrix, y, rcond=None)[0]
+    amplitudes = [complex(solution[2 * h - 1], -solution[2 * h]) for h in range(1, harmonics + 1)]
+    return solution[0], amplitudes
+
+
+def centroid(t, y):
+    weight = y * y
+    total = trapezoid(weight, t) if len(t) > 1 else 0.0
+    if total <= 0:
+        raise RecordError("no signal in the window")
+    return trapezoid(weight * t, t) / total
+
+
+def align(t_ref, ref, t_out, out, frequency=FREQUENCY, inverted=False):
+    """Delay and gain of a sampled output against a continuous reference.
+
+    The coarse delay is the shift of the burst's energy centroid, which settles which carrier
+    period the fine delay lies in; the fine delay maximises the correlation of out[k] with
+    ref(t_k - delay) within half a carrier period of it. With inverted set, the output is
+    taken as the reference's negative, as from the LNA's gate to the bus.
+    """
+    ref = ref - np.median(ref)
+    out = out - np.median(out)
+    coarse = centroid(t_out, out) - centroid(t_ref, ref)
+    period = 1.0 / frequency
+    step = period / 400
+    trial = coarse + np.arange(-period / 2, period / 2 + step, step)
+
+    def correlation(delays):
+        shifted = np.array([np.interp(t_out - d, t_ref, ref, left=0.0, right=0.0) for d in delays])
+        products = shifted @ out
+        energy = np.einsum("ij,ij->i", shifted, shifted)
+        return products, energy
+
+    products, energy = correlation(trial)
+    score = (-1 if inverted else 1) * products / np.sqrt(np.maximum(energy, 1e-300))
+    best = int(np.argmax(score))
+    if 0 < best < len(trial) - 1:
+        left, middle, right = score[best - 1 : best + 2]
+        denominator = left - 2 * middle + right
+        offset = 0.5 * (left - right) / denominator if denominator != 0 else 0.0
+    else:
+        offset = 0.0
+    delay = trial[best] + offset * step
+    product, power = correlation([delay])
+    return delay, product[0] / power[0]
+
+
+def bursts(t, stimulus, gap=100e-9, fraction=0.05):
+    """Start and stop times of the bursts in a stimulus, split where it rests longer than gap."""
+    active = np.abs(stimulus - np.median(stimulus)) > fraction * np.max(np.abs(stimulus - np.median(stimulus)))
+    times = t[active]
+    if len(times) == 0:
+        raise RecordError("stimulus holds no burst")
+    breaks = np.nonzero(np.diff(times) > gap)[0]
+    starts = np.concatenate([[times[0]], times[breaks + 1]])
+    stops = np.concatenate([times[breaks], [times[-1]]])
+    return list(zip(starts, stops))
+
+
+def one_burst(t, stimulus):
+    found = bursts(t, stimulus)
+    if len(found) != 1:
+        raise RecordError(f"stimulus holds {len(found)} bursts, want one")
+    return found
+
+
+def window(t, values, start, stop):
+    keep = (t >= start) & (t <= stop)
+    return t[keep], values[keep]
+
+
+# bench figures
+
+def channel_figures(record):
+    t = record["scale"]
+    edges = clock_edges(record)
+    t_bus, bus = sample_bus(record, edges)
+    (start, stop), = one_burst(t, record["src"])
+    end = stop + 12 * SLOT
+    line_in = record["outp"] - record["outn"]
+    delay, _ = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
+    _, gain = align(*window(t, record["in"], start, end), *window(t_bus, bus, start, end), inverted=True)
+    return {"delay_ns": delay * 1e9, "gain_db": 20 * math.log10(abs(gain))}
+
+
+def step_errors(delays):
+    """Largest |delay(code) - delay(0) - 40 ns x code| and the error of every code."""
+    if sorted(delays) != list(range(8)):
+        raise RecordError(f"codes measured: {sorted(delays)}, want 0 to 7")
+    errors = {code: delays[code] - delays[0] - SLOT * code for code in range(1, 8)}
+    return max(abs(error) for error in errors.values()), errors
+
+
+def code_at(record, time):
+    bits = [record[name][np.searchsorted(record["scale"], time)] for name in ("d2", "d1", "d0")]
+    high = 0.5 * max(record["d2"].max(), record["d1"].max(), record["d0"].max(), 1e-3)
+    return sum(1 << (2 - index) for index, bit in enumerate(bits) if bit > high)
+
+
+def codes_figures(record):
+    t = record["scale"]
+    edges = clock_edges(record)
+    t_bus, bus = sample_bus(record, edges)
+    line_in = record["outp"] - record["outn"]
+    found = bursts(t, record["src"])
+    delays, gains, echo = {}, {}, None
+    for index, (start, stop) in enumerate(found):
+        code = code_at(record, start)
+        if code in delays:
+            raise RecordError(f"code {code} has two bursts")
+        end = stop + SLOT * (code + 3)
+        if index + 1 < len(found):
+            end = min(end, found[index + 1][0])
+        delays[code], gains[code] = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
+        if index == len(found) - 1:
+            # old-sample echo: a residue of each cell's previous sample, eight slots later
+            shift = 8 * SLOT
+            t_echo, echo_bus = window(t_bus, bus, start + shift, stop + shift + SLOT * (code + 3))
+            if len(t_echo) > 8 and t_echo[-1] >= stop + shift + delays[code]:
+                reference = np.interp(t_echo - delays[code] - shift, t, line_in - np.median(line_in), left=0, right=0)
+                echo = float(reference @ (echo_bus - np.median(echo_bus)) / (reference @ reference)) / gains[code]
+    worst, errors = step_errors(delays)
+    figures = {"step_error_ns": worst * 1e9}
+    figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in range(8)})
+    if echo is None:
+        raise RecordError("record ends before the old-sample echo of the last burst")
+    figures["echo_pct"] = 100 * abs(echo)
+    return figures
+
+
+def pedestals(record):
+    """Differential bus value of the last read of each cell, at zero input."""
+    edges = clock_edges(record)
+    t = record["scale"]
+    bus = record["busp"] - record["busn"]
+    names = [f"rd{cell}" for cell in range(8)]
+    high = 0.5 * max(record[name].max() for name in names)
+    if high < 0.2:
+        raise RecordError("no read gate opens")
+    found = {}
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (t > begin) & (t < end)
+        opened = [cell for cell, name in enumerate(names) if np.any(record[name][inside] > high)]
+        if len(opened) > 1:
+            raise RecordError(f"cells {opened} read in one slot at {begin * 1e9:.1f} ns")
+        if opened:
+            found[opened[0]] = float(np.interp(end - 0.2e-9, t, bus))
+    if sorted(found) != list(range(8)):
+        raise RecordError(f"cells read: {sorted(found)}, want all eight")
+    return [found[cell] for cell in range(8)]
+
+
+def spread(values):
+    mean = sum(values) / len(values)
+    return max(abs(value - mean) for value in values)
+
+
+def pedestal_figures(record):
+    values = pedestals(record)
+    figures = {"spread_mv": spread(values) * 1e3}
+    figures.update({f"pedestal{cell}_mv": value * 1e3 for cell, value in enumerate(values)})
+    return figures
+
+
+def wake_figures(record, settle_after=5e-6, settled_samples=16):
+    t = record["scale"]
+    falls = crossings(t, record["pd"], 0.5 * record["pd"].max(), rising=False)
+    if len(falls) != 1:
+        raise RecordError(f"PD falls {len(falls)} times, want one release")
+    release = falls[0]
+    edges = clock_edges(record)
+    times, bus = sample_bus(record, edges)
+    late = times >= release + settle_after
+    if np.count_nonzero(late) < settled_samples + 8:
+        raise RecordError("record ends too soon after the 5 us mark")
+    settled = np.mean(bus[-settled_samples:])
+    figures = {"error_mv": float(np.max(np.abs(bus[late] - settled))) * 1e3}
+    for side in ("busp", "busn"):
+        level = np.interp(times, t, record[side])
+        final = np.mean(level[-settled_samples:])
+        figures[f"{side}_error_mv"] = float(np.max(np.abs(level[late] - final))) * 1e3
+        figures[f"{side}_v"] = float(final)
+    return figures
+
+
+def power_figures(record, active_span=1e-6, rest=1e-6):
+    t = record["scale"]
+    pd = record["pd"]
+    level = 0.5 * pd.max()
+    falls = crossings(t, pd, level, rising=False)
+    rises = crossings(t, pd, level, rising=True)
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        raise RecordError("want PD released once and asserted once after it")
+    supply = -record["i_vdd"]
+    volts = record["vdd"]
+
+    def mean(start, stop):
+        keep = (t >= start) & (t <= stop)
+        if stop - start <= 0 or np.count_nonzero(keep) < 2:
+            raise RecordError(f"empty window {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+        return trapezoid(supply[keep] * volts[keep], t[keep]) / (t[keep][-1] - t[keep][0]), \
+            trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+    active_power, _ = mean(rises[0] - active_span, rises[0])
+    _, sleep_current = mean(rises[0] + rest, t[-1])
+    return {"active_uw": active_power * 1e6, "pd_ua": sleep_current * 1e6}
+
+
+def in_band_noise(frequency, onoise, frequency_gain, gain, band=BAND):
+    """Input-referred noise in Vrms: output noise over the squared gain from the IN pin."""
+    grid = np.linspace(band[0], band[1], 3001)
+    if frequency[0] > band[0] or frequency[-1] < band[1] or frequency_gain[0] > band[0] or frequency_gain[-1] < band[1]:
+        raise RecordError("noise or gain record does not span the band")
+    density = np.interp(grid, frequency, onoise) ** 2 / np.interp(grid, frequency_gain, gain) ** 2
+    return math.sqrt(trapezoid(density, grid))
+
+
+def noise_figures(noise, ac):
+    value = in_band_noise(noise["scale"], noise["onoise_spectrum"], ac["scale"], ac["gain_in"])
+    at_source = in_band_noise(noise["scale"], noise["onoise_spectrum"], ac["scale"], ac["gain_src"])
+    return {"noise_uvrms": value * 1e6, "noise_at_source_uvrms": at_source * 1e6}
+
+
+def sampled_tone(record, start, stop, harmonics):
+    edges = clock_edges(record)
+    times, bus = window(*sample_bus(record, edges), start, stop)
+    return tone_fit(times, bus, FREQUENCY, harmonics)[1]
+
+
+def hd2_figures(record):
+    """HD2 of the 2 mV tone and the gain compression of the 5 mV tone that follows it."""
+    t = record["scale"]
+    found = bursts(t, record["src"])
+    if len(found) != 2:
+        raise RecordError(f"stimulus holds {len(found)} tones, want 2 mV then 5 mV")
+    figures, fundamentals = {}, {}
+    for name, (start, stop) in zip(("2mv", "5mv"), found):
+        # skip the transducer's start-up and the line's fill
+        begin, end = start + 1.0e-6, stop - 0.1e-6
+        tones = sampled_tone(record, begin + 0.4e-6, end, 3)
+        at_input = tone_fit(*window(t, record["in"], begin, end), FREQUENCY, 1)[1][0]
+        fundamentals[name] = abs(tones[0]) / abs(at_input)
+        figures[f"in_peak_{name}"] = abs(at_input) * 1e3
+        figures[f"hd2_{name}_dbc"] = 20 * math.log10(abs(tones[1]) / abs(tones[0]))
+    figures["hd2_dbc"] = figures.pop("hd2_2mv_dbc")
+    figures["compression_db"] = 20 * math.log10(fundamentals["5mv"] / fundamentals["2mv"])
+    return figures
+
+
+# command line
+
+CHANNEL = ["clk", "src", "in", "outp", "outn", "busp", "busn"]
+BENCHES = {
+    "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), CHANNEL)),
+    "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CHANNEL + ["d2", "d1", "d0"])),
+    "pedestal": lambda folder: pedestal_figures(
+        read_record(os.path.join(folder, "pedestal.txt"), ["clk", "busp", "busn"] + [f"rd{cell}" for cell in range(8)])),
+    "wake": lambda folder: wake_figures(read_record(os.path.join(folder, "wake.txt"), ["clk", "pd", "busp", "busn"])),
+    "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), ["pd", "vdd", "i_vdd"])),
+    "lna_noise": lambda folder: noise_figures(
+        read_record(os.path.join(folder, "noise.txt"), ["onoise_spectrum"]),
+        read_record(os.path.join(folder, "ac.txt"), ["gain_in", "gain_src"])),
+    "hd2": lambda folder: hd2_figures(read_record(os.path.join(folder, "hd2.txt"), CHANNEL)),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} (reads the records in $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except RecordError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,22 @@
+* kutbeam wake-up: zero input, from the power-down operating point with CLK running, PD released at 200 ns
+.include harness.spice
+
+VPD pd_source 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+VD2 d2_source 0 0
+VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
+VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
+VSRC src 0 0
+
+.save v(clk) v(pd) v(xdut.busp) v(xdut.busn)
+
+.control
+tran 0.1n 6.8u 0 2n
+let clk = v(clk)
+let pd = v(pd)
+let busp = v(xdut.busp)
+let busn = v(xdut.busn)
+set wr_vecnames
+set wr_singlescale
+wrdata wake.txt clk pd busp busn
+.endc
+.end

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Writes the records that tests/test_measure.py reads (run from the project root)."""
+
+import math
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SLOT = 40e-9
+FIRST_EDGE = 20e-9
+FREQUENCY = 6e6
+CM = 0.65
+VDD = 1.8
+
+
+def edges_until(stop):
+    return FIRST_EDGE + SLOT * np.arange(int((stop - FIRST_EDGE) / SLOT) + 1)
+
+
+def grid(stop, step, edges):
+    """A plain grid plus points around every clock edge and bus phase, as ngspice's own steps fall."""
+    extra = [edges + offset for offset in (-0.2e-9, -0.1e-9, 0.1e-9, 0.5e-9, 2.5e-9, 3.5e-9, 9.5e-9)]
+    times = np.concatenate([np.arange(0, stop, step)] + extra)
+    return np.unique(np.round(times[(times >= 0) & (times < stop)], 13))
+
+
+def clock(t, edges):
+    """0.2 ns edges centred on each rising edge, 20 ns high."""
+    level = np.zeros_like(t)
+    for edge in edges:
+        level += np.clip((t - edge) / 0.2e-9 + 0.5, 0, 1) - np.clip((t - edge - 20e-9) / 0.2e-9 + 0.5, 0, 1)
+    return VDD * level
+
+
+def burst(t, start, length, amplitude=1.0):
+    inside = (t >= start) & (t <= start + length)
+    envelope = np.where(inside, 0.5 - 0.5 * np.cos(2 * math.pi * (t - start) / length), 0.0)
+    return amplitude * envelope * np.sin(2 * math.pi * FREQUENCY * (t - start))
+
+
+def delay_line(edges, line_input, codes, read_first=True, residue=0.0, write_close=29e-9):
+    """Slot-by-slot behaviour of the eight cells: the value read in each slot.
+
+    In slot m cell m mod 8 is written and cell (m - code - 1) mod 8 is read. With read_first
+    the read comes before the write and the write closes at the next rising edge; otherwise the
+    write comes first and closes write_close into the slot, which is the swapped-phase fault.
+    """
+    cells = [0.0] * 8
+    reads = []
+    for slot in range(len(edges) - 1):
+        code = codes[slot]
+        written, read = slot % 8, (slot - code - 1) % 8
+        instant = edges[slot + 1] if read_first else edges[slot] + write_close
+        if read_first:
+            reads.append(cells[read] if slot >= code + 1 else 0.0)
+        cells[written] = (1 - residue) * line_input(instant) + residue * cells[written]
+        if not read_first:
+            reads.append(cells[read] if slot >= code + 1 else 0.0)
+    return reads
+
+
+def bus(t, edges, reads, gain=1.0):
+    """Differential bus: equalised at 0.5 to 2.5 ns, charge shared 3.5 to 9.5 ns, held until the next EQ."""
+    value = np.zeros_like(t)
+    for slot, read in enumerate(reads):
+        edge = edges[slot]
+        previous = reads[slot - 1] * gain if slot else 0.0
+        ramp = np.clip((t - edge - 3.5e-9) / 6e-9, 0, 1)
+        inside = (t >= edge) & (t < edge + SLOT)
+        level = np.where(t < edge + 0.5e-9, previous, np.where(t < edge + 3.5e-9, 0.0, ramp * read * gain))
+        value = np.where(inside, level, value)
+    return value
+
+
+def write(name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write(f"# written by tests/cases/make_cases.py\n")
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.7g}" for value in row) + "\n")
+
+
+def channel_columns(t, edges, source, reads, line_gain, lna_gain):
+    line_input = source
+    differential = bus(t, edges, reads, line_gain)
+    return {
+        "time": t,
+        "clk": clock(t, edges),
+        "src": source,
+        "in": 1.2 - source / lna_gain,
+        "outp": CM + line_input / 2,
+        "outn": CM - line_input / 2,
+        "busp": CM + differential / 2,
+        "busn": CM - differential / 2,
+    }
+
+
+def channel_case(name, code, read_first=True):
+    stop = 2.4e-6
+    edges = edges_until(stop)
+    t = grid(stop, 2.5e-9, edges)
+    start, length = 0.3e-6, 1.2e-6
+    amplitude = 0.02
+    reads = delay_line(edges, lambda time: float(burst(np.array([time]), start, length, amplitude)[0]),
+                       [code] * len(edges), read_first)
+    write(name, channel_columns(t, edges, burst(t, start, length, amplitude), reads, 0.85, 12.0))
+
+
+def codes_case(name, read_first=True, residue=0.01):
+    segment = 16 * SLOT
+    stop = FIRST_EDGE + 8 * segment + 1.2e-6
+    edges = edges_until(stop)
+    t = grid(stop, 5e-9, edges)
+    slot_codes = [min(slot // 16, 7) for slot in range(len(edges))]
+    starts = [FIRST_EDGE + code * segment + 60e-9 for code in range(8)]
+    amplitude = 0.02
+
+    def source(times):
+        return sum(burst(times, start, 300e-9, amplitude) for start in starts)
+
+    reads = delay_line(edges, lambda time: float(source(np.array([time]))[0]), slot_codes, read_first, residue)
+    columns = channel_columns(t, edges, source(t), reads, 0.85, 12.0)
+    # D2..D0 change a slot before the wrap that loads them
+    code_level = np.zeros_like(t, dtype=int)
+    for code in range(8):
+        code_level[t >= FIRST_EDGE + code * segment - SLOT] = code
+    for bit, label in ((2, "d2"), (1, "d1"), (0, "d0")):
+        columns[label] = VDD * ((code_level >> bit) & 1)
+    write(name, columns)
+
+
+def pedestal_case(name, values):
+    stop = 17 * SLOT
+    edges = edges_until(stop)
+    t = grid(stop, 1e-9, edges)
+    reads, columns = [], {"time": t, "clk": clock(t, edges)}
+    gates = np.zeros((8, len(t)))
+    for slot in range(len(edges) - 1):
+        cell = (slot - 1) % 8
+        if slot >= 1:
+            gates[cell] += VDD * ((t > edges[slot] + 3.5e-9) & (t < edges[slot] + 9.5e-9))
+            reads.append(values[cell])
+        else:
+            reads.append(0.0)
+    differential = bus(t, edges, reads)
+    columns["busp"] = CM + differential / 2
+    columns["busn"] = CM - differential / 2
+    for cell in range(8):
+        columns[f"rd{cell}"] = gates[cell]
+    write(name, columns)
+
+
+def wake_case(name, blips):
+    stop = 7e-6
+    edges = edges_until(stop)
+    t = grid(stop, 5e-9, edges)
+    release = 0.2e-6
+    settled = 0.25e-3
+    reads = []
+    for slot in range(len(edges) - 1):
+        end = edges[slot + 1]
+        value = settled + 20e-3 * math.exp(-(end - release) / 0.4e-6) if end > release else 0.0
+        for when, size in blips:
+            if abs(end - when) < SLOT / 2:
+                value += size
+        reads.append(value)
+    differential = bus(t, edges, reads)
+    write(name, {
+        "time": t,
+        "clk": clock(t, edges),
+        "pd": np.where(t < release, VDD, 0.0),
+        "busp": CM + differential / 2,
+        "busn": CM - differential / 2,
+    })
+
+
+def power_case(name):
+    t = np.arange(0, 6e-6, 2e-9)
+    pd = np.where((t < 0.2e-6) | (t >= 4e-6), VDD, 0.0)
+    phase = (t * 25e6) % 1.0
+    ripple = 50e-6 * (1 - 4 * np.abs(phase - 0.5))
+    current = np.where(pd > 0, 0.3e-6, 150e-6 + ripple)
+    write(name, {"time": t, "pd": pd, "vdd": np.full_like(t, VDD), "i_vdd": -current})
+
+
+def noise_cases():
+    frequency = np.logspace(6, np.log10(20e6), 400)
+    write("noise_flat.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-7)})
+    write("ac_flat.txt", {"frequency": frequency, "gain_in": np.full_like(frequency, 10.0),
+                          "gain_src": np.full_like(frequency, 5.0)})
+
+
+def hd2_case(name, tones):
+    """Two tones one after the other, each given as (input peak, gain, second-harmonic ratio)."""
+    length, rest, start = 2.5e-6, 0.2e-6, 0.3e-6
+    stop = start + len(tones) * (length + rest) + 0.3e-6
+    edges = edges_until(stop)
+    t = grid(stop, 5e-9, edges)
+    source, at_input = np.zeros_like(t), np.zeros_like(t)
+    reads = [0.0] * (len(edges) - 1)
+    for index, (peak, gain, second) in enumerate(tones):
+        begin = start + index * (length + rest)
+        ramp = np.clip((t - begin) / 0.3e-6, 0, 1) * (t >= begin) * (t <= begin + length)
+        tone = ramp * np.sin(2 * math.pi * FREQUENCY * t)
+        source += 2 * peak * tone
+        at_input += peak * tone
+        for slot in range(len(edges) - 1):
+            instant = edges[slot + 1]
+            if begin + 0.3e-6 + 4 * SLOT <= instant <= begin + length:
+                phase = 2 * math.pi * FREQUENCY * (instant - 4 * SLOT)
+                reads[slot] = gain * peak * (math.sin(phase) + second * math.cos(2 * phase))
+    columns = channel_columns(t, edges, source, reads, 1.0, 12.0)
+    columns["in"] = 1.2 - at_input
+    write(name, columns)
+
+
+def main():
+    channel_case("channel_code3.txt", 3)
+    channel_case("channel_code2.txt", 2)
+    codes_case("codes_read_first.txt")
+    codes_case("codes_swapped.txt", read_first=False)
+    pedestal_case("pedestal_order_a.txt", [0.3e-3, -0.2e-3, 0.5e-3, 1.9e-3, -0.1e-3, 0.0, -1.2e-3, 0.2e-3])
+    pedestal_case("pedestal_order_b.txt", [0.2e-3, -1.2e-3, 0.0, -0.1e-3, 1.9e-3, 0.5e-3, -0.2e-3, 0.3e-3])
+    wake_case("wake_order_a.txt", [(5.3e-6, 0.6e-3), (5.9e-6, -0.9e-3)])
+    wake_case("wake_order_b.txt", [(5.3e-6, -0.9e-3), (5.9e-6, 0.6e-3)])
+    power_case("power.txt")
+    noise_cases()
+    hd2_case("hd2.txt", [(2e-3, 10.0, 0.01), (5e-3, 9.5, 0.01)])
+
+
+if __name__ == "__main__":
+    main()

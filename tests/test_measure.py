@@ -1,0 +1,158 @@
+import math
+import os
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def run_bench(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main(["measure.py", bench])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+# delay and gain
+
+def test_code3_tone_reads_160_ns():
+    record = measure.read_record(case("channel_code3.txt"), measure.CHANNEL)
+    figures = measure.channel_figures(record)
+    assert figures["delay_ns"] == pytest.approx(160.0, abs=0.3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(12 * 0.85), abs=0.05)
+
+
+def test_code2_tone_reads_120_ns():
+    record = measure.read_record(case("channel_code2.txt"), measure.CHANNEL)
+    assert measure.channel_figures(record)["delay_ns"] == pytest.approx(120.0, abs=0.3)
+
+
+def test_codes_step_error_and_echo():
+    record = measure.read_record(case("codes_read_first.txt"), measure.CHANNEL + ["d2", "d1", "d0"])
+    figures = measure.codes_figures(record)
+    for code in range(8):
+        assert figures[f"delay_code{code}_ns"] == pytest.approx(40.0 * (code + 1), abs=0.5)
+    assert figures["step_error_ns"] < 0.5
+    assert figures["echo_pct"] == pytest.approx(100 * 0.01 / 0.99, abs=0.1)
+
+
+def test_swapped_phases_fail_at_code7():
+    record = measure.read_record(case("codes_swapped.txt"), measure.CHANNEL + ["d2", "d1", "d0"])
+    figures = measure.codes_figures(record)
+    assert figures["step_error_ns"] > 100
+    assert figures["delay_code7_ns"] < 100
+
+
+def test_step_error_worst_in_either_order():
+    base = {code: 40e-9 * (code + 1) for code in range(8)}
+    first = {**base, 2: base[2] + 1.5e-9, 6: base[6] - 0.7e-9}
+    second = {**base, 2: base[2] - 0.7e-9, 6: base[6] + 1.5e-9}
+    assert measure.step_errors(first)[0] == pytest.approx(1.5e-9)
+    assert measure.step_errors(second)[0] == pytest.approx(1.5e-9)
+    negative = {**base, 5: base[5] - 1.8e-9}
+    assert measure.step_errors(negative)[0] == pytest.approx(1.8e-9)
+
+
+# pedestal and wake
+
+def test_pedestal_spread_either_order():
+    names = ["clk", "busp", "busn"] + [f"rd{cell}" for cell in range(8)]
+    values = [0.3, -0.2, 0.5, 1.9, -0.1, 0.0, -1.2, 0.2]
+    expected = 1.9 - sum(values) / 8
+    for name in ("pedestal_order_a.txt", "pedestal_order_b.txt"):
+        figures = measure.pedestal_figures(measure.read_record(case(name), names))
+        assert figures["spread_mv"] == pytest.approx(expected, abs=1e-3)
+    first = measure.pedestal_figures(measure.read_record(case("pedestal_order_a.txt"), names))
+    assert first["pedestal3_mv"] == pytest.approx(1.9, abs=1e-3)
+    assert first["pedestal6_mv"] == pytest.approx(-1.2, abs=1e-3)
+
+
+def test_wake_error_either_order():
+    for name in ("wake_order_a.txt", "wake_order_b.txt"):
+        record = measure.read_record(case(name), ["clk", "pd", "busp", "busn"])
+        figures = measure.wake_figures(record)
+        assert figures["error_mv"] == pytest.approx(0.9, abs=0.02)
+        assert figures["busp_error_mv"] == pytest.approx(0.45, abs=0.01)
+        assert figures["busp_v"] == pytest.approx(0.65 + 0.125e-3, abs=1e-5)
+
+
+# power, noise, distortion
+
+def test_power_windows():
+    figures = measure.power_figures(measure.read_record(case("power.txt"), ["pd", "vdd", "i_vdd"]))
+    assert figures["active_uw"] == pytest.approx(270.0, rel=0.01)
+    assert figures["pd_ua"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_noise_referred_to_in_pin():
+    noise = measure.read_record(case("noise_flat.txt"), ["onoise_spectrum"])
+    ac = measure.read_record(case("ac_flat.txt"), ["gain_in", "gain_src"])
+    figures = measure.noise_figures(noise, ac)
+    assert figures["noise_uvrms"] == pytest.approx(1e-7 / 10 * math.sqrt(3e6) * 1e6, rel=1e-3)
+    assert figures["noise_at_source_uvrms"] == pytest.approx(2 * figures["noise_uvrms"], rel=1e-3)
+
+
+def test_hd2_and_compression():
+    figures = measure.hd2_figures(measure.read_record(case("hd2.txt"), measure.CHANNEL))
+    assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.2)
+    assert figures["in_peak_2mv"] == pytest.approx(2.0, rel=0.01)
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(0.95), abs=0.05)
+
+
+# broken records
+
+def test_missing_record_fails(tmp_path, monkeypatch, capsys):
+    status, out, err = run_bench("channel", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    assert "no such record" in err
+
+
+def test_garbled_record_fails(tmp_path, monkeypatch, capsys):
+    lines = open(case("pedestal_order_a.txt")).read().splitlines()
+    lines[40] = lines[40].replace(" ", " x", 1)
+    (tmp_path / "pedestal.txt").write_text("\n".join(lines) + "\n")
+    status, out, err = run_bench("pedestal", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    assert "not a number" in err
+
+
+def test_cut_record_fails(tmp_path, monkeypatch, capsys):
+    lines = open(case("pedestal_order_a.txt")).read().splitlines()
+    lines[60] = " ".join(lines[60].split()[:5])
+    (tmp_path / "pedestal.txt").write_text("\n".join(lines) + "\n")
+    status, out, err = run_bench("pedestal", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "fields" in err
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(measure.RecordError, match="missing vectors"):
+        measure.read_record(case("power.txt"), ["pd", "vdd", "i_vdd", "clk"])
+
+
+def test_short_wake_record_fails(tmp_path):
+    lines = open(case("wake_order_a.txt")).read().splitlines()
+    (tmp_path / "wake.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(measure.RecordError, match="too soon"):
+        measure.wake_figures(measure.read_record(str(tmp_path / "wake.txt"), ["clk", "pd", "busp", "busn"]))
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    shutil.copy(case("channel_code3.txt"), tmp_path / "channel.txt")
+    status, out, _ = run_bench("channel", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures_of(out)["delay_ns"] == pytest.approx(160.0, abs=0.3)
