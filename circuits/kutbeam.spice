@@ -12,7 +12,7 @@
 * front end
 XBIAS VDD VSS IBIAS PD ILNA IVI bias_mirror
 XLNA VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS lna
-XWAKE IN GATE_REP BIAS WAKE_N VDD wake_switch
+XWAKE IN GATE_REP BIAS WAKE_N VDD VSS wake_switch
 
 * sequencer, on the digital supply
 XSEQ CLK PD D2 D1 D0 WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RUN WAKE_N sequencer

@@ -33,10 +33,9 @@ module sequencer_cosim (
     state[0] = wake_n;
   end
 
-  // clock-to-output delay
-  // The outputs start at the power-down state, so the bridges see no unknown during the first
-  // nanosecond, and every later change is passed on 1 ns late as a transport delay.
-  initial outputs = '0;
-  always @(state) outputs <= #1 state;
+  // The outputs change in the same time step as the clock input. A delay here would let Icarus
+  // run ahead of ngspice, which cannot be undone when ngspice rejects a time step, so the
+  // clock-to-output delay is made by the output bridges' edges instead.
+  assign outputs = state;
 
 endmodule

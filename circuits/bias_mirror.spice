@@ -1,0 +1,19 @@
+* Bias mirror for the LNA diode and the V/I tails, gated by PD
+.subckt bias_mirror VDD VSS IBIAS PD ILNA IVI
+
+* reference diode, sinks IBIAS in power-down too
+XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* outputs, 20 uA to the LNA diode and 10 uA to the V/I
+XM1 XL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XM2 XV IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Power-down switches sit in the output drains, so the gate line stays biased
+* by IBIAS and the outputs turn on at once on release.
+XS1 ILNA PD_N XL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 IVI PD_N XV VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PD inverter
+XIP PD_N PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN PD_N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends bias_mirror

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
+and the plan. They worked concrete cases through it and reported only faults they could show.
+Each fault below was fixed in the plan before design work began. The last column names the
+testbench, test or timed run that now exercises the failing case, so a regression shows up there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At ss_cold BIAS drifts to within 0.15 V of VDD in power-down and must fall 0.35 to 0.55 V
+       on about 24 pF after release. With a 1.6 us wake window the gates were still millivolts off,
+       so the output at 5 us missed the 1 mV limit.
+     - high
+     - WAKE_CYCLES = 100 (4 us), 10 uA diode current, replica gate capacitor equal to Cp + Cs.
+     - ``wake`` bench at every corner, starting from the power-down operating point with CLK
+       running (row ``wake``).
+   * - R2
+     - PD reached the sequencer only through its synchroniser. At t = 0 with PD high every flop was
+       unknown, a clock stopped in power-down hid PD, and a PD pulse shorter than a clock period
+       was missed, so no wake pulse followed release.
+     - high
+     - PD resets every sequencer flop asynchronously and is released through two synchroniser
+       flops.
+     - Icarus reset tests in ``tests/rtl/sequencer_tb.sv`` (``make test-rtl``): no unknown output
+       from t = 0 with PD high, clock stopped through power-down, a 10 ns PD pulse between edges.
+   * - R3
+     - With CLK running in power-down the phase driver's clock buffer and delay chain kept
+       switching, 4 to 7 uA at ff_hot against 2 uA.
+     - high
+     - NAND(CLK, RUN) is the phase driver's first gate, and PD clears RUN directly.
+     - ``power`` bench, ``pd_ua`` at every corner with CLK running (row ``pd_current``).
+   * - R4
+     - ``.noise`` refers input noise to the transducer's inner source. The gain from that source to
+       IN is 0.41 to 0.59 in band, so the same LNA read 15 to 20 uVrms instead of 8 to 11.
+     - high
+     - The noise figure divides the output noise by the squared gain from the IN pin, taken by
+       ``.ac`` at the same operating point.
+     - ``lna_noise`` bench (row ``lna_noise``), and ``test_noise_referred_to_in_pin``, a
+       known-answer test of the measurement code in which the source-referred figure is twice
+       the IN-referred one.
+   * - R5
+     - The sequencer gave an active-high wake signal into PMOS switches. The switches were off
+       while waking and on in operation, costing 1.2 to 2.2 dB of gain and 7.5 to 9 uVrms of
+       noise while every row still passed.
+     - medium
+     - The sequencer drives active-low ``wake_n``, and the noise bench holds WAKE_N high.
+     - ``lna_noise`` bench with WAKE_N high, and the wake_n polarity case of the Icarus tests.
+   * - R6
+     - The CPU budget assumed 1 us whole-channel runs. Every whole-channel run starts from a PD
+       release and lasts at least 5 us, so the pedestal runs alone took 48 to 88 minutes of CI.
+     - high for CI
+     - The pedestal bench drives the phase driver's selects from bench sources and starts from
+       the active operating point (about 0.6 us a run).
+     - The CI run, timed by ``.ci/run`` (it prints its wall time).
+   * - R7
+     - The gain and noise budgets used different gm values, and the read loss ignored the
+       capacitor corner, so the gain window closed with only 0.6 to 0.9 dB to spare.
+     - medium
+     - One gm (0.8 mS at ff_hot), RL about 12.9 kOhm, read loss per corner.
+     - ``channel`` bench, ``gain_db`` at every corner (row ``gain_6mhz``).
+   * - R8
+     - Headroom was checked at the common mode. The replica carries no signal, so OUTP takes the
+       whole swing, and at ss_cold an NMOS write switch lost its overdrive at the top of it.
+     - medium
+     - A stated input range of +-5 mV peak, low-threshold write switches, headroom checked at the
+       top of the swing.
+     - ``hd2`` bench, whose 5 mV tone prints ``compression_db`` at every corner (ss_cold included).
+   * - R9
+     - With the switch resistance and eight switch junctions on the write bus, the residue of the
+       old sample at ss_cold was about 0.9% against a 0.5% target.
+     - medium
+     - A 1% residue target at ss_cold, counted in the gain budget.
+     - ``codes`` bench, which prints the old-sample echo ``echo_pct``, and ``channel`` gain at
+       ss_cold.
