@@ -200,6 +200,23 @@ def code_at(record, time):
     return sum(1 << (2 - index) for index, bit in enumerate(bits) if bit > high)
 
 
+def old_sample_echo(t, line_in, t_bus, bus, start, stop, delay):
+    """Residue of each cell's previous sample, which comes out eight slots after the main output.
+
+    The bus is fitted to the line input at the measured delay and at that delay plus eight
+    slots together, so the main output's tail does not count as echo.
+    """
+    times, values = window(t_bus, bus, start, stop)
+    if len(times) < 16 or times[-1] < stop - SLOT:
+        raise RecordError("record ends before the old-sample echo of the last burst")
+    reference = line_in - np.median(line_in)
+    main = np.interp(times - delay, t, reference, left=0.0, right=0.0)
+    late = np.interp(times - delay - 8 * SLOT, t, reference, left=0.0, right=0.0)
+    matrix = np.column_stack([main, late, np.ones_like(times)])
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return solution[1] / solution[0]
+
+
 def codes_figures(record):
     t = record["scale"]
     edges = clock_edges(record)
@@ -216,17 +233,10 @@ def codes_figures(record):
             end = min(end, found[index + 1][0])
         delays[code], gains[code] = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
         if index == len(found) - 1:
-            # old-sample echo: a residue of each cell's previous sample, eight slots later
-            shift = 8 * SLOT
-            t_echo, echo_bus = window(t_bus, bus, start + shift, stop + shift + SLOT * (code + 3))
-            if len(t_echo) > 8 and t_echo[-1] >= stop + shift + delays[code]:
-                reference = np.interp(t_echo - delays[code] - shift, t, line_in - np.median(line_in), left=0, right=0)
-                echo = float(reference @ (echo_bus - np.median(echo_bus)) / (reference @ reference)) / gains[code]
+            echo = old_sample_echo(t, line_in, t_bus, bus, start, end + 8 * SLOT, delays[code])
     worst, errors = step_errors(delays)
     figures = {"step_error_ns": worst * 1e9}
     figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in range(8)})
-    if echo is None:
-        raise RecordError("record ends before the old-sample echo of the last burst")
     figures["echo_pct"] = 100 * abs(echo)
     return figures
 
@@ -286,7 +296,7 @@ def wake_figures(record, settle_after=5e-6, settled_samples=16):
     return figures
 
 
-def power_figures(record, active_span=1e-6, rest=1e-6):
+def power_figures(record, active_span=1e-6, rest=2e-6):
     t = record["scale"]
     pd = record["pd"]
     level = 0.5 * pd.max()

@@ -178,7 +178,7 @@ def wake_case(name, blips):
 
 
 def power_case(name):
-    t = np.arange(0, 6e-6, 2e-9)
+    t = np.arange(0, 7e-6, 2e-9)
     pd = np.where((t < 0.2e-6) | (t >= 4e-6), VDD, 0.0)
     phase = (t * 25e6) % 1.0
     ripple = 50e-6 * (1 - 4 * np.abs(phase - 0.5))

@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, with its cause and the fix that is now
+in the design. Figures name the bench and corner that showed them.
+
+PMOS-only wake switch never closed
+----------------------------------
+
+The first wake switch was a PMOS across each gate bias resistor, as planned. The kit's 1.8 V PMOS
+has a threshold near 1.0 V, and BIAS sits 0.8 to 1.1 V below VDD, so with its gate at 0 V the
+switch saw almost no gate drive. In a front-end transient at ss_cold IN was still 0.25 V away from
+BIAS when WAKE_N rose. Each switch is now a minimum-size transmission gate (PMOS and low-threshold
+NMOS) with a local inverter for the NMOS gate, which is why wake_switch has a VSS pin.
+
+Wake settling with a 10 uA bias diode
+-------------------------------------
+
+With the diode at 10 uA the gates at ss_cold came within 5 uV of BIAS only 0.16 us before WAKE_N
+rose. The diode now runs at 20 uA (the bias mirror gives 2:1 and the LNA mirrors 2.5:1, so each
+half still carries 50 uA), which settles the gates about 2.6 us after release for 18 uW more.
+
+gm of 0.8 mS at ff_hot is out of reach at 50 uA
+-----------------------------------------------
+
+The kit's PMOS reaches a gm/Id of only about 15 at ff_hot, however wide it is made. At W = 600 um
+each half gives 0.77 mS there. The noise row still holds, because the load noise term is smaller
+than budgeted, so the width was kept and the current was not raised.
+
+Slow power-down with a floating bias line
+-----------------------------------------
+
+With the LNA bias line left floating in power-down, the diode and both LNA halves turned off only
+through weak inversion. In the power bench at tt the supply still drew 19 uA 0.6 us after PD and
+5.7 uA after 1.8 us, against 2 uA. A PMOS in the bias mirror now pulls the bias line to VDD while
+PD is high, so both halves are off at once, and the wake transient starts from VDD.
+
+Co-simulation time reversal
+---------------------------
+
+With a 1 ns transport delay on the sequencer's outputs inside the Verilog wrapper, Icarus ran up
+to 1 ns ahead of ngspice. Each time ngspice then rejected a time step, the shim reported a time
+reversal (68 of them in a 7 us channel run), which voids the run. The wrapper now passes its
+outputs on in the same time step, and the output bridges' 2 ns edges place the select changes
+about 1 ns after the clock edge.
+
+Sequencer model path
+--------------------
+
+signoff replaces $ROOT in the d_cosim model only in files that a deck includes, not in listed
+cells, so the sequencer stays out of the cell list and is included from the channel top.
+
+Old-sample echo in the codes bench
+----------------------------------
+
+The first measurement of the echo projected the bus onto the line input 320 ns after the main
+output alone, and read 18.9% at tt because the transducer's ringing tail of the main output fell
+in the same window. The echo is now fitted together with the main output, and reads 0.02% there.
