@@ -223,7 +223,7 @@ def codes_figures(record):
     t_bus, bus = sample_bus(record, edges)
     line_in = record["outp"] - record["outn"]
     found = bursts(t, record["src"])
-    delays, gains, echo = {}, {}, None
+    delays = {}
     for index, (start, stop) in enumerate(found):
         code = code_at(record, start)
         if code in delays:
@@ -231,10 +231,10 @@ def codes_figures(record):
         end = stop + SLOT * (code + 3)
         if index + 1 < len(found):
             end = min(end, found[index + 1][0])
-        delays[code], gains[code] = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
+        delays[code], _ = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
         if index == len(found) - 1:
             echo = old_sample_echo(t, line_in, t_bus, bus, start, end + 8 * SLOT, delays[code])
-    worst, errors = step_errors(delays)
+    worst, _ = step_errors(delays)
     figures = {"step_error_ns": worst * 1e9}
     figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in range(8)})
     figures["echo_pct"] = 100 * abs(echo)

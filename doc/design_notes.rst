@@ -2,21 +2,22 @@ Design notes
 ============
 
 Each entry is a failure met while building the channel, with its cause and the fix that is now
-in the design. Figures name the bench and corner that showed them.
+in the design. Figures name the testbench and corner that showed them. Every run here was made
+on 2026-12-19, and a scratch testbench is one that was not kept in the project.
 
 PMOS-only wake switch never closed
 ----------------------------------
 
 The first wake switch was a PMOS across each gate bias resistor, as planned. The kit's 1.8 V PMOS
 has a threshold near 1.0 V, and BIAS sits 0.8 to 1.1 V below VDD, so with its gate at 0 V the
-switch saw almost no gate drive. In a front-end transient at ss_cold IN was still 0.25 V away from
+switch saw almost no gate drive. In a scratch front-end transient at ss_cold IN was still 0.25 V away from
 BIAS when WAKE_N rose. Each switch is now a minimum-size transmission gate (PMOS and low-threshold
 NMOS) with a local inverter for the NMOS gate, which is why wake_switch has a VSS pin.
 
 Wake settling with a 10 uA bias diode
 -------------------------------------
 
-With the diode at 10 uA the gates at ss_cold came within 5 uV of BIAS only 0.16 us before WAKE_N
+With the diode at 10 uA the gates in the same scratch transient at ss_cold came within 5 uV of BIAS only 0.16 us before WAKE_N
 rose. The diode now runs at 20 uA (the bias mirror gives 2:1 and the LNA mirrors 2.5:1, so each
 half still carries 50 uA), which settles the gates about 2.6 us after release for 18 uW more.
 
@@ -24,7 +25,7 @@ gm of 0.8 mS at ff_hot is out of reach at 50 uA
 -----------------------------------------------
 
 The kit's PMOS reaches a gm/Id of only about 15 at ff_hot, however wide it is made. At W = 600 um
-each half gives 0.77 mS there. The noise row still holds, because the load noise term is smaller
+each half gives 0.77 mS there (operating point of the lna_noise testbench). The noise row still holds, because the load noise term is smaller
 than budgeted, so the width was kept and the current was not raised.
 
 Slow power-down with a floating bias line
@@ -56,3 +57,33 @@ Old-sample echo in the codes bench
 The first measurement of the echo projected the bus onto the line input 320 ns after the main
 output alone, and read 18.9% at tt because the transducer's ringing tail of the main output fell
 in the same window. The echo is now fitted together with the main output, and reads 0.02% there.
+
+Write residue with the LNA's real output level
+----------------------------------------------
+
+The LNA output sits near 0.80 V at ss_cold, not 0.72 V. A 1 um low-threshold write switch then
+left 3.3% of the old sample in a scratch delay-line testbench with an ideal 12.9 kOhm source, and
+3 um brought it to 0.42%. The write switches are now 3 um wide.
+
+Select latch and edge pulse under mismatch
+------------------------------------------
+
+Two mismatch samples of the pedestal testbench broke the first phase driver. At ss_cold
+(sample 29) the keeper of a select latch was too strong to be overwritten, and at tt
+(sample 22) the rising-edge pulse was too short to set the slot latch. The keeper now has an NMOS
+of L = 3 um with a wider pass gate, and the edge pulse lasts about 2.5 ns.
+
+Phase driver leakage
+--------------------
+
+The first phase driver drew 0.9 uA at ff_hot with RUN low, almost all of it from minimum-length
+PMOS. Its PMOS now have L = 0.25 um (0.18 um on the edge path), which brought it to about 11 nA
+in a scratch transient.
+
+Pedestal accuracy and the time step
+-----------------------------------
+
+At ngspice's default reltol each cell's pedestal moved by up to 0.8 mV with the time step, and
+the spread read 0.63 mV at a 0.2 ns step against 0.21 mV at 0.025 ns in a scratch run at tt. The
+pedestal testbench sets reltol = 1e-4, which gave the fine-step result at about 1.7 times the
+run time.

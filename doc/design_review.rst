@@ -81,3 +81,39 @@ testbench, test or timed run that now exercises the failing case, so a regressio
      - A 1% residue target at ss_cold, counted in the gain budget.
      - ``codes`` bench, which prints the old-sample echo ``echo_pct``, and ``channel`` gain at
        ss_cold.
+
+Changes to the plan from simulation
+-----------------------------------
+
+Simulation of the first circuits showed five places where the plan could not stand as written.
+Each change keeps every limit of the specification, and the design notes give the failing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - plan
+     - what simulation showed
+     - change
+   * - PMOS switches across Rb
+     - BIAS settles 0.8 to 1.1 V below VDD, where a 1.8 V PMOS with its gate at 0 V barely
+       conducts. At ss_cold IN was 0.25 V off BIAS when WAKE_N rose.
+     - Transmission gates with a low-threshold NMOS half. wake_switch gains a VSS pin.
+   * - 10 uA bias diode
+     - The gates came within 5 uV of BIAS only 0.16 us before WAKE_N rose at ss_cold.
+     - 20 uA diode, mirrored 2.5:1 into each 50 uA half.
+   * - Bias line floating in power-down, drifting towards VDD
+     - The LNA turned off only through weak inversion, still drawing 5.7 uA 1.8 us after PD
+       at tt.
+     - The bias mirror pulls the bias line to VDD while PD is high. The wake transient now
+       starts from VDD, and the wake row still holds.
+   * - Write switch sized for an LNA output at 0.72 V at ss_cold
+     - The output sits near 0.80 V there, and a 1 um low-threshold switch left 3.3% of the old
+       sample against 1%.
+     - 3 um low-threshold write switches (0.42% residue with an ideal 12.9 kOhm source at
+       ss_cold). The codes testbench then read an old-sample echo of 0.04% at ss_cold with the
+       real LNA (signoff run of 2026-12-19).
+   * - gm of 0.8 mS per half at ff_hot
+     - The kit's PMOS reaches gm/Id of about 15 at ff_hot, so 50 uA gives 0.77 mS at most.
+     - Kept at 0.77 mS, because the noise row holds at ff_hot (10.7 uVrms against 14 in the
+       signoff run of 2026-12-19).

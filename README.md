@@ -37,7 +37,31 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/kutbeam.toml` of 2026-12-19, on the schematic
+(no block is drawn yet), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V,
+-10 C, high resistor and capacitor values) and ff_hot (1.9 V, 85 C, low values). The run ended in
+`SIGNOFF OPEN`, because the rows of the model and of the sequencer's testbench and flow have no
+bench yet.
+
+| row | limit | worst | at | range over corners | status |
+|---|---|---|---|---|---|
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 22.33 dB | ss_cold | 18.77 to 22.33 dB | met on the schematic |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.69 uVrms | ff_hot | 7.98 to 10.69 uVrms | met on the schematic |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.19 ns | ff_hot | 0.14 to 0.19 ns | met on the schematic, not yet on the extracted core |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 1.20 mV | ss_cold | | met on the schematic, not yet on the extracted core |
+| wake, output 5 us after power-down release | at most 1 mV | 0.0033 mV | ss_cold | 0.00003 to 0.0033 mV | met on the schematic |
+| active_power | at most 600 uW | 291 uW | tt | | met on the schematic |
+| pd_current, CLK running | at most 2 uA | 0.083 uA | ff_hot | 0.009 to 0.083 uA | met on the schematic |
+| function_tt, code 3 delay | 158 to 162 ns | 160.09 ns | tt | | met on the schematic |
+| function, code 3 delay | 158 to 162 ns | 160.20 ns | ss_cold | 160.03 to 160.20 ns | met on the schematic |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -43.4 dBc | ss_cold | -46.6 to -43.4 dBc | met on the schematic |
+| model_noise, channel_noise (stretch) | | | | | the model is not built yet |
+| seq_bench_failures, seq_reset_unknowns | | | | | the command bench is not built yet |
+| seq_violations, seq_setup_slack, seq_hold_slack | | | | | the flow is not run yet |
+
+The same run printed figures that no row judges. The old-sample echo of the codes testbench was
+0.017 to 0.039% of the main output. The 5 mV peak tone of the hd2 testbench gave -35.1 dBc of HD2
+at ss_cold and at most 0.035 dB of gain compression at any corner.
 
 ## Use
 
