@@ -77,13 +77,13 @@ def clock_edges(record, name="clk"):
     return edges
 
 
-def sample_bus(record, edges, lead=0.2e-9):
+def sample_bus(record, edges, early=0.2e-9):
     """Differential bus just before each rising edge, stamped with the edge time."""
     t = record["scale"]
-    times = edges - lead
+    times = edges - early
     times = times[(times > t[0]) & (times < t[-1])]
     bus = np.interp(times, t, record["busp"] - record["busn"])
-    return times + lead, bus
+    return times + early, bus
 
 
 # fits
