@@ -1,10 +1,5 @@
 * kutbeam pedestal: delay-line output at zero input, selects at code 0 from sources
-.include ../circuits/lna.spice
-.include ../circuits/bias_mirror.spice
-.include ../circuits/wake_switch.spice
-.include ../circuits/phase_driver.spice
-.include ../circuits/delay_core.spice
-.include ../circuits/vi_converter.spice
+.include ../circuits/kutbeam.spice
 .include ../circuits/sum_load.spice
 .include transducer.spice
 
@@ -42,41 +37,12 @@ VRS7 rd_sel7 0 pwl(0n 0 322n 0 322.2n {vdd} 362n {vdd} 362.2n 0 642n 0 642.2n {v
 VSRC src 0 0
 XSOURCE src in 0 transducer
 
-* channel blocks
-XBIAS vdd 0 ibias pd ilna ivi bias_mirror
-XLNA vdd 0 in outp outn ilna gate_rep bias lna
-XWAKE in gate_rep bias wake_n vdd 0 wake_switch
-XPHASE vdd 0 clk run wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7 rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize phase_driver
-XCORE outp outn busp busn wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize 0 delay_core
-XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
+* channel without its sequencer
+XCHANNEL vdd 0 in ibias clk pd run wake_n wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7
++ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 ioutp ioutn outp outn busp busn kutbeam_analog
 XLOAD ioutp ioutn 0 sum_load
 
-* wire loads as in the channel top
-CWIRE_IN in 0 20f
-CWIRE_BIAS bias 0 20f
-CWIRE_OUTP outp 0 30f
-CWIRE_OUTN outn 0 30f
-CWIRE_BUSP busp 0 10f
-CWIRE_BUSN busn 0 10f
-CWIRE_EQ equalize 0 5f
-CWIRE_WR0 wr0 0 5f
-CWIRE_RD0 rd0 0 5f
-CWIRE_WR1 wr1 0 5f
-CWIRE_RD1 rd1 0 5f
-CWIRE_WR2 wr2 0 5f
-CWIRE_RD2 rd2 0 5f
-CWIRE_WR3 wr3 0 5f
-CWIRE_RD3 rd3 0 5f
-CWIRE_WR4 wr4 0 5f
-CWIRE_RD4 rd4 0 5f
-CWIRE_WR5 wr5 0 5f
-CWIRE_RD5 rd5 0 5f
-CWIRE_WR6 wr6 0 5f
-CWIRE_RD6 rd6 0 5f
-CWIRE_WR7 wr7 0 5f
-CWIRE_RD7 rd7 0 5f
-
-.save v(clk) v(busp) v(busn) v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
+.save v(clk) v(busp) v(busn) v(xchannel.rd0) v(xchannel.rd1) v(xchannel.rd2) v(xchannel.rd3) v(xchannel.rd4) v(xchannel.rd5) v(xchannel.rd6) v(xchannel.rd7)
 * The held charge drifts by up to 0.5 mV a cell at the default reltol, so we tighten it.
 .option reltol=1e-4
 .tran 0.2n 682n
@@ -84,6 +50,14 @@ CWIRE_RD7 rd7 0 5f
 .control
 set num_threads=1
 run
+let rd0 = v(xchannel.rd0)
+let rd1 = v(xchannel.rd1)
+let rd2 = v(xchannel.rd2)
+let rd3 = v(xchannel.rd3)
+let rd4 = v(xchannel.rd4)
+let rd5 = v(xchannel.rd5)
+let rd6 = v(xchannel.rd6)
+let rd7 = v(xchannel.rd7)
 set wr_vecnames
 set wr_singlescale
 wrdata pedestal.txt clk busp busn rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7

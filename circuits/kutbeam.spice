@@ -8,14 +8,19 @@
 .include vi_converter.spice
 
 .subckt kutbeam VDD VSS IN IBIAS CLK PD D2 D1 D0 IOUTP IOUTN
+XSEQ CLK PD D2 D1 D0 WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RUN WAKE_N sequencer
+XANALOG VDD VSS IN IBIAS CLK PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 IOUTP IOUTN OUTP OUTN BUSP BUSN kutbeam_analog
+.ends kutbeam
+
+* Everything but the sequencer, which sits on the digital supply. The pedestal testbench drives
+* this part from sources, so both see the same wiring.
+.subckt kutbeam_analog VDD VSS IN IBIAS CLK PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 IOUTP IOUTN
++ OUTP OUTN BUSP BUSN
 
 * front end
 XBIAS VDD VSS IBIAS PD ILNA IVI bias_mirror
 XLNA VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS lna
 XWAKE IN GATE_REP BIAS WAKE_N VDD VSS wake_switch
-
-* sequencer, on the digital supply
-XSEQ CLK PD D2 D1 D0 WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RUN WAKE_N sequencer
 
 * delay line
 XPHASE VDD VSS CLK RUN WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ phase_driver
@@ -48,4 +53,4 @@ CWIRE_WR6 WR6 VSS 5f
 CWIRE_RD6 RD6 VSS 5f
 CWIRE_WR7 WR7 VSS 5f
 CWIRE_RD7 RD7 VSS 5f
-.ends kutbeam
+.ends kutbeam_analog
