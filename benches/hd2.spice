@@ -6,8 +6,8 @@ VD2 d2_source 0 0
 VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 
-* each tone ramps up over 0.3 us and lasts 2.5 us; the first starts after the wake window
-.param first=3.4u second=6.1u length=2.5u small=4m large=10m
+* Each tone ramps up over 0.3 us and lasts 2.1 us. The first starts once wake_n has risen at 4.26 us.
+.param first=4.3u second=6.6u length=2.1u small=4m large=10m
 BSRC src 0 V = sin(2 * pi * 6e6 * time) * (
 + (time > {first} && time < {first + length} ? {small} * min((time - {first}) / 0.3u, 1) : 0) +
 + (time > {second} && time < {second + length} ? {large} * min((time - {second}) / 0.3u, 1) : 0))
@@ -15,7 +15,7 @@ BSRC src 0 V = sin(2 * pi * 6e6 * time) * (
 .save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn)
 
 .control
-tran 0.1n 8.7u 3.3u 2n
+tran 0.1n 8.75u 4.2u 2n
 let clk = v(clk)
 let src = v(src)
 let in = v(in)

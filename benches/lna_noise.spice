@@ -18,8 +18,8 @@ VSRC src 0 dc 0 ac 1
 XTX src in vss transducer noisy=0
 
 * front end in operation
-XBIAS vdd vss ibias pd ilna ivi bias_mirror
-XLNA vdd vss in outp outn ilna gate_rep bias lna
+XBIAS vdd vss ibias pd bias ivi bias_mirror
+XLNA vdd vss in outp outn gate_rep bias lna
 XWAKE in gate_rep bias wake_n vdd vss wake_switch
 
 * V/I tail current parked on a diode

@@ -77,12 +77,12 @@ def clock_edges(record, name="clk"):
     return edges
 
 
-def sample_bus(record, edges, early=0.2e-9):
-    """Differential bus just before each rising edge, stamped with the edge time."""
+def sample_bus(record, edges, early=0.2e-9, signal=None):
+    """Bus just before each rising edge, stamped with the edge time: differential, or the given signal."""
     t = record["scale"]
     times = edges - early
     times = times[(times > t[0]) & (times < t[-1])]
-    bus = np.interp(times, t, record["busp"] - record["busn"])
+    bus = np.interp(times, t, record["busp"] - record["busn"] if signal is None else signal)
     return times + early, bus
 
 
@@ -275,28 +275,72 @@ def pedestal_figures(record):
     return figures
 
 
-def wake_figures(record, settle_after=5e-6, settled_samples=16):
+def drift(times, values, span=1e-6):
+    """Change of a sampled level over the last span of its record, from a straight-line fit."""
+    keep = times >= times[-1] - span
+    if np.count_nonzero(keep) < 8:
+        raise RecordError(f"{np.count_nonzero(keep)} samples in the last {span * 1e6:g} us, too few for a drift")
+    return float(np.polyfit(times[keep] - times[-1], values[keep], 1)[0] * span)
+
+
+def wake_samples(record):
+    """PD release, and the sampled differential and single-ended bus after every clock edge."""
     t = record["scale"]
     falls = crossings(t, record["pd"], 0.5 * record["pd"].max(), rising=False)
     if len(falls) != 1:
         raise RecordError(f"PD falls {len(falls)} times, want one release")
-    release = falls[0]
     edges = clock_edges(record)
     times, bus = sample_bus(record, edges)
+    sides = {side: sample_bus(record, edges, signal=record[side])[1] for side in ("busp", "busn")}
+    return falls[0], times, bus, sides
+
+
+def wake_figures(record, settle_after=5e-6, settled_samples=16):
+    release, times, bus, sides = wake_samples(record)
     late = times >= release + settle_after
     if np.count_nonzero(late) < settled_samples + 8:
         raise RecordError("record ends too soon after the 5 us mark")
     settled = np.mean(bus[-settled_samples:])
-    figures = {"error_mv": float(np.max(np.abs(bus[late] - settled))) * 1e3}
-    for side in ("busp", "busn"):
-        level = np.interp(times, t, record[side])
+    figures = {"error_mv": float(np.max(np.abs(bus[late] - settled))) * 1e3,
+               "drift_mv": drift(times, bus) * 1e3}
+    for side, level in sides.items():
         final = np.mean(level[-settled_samples:])
         figures[f"{side}_error_mv"] = float(np.max(np.abs(level[late] - final))) * 1e3
+        figures[f"{side}_drift_mv"] = drift(times, level) * 1e3
         figures[f"{side}_v"] = float(final)
     return figures
 
 
+# The wake row's record ends this long after release (benches/wake.spice stops at 6.8 us).
+WAKE_RECORD = 6.6e-6
+
+
+def wake_long_figures(record, row_record=WAKE_RECORD, settled_samples=16):
+    """Settled value as the row takes it, against the end of a record five gate time constants long.
+
+    The row averages the last settled_samples samples of its own record. Here the same average is
+    taken at the row's record end and at the end of the long record, differential and per side.
+    """
+    release, times, bus, sides = wake_samples(record)
+    row = times <= release + row_record
+    if times[-1] < release + 2 * row_record or np.count_nonzero(row) < settled_samples:
+        raise RecordError("record is not long enough to compare the row's settled value with a later one")
+    figures = wake_figures(record)
+    levels = {"": bus, **{f"{side}_": level for side, level in sides.items()}}
+    for prefix, level in levels.items():
+        at_row = np.mean(level[row][-settled_samples:])
+        final = np.mean(level[-settled_samples:])
+        figures[f"{prefix}settled_shift_mv"] = float(at_row - final) * 1e3
+    figures["record_us"] = float(times[-1] - release) * 1e6
+    return figures
+
+
 def power_figures(record, active_span=1e-6, rest=2e-6):
+    """Active power and power-down current of VDD, and the same of the bias reference's own supply.
+
+    The rows take VDD alone. The reference current flows from the bench's reference supply into
+    IBIAS, active and asleep, and is printed beside them.
+    """
     t = record["scale"]
     pd = record["pd"]
     level = 0.5 * pd.max()
@@ -304,19 +348,21 @@ def power_figures(record, active_span=1e-6, rest=2e-6):
     rises = crossings(t, pd, level, rising=True)
     if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
         raise RecordError("want PD released once and asserted once after it")
-    supply = -record["i_vdd"]
-    volts = record["vdd"]
 
-    def mean(start, stop):
+    def mean(current, volts, start, stop):
         keep = (t >= start) & (t <= stop)
         if stop - start <= 0 or np.count_nonzero(keep) < 2:
             raise RecordError(f"empty window {start * 1e6:.2f} to {stop * 1e6:.2f} us")
-        return trapezoid(supply[keep] * volts[keep], t[keep]) / (t[keep][-1] - t[keep][0]), \
-            trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+        span = t[keep][-1] - t[keep][0]
+        return trapezoid(current[keep] * volts[keep], t[keep]) / span, trapezoid(current[keep], t[keep]) / span
 
-    active_power, _ = mean(rises[0] - active_span, rises[0])
-    _, sleep_current = mean(rises[0] + rest, t[-1])
-    return {"active_uw": active_power * 1e6, "pd_ua": sleep_current * 1e6}
+    figures = {}
+    for prefix, current, volts in (("", -record["i_vdd"], record["vdd"]), ("ref_", -record["i_ref"], record["vref"])):
+        active_power, _ = mean(current, volts, rises[0] - active_span, rises[0])
+        _, sleep_current = mean(current, volts, rises[0] + rest, t[-1])
+        figures[f"{prefix}active_uw"] = active_power * 1e6
+        figures[f"{prefix}pd_ua"] = sleep_current * 1e6
+    return figures
 
 
 def in_band_noise(frequency, onoise, frequency_gain, gain, band=BAND):
@@ -348,9 +394,10 @@ def hd2_figures(record):
         raise RecordError(f"stimulus holds {len(found)} tones, want 2 mV then 5 mV")
     figures, fundamentals = {}, {}
     for name, (start, stop) in zip(("2mv", "5mv"), found):
-        # skip the transducer's start-up and the line's fill
-        begin, end = start + 1.0e-6, stop - 0.1e-6
-        tones = sampled_tone(record, begin + 0.4e-6, end, 3)
+        # Skip the ramp and five of the transducer's ring-up time constants (about 0.1 us each),
+        # then a slot past the line's 160 ns at code 3 on the bus.
+        begin, end = start + 0.8e-6, stop - 0.1e-6
+        tones = sampled_tone(record, begin + 0.2e-6, end, 3)
         at_input = tone_fit(*window(t, record["in"], begin, end), FREQUENCY, 1)[1][0]
         fundamentals[name] = abs(tones[0]) / abs(at_input)
         figures[f"in_peak_{name}"] = abs(at_input) * 1e3
@@ -363,13 +410,16 @@ def hd2_figures(record):
 # command line
 
 CHANNEL = ["clk", "src", "in", "outp", "outn", "busp", "busn"]
+WAKE = ["clk", "pd", "busp", "busn"]
+POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
 BENCHES = {
     "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), CHANNEL)),
     "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CHANNEL + ["d2", "d1", "d0"])),
     "pedestal": lambda folder: pedestal_figures(
         read_record(os.path.join(folder, "pedestal.txt"), ["clk", "busp", "busn"] + [f"rd{cell}" for cell in range(8)])),
-    "wake": lambda folder: wake_figures(read_record(os.path.join(folder, "wake.txt"), ["clk", "pd", "busp", "busn"])),
-    "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), ["pd", "vdd", "i_vdd"])),
+    "wake": lambda folder: wake_figures(read_record(os.path.join(folder, "wake.txt"), WAKE)),
+    "wake_long": lambda folder: wake_long_figures(read_record(os.path.join(folder, "wake.txt"), WAKE)),
+    "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), POWER)),
     "lna_noise": lambda folder: noise_figures(
         read_record(os.path.join(folder, "noise.txt"), ["onoise_spectrum"]),
         read_record(os.path.join(folder, "ac.txt"), ["gain_in", "gain_src"])),

@@ -8,15 +8,17 @@ VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VSRC src 0 0
 
-.save v(pd) v(vdd) i(vdd)
+.save v(pd) v(vdd) i(vdd) v(reference_supply) i(vref)
 
 .control
 tran 0.1n 6u 0 2n
 let pd = v(pd)
 let vdd = v(vdd)
 let i_vdd = i(vdd)
+let vref = v(reference_supply)
+let i_ref = i(vref)
 set wr_vecnames
 set wr_singlescale
-wrdata power.txt pd vdd i_vdd
+wrdata power.txt pd vdd i_vdd vref i_ref
 .endc
 .end

@@ -18,8 +18,8 @@ XANALOG VDD VSS IN IBIAS CLK PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SE
 + OUTP OUTN BUSP BUSN
 
 * front end
-XBIAS VDD VSS IBIAS PD ILNA IVI bias_mirror
-XLNA VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS lna
+XBIAS VDD VSS IBIAS PD BIAS IVI bias_mirror
+XLNA VDD VSS IN OUTP OUTN GATE_REP BIAS lna
 XWAKE IN GATE_REP BIAS WAKE_N VDD VSS wake_switch
 
 * delay line

@@ -1,17 +1,14 @@
 * PMOS common-source LNA with matched replica half
-.subckt lna VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS
+.subckt lna VDD VSS IN OUTP OUTN GATE_REP BIAS
 
 * Signal and replica devices, 30 fingers of 20 um each. The kit's PMOS tops out near
 * gm/Id = 15 at ff_hot, so we use the width for gm and the area to hold flicker noise down.
 XM1 OUTP IN VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=174 as=174 pd=17.4 ps=57.4
 XM2 OUTN GATE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=174 as=174 pd=17.4 ps=57.4
 
-* Bias diode at 20 uA, so each half runs at 50 uA (2.5:1). Twice the planned diode
-* current halves the wake slew and settling time on about 30 pF.
+* Bias diode, fed 20 uA on BIAS by the bias mirror, so each half runs at 50 uA (2.5:1).
+* Twice the planned diode current halves the wake slew and settling time on about 30 pF.
 XM3 BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=69.6 as=69.6 pd=7 ps=53.8
-
-* sink pin link
-XRI ILNA BIAS VSS sky130_fd_pr__res_high_po w=1 l=1
 
 * loads, 14.4 kOhm at tt
 XRLP OUTP VSS VSS sky130_fd_pr__res_high_po w=1 l=43

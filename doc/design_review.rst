@@ -82,6 +82,104 @@ testbench, test or timed run that now exercises the failing case, so a regressio
      - ``codes`` bench, which prints the old-sample echo ``echo_pct``, and ``channel`` gain at
        ss_cold.
 
+Review of the first working channel and of the core floorplan
+--------------------------------------------------------------
+
+The first working channel was then read as netlists and run at its three corners and at five
+crossed corners (W rows). The core floorplan and the order of the remaining work went to one
+reviewer with the specification, the plan and the circuits, who worked by reading and arithmetic
+(L rows). The L rows fix the drawn core, which is not built yet, so for L3 to L5 the last column
+names the run that will show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The wake row took its settled value from the last 0.64 us of a 6.8 us record, while the
+       gate network's time constant (Rb times the input capacitance) is about 6 us. After the
+       5 us mark the single-ended bus scattered by about 0.5 mV, with outliers to 2 mV at ff_hot.
+     - low
+     - The wake bench prints the drift of the differential and of each bus side over the last
+       microsecond of its record. ``make wake-long`` runs the same bench to 31 us at each locked
+       corner and prints how far the row's settled value lies from the value 30 us after
+       release. The CI bench keeps its length.
+     - ``wake`` bench (``drift_mv``, ``busp_drift_mv``, ``busn_drift_mv``), and the long run
+       recorded in the design notes (W1 long wake run).
+   * - W2
+     - The hd2 testbench said its first tone started after the wake window. It started at
+       3.4 us, and wake_n rises at 4.26 us.
+     - low
+     - The tones now start at 4.3 us, after wake_n rises, and the fits skip the ramp and five
+       ring-up time constants of the transducer (0.8 us) instead of 1.0 us.
+     - ``hd2`` bench (stretch row ``hd2``).
+   * - W3
+     - The power rows leave out the 10 uA reference branch, which flows in power-down too
+       (18 uW at 1.8 V).
+     - medium
+     - The power bench prints the reference supply's power while active and its current in
+       power-down (``ref_active_uw``, ``ref_pd_ua``), and the README says what each row counts.
+     - ``power`` bench, and ``test_power_windows``.
+   * - W4
+     - A one-square resistor joined the LNA's ILNA pin to BIAS and did nothing else.
+     - low
+     - The LNA has no ILNA pin. The bias mirror's LNA output drives BIAS directly in the
+       channel top and the noise bench.
+     - Netlist read of the LNA and the channel top, and every channel bench of the signoff run.
+   * - W5
+     - The phase driver wrote out one cell's gate drivers eight times, about 130 lines of
+       copies.
+     - low
+     - ``phase_slice`` holds one cell's write latch, write gate and read gate, and the phase
+       driver instances it eight times.
+     - Every channel bench of the signoff run, and the pedestal mismatch run, which draws each
+       slice's devices separately.
+   * - L1
+     - Crossed corners in signoff/ would run in CI (3 + 7 corners of every bench, about 330 to
+       620 CPU-minutes), a 30 us wake record would add 45 to 86, and a fault on the pedestal row
+       would rerun 90 samples.
+     - high
+     - The crossings live in sweeps/crossed.toml behind ``make crossed``, the long wake run in
+       sweeps/wake_long.toml behind ``make wake-long``. The planted circuit fault aims at the
+       lna_noise row, about 3 s a corner. The design notes hold a CPU table with a ceiling.
+     - ``.ci/run``, which prints its wall time and signoff's CPU time, and the CPU table in the
+       design notes.
+   * - L2
+     - The drawn core on top of the crossed corners and the W repairs was more work and run time
+       than one step of the schedule holds.
+     - high (schedule)
+     - Crossed corners and repairs first, the drawn core after them.
+     - The schedule. No run applies.
+   * - L3
+     - A full common centroid of all sixteen capacitors needs 80 to 150 um straps across the
+       array, about 3% coupling to each neighbour and 1.3 ns of the 2 ns step budget, to remove
+       about 23 uV of pedestal against 1.2 mV from the switches.
+     - medium
+     - Each cell is one column of four 125 fF units ordered P N N P, write switches above and
+       read switches below, VSS between columns, a ring of dummies.
+     - ``delay_step`` on the extracted core, once the core is drawn (not run yet).
+   * - L4
+     - A dummy left off or a cell drawn from another cell's units can't be caught by any check
+       here.
+     - medium
+     - The layout fault will be a missing via on one unit or a strap to the wrong net (LVS), or a
+       missing shield (the core's own held-pedestal row).
+     - The layout fault in signoff/delay_core.toml, once the core is drawn (not run yet).
+   * - L5
+     - An adjacent BUSP/BUSN pair counts its mutual capacitance twice in a charge-sharing read,
+       about 52 fF a side against 45, which takes the gain at ff_hot from 18.8 to 17.6 dB.
+     - medium
+     - A VSS line between the nets of each pair, a budget of Cground + 2 Cmutual + devices of at
+       most 45 fF a side, extracted totals printed, and the top's wire estimates kept for wiring
+       between blocks.
+     - The extracted bus totals of delay_core and ``gain_6mhz`` at every corner on the extracted
+       core (not run yet).
+
 Changes to the plan from simulation
 -----------------------------------
 

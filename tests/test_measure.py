@@ -3,6 +3,7 @@ import os
 import shutil
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -91,12 +92,50 @@ def test_wake_error_either_order():
         assert figures["busp_v"] == pytest.approx(0.65 + 0.125e-3, abs=1e-5)
 
 
+def test_wake_drift_is_flat_once_settled():
+    for name in ("wake_order_a.txt", "wake_order_b.txt"):
+        figures = measure.wake_figures(measure.read_record(case(name), measure.WAKE))
+        assert abs(figures["drift_mv"]) < 1e-3
+        assert abs(figures["busp_drift_mv"]) < 1e-3
+
+
+def wake_long_expected(times, row_end, final_end, settled=0.25e-3, step=50e-3, tau=1.5e-6, release=0.2e-6):
+    """Mean of the last 16 samples before each end, from the case's own exponential."""
+    value = lambda stamps: settled + step * np.exp(-(stamps - release) / tau)
+    return value(times[times <= row_end][-16:]).mean(), value(times[times <= final_end][-16:]).mean()
+
+
+def test_wake_long_settled_shift_and_drift():
+    record = measure.read_record(case("wake_long.txt"), measure.WAKE)
+    figures = measure.wake_long_figures(record, row_record=3e-6)
+    stamps = 20e-9 + 40e-9 * np.arange(200)
+    at_row, final = wake_long_expected(stamps, 0.2e-6 + 3e-6, 8e-6 - 20e-9)
+    assert figures["settled_shift_mv"] == pytest.approx((at_row - final) * 1e3, rel=1e-3)
+    assert figures["settled_shift_mv"] == pytest.approx(8.1, abs=0.05)
+    # the common-mode decay moves both sides alike, the differential one half each, in opposite senses
+    at_row, final = wake_long_expected(stamps - 0.2e-9, 0.2e-6 + 3e-6, 8e-6 - 20e-9, settled=0, step=10e-3, tau=0.8e-6)
+    common = at_row - final
+    assert figures["busp_settled_shift_mv"] == pytest.approx(figures["settled_shift_mv"] / 2 + common * 1e3, rel=1e-3)
+    assert figures["busn_settled_shift_mv"] == pytest.approx(-figures["settled_shift_mv"] / 2 + common * 1e3, rel=1e-3)
+    # the differential falls by 0.265 mV over the last microsecond
+    assert figures["drift_mv"] == pytest.approx(-0.265, rel=0.02)
+    assert figures["record_us"] == pytest.approx(7.78, abs=0.01)
+
+
+def test_wake_long_needs_a_long_record():
+    record = measure.read_record(case("wake_long.txt"), measure.WAKE)
+    with pytest.raises(measure.RecordError, match="not long enough"):
+        measure.wake_long_figures(record)
+
+
 # power, noise, distortion
 
 def test_power_windows():
-    figures = measure.power_figures(measure.read_record(case("power.txt"), ["pd", "vdd", "i_vdd"]))
+    figures = measure.power_figures(measure.read_record(case("power.txt"), measure.POWER))
     assert figures["active_uw"] == pytest.approx(270.0, rel=0.01)
     assert figures["pd_ua"] == pytest.approx(0.3, rel=0.01)
+    assert figures["ref_active_uw"] == pytest.approx(12 * 1.8, rel=0.01)
+    assert figures["ref_pd_ua"] == pytest.approx(10.0, rel=0.01)
 
 
 def test_noise_referred_to_in_pin():
@@ -141,7 +180,7 @@ def test_cut_record_fails(tmp_path, monkeypatch, capsys):
 
 def test_missing_vector_fails(tmp_path):
     with pytest.raises(measure.RecordError, match="missing vectors"):
-        measure.read_record(case("power.txt"), ["pd", "vdd", "i_vdd", "clk"])
+        measure.read_record(case("power.txt"), measure.POWER + ["clk"])
 
 
 def test_short_wake_record_fails(tmp_path):

@@ -177,13 +177,34 @@ def wake_case(name, blips):
     })
 
 
+def wake_long_case(name, stop=8e-6, release=0.2e-6, settled=0.25e-3, step=50e-3, tau=1.5e-6, common=10e-3, tau_common=0.8e-6):
+    """Differential bus decaying to a known asymptote, with a common-mode decay on both sides."""
+    edges = edges_until(stop)
+    t = grid(stop, 5e-9, edges)
+    reads = []
+    for slot in range(len(edges) - 1):
+        end = edges[slot + 1]
+        reads.append(settled + step * math.exp(-(end - release) / tau) if end > release else 0.0)
+    differential = bus(t, edges, reads)
+    shift = common * np.exp(-np.clip(t - release, 0, None) / tau_common)
+    write(name, {
+        "time": t,
+        "clk": clock(t, edges),
+        "pd": np.where(t < release, VDD, 0.0),
+        "busp": CM + shift + differential / 2,
+        "busn": CM + shift - differential / 2,
+    })
+
+
 def power_case(name):
     t = np.arange(0, 7e-6, 2e-9)
     pd = np.where((t < 0.2e-6) | (t >= 4e-6), VDD, 0.0)
     phase = (t * 25e6) % 1.0
     ripple = 50e-6 * (1 - 4 * np.abs(phase - 0.5))
     current = np.where(pd > 0, 0.3e-6, 150e-6 + ripple)
-    write(name, {"time": t, "pd": pd, "vdd": np.full_like(t, VDD), "i_vdd": -current})
+    reference = np.where(pd > 0, 10e-6, 12e-6)
+    write(name, {"time": t, "pd": pd, "vdd": np.full_like(t, VDD), "i_vdd": -current,
+                 "vref": np.full_like(t, VDD), "i_ref": -reference})
 
 
 def noise_cases():
@@ -226,6 +247,7 @@ def main():
     pedestal_case("pedestal_order_b.txt", [0.2e-3, -1.2e-3, 0.0, -0.1e-3, 1.9e-3, 0.5e-3, -0.2e-3, 0.3e-3])
     wake_case("wake_order_a.txt", [(5.3e-6, 0.6e-3), (5.9e-6, -0.9e-3)])
     wake_case("wake_order_b.txt", [(5.3e-6, -0.9e-3), (5.9e-6, 0.6e-3)])
+    wake_long_case("wake_long.txt")
     power_case("power.txt")
     noise_cases()
     hd2_case("hd2.txt", [(2e-3, 10.0, 0.01), (5e-3, 9.5, 0.01)])

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Tables of the figures that a signoff sim run printed, for the records in doc/."""
+
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+from collections import defaultdict
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "kutbeam.limits.toml")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+RUN = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?(?:_stop_(?P<stop>.+))?$")
+
+
+def printed(folder):
+    """Every 'name = number' line of a run's deck log and measurement log."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if not os.path.isfile(path):
+            continue
+        for line in open(path, errors="replace"):
+            found = FIGURE.match(line.strip())
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def runs(out):
+    """{bench: {corner: [figures of each run]}} under OUT/spec."""
+    spec = os.path.join(out, "spec")
+    if not os.path.isdir(spec):
+        raise SystemExit(f"figures.py: {spec} is missing; run the sweep first")
+    table = defaultdict(lambda: defaultdict(list))
+    for bench in sorted(os.listdir(spec)):
+        folder = os.path.join(spec, bench)
+        if not os.path.isdir(folder):
+            continue
+        for run in sorted(os.listdir(folder)):
+            corner = RUN.match(run).group("corner")
+            figures = printed(os.path.join(folder, run))
+            if not figures:
+                raise SystemExit(f"figures.py: {bench}/{run} printed no figure (a failed run)")
+            table[bench][corner].append(figures)
+    if not table:
+        raise SystemExit(f"figures.py: no runs under {spec}")
+    return table
+
+
+def number(value):
+    if math.isnan(value):
+        return "nan"
+    return f"{value:.4g}"
+
+
+def grid(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def figure_tables(table):
+    for bench, corners in table.items():
+        names = sorted({name for runs_ in corners.values() for figures in runs_ for name in figures})
+        rows = []
+        for corner, figures in corners.items():
+            if len(figures) == 1:
+                rows.append([corner] + [number(figures[0].get(name, math.nan)) for name in names])
+            else:
+                spans = []
+                for name in names:
+                    values = [run[name] for run in figures if name in run]
+                    spans.append(f"{number(min(values))}..{number(max(values))}" if values else "nan")
+                rows.append([f"{corner} ({len(figures)} samples)"] + spans)
+        print(f"{bench}\n\n" + grid(["corner"] + names, rows) + "\n")
+
+
+def margin_table(out):
+    path = os.path.join(out, "spec", "values.csv")
+    if not os.path.isfile(path):
+        return
+    limits = {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
+    rows = []
+    for entry in csv.DictReader(open(path)):
+        limit = limits[entry["row"]]
+        value = float(entry["value"])
+        margins = []
+        if "max" in limit:
+            margins.append(limit["max"] - value)
+        if "min" in limit:
+            margins.append(value - limit["min"])
+        bounds = " to ".join(str(limit[key]) for key in ("min", "max") if key in limit)
+        rows.append([entry["row"], entry["where"], number(value), bounds, number(min(margins)), entry["unit"]])
+    print("rows\n\n" + grid(["row", "where", "value", "limit", "margin", "unit"], rows) + "\n")
+
+
+def main(outs):
+    if not outs:
+        print("usage: figures.py OUT [OUT ...] (folders of signoff sim --out)", file=sys.stderr)
+        return 2
+    for out in outs:
+        print(f"== {out}\n")
+        margin_table(out)
+        figure_tables(runs(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
