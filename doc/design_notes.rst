@@ -87,3 +87,54 @@ At ngspice's default reltol each cell's pedestal moved by up to 0.8 mV with the 
 the spread read 0.63 mV at a 0.2 ns step against 0.21 mV at 0.025 ns in a scratch run at tt. The
 pedestal testbench sets reltol = 1e-4, which gave the fine-step result at about 1.7 times the
 run time.
+
+W1 long wake run
+----------------
+
+The wake row takes its settled value as the mean of the last 16 bus samples of a 6.8 us record,
+1.6 us after the 5 us mark, while the gate network (Rb times the input capacitance) settles with
+a time constant of about 6 us. ``make wake-long`` runs the same testbench to 31 us at each locked
+corner, 30.8 us after release, and compares the row's settled value with the mean of the last 16
+samples of the long record. The run of 2026-12-20 gave:
+
+=======  ======================  ======================  ==========================  =====================
+corner   differential shift      differential error      single-ended shift (P, N)   single-ended error
+=======  ======================  ======================  ==========================  =====================
+tt       0.00006 mV              0.0002 mV               -0.064, -0.064 mV           0.62 mV
+ss_cold  0.0103 mV               0.0136 mV               0.080, 0.070 mV             0.23 mV
+ff_hot   -0.0027 mV              0.0041 mV               0.002, 0.005 mV             1.81 mV
+=======  ======================  ======================  ==========================  =====================
+
+The shift is the row's settled value less the value at 30.8 us. The error is the largest
+deviation of the sampled output from the value at 30.8 us, from 5 us after release to the end of
+the long record. The differential shift stays within 0.0103 mV, well inside the 0.1 mV (a tenth
+of the limit) that the settled value was allowed, so the row keeps its 6.8 us record and its way
+of taking the settled value. The single-ended bus scatters by up to 1.8 mV at ff_hot over the 26 us after the
+5 us mark, yet drifts by at most 0.014 mV over the last microsecond (``busp_drift_mv``), and
+both sides move together, so the scatter is common mode. We read this as numerical error on the held nodes at the default
+reltol, as the review suspected. It does not reach the differential output that the row judges.
+
+Pedestal testbench warm-up
+--------------------------
+
+The pedestal testbench starts from the active operating point and reads every cell twice, and
+the row takes the second read. The first reads differ from the second by 0.3 to 0.5 mV (standard
+deviation over the 30 samples of each cell at ss_cold, signoff run of 2026-12-20), so the first
+round is not settled. A scratch testbench with four rounds, run on 2026-12-20 for three mismatch
+samples at tt, moved each cell by up to 0.16 mV between the third and fourth rounds, and gave
+spreads of 0.34, 0.29 and 0.37 mV in the second round against 0.26, 0.16 and 0.19 mV in the
+fourth. The second round reads high by about 0.1 to 0.2 mV in those samples, against a limit of
+4 mV and a worst figure of 1.12 mV, so the testbench keeps its two rounds and its run time.
+
+Active power taken before the bias had settled
+----------------------------------------------
+
+The power testbench took its active power over the microsecond before PD rose again, from 2 to
+3 us, which lies inside the wake window while the LNA bias still slews down from VDD. In the
+signoff run of 2026-12-20 the supply power rose across that window from 287 to 296 uW at tt and
+from 244 to 269 uW at ss_cold, and the row read 291.5 uW at tt. PD now rises at 5.3 us, and the
+window is the microsecond after wake_n rises at 4.26 us, where the power repeats each frame to
+within 2 uW. The row reads 295.3 uW at tt (270.9 and 320.8 uW at ss_cold and ff_hot) in a
+``signoff sim`` run of the power testbench of the same day. The power-down current is still taken
+from 2 us after PD, now over 0.5 us instead of 1 us, which reads 0.090 uA at ss_cold against
+0.052 uA before because the leakage still decays there.

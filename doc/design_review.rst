@@ -183,8 +183,9 @@ names the run that will show them.
 Changes to the plan from simulation
 -----------------------------------
 
-Simulation of the first circuits showed five places where the plan could not stand as written.
-Each change keeps every limit of the specification, and the design notes give the failing run.
+Simulation of the first circuits showed five places where the plan could not stand as written,
+and the review of the first working channel added a sixth (W4). Each change keeps every limit of
+the specification, and the design notes give the failing run.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +216,7 @@ Each change keeps every limit of the specification, and the design notes give th
      - The kit's PMOS reaches gm/Id of about 15 at ff_hot, so 50 uA gives 0.77 mS at most.
      - Kept at 0.77 mS, because the noise row holds at ff_hot (10.7 uVrms against 14 in the
        signoff run of 2026-12-19).
+   * - LNA ports VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS
+     - ILNA and BIAS were joined by a one-square resistor inside the LNA (review row W4).
+     - The LNA has no ILNA pin. The bias mirror's ILNA output drives the BIAS net in the channel
+       top.

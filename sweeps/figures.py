@@ -59,9 +59,11 @@ def number(value):
 def grid(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
 
 
 def figure_tables(table):
@@ -96,7 +98,44 @@ def margin_table(out):
             margins.append(value - limit["min"])
         bounds = " to ".join(str(limit[key]) for key in ("min", "max") if key in limit)
         rows.append([entry["row"], entry["where"], number(value), bounds, number(min(margins)), entry["unit"]])
+    if not rows:
+        return
     print("rows\n\n" + grid(["row", "where", "value", "limit", "margin", "unit"], rows) + "\n")
+
+
+def row_matrix(outs):
+    """Each row's figure at each corner over all the folders, with the least margin to its limit.
+
+    A row over samples prints two figures (mean less and plus 3 sigma); the one nearer its limit
+    is kept. A later folder's figure replaces an earlier one's.
+    """
+    limits = {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
+    values = defaultdict(dict)
+    for out in outs:
+        path = os.path.join(out, "spec", "values.csv")
+        if not os.path.isfile(path):
+            continue
+        taken = defaultdict(dict)
+        for entry in csv.DictReader(open(path)):
+            corner = entry["where"].split(",")[0]
+            limit = limits[entry["row"]]
+            value = float(entry["value"])
+            margin = min(limit[key] - value if key == "max" else value - limit[key] for key in ("min", "max") if key in limit)
+            earlier = taken[entry["row"]].get(corner)
+            if earlier is None or margin < earlier[1]:
+                taken[entry["row"]][corner] = (value, margin)
+        for row, corners in taken.items():
+            values[row].update(corners)
+    if not values:
+        return
+    names = [name for name in limits if name in values]
+    corners = list(dict.fromkeys(corner for name in names for corner in values[name]))
+    rows = [[corner] + [number(values[name][corner][0]) if corner in values[name] else "" for name in names]
+            for corner in corners]
+    rows.append(["limit"] + [" to ".join(str(limits[name][key]) for key in ("min", "max") if key in limits[name])
+                             for name in names])
+    rows.append(["least margin"] + [number(min(margin for _, margin in values[name].values())) for name in names])
+    print("all rows\n\n" + grid(["corner"] + names, rows) + "\n")
 
 
 def main(outs):
@@ -107,6 +146,7 @@ def main(outs):
         print(f"== {out}\n")
         margin_table(out)
         figure_tables(runs(out))
+    row_matrix(outs)
     return 0
 
 

@@ -37,40 +37,60 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kutbeam.toml` of 2026-12-19, on the schematic
-(no block is drawn yet), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V,
--10 C, high resistor and capacitor values) and ff_hot (1.9 V, 85 C, low values). The run ended in
-`SIGNOFF OPEN`, because the rows of the model and of the sequencer's testbench and flow have no
-bench yet.
+Every figure below comes from `signoff run signoff/kutbeam.toml` in the CI run of 2026-12-20
+(`.ci/run` in a clean clone), on the schematic (no block is drawn yet), at the three corners of
+the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, high resistor and capacitor values) and
+ff_hot (1.9 V, 85 C, low values). The run ended in `SIGNOFF OPEN`, because the rows of the model
+and of the sequencer's testbench and flow have no bench yet. The planted fault
+(`tests/faults/lna_load_length.patch`, the signal half's load drawn at a tenth of its length) was
+caught by the lna_noise row at every corner.
 
 | row | limit | worst | at | range over corners | status |
 |---|---|---|---|---|---|
 | gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 22.33 dB | ss_cold | 18.77 to 22.33 dB | met on the schematic |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.69 uVrms | ff_hot | 7.98 to 10.69 uVrms | met on the schematic |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.19 ns | ff_hot | 0.14 to 0.19 ns | met on the schematic, not yet on the extracted core |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 1.20 mV | ss_cold | | met on the schematic, not yet on the extracted core |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.68 uVrms | ff_hot | 7.98 to 10.68 uVrms | met on the schematic |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.24 ns | tt | 0.14 to 0.24 ns | met on the schematic, not yet on the extracted core |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 1.12 mV | ss_cold | | met on the schematic, not yet on the extracted core |
 | wake, output 5 us after power-down release | at most 1 mV | 0.0033 mV | ss_cold | 0.00003 to 0.0033 mV | met on the schematic |
-| active_power | at most 600 uW | 291 uW | tt | | met on the schematic |
-| pd_current, CLK running | at most 2 uA | 0.083 uA | ff_hot | 0.009 to 0.083 uA | met on the schematic |
-| function_tt, code 3 delay | 158 to 162 ns | 160.09 ns | tt | | met on the schematic |
-| function, code 3 delay | 158 to 162 ns | 160.20 ns | ss_cold | 160.03 to 160.20 ns | met on the schematic |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -43.4 dBc | ss_cold | -46.6 to -43.4 dBc | met on the schematic |
+| active_power | at most 600 uW | 295 uW | tt | | met on the schematic |
+| pd_current, CLK running | at most 2 uA | 0.090 uA | ss_cold | 0.011 to 0.090 uA | met on the schematic |
+| function_tt, code 3 delay | 158 to 162 ns | 160.08 ns | tt | | met on the schematic |
+| function, code 3 delay | 158 to 162 ns | 160.20 ns | ss_cold | 160.08 to 160.20 ns | met on the schematic |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -42.9 dBc | ss_cold | -45.8 to -42.9 dBc | met on the schematic |
 | model_noise, channel_noise (stretch) | | | | | the model is not built yet |
 | seq_bench_failures, seq_reset_unknowns | | | | | the command bench is not built yet |
 | seq_violations, seq_setup_slack, seq_hold_slack | | | | | the flow is not run yet |
 
+The power rows count the VDD supply alone: the LNA, the bias mirror's outputs, the V/I converter
+and the phase driver. The sequencer sits on the chip's digital supply and is not counted. The
+10 uA reference into IBIAS comes from the bench's own supply and flows in power-down too. The
+power testbench prints it beside the rows, 17 to 19 uW while active and 10 uA in power-down
+(`ref_active_uw`, `ref_pd_ua`). Active power is taken over the microsecond after wake_n rises,
+and the power-down current from 2 us after PD, with CLK running throughout.
+
 The same run printed figures that no row judges. The old-sample echo of the codes testbench was
-0.017 to 0.039% of the main output. The 5 mV peak tone of the hd2 testbench gave -35.1 dBc of HD2
-at ss_cold and at most 0.035 dB of gain compression at any corner.
+0.027 to 0.039% of the main output. The 5 mV peak tone of the hd2 testbench gave -34.8 dBc of HD2
+at ss_cold and at most 0.017 dB of gain compression at any corner. The wake testbench's
+differential output moved by at most 0.0024 mV over the last microsecond of its record.
+
+`make crossed` of 2026-12-20 ran every testbench at seven crossed corners (sf cold and ff cold
+with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), and every
+row held at each of them. The tightest was the gain at ff_cold, 22.62 dB against 23.5 dB.
+doc/crossed_corners.rst records every figure with its margin.
 
 ## Use
 
     make sim     # the channel testbench at tt: a 6 MHz burst through the whole channel at code 3
-    make test    # measurement and sequencer tests, then signoff run signoff/kutbeam.toml, then signoff/pending
+    make test    # measurement and sequencer tests, signoff run of every configuration in signoff/, signoff/pending
 
 `make` builds the sequencer for ngspice's Icarus co-simulation. `make test` is what CI runs
 (`.ci/run`), and it prints signoff/pending, the list of every limit not yet met and every part not
-yet built.
+yet built. Two longer runs stay outside CI, and their results are recorded in doc/:
+
+    make crossed    # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
+    make wake-long  # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
+
+CI TIME
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and
@@ -85,6 +105,7 @@ list, which is the state of the work until that list is empty.
 | circuits/ | one SPICE subcircuit per block, and the channel top `kutbeam.spice` |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice testbenches and `measure.py`, which turns their records into figures |
-| tests/ | pytest tests of the measurement code, Icarus tests of the sequencer, and their inputs in tests/cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest tests of the measurement code, Icarus tests of the sequencer, their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | the configurations that CI runs, the locked limits and the pending list |
+| sweeps/ | configurations of the runs outside CI, and the scripts that tabulate their figures and the CPU time of a signoff run |
+| doc/ | design review, design notes and the crossed-corner record |
