@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while building the channel, with its cause and the fix that is now
-in the design. Figures name the testbench and corner that showed them. Every run here was made
-on 2026-12-19, and a scratch testbench is one that was not kept in the project.
+in the design, or a run outside CI that a decision rests on. Figures name the testbench and
+corner that showed them. The runs of the entries up to the pedestal accuracy were made on
+2026-12-19, the later ones on 2026-12-20, and a scratch testbench is one that was not kept in
+the project.
 
 PMOS-only wake switch never closed
 ----------------------------------
@@ -138,3 +140,76 @@ within 2 uW. The row reads 295.3 uW at tt (270.9 and 320.8 uW at ss_cold and ff_
 ``signoff sim`` run of the power testbench of the same day. The power-down current is still taken
 from 2 us after PD, now over 0.5 us instead of 1 us, which reads 0.090 uA at ss_cold against
 0.052 uA before because the leakage still decays there.
+
+Single-ended bus sampled on the clock edge
+------------------------------------------
+
+The wake figures sampled the differential bus 0.2 ns before each rising edge but the single-ended
+sides on the edge itself. The drift test on the recorded wake case caught it, because the last
+single-ended sample there fell on an edge after the last read and pulled the fitted drift. Both
+are now sampled at the same instant. The figures of each side (``busp_error_mv``, ``busp_v``)
+are printed only and judge no row.
+
+CPU budget
+----------
+
+Every ngspice run is single-threaded, and signoff runs as many at once as there are cores. The
+table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on
+8 cores (``.ci/run`` in a clean clone, 1009 s of wall time), as ``sweeps/cpu.py`` read it from the
+run's folders. ``.ci/run`` measured 107.6 CPU-minutes for the whole signoff run with GNU time,
+and the table adds up to 107.7.
+
+=========================  ======  =======  ======  ======================
+testbench                  tt      ss_cold  ff_hot  CPU-minutes, 3 corners
+=========================  ======  =======  ======  ======================
+channel                    3.72    3.42     3.61    10.8
+codes                      6.10    5.86     5.92    17.9
+hd2                        4.80    4.63     4.56    14.0
+lna_noise                  0.01    0.01     0.01    0.03
+pedestal, 30 samples       15.33   14.88    15.10   45.3
+power                      3.02    2.84     3.02    8.9
+wake                       3.74    3.44     3.64    10.8
+fault lna_load_length      0.02    0.01     0.02    0.05
+total                                               107.7
+=========================  ======  =======  ======  ======================
+
+The ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine, which is 15 to
+20 minutes of wall time on 8 cores and about an hour on 2. The same testbenches read 162
+CPU-minutes in a ``signoff run --only faults`` earlier the same day (which runs the whole
+specification once before its faults), with the wake testbench at 7.4 minutes a corner instead of
+3.7, so the machine's speed under full load varies by up to half from run to run. Even then 2
+cores finish well inside CI's 120 minutes. The drawn core, the model and the flow come on top of
+this, so every later testbench must be counted against the ceiling, and a fault must aim at a
+short testbench (the one planted now reruns lna_noise, a second a corner).
+
+Two testbenches changed length. The channel burst now starts at 4.4 us, just after wake_n rises,
+instead of 5.3 us, which shortens the run from 7.1 to 6.2 us. With seven runs at once its CPU
+time at tt went from 250 to 218 s, and the gain moved by 0.03 dB (``signoff sim`` runs of both
+versions, 2026-12-20). The power testbench grew from 6.0 to 7.8 us, because its active power
+must be taken after the wake window (entry above), at about 0.7 CPU-minutes a corner more. The
+hd2 testbench grew from 8.7 to 8.75 us with its tones after wake. The pedestal testbench is most
+of the budget, and its second round of reads can't be dropped (pedestal testbench warm-up,
+above).
+
+First circuit fault
+-------------------
+
+The planted fault must be a slip that a row catches, on a short testbench. Four slips in the LNA
+and the wake switch were run through the lna_noise testbench at the three locked corners
+(``signoff sim`` in scratch copies, 2026-12-20):
+
+=====================================================  ================================  ============
+slip                                                   lna_noise, tt / ss_cold / ff_hot  caught
+=====================================================  ================================  ============
+signal half's load at l=4.3 instead of 43              49.0 / 42.2 / 59.0 uVrms          every corner
+both loads at l=4.3                                    12.2 / 10.4 / 15.0 uVrms          ff_hot
+replica gate capacitor at m=1 instead of 4             8.9 / 7.8 / 10.6 uVrms            no
+wake switch gates on the wrong phase (closed when on)  11.4 / 10.0 / 13.7 uVrms          no
+=====================================================  ================================  ============
+
+The first is planted (``tests/faults/lna_load_length.patch``). With one load short the signal
+half's gain falls tenfold while the replica's noise keeps its full gain, so the input-referred
+noise rises about fivefold. Note that the last slip, a wake switch left closed in operation, passes
+the noise row with 0.3 uVrms to spare at ff_hot and moves the LNA gain by 0.1 dB, so no row of
+the channel catches it today. The sequencer's tests check the polarity of wake_n, not the
+switch's wiring.

@@ -90,10 +90,12 @@ yet built. Two longer runs stay outside CI, and their results are recorded in do
     make crossed    # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
     make wake-long  # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
 
-CI TIME
+`.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20
+in a clean clone took 1009 s on 8 cores, with 107.6 CPU-minutes of signoff against a ceiling of
+120. doc/design_notes.rst holds the CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
-Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and
+Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU time, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, which is the state of the work until that list is empty.
