@@ -7,7 +7,7 @@ VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VSRC src 0 0
 
-* The row needs 6.8 us; the long run outside CI sets stop past five time constants of the gate network.
+* The row needs 6.8 us. The long run outside CI sets stop past five gate-network time constants.
 .param stop=6.8u
 .save v(clk) v(pd) v(xdut.busp) v(xdut.busn)
 .tran 0.1n {stop} 0 2n

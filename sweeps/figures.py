@@ -82,71 +82,70 @@ def figure_tables(table):
         print(f"{bench}\n\n" + grid(["corner"] + names, rows) + "\n")
 
 
-def margin_table(out):
+def limits():
+    return {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
+
+
+def bounds(limit):
+    return " to ".join(str(limit[key]) for key in ("min", "max") if key in limit)
+
+
+def row_values(out, rows):
+    """(row, where, value, unit, margin to the limit) of each line of a run's values.csv."""
     path = os.path.join(out, "spec", "values.csv")
     if not os.path.isfile(path):
         return
-    limits = {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
-    rows = []
     for entry in csv.DictReader(open(path)):
-        limit = limits[entry["row"]]
+        limit = rows[entry["row"]]
         value = float(entry["value"])
-        margins = []
-        if "max" in limit:
-            margins.append(limit["max"] - value)
-        if "min" in limit:
-            margins.append(value - limit["min"])
-        bounds = " to ".join(str(limit[key]) for key in ("min", "max") if key in limit)
-        rows.append([entry["row"], entry["where"], number(value), bounds, number(min(margins)), entry["unit"]])
-    if not rows:
-        return
-    print("rows\n\n" + grid(["row", "where", "value", "limit", "margin", "unit"], rows) + "\n")
+        margin = min(limit[key] - value if key == "max" else value - limit[key] for key in ("min", "max") if key in limit)
+        yield entry["row"], entry["where"], value, entry["unit"], margin
 
 
-def row_matrix(outs):
+def margin_table(out, rows):
+    table = [[row, where, number(value), bounds(rows[row]), number(margin), unit]
+             for row, where, value, unit, margin in row_values(out, rows)]
+    if table:
+        print("rows\n\n" + grid(["row", "where", "value", "limit", "margin", "unit"], table) + "\n")
+
+
+def row_matrix(outs, rows):
     """Each row's figure at each corner over all the folders, with the least margin to its limit.
 
     A row over samples prints two figures (mean less and plus 3 sigma); the one nearer its limit
     is kept. A later folder's figure replaces an earlier one's.
     """
-    limits = {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
     values = defaultdict(dict)
     for out in outs:
-        path = os.path.join(out, "spec", "values.csv")
-        if not os.path.isfile(path):
-            continue
         taken = defaultdict(dict)
-        for entry in csv.DictReader(open(path)):
-            corner = entry["where"].split(",")[0]
-            limit = limits[entry["row"]]
-            value = float(entry["value"])
-            margin = min(limit[key] - value if key == "max" else value - limit[key] for key in ("min", "max") if key in limit)
-            earlier = taken[entry["row"]].get(corner)
+        for row, where, value, _, margin in row_values(out, rows):
+            corner = where.split(",")[0]
+            earlier = taken[row].get(corner)
             if earlier is None or margin < earlier[1]:
-                taken[entry["row"]][corner] = (value, margin)
+                taken[row][corner] = (value, margin)
         for row, corners in taken.items():
             values[row].update(corners)
     if not values:
         return
-    names = [name for name in limits if name in values]
+    names = [name for name in rows if name in values]
     corners = list(dict.fromkeys(corner for name in names for corner in values[name]))
-    rows = [[corner] + [number(values[name][corner][0]) if corner in values[name] else "" for name in names]
-            for corner in corners]
-    rows.append(["limit"] + [" to ".join(str(limits[name][key]) for key in ("min", "max") if key in limits[name])
-                             for name in names])
-    rows.append(["least margin"] + [number(min(margin for _, margin in values[name].values())) for name in names])
-    print("all rows\n\n" + grid(["corner"] + names, rows) + "\n")
+    table = [[corner] + [number(values[name][corner][0]) if corner in values[name] else "" for name in names]
+             for corner in corners]
+    table.append(["limit"] + [bounds(rows[name]) for name in names])
+    table.append(["least margin"] + [number(min(margin for _, margin in values[name].values())) for name in names])
+    print("all rows\n\n" + grid(["corner"] + names, table) + "\n")
 
 
 def main(outs):
     if not outs:
         print("usage: figures.py OUT [OUT ...] (folders of signoff sim --out)", file=sys.stderr)
         return 2
+    rows = limits()
     for out in outs:
         print(f"== {out}\n")
-        margin_table(out)
+        margin_table(out, rows)
         figure_tables(runs(out))
-    row_matrix(outs)
+    row_matrix(outs, rows)
     return 0
 
 
