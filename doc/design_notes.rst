@@ -177,8 +177,11 @@ The ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine, 
 20 minutes of wall time on 8 cores and about an hour on 2. The same testbenches read 162
 CPU-minutes in a ``signoff run --only faults`` earlier the same day (which runs the whole
 specification once before its faults), with the wake testbench at 7.4 minutes a corner instead of
-3.7, so the machine's speed under full load varies by up to half from run to run. Even then 2
-cores finish well inside CI's 120 minutes. The drawn core, the model and the flow come on top of
+3.7. A second clean-clone CI run on the final commit, later the same day, printed identical
+figures in 1550 s of wall time and 164.9 CPU-minutes. The machine's speed under full load
+therefore varies by up to half from run to run, and on a slow day the run is over its ceiling
+by that much. Even then 2 cores would need about 85 minutes, inside CI's 120 but not by much, so
+the next testbenches must bring time back as well as spend it. The drawn core, the model and the flow come on top of
 this, so every later testbench must be counted against the ceiling, and a fault must aim at a
 short testbench (the one planted now reruns lna_noise, a second a corner).
 

@@ -92,7 +92,9 @@ yet built. Two longer runs stay outside CI, and their results are recorded in do
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20
 in a clean clone took 1009 s on 8 cores, with 107.6 CPU-minutes of signoff against a ceiling of
-120. doc/design_notes.rst holds the CPU time of every testbench at every corner.
+120. A second clean-clone run of the same day on the final commit printed the same figures but
+took 1550 s and 164.9 CPU-minutes, because the machine's speed under full load varies from run to
+run. doc/design_notes.rst holds the CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU time, the SKY130 PDK under `$PDK_ROOT`, and
