@@ -29,7 +29,8 @@ XCORE OUTP OUTN BUSP BUSN WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD
 * output stage
 XVI VDD VSS BUSP BUSN IVI PD IOUTP IOUTN vi_converter
 
-* estimated wire loads
+* Estimated loads of the routes outside the core (input, bias line, LNA to core, core to V/I
+* converter, phase driver to core). The core's own wiring comes from its extraction.
 CWIRE_IN IN VSS 20f
 CWIRE_BIAS BIAS VSS 20f
 CWIRE_OUTP OUTP VSS 30f

@@ -216,3 +216,82 @@ noise rises about fivefold. Note that the last slip, a wake switch left closed i
 the noise row with 0.3 uVrms to spare at ff_hot and moves the LNA gain by 0.1 dB, so no row of
 the channel catches it today. The sequencer's tests check the polarity of wake_n, not the
 switch's wiring.
+
+Hold capacitor unit
+-------------------
+
+Each 250 fF capacitor is drawn as two units of cap_mim_m3_1. A unit of 7.74 um square gave
+124.5 fF at tt in an ``.ac`` run of one unit in plain ngspice (2026-12-20), because the perimeter
+term adds about 6 fF to the area term. The units are 7.76 um square, 125.1 fF each, in the
+schematic and in the layout.
+
+Tap strip contacts on one li area
+---------------------------------
+
+The first DRC of the drawn core failed along both substrate tap strips: Magic found 427 li
+spacing errors (li.3), 236 core li spacing errors (li.c2), 32 contact spacing errors (licon.2)
+and 102 diffusion spacing errors (diff/tap.3), and the KLayout deck agreed. The script painted
+the tap contact and the metal1 contact over the same area. Magic keeps one contact type at each
+place on the li plane, so the second paint cut the first into slivers. Each strip is now one li
+strip with the tap contacts in its lower band and the metal1 contacts in its upper band.
+
+Guard rings from the transistor generator
+-----------------------------------------
+
+The second DRC still failed with 17 contact spacing errors (licon.2) in Magic's rules and 74 in
+the KLayout deck, all next to the read tap strip. The kit's transistor generator draws a guard
+ring unless it is told not to, and the read switches' rings came within 0.1 um of the strip. The
+script now asks for no ring (``guard 0``), and the tap strip beside each switch row ties the
+switches' bodies to VSS. DRC and LVS passed from then on.
+
+P and N sides of the read bus unequal
+-------------------------------------
+
+The first clean extraction put a mean pedestal of -0.81 mV on all eight cells at tt, against
+-0.003 mV on the schematic (held testbench, ``signoff sim`` of 2026-12-20). The capacitance
+testbench found BUSN with 1.7 fF more to ground than BUSP (21.65 against 19.97 fF), and INN
+1.5 fF more than INP. Each N riser crossed the P line on its way to its own line, while the P
+riser stopped at the P line. A bus side with more capacitance takes a smaller share of the
+cell's charge, so the difference between the written level and the equalised bus appears as a
+differential offset, the same in every cell. Every riser now runs past the far line of its pair,
+so both sides carry the same wiring. The bus then read 35.63 and 35.65 fF, the mean pedestal
+-0.08 mV and the spread of the cells 0.18 mV (0.16 mV before). The mutual capacitance of the pair
+rose from 1.43 to 2.21 fF, which the 45 fF budget holds.
+
+Layout fault
+------------
+
+The core's own row judges the held pedestal of each cell against the mean of the eight, with
+nominal devices, on the extracted core. With the VSS line between BUSN and the clock channel left
+off (``tests/faults/missing_bus_shield.patch``), RD7 runs beside BUSN for about 90 um. In a
+scratch copy at tt, cell 7 then read 98.6 mV and the others 1.8 to 2.6 mV, a spread of 84 mV
+against the row's 0.5 mV (held testbench, 2026-12-20). BUSN also lost 6.4 fF to ground with its
+shield, which shifts the other cells. LVS does not see the slip, because the shield only joins
+VSS.
+
+The channel on the extracted core
+---------------------------------
+
+Three figures moved when the channel rows ran on the extracted core instead of the core's
+schematic (``make signoff`` and ``signoff sim --schematic`` of every testbench, 2026-12-20). Each
+row still holds.
+
+The pedestal spread fell. Over the 30 mismatch samples the mean spread went from 0.32 to 0.20 mV
+at tt and from 0.61 to 0.35 mV at ss_cold, and the row's figure from 1.14 to 0.72 mV. With nominal
+devices the two read about the same (0.23 and 0.21 mV at tt, 0.38 and 0.33 mV at ss_cold), so the
+part that mismatch adds has shrunk. The read bus now carries about 44 fF a side instead of about
+21, and the read switches' charge, the largest mismatch term, moves a heavier bus by less. That
+reason was not isolated in a run of its own.
+
+The wake error rose from 0.0033 to 0.068 mV at ss_cold. The samples after the 5 us mark, grouped
+by cell, show a steady pattern: one cell reads 0.066 mV below the settled mean and the others
+within 0.03 mV of it, with every group drifting by the same 0.003 mV. The drawn cells therefore
+differ by about 0.1 mV in their settled pedestal, which the schematic's identical cells could
+not show. The held_spread row of the core takes a larger figure (0.10 to 0.33 mV), because its
+testbench reads the cells while the channel still warms up from its operating point.
+
+The old-sample echo of the codes testbench rose from 0.03 to 0.04% to 0.23 to 0.26%. The hold
+nodes carry about 30 fF of wiring each (straps over the VSS sheet, and 3.5 fF between the two
+halves of a cell) and the write pair about 25 fF, so the write phase settles more slowly.
+The plan allows 1% of residue at ss_cold. delay_step rose from 0.23 to 0.34 ns at its worst
+corner, and the gain at ff_hot fell from 18.78 to 18.05 dB.

@@ -88,8 +88,8 @@ Review of the first working channel and of the core floorplan
 The first working channel was then read as netlists and run at its three corners and at five
 crossed corners (W rows). The core floorplan and the order of the remaining work went to one
 reviewer with the specification, the plan and the circuits, who worked by reading and arithmetic
-(L rows). The L rows fix the drawn core, which is not built yet, so for L3 to L5 the last column
-names the run that will show them.
+(L rows). The drawn core followed the L rows, and for L3 to L5 the last column names the signoff
+runs of 2026-12-20 (``make signoff``) that show them on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -162,14 +162,17 @@ names the run that will show them.
      - medium
      - Each cell is one column of four 125 fF units ordered P N N P, write switches above and
        read switches below, VSS between columns, a ring of dummies.
-     - ``delay_step`` on the extracted core, once the core is drawn (not run yet).
+     - ``delay_step`` on the extracted core: 0.27 to 0.34 ns at the three corners, against 0.14 to
+       0.23 ns on the schematic. The largest coupling between hold nodes of neighbouring cells
+       is 0.54 fF, 0.2% of a node (extracted netlist of delay_core).
    * - L4
      - A dummy left off or a cell drawn from another cell's units can't be caught by any check
        here.
      - medium
      - The layout fault will be a missing via on one unit or a strap to the wrong net (LVS), or a
        missing shield (the core's own held-pedestal row).
-     - The layout fault in signoff/delay_core.toml, once the core is drawn (not run yet).
+     - The missing shield is planted (``missing_bus_shield`` in signoff/delay_core.toml). The
+       core's row ``held_spread`` read 55 to 56 mV against 0.5 mV with it, at every corner.
    * - L5
      - An adjacent BUSP/BUSN pair counts its mutual capacitance twice in a charge-sharing read,
        about 52 fF a side against 45, which takes the gain at ff_hot from 18.8 to 17.6 dB.
@@ -177,8 +180,9 @@ names the run that will show them.
      - A VSS line between the nets of each pair, a budget of Cground + 2 Cmutual + devices of at
        most 45 fF a side, extracted totals printed, and the top's wire estimates kept for wiring
        between blocks.
-     - The extracted bus totals of delay_core and ``gain_6mhz`` at every corner on the extracted
-       core (not run yet).
+     - Row ``read_bus`` of delay_core, 30.3 to 31.3 fF a side in the core against its 32 fF share
+       (the V/I input adds 3.0 fF and the route estimate 10 fF, 44.3 fF at most), and
+       ``gain_6mhz`` on the extracted core, 18.05 dB at ff_hot against 16.5.
 
 Changes to the plan from simulation
 -----------------------------------

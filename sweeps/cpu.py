@@ -15,9 +15,12 @@ RUN = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
 
 
 def seconds(folder):
+    """A deck's run starts when signoff writes run.sp, a command's when it writes header.spice."""
     deck = os.path.join(folder, "run.sp")
-    logs = [os.path.join(folder, name) for name in ("run.log", "post.log")]
-    logs = [path for path in logs if os.path.isfile(path)]
+    logs = ("run.log", "post.log")
+    if not os.path.isfile(deck):
+        deck, logs = os.path.join(folder, "header.spice"), ("command.log",)
+    logs = [path for path in (os.path.join(folder, name) for name in logs) if os.path.isfile(path)]
     if not os.path.isfile(deck) or not logs:
         raise SystemExit(f"cpu.py: {folder} has no deck or no log")
     return max(os.path.getmtime(path) for path in logs) - os.path.getmtime(deck)

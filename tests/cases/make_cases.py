@@ -238,6 +238,22 @@ def hd2_case(name, tones):
     write(name, columns)
 
 
+def core_caps_case(name):
+    """A delay_core netlist with round capacitances: the hold node of cell 5, side N, is 3 fF low."""
+    lines = ["* delay_core wiring with known capacitance, written by tests/cases/make_cases.py",
+             ".subckt delay_core INP INN BUSP BUSN WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ VSS",
+             "X0 xc0_capp VSS sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76",
+             "C1 BUSP VSS 20f", "C2 BUSN VSS 21e-15", "C3 BUSP BUSN 2f", "C4 BUSP RD3 0.5f",
+             "C5 INP VSS 18f", "C6 INN VSS 18.5f", "C7 INN INP 1f"]
+    for cell in range(8):
+        for half, value in (("p", 30.0), ("n", 29.5)):
+            value = 27.0 if (cell, half) == (5, "n") else value
+            lines.append(f"C{len(lines)} xc{cell}_cap{half} VSS {value}f")
+    lines += [f"C{len(lines)} xc2_capn xc3_capp 0.5f", ".ends delay_core", ""]
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write("\n".join(lines))
+
+
 def main():
     channel_case("channel_code3.txt", 3)
     channel_case("channel_code2.txt", 2)
@@ -251,6 +267,7 @@ def main():
     power_case("power.txt")
     noise_cases()
     hd2_case("hd2.txt", [(2e-3, 10.0, 0.01), (5e-3, 9.5, 0.01)])
+    core_caps_case("core_caps.spice")
 
 
 if __name__ == "__main__":
