@@ -161,6 +161,34 @@ hline [lindex $read_lines 3] [expr {$first_centre - 2.0}] $right
 port_label BUSP m2 [expr {$right - 0.4}] [lindex $read_lines 1] $right [lindex $read_lines 1]
 port_label BUSN m2 [expr {$right - 0.4}] [lindex $read_lines 3] $right [lindex $read_lines 3]
 
+# One switch row of a column: two switches mirrored about the column centre with their CAP side
+# outside and their signal side inside, gates joined on metal2 and dropped to the clock line on
+# metal3. pad gives the gate contact's metal1 extension, below and above, from the switch origin.
+proc switch_pair {fet prefix cell centre straps y gate pad lines clock} {
+    global left
+    set far [lindex $lines 3]
+    foreach half {p n} side {-1 1} strap $straps signal {1 3} {
+        set x [expr {$centre + $side * 2.6}]
+        place $fet x$prefix$cell$half $x $y
+        stack $strap $y 1 4
+        rect m1 [expr {min($strap, $x + $side * 0.22)}] [expr {$y - 0.2}] [expr {max($strap, $x + $side * 0.22)}] [expr {$y + 0.2}]
+        # Both risers run past the far line, so P and N see the same wiring.
+        set riser [expr {$centre + $side * 1.75}]
+        rect m1 [expr {min($riser, $x - $side * 0.22)}] [expr {$y - 0.2}] [expr {max($riser, $x - $side * 0.22)}] [expr {$y + 0.2}]
+        rect m1 [expr {$riser - 0.15}] [expr {min($y, $far) - 0.2}] [expr {$riser + 0.15}] [expr {max($y, $far) + 0.2}]
+        stack $riser [lindex $lines $signal] 1 2 0.13
+        rect m1 [expr {$x - 0.25}] [expr {$y + [lindex $pad 0]}] [expr {$x + 0.25}] [expr {$y + [lindex $pad 1]}]
+        rect via1 [expr {$x - 0.13}] [expr {$gate - 0.13}] [expr {$x + 0.13}] [expr {$gate + 0.13}]
+    }
+    rect m2 [expr {$centre - 2.95}] [expr {$gate - 0.25}] [expr {$centre + 2.95}] [expr {$gate + 0.25}]
+    set line [lindex $lines [expr {12 - $cell}]]
+    stack $centre $gate 2 3 0.14
+    rect m3 [expr {$centre - 0.2}] [expr {min($gate, $line)}] [expr {$centre + 0.2}] [expr {max($gate, $line)}]
+    stack $centre $line 2 3 0.14
+    hline $line $left [expr {$centre + 0.3}]
+    port_label $clock$cell m2 $left $line [expr {$left + 0.4}] $line
+}
+
 # one column a cell
 for {set cell 0} {$cell < $cells} {incr cell} {
     set column [expr {$cell + 1}]
@@ -181,50 +209,8 @@ for {set cell 0} {$cell < $cells} {incr cell} {
         rect m4 [expr {$x0 + 2.85}] [expr {$y - 1.0}] [expr {$strap_n + 0.2}] [expr {$y + 1.0}]
     }
 
-    # write switches, mirrored about the column centre: CAP outside, INP/INN inside
-    foreach half {p n} side {-1 1} strap [list $strap_p $strap_n] signal {1 3} {
-        set x [expr {$centre + $side * 2.6}]
-        place $write_fet xw${cell}$half $x $write_y
-        stack $strap $write_y 1 4
-        rect m1 [expr {min($strap, $x + $side * 0.22)}] [expr {$write_y - 0.2}] [expr {max($strap, $x + $side * 0.22)}] [expr {$write_y + 0.2}]
-        set riser [expr {$centre + $side * 1.75}]
-        rect m1 [expr {min($riser, $x - $side * 0.22)}] [expr {$write_y - 0.2}] [expr {max($riser, $x - $side * 0.22)}] [expr {$write_y + 0.2}]
-        # Both risers run past the far line, so P and N see the same wiring.
-        set line [lindex $write_lines $signal]
-        rect m1 [expr {$riser - 0.15}] [expr {$write_y - 0.2}] [expr {$riser + 0.15}] [expr {[lindex $write_lines 3] + 0.2}]
-        stack $riser $line 1 2 0.13
-        rect m1 [expr {$x - 0.25}] [expr {$write_y + 1.505}] [expr {$x + 0.25}] [expr {$write_y + 2.05}]
-        rect via1 [expr {$x - 0.13}] [expr {$write_gate - 0.13}] [expr {$x + 0.13}] [expr {$write_gate + 0.13}]
-    }
-    rect m2 [expr {$centre - 2.95}] [expr {$write_gate - 0.25}] [expr {$centre + 2.95}] [expr {$write_gate + 0.25}]
-    set line [lindex $write_lines [expr {12 - $cell}]]
-    stack $centre $write_gate 2 3 0.14
-    rect m3 [expr {$centre - 0.2}] $write_gate [expr {$centre + 0.2}] $line
-    stack $centre $line 2 3 0.14
-    hline $line $left [expr {$centre + 0.3}]
-    port_label WR$cell m2 $left $line [expr {$left + 0.4}] $line
-
-    # read switches, the same way below the column
-    foreach half {p n} side {-1 1} strap [list $strap_p $strap_n] signal {1 3} {
-        set x [expr {$centre + $side * 2.6}]
-        place $read_fet xr${cell}$half $x $read_y
-        stack $strap $read_y 1 4
-        rect m1 [expr {min($strap, $x + $side * 0.22)}] [expr {$read_y - 0.2}] [expr {max($strap, $x + $side * 0.22)}] [expr {$read_y + 0.2}]
-        set riser [expr {$centre + $side * 1.75}]
-        rect m1 [expr {min($riser, $x - $side * 0.22)}] [expr {$read_y - 0.2}] [expr {max($riser, $x - $side * 0.22)}] [expr {$read_y + 0.2}]
-        set line [lindex $read_lines $signal]
-        rect m1 [expr {$riser - 0.15}] [expr {[lindex $read_lines 3] - 0.2}] [expr {$riser + 0.15}] [expr {$read_y + 0.2}]
-        stack $riser $line 1 2 0.13
-        rect m1 [expr {$x - 0.25}] [expr {$read_y - 1.08}] [expr {$x + 0.25}] [expr {$read_y - 0.505}]
-        rect via1 [expr {$x - 0.13}] [expr {$read_gate - 0.13}] [expr {$x + 0.13}] [expr {$read_gate + 0.13}]
-    }
-    rect m2 [expr {$centre - 2.95}] [expr {$read_gate - 0.25}] [expr {$centre + 2.95}] [expr {$read_gate + 0.25}]
-    set line [lindex $read_lines [expr {12 - $cell}]]
-    stack $centre $read_gate 2 3 0.14
-    rect m3 [expr {$centre - 0.2}] $line [expr {$centre + 0.2}] $read_gate
-    stack $centre $line 2 3 0.14
-    hline $line $left [expr {$centre + 0.3}]
-    port_label RD$cell m2 $left $line [expr {$left + 0.4}] $line
+    switch_pair $write_fet w $cell $centre [list $strap_p $strap_n] $write_y $write_gate {1.505 2.05} $write_lines WR
+    switch_pair $read_fet r $cell $centre [list $strap_p $strap_n] $read_y $read_gate {-1.08 -0.505} $read_lines RD
 }
 
 # bus equalize switch beyond the last cell, on the read bus

@@ -89,7 +89,9 @@ wiring). `held_spread` runs the channel's pedestal testbench once at each corner
 devices and the extracted core, and holds the spread of the eight cells' pedestals to 0.5 mV.
 What spread remains comes from the drawn core and from the testbench's warm-up, because the other
 blocks are the same for all cells. Its planted fault leaves off the VSS line between BUSN and
-the clock channel (`tests/faults/missing_bus_shield.patch`).
+the clock channel (`tests/faults/missing_bus_shield.patch`). signoff runs no antenna or density
+rules on the core. Magic's `antennacheck`, run by hand on the GDS on 2026-12-20, reported no
+violation.
 
 ## Results
 
@@ -147,9 +149,9 @@ wake testbench's differential output moved by at most 0.0031 mV over the last mi
 record.
 
 `make crossed` of 2026-12-20 ran every testbench at seven crossed corners (sf cold and ff cold
-with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), and every
-row held at each of them. The tightest was the gain at ff_cold, 22.62 dB against 23.5 dB.
-doc/crossed_corners.rst records every figure with its margin.
+with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), with the
+extracted core, and every row held at each of them. The tightest was the gain at ss_hot_1v7,
+17.63 dB against 16.5 dB. doc/crossed_corners.rst records every figure with its margin.
 
 ## Use
 
