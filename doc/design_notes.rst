@@ -154,36 +154,38 @@ CPU budget
 ----------
 
 Every ngspice run is single-threaded, and signoff runs as many at once as there are cores. The
-table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on
-8 cores (``.ci/run`` in a clean clone, 1009 s of wall time), as ``sweeps/cpu.py`` read it from the
-run's folders. ``.ci/run`` measured 107.6 CPU-minutes for the whole signoff run with GNU time,
-and the table adds up to 107.7.
+table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on the
+commit that first ran the channel on the extracted core (``.ci/run`` in a clean clone, 8 cores,
+907 s of wall time), as ``sweeps/cpu.py`` read it from the run's folders. ``.ci/run`` measured
+89.8 CPU-minutes for both signoff runs with GNU time (87.1 for kutbeam, 2.7 for delay_core), and
+the table adds up to 89.7. The core's DRC, LVS and extraction took about 10 s more.
 
-=========================  ======  =======  ======  ======================
-testbench                  tt      ss_cold  ff_hot  CPU-minutes, 3 corners
-=========================  ======  =======  ======  ======================
-channel                    3.72    3.42     3.61    10.8
-codes                      6.10    5.86     5.92    17.9
-hd2                        4.80    4.63     4.56    14.0
-lna_noise                  0.01    0.01     0.01    0.03
-pedestal, 30 samples       15.33   14.88    15.10   45.3
-power                      3.02    2.84     3.02    8.9
-wake                       3.74    3.44     3.64    10.8
-fault lna_load_length      0.02    0.01     0.02    0.05
-total                                               107.7
-=========================  ======  =======  ======  ======================
+=================================  ======  =======  ======  ======================
+testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
+=================================  ======  =======  ======  ======================
+channel                            2.61    2.65     2.48    7.7
+codes                              5.01    5.01     4.92    14.9
+hd2                                4.18    4.03     4.37    12.6
+lna_noise                          0.01    0.01     0.01    0.03
+pedestal, 30 samples               12.49   12.13    10.32   34.9
+power                              2.63    2.48     2.53    7.6
+wake                               3.06    3.13     3.10    9.3
+fault lna_load_length              0.01    0.01     0.01    0.03
+delay_core: held                   0.38    0.40     0.38    1.2
+delay_core: core_caps              0.01    0.01     0.01    0.03
+delay_core: fault missing shield   0.42    0.43     0.44    1.3
+total                                                       89.7
+=================================  ======  =======  ======  ======================
 
-The ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine, which is 15 to
-20 minutes of wall time on 8 cores and about an hour on 2. The same testbenches read 162
-CPU-minutes in a ``signoff run --only faults`` earlier the same day (which runs the whole
-specification once before its faults), with the wake testbench at 7.4 minutes a corner instead of
-3.7. A second clean-clone CI run on the final commit, later the same day, printed identical
-figures in 1550 s of wall time and 164.9 CPU-minutes. The machine's speed under full load
-therefore varies by up to half from run to run, and on a slow day the run is over its ceiling
-by that much. Even then 2 cores would need about 85 minutes, inside CI's 120 but not by much, so
-the next testbenches must bring time back as well as spend it. The drawn core, the model and the flow come on top of
-this, so every later testbench must be counted against the ceiling, and a fault must aim at a
-short testbench (the one planted now reruns lna_noise, a second a corner).
+The extracted core adds no time that these runs can resolve. The channel and codes testbenches
+took 29.1 CPU-minutes on it in a scratch run with six at once, against 28.7 on the schematic core
+in the CI run before it, while the machine's speed under full load varies by up to half from run
+to run (the schematic core's testbenches read 107.6 and 164.9 CPU-minutes in two clean-clone runs
+of one day, against 87.2 here). The ceiling for a whole signoff run is 120 CPU-minutes on this
+kind of machine, which is 15 to 20 minutes of wall time on 8 cores and about an hour on 2. The model and the
+flow come on top of this, so every later testbench must be counted against the ceiling, and a
+fault must aim at a short testbench (the two planted now rerun lna_noise, a second a corner, and
+the core's held testbench, half a minute a corner).
 
 Two testbenches changed length. The channel burst now starts at 4.4 us, just after wake_n rises,
 instead of 5.3 us, which shortens the run from 7.1 to 6.2 us. With seven runs at once its CPU
@@ -258,6 +260,18 @@ so both sides carry the same wiring. The bus then read 35.63 and 35.65 fF, the m
 -0.08 mV and the spread of the cells 0.18 mV (0.16 mV before). The mutual capacitance of the pair
 rose from 1.43 to 2.21 fF, which the 45 fF budget holds.
 
+Read bus over its budget
+------------------------
+
+With the pairs on the clock channel's 0.7 um pitch and 0.4 um wide signal lines, the core's read
+bus read 35.6 fF a side at tt (capacitance testbench, 2026-12-20). The V/I converter's input adds
+3.0 fF (a scratch ``.ac`` run of the converter at tt) and the channel top's route estimate
+10 fF, so the whole bus came to about 49 fF against the plan's 45. Most of the excess was the
+coupling of each signal line to its two shields 0.4 um away, which counts as ground. The pairs
+now sit on a 1.4 um pitch with 0.3 um lines, and the core's part fell to 30.8 fF at tt and
+31.3 fF at ss_cold, so the whole bus is about 44 fF. The row ``read_bus`` holds the core to
+its 32 fF share.
+
 Layout fault
 ------------
 
@@ -280,8 +294,9 @@ The pedestal spread fell. Over the 30 mismatch samples the mean spread went from
 at tt and from 0.61 to 0.35 mV at ss_cold, and the row's figure from 1.14 to 0.72 mV. With nominal
 devices the two read about the same (0.23 and 0.21 mV at tt, 0.38 and 0.33 mV at ss_cold), so the
 part that mismatch adds has shrunk. The read bus now carries about 44 fF a side instead of about
-21, and the read switches' charge, the largest mismatch term, moves a heavier bus by less. That
-reason was not isolated in a run of its own.
+21 (switches, V/I input and route estimate, by arithmetic), so the charge that each read switch
+leaves on it moves it by less. We expect that to be the main reason, but it was not isolated in a
+run of its own.
 
 The wake error rose from 0.0033 to 0.068 mV at ss_cold. The samples after the 5 us mark, grouped
 by cell, show a steady pattern: one cell reads 0.066 mV below the settled mean and the others

@@ -181,7 +181,7 @@ runs of 2026-12-20 (``make signoff``) that show them on the extracted core.
        most 45 fF a side, extracted totals printed, and the top's wire estimates kept for wiring
        between blocks.
      - Row ``read_bus`` of delay_core, 30.3 to 31.3 fF a side in the core against its 32 fF share
-       (the V/I input adds 3.0 fF and the route estimate 10 fF, 44.3 fF at most), and
+       (with the V/I input, 3.0 fF at tt, and the route estimate of 10 fF, about 44 fF), and
        ``gain_6mhz`` on the extracted core, 18.05 dB at ff_hot against 16.5.
 
 Changes to the plan from simulation

@@ -168,10 +168,10 @@ yet built. Two longer runs stay outside CI, and their results are recorded in do
     make wake-long  # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20
-in a clean clone took 1009 s on 8 cores, with 107.6 CPU-minutes of signoff against a ceiling of
-120. A second clean-clone run of the same day on the final commit printed the same figures but
-took 1550 s and 164.9 CPU-minutes, because the machine's speed under full load varies from run to
-run. doc/design_notes.rst holds the CPU time of every testbench at every corner.
+in a clean clone took 907 s on 8 cores, with 89.8 CPU-minutes of signoff (87.1 for the channel,
+2.7 for the core) against a ceiling of 120. The machine's speed under full load varies by up to
+half from run to run, so the same run can take half as long again. doc/design_notes.rst holds the
+CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and
