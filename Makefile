@@ -35,7 +35,6 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 layout: $(BUILD)/layout/delay_core.gds
 
 $(BUILD)/layout/delay_core.gds: layout/delay_core.tcl
-	mkdir -p $(dir $@)
 	LAYOUT_OUT=$(BUILD)/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/delay_core.tcl </dev/null
 
 plots: $(BUILD)/layout/delay_core.gds

@@ -10,6 +10,7 @@ from pathlib import Path
 FREQUENCY = 1e6
 CELLS = 8
 PAIRS = {"bus": ("BUSP", "BUSN"), "write": ("INP", "INN")}
+CLOCKS = [*(f"wr{cell}" for cell in range(CELLS)), *(f"rd{cell}" for cell in range(CELLS)), "eq"]
 
 
 class NetlistError(Exception):
@@ -70,9 +71,8 @@ def wiring_figures(capacitors, ground="VSS"):
 def ac_deck(header, netlist, vdd):
     """Every switch off and the bus driven in antiphase, so each side reads Cground + 2 Cmutual +
     devices, as a charge-sharing read sees it. The second run drives BUSP alone."""
-    ports = " ".join(["inp", "inn", "busp", "busn", *(f"wr{cell}" for cell in range(CELLS)),
-                      *(f"rd{cell}" for cell in range(CELLS)), "eq", "0"])
-    clocks = "\n".join(f"V{name} {name} 0 0" for name in [*(f"wr{cell}" for cell in range(CELLS)), *(f"rd{cell}" for cell in range(CELLS)), "eq"])
+    ports = " ".join(["inp", "inn", "busp", "busn", *CLOCKS, "0"])
+    clocks = "\n".join(f"V{name} {name} 0 0" for name in CLOCKS)
     return f"""* delay_core bus capacitance, switches off
 .include {header}
 .include {netlist}

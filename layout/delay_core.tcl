@@ -111,9 +111,8 @@ set read_tap [expr {$array_bottom - 1.4}]
 set read_y [expr {$read_tap - 1.6}]             ;# read switch origin
 set read_gate [expr {$read_y - 0.81}]
 
-# substrate taps along both switch rows
-# Contacts down to the tap and up to metal1 sit in two bands of one li strip, because Magic
-# keeps a single contact type at each place on the li plane.
+# Substrate taps along both switch rows. Contacts down to the tap and up to metal1 sit in two
+# bands of one li strip, because Magic keeps a single contact type at each place on the li plane.
 foreach y [list $tap_top $read_tap] {
     rect psd -6.8 [expr {$y - 0.45}] [expr {$right - 1.5}] [expr {$y + 0.45}]
     rect li -6.8 [expr {$y - 0.4}] [expr {$right - 1.5}] [expr {$y + 0.4}]
@@ -161,32 +160,40 @@ hline [lindex $read_lines 3] [expr {$first_centre - 2.0}] $right
 port_label BUSP m2 [expr {$right - 0.4}] [lindex $read_lines 1] $right [lindex $read_lines 1]
 port_label BUSN m2 [expr {$right - 0.4}] [lindex $read_lines 3] $right [lindex $read_lines 3]
 
+# Signal riser from a switch terminal (tab) to its line. Both risers of a pair run past the far
+# line, so P and N see the same wiring.
+proc riser {x tab y lines signal} {
+    set far [lindex $lines 3]
+    rect m1 [expr {min($x, $tab)}] [expr {$y - 0.2}] [expr {max($x, $tab)}] [expr {$y + 0.2}]
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $far) - 0.2}] [expr {$x + 0.15}] [expr {max($y, $far) + 0.2}]
+    stack $x [lindex $lines $signal] 1 2 0.13
+}
+
+# Clock drop from a gate's metal2 at (x, gate) to its line on metal3, and the line to the port.
+proc clock_drop {x gate line name} {
+    global left
+    stack $x $gate 2 3 0.14
+    rect m3 [expr {$x - 0.2}] [expr {min($gate, $line)}] [expr {$x + 0.2}] [expr {max($gate, $line)}]
+    stack $x $line 2 3 0.14
+    hline $line $left [expr {$x + 0.3}]
+    port_label $name m2 $left $line [expr {$left + 0.4}] $line
+}
+
 # One switch row of a column: two switches mirrored about the column centre with their CAP side
 # outside and their signal side inside, gates joined on metal2 and dropped to the clock line on
 # metal3. pad gives the gate contact's metal1 extension, below and above, from the switch origin.
 proc switch_pair {fet prefix cell centre straps y gate pad lines clock} {
-    global left
-    set far [lindex $lines 3]
     foreach half {p n} side {-1 1} strap $straps signal {1 3} {
         set x [expr {$centre + $side * 2.6}]
         place $fet x$prefix$cell$half $x $y
         stack $strap $y 1 4
         rect m1 [expr {min($strap, $x + $side * 0.22)}] [expr {$y - 0.2}] [expr {max($strap, $x + $side * 0.22)}] [expr {$y + 0.2}]
-        # Both risers run past the far line, so P and N see the same wiring.
-        set riser [expr {$centre + $side * 1.75}]
-        rect m1 [expr {min($riser, $x - $side * 0.22)}] [expr {$y - 0.2}] [expr {max($riser, $x - $side * 0.22)}] [expr {$y + 0.2}]
-        rect m1 [expr {$riser - 0.15}] [expr {min($y, $far) - 0.2}] [expr {$riser + 0.15}] [expr {max($y, $far) + 0.2}]
-        stack $riser [lindex $lines $signal] 1 2 0.13
+        riser [expr {$centre + $side * 1.75}] [expr {$x - $side * 0.22}] $y $lines $signal
         rect m1 [expr {$x - 0.25}] [expr {$y + [lindex $pad 0]}] [expr {$x + 0.25}] [expr {$y + [lindex $pad 1]}]
         rect via1 [expr {$x - 0.13}] [expr {$gate - 0.13}] [expr {$x + 0.13}] [expr {$gate + 0.13}]
     }
     rect m2 [expr {$centre - 2.95}] [expr {$gate - 0.25}] [expr {$centre + 2.95}] [expr {$gate + 0.25}]
-    set line [lindex $lines [expr {12 - $cell}]]
-    stack $centre $gate 2 3 0.14
-    rect m3 [expr {$centre - 0.2}] [expr {min($gate, $line)}] [expr {$centre + 0.2}] [expr {max($gate, $line)}]
-    stack $centre $line 2 3 0.14
-    hline $line $left [expr {$centre + 0.3}]
-    port_label $clock$cell m2 $left $line [expr {$left + 0.4}] $line
+    clock_drop $centre $gate [lindex $lines [expr {12 - $cell}]] $clock$cell
 }
 
 # one column a cell
@@ -217,18 +224,10 @@ for {set cell 0} {$cell < $cells} {incr cell} {
 set centre [centre [expr {$columns - 1}]]
 place $read_fet xeq $centre $read_y
 foreach side {-1 1} signal {1 3} {
-    set riser [expr {$centre + $side * 0.75}]
-    rect m1 [expr {min($riser, $centre + $side * 0.22)}] [expr {$read_y - 0.2}] [expr {max($riser, $centre + $side * 0.22)}] [expr {$read_y + 0.2}]
-    set line [lindex $read_lines $signal]
-    rect m1 [expr {$riser - 0.15}] [expr {[lindex $read_lines 3] - 0.2}] [expr {$riser + 0.15}] [expr {$read_y + 0.2}]
-    stack $riser $line 1 2 0.13
+    riser [expr {$centre + $side * 0.75}] [expr {$centre + $side * 0.22}] $read_y $read_lines $signal
 }
-set line [lindex $read_lines 13]
-stack $centre $read_gate 1 3 0.14
-rect m3 [expr {$centre - 0.2}] $line [expr {$centre + 0.2}] $read_gate
-stack $centre $line 2 3 0.14
-hline $line $left [expr {$centre + 0.3}]
-port_label EQ m2 $left $line [expr {$left + 0.4}] $line
+stack $centre $read_gate 1 2 0.14
+clock_drop $centre $read_gate [lindex $read_lines 13] EQ
 
 # VSS rails on metal3 at both ends, joining the sheet, the shields and the taps
 set bottom [expr {[lindex $read_lines end] - 0.5}]
