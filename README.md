@@ -169,7 +169,9 @@ yet built. Two longer runs stay outside CI, and their results are recorded in do
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20
 in a clean clone took 907 s on 8 cores, with 89.8 CPU-minutes of signoff (87.1 for the channel,
-2.7 for the core) against a ceiling of 120. The machine's speed under full load varies by up to
+2.7 for the core) against a ceiling of 120. A second clean-clone run the same day, on the commit
+that folded the core script's riser and clock-drop code into procedures (same GDS), printed the
+same figures in 1044 s and 101.3 CPU-minutes. The machine's speed under full load varies by up to
 half from run to run, so the same run can take half as long again. doc/design_notes.rst holds the
 CPU time of every testbench at every corner.
 
