@@ -59,6 +59,32 @@ gain everywhere, so the largest gain, at ff_cold, fell from 22.62 dB on the core
 10.69 uVrms at ff_hot. The pedestal spread is largest at ff_cold and sf_cold, 0.55 and 0.52 mV
 with 10 samples.
 
+The model
+---------
+
+The model's testbench came later and was run alone at the seven crossings
+(``signoff sim sweeps/crossed.toml model``, 2026-12-20, now part of ``make crossed``). Its
+agreement row and the gate network row held everywhere, and the stretch row channel_noise was
+missed everywhere, as at the locked corners (design notes, channel noise estimate).
+
+.. code-block:: text
+
+   ============  ===========  =============  ==========
+   corner        model_noise  channel_noise  gate_noise
+   ============  ===========  =============  ==========
+   sf_cold       0.3998       21.46          1.338
+   ff_cold       0.3986       20.53          1.298
+   ff_hot_1v7    0.3138       35.09          2.512
+   ss_hot_1v7    0.304        36.16          2.621
+   ss_hot_1v9    0.2961       35.5           2.604
+   fs_hot_1v7    0.3126       35.69          2.566
+   fs_hot_1v9    0.3049       36.06          2.548
+   limit         1.0          20             30
+   least margin  0.6002       -16.16         27.38
+   ============  ===========  =============  ==========
+
+The units are dB, uVrms and uV^2.
+
 Figures that no row judges
 --------------------------
 

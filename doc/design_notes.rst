@@ -310,3 +310,81 @@ nodes carry about 30 fF of wiring each (straps over the VSS sheet, and 3.5 fF be
 halves of a cell) and the write pair about 25 fF, so the write phase settles more slowly.
 The plan allows 1% of residue at ss_cold. delay_step rose from 0.23 to 0.34 ns at its worst
 corner, and the gain at ff_hot fell from 18.78 to 18.05 dB.
+
+Model of errors and noise
+-------------------------
+
+The model (``model/kutbeam_model.py``) takes every parameter from block testbenches that
+``benches/model_bench.py`` runs at the same corner, and it compares its in-band LNA noise with a
+transistor ``.noise`` run of the same LNA, load and bias, referred to the IN pin as the
+``lna_noise`` row does. Four things had to be put right before the two agreed, all found with
+``signoff sim`` runs of the model testbench at tt on 2026-12-20.
+
+- The first deck wired the delay core to nets of its own instead of OUTP and OUTN, so the LNA ran
+  without its write-side load. The transistor figure then read 9.02 uVrms against 9.04 in the
+  ``lna_noise`` testbench, and the LNA's load capacitance came out at 254 fF instead of about
+  600 fF. The deck now names the LNA's outputs.
+- The load resistance for the gain was first taken as V/I of the load resistor. The small-signal
+  output resistance now comes from a current stepped both ways about the operating point, and the
+  bias resistors from the same kind of step into each gate. A one-sided step of 5 mV at the gate
+  read gm 4% low, because the PMOS's gm changes by that much over the step.
+- The load capacitance is measured with the gate held by a bench capacitor of 1 F, so that it
+  carries no Miller part.
+- With the gate on the transducer instead of an ideal source, the gate-drain overlap feeds the
+  drain's noise back to the gate. This lowers the drain noise referred to the IN pin by about
+  0.4 dB, and the model first missed it (0.75 dB above the transistors). It now solves the drain
+  and gate nodes together for each noise current.
+
+The model still reads 0.30 to 0.40 dB above the transistors at the three locked corners and at
+the seven crossed corners (``make crossed`` for the model testbench, 2026-12-20). The
+channel noise of the kit's PMOS, taken in a single-device ``.noise`` run at the LNA's bias, is
+4kT (2/3) gm at tt, while the charge-sheet factor that the model takes from the inversion level
+(gm/Id of 17, slope factor 1.28 from gmbs/gm, so q_s = 0.75 and n gamma = 0.73) is 10% higher.
+We keep the physical formula rather than fit it to the kit, so that the comparison can still
+fail.
+
+Channel noise estimate above the stretch row
+--------------------------------------------
+
+The model's total channel noise is 21.4 uVrms at ss_cold, 26.9 at tt and 34.6 at ff_hot against
+the stretch row's 20 (``signoff sim`` of the model testbench, 2026-12-20), and 20.5 to 36.2 at
+the crossed corners. Two terms make it up, in about equal parts:
+
+- The LNA's output noise runs past its output pole near 17 to 19 MHz (14 to 16 kOhm on about
+  600 fF), and the write sampling folds all of
+  it into the 12.5 MHz Nyquist band, which raises the in-band LNA noise from 9.0 to 15.5 uVrms at
+  tt.
+- The destructive read leaves kT/C noise of the bus itself. When the read switch opens, the bus
+  (36 fF a side) keeps kT C/(Cbus (C + Cbus)), close to kT/Cbus, which is 0.34 mVrms a side at
+  tt. Referred through the channel gain and folded into the band this is 22 uVrms, more than
+  the hold capacitor's own kT/C.
+
+Neither is an error of the model. The prototype that the plan follows put a source follower
+between each hold capacitor and the read bus (Low-Power Receive-Electronics for a Miniature 3D
+Ultrasound Probe, section 5.4.3), so that its bus was never sampled by charge sharing. Meeting
+20 uVrms here would need a band limit at the LNA output ahead of the write switch and a heavier
+or buffered read bus, which costs read loss, gain or power. We have not attempted it: the row
+is a stretch row, and the binding rows all hold. The figure is printed in every signoff run.
+
+Circuit fault on the model
+--------------------------
+
+The open point of the first circuit fault, a wake switch closed in operation, is now caught. The
+model testbench measures each gate's bias resistance with a test current, and the model counts
+the noise of that resistance and of flicker as the LNA's gate network (``gate_noise_uv2``). The
+plan's noise budget leaves 30 uV^2 to everything but the two halves' channel and load noise, so
+the row ``gate_noise`` holds it there. It reads 1.3 to 2.6 uV^2 at the locked and crossed
+corners. With the wake switches' gates taken from the wrong side of their inverter
+(``tests/faults/wake_switch_polarity.patch``), the test current sees the switch instead of
+510 kOhm, and the row reads 52, 40 and 74 uV^2 at tt, ss_cold and ff_hot (``signoff sim`` of the
+model testbench in a scratch copy, 2026-12-20). The model follows the slip rather than missing
+it: its LNA noise rose to 14.0 uVrms at ff_hot with the transistors' at 13.7, still 0.3 dB apart,
+so the model_noise row alone would not catch it.
+
+Logic fault
+-----------
+
+With the read pointer one slot short (``tests/faults/read_pointer.patch``, the cell read is
+``slot - code`` instead of ``slot - code - 1``), the sequencer's testbench counts 745 failures
+(``benches/seq_bench.py`` in a patched copy, 2026-12-20). Every code then gives a delay of
+40 code ns, and code 0 reads the cell that it writes in the same slot.

@@ -30,8 +30,9 @@ testbench, test or timed run that now exercises the failing case, so a regressio
      - high
      - PD resets every sequencer flop asynchronously and is released through two synchroniser
        flops.
-     - Icarus reset tests in ``tests/rtl/sequencer_tb.sv`` (``make test-rtl``): no unknown output
-       from t = 0 with PD high, clock stopped through power-down, a 10 ns PD pulse between edges.
+     - ``seq_bench`` (rows ``seq_bench_failures`` and ``seq_reset_unknowns``), the Icarus
+       testbench ``benches/sequencer_tb.sv``: no unknown output from t = 0 with PD high, clock
+       stopped through power-down, a 10 ns PD pulse between edges.
    * - R3
      - With CLK running in power-down the phase driver's clock buffer and delay chain kept
        switching, 4 to 7 uA at ff_hot against 2 uA.
@@ -53,7 +54,9 @@ testbench, test or timed run that now exercises the failing case, so a regressio
        noise while every row still passed.
      - medium
      - The sequencer drives active-low ``wake_n``, and the noise bench holds WAKE_N high.
-     - ``lna_noise`` bench with WAKE_N high, and the wake_n polarity case of the Icarus tests.
+     - ``lna_noise`` bench with WAKE_N high, and the wake_n polarity case of ``seq_bench``. A
+       switch wired closed in operation is the planted fault ``wake_switch_polarity``, which the
+       model's ``gate_noise`` row catches at every corner.
    * - R6
      - The CPU budget assumed 1 us whole-channel runs. Every whole-channel run starts from a PD
        release and lasts at least 5 us, so the pedestal runs alone took 48 to 88 minutes of CI.

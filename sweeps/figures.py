@@ -10,7 +10,8 @@ import tomllib
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LIMITS = os.path.join(ROOT, "signoff", "kutbeam.limits.toml")
+# the locked rows and the channel configuration's own
+LIMITS = [os.path.join(ROOT, "signoff", name) for name in ("kutbeam.limits.toml", "kutbeam.toml")]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 RUN = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?(?:_stop_(?P<stop>.+))?$")
 
@@ -18,7 +19,7 @@ RUN = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?(?:_stop_(?P<stop
 def printed(folder):
     """Every 'name = number' line of a run's deck log and measurement log."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if not os.path.isfile(path):
             continue
@@ -83,7 +84,7 @@ def figure_tables(table):
 
 
 def limits():
-    return {row["name"]: row for row in tomllib.load(open(LIMITS, "rb"))["spec"]}
+    return {row["name"]: row for path in LIMITS for row in tomllib.load(open(path, "rb")).get("spec", [])}
 
 
 def bounds(limit):

@@ -1,0 +1,485 @@
+"""Block benches of the channel at one corner, and the model's figures from their parameters."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import kutbeam_model as model  # noqa: E402
+from measure import RecordError, in_band_noise, read_record  # noqa: E402
+
+CORE_CLOCKS = [*(f"wr{cell}" for cell in range(8)), *(f"rd{cell}" for cell in range(8)), "eq"]
+LEVEL_STEP = 0.05
+FLICKER_FREQUENCIES = (1e3, 1e4)
+CAP_FREQUENCY = 6e6
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlist reading
+
+def subcircuit(text, name):
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"netlist has no subcircuit {name}")
+    return [line.split() for line in body[1].splitlines() if line.strip() and not line.startswith("*")]
+
+
+def geometry(words):
+    found = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    for key in ("w", "l"):
+        if key not in found:
+            raise BenchError(f"device line without {key}: {' '.join(words)}")
+    return " ".join(f"{key}={value}" for key, value in found.items())
+
+
+def signal_device(text):
+    """Model and geometry of the LNA's signal transistor (drain OUTP, gate IN)."""
+    for words in subcircuit(text, "lna"):
+        if words[0].upper().startswith("X") and [node.upper() for node in words[1:3]] == ["OUTP", "IN"]:
+            return words[5], geometry(words[6:])
+    raise BenchError("no LNA transistor with drain OUTP and gate IN")
+
+
+def write_switch(text):
+    """Model and geometry of cell 0's P write switch (gate WR0, one side on the hold node)."""
+    for words in subcircuit(text, "delay_core"):
+        nodes = [node.lower() for node in words[1:5]]
+        if words[0].upper().startswith("X") and nodes[1] == "wr0" and "xc0_capp" in (nodes[0], nodes[2]):
+            return words[5], geometry(words[6:])
+    raise BenchError("no write switch on WR0 and the hold node xc0_capp")
+
+
+def top_wires(root=ROOT):
+    """The channel top's estimated route loads, by net."""
+    text = (root / "circuits" / "kutbeam.spice").read_text()
+    found = {net.lower(): spice_number(value) for net, value in re.findall(r"(?m)^CWIRE_(\w+)\s+\S+\s+\S+\s+(\S+)", text)}
+    if not found:
+        raise BenchError("the channel top holds no CWIRE_ route estimate")
+    return found
+
+
+def transducer(root=ROOT):
+    """Element values of the bench's transducer model."""
+    text = (root / "benches" / "transducer.spice").read_text()
+    values = {}
+    for element in ("Rs", "Ls", "Cs", "Cp"):
+        match = re.search(rf"(?m)^{element}\s+\S+\s+\S+\s+(\S+)", text)
+        if not match:
+            raise BenchError(f"transducer model has no {element}")
+        values[f"transducer_{element.lower()}"] = spice_number(match[1])
+    return values
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", word.lower())
+    if not match:
+        raise BenchError(f"not a number: {word}")
+    scale = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    return float(match[1]) * scale[match[2]]
+
+
+# running
+
+def run(folder, name, deck):
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", output):
+        raise BenchError(f"ngspice failed on {path} (see {name}.log)")
+    return output
+
+
+def printed(output, names, source):
+    """Values that a deck echoed as 'name = value'; each must be there and be a finite number."""
+    values = {}
+    for name in names:
+        match = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
+        if not match:
+            raise BenchError(f"{source} printed no {name}")
+        try:
+            value = float(match[-1])
+        except ValueError:
+            raise BenchError(f"{source}: {name} = {match[-1]} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is {value}")
+        values[name] = value
+    return values
+
+
+def echo(names):
+    return "\n".join(f'echo "{name} = $&{name}"' for name in names)
+
+
+def wires(nodes):
+    """The channel top's route estimates, keyed by the top's net, on this deck's nets."""
+    estimates = top_wires()
+    missing = [top for top in nodes.values() if top not in estimates]
+    if missing:
+        raise BenchError(f"the channel top has no route estimate on {', '.join(missing)}")
+    return "\n".join(f"CWIRE_{net.upper()} {net} 0 {estimates[top]:g}" for net, top in nodes.items())
+
+
+def core_line(clocks, inputs=("inp", "inn")):
+    ports = [*inputs, "busp", "busn", *(clocks.get(name, "0") for name in CORE_CLOCKS), "0"]
+    return "XCORE " + " ".join(ports) + " delay_core"
+
+
+# LNA: operating point, bias resistors, gate capacitance of the replica, transistor noise
+
+LNA_VALUES = ["gm_signal", "gmbs_signal", "id_signal", "cgg_signal", "cgd_signal", "gm_replica", "gmbs_replica",
+              "id_replica", "cgd_replica", "v_in", "v_outp", "v_outn", "rb_signal", "rb_replica", "r_out_signal",
+              "r_out_replica", "c_out_signal", "c_out_replica", "c_gate_replica"]
+
+
+def lna_deck(header, netlist, vdd):
+    devices = []
+    for side, name in (("signal", "xm1"), ("replica", "xm2")):
+        device = f"@m.xlna.{name}.msky130_fd_pr__pfet_01v8"
+        devices += [f"let gm_{side} = {device}[gm]", f"let gmbs_{side} = {device}[gmbs]",
+                    f"let id_{side} = abs({device}[id])", f"let cgd_{side} = {device}[cgdo]"]
+    devices.append("let cgg_signal = @m.xlna.xm1.msky130_fd_pr__pfet_01v8[cgg]")
+    tests = []
+    for side, gate, drain in (("signal", "in", "outp"), ("replica", "gate_rep", "outn")):
+        tests.append(f"""dc itest_{gate} -2n 2n 2n
+let drop = v({gate}) - v(bias)
+let rb_{side} = (drop[2] - drop[0]) / 4n
+{echo([f"rb_{side}"])}
+dc itest_{drain} -0.5u 0.5u 0.5u
+let r_out_{side} = (v({drain})[2] - v({drain})[0]) / 1u
+{echo([f"r_out_{side}"])}""")
+    outputs = []
+    for side, gate, drain in (("signal", "in", "outp"), ("replica", "gate_rep", "outn")):
+        outputs.append(f"""alter chold_{gate} = 1
+alter itest_{drain} acmag = 1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+let c_out_{side} = imag(1 / v({drain})) / (2 * pi * {CAP_FREQUENCY:g})
+{echo([f"c_out_{side}"])}
+alter itest_{drain} acmag = 0
+alter chold_{gate} = 1f""")
+    return f"""* kutbeam model: LNA operating point, bias resistors and noise
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/transducer.spice
+.include {ROOT}/circuits/sum_load.spice
+
+* supplies, bias reference and controls in operation
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd}
+IREF vref ibias 10u
+VPD pd 0 0
+VWAKE wake_n 0 {vdd}
+
+* transducer with noiseless Rs
+VSRC src 0 dc 0 ac 1
+XTX src in 0 transducer noisy=0
+
+* front end
+XBIAS vdd 0 ibias pd bias ivi bias_mirror
+XLNA vdd 0 in outp outn gate_rep bias lna
+XWAKE in gate_rep bias wake_n vdd 0 wake_switch
+XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
+XLOAD ioutp ioutn 0 sum_load
+
+* write bus with cell 0 tracking
+VWR0 wr0 0 {vdd}
+{core_line({"wr0": "wr0"}, ("outp", "outn"))}
+{wires({net: net for net in ("in", "bias", "outp", "outn", "busp", "busn")})}
+
+* test currents into the gates and drains, stepped both ways about the operating point
+ITEST_IN 0 in dc 0
+ITEST_GATE_REP 0 gate_rep dc 0 ac 0
+ITEST_OUTP 0 outp dc 0 ac 0
+ITEST_OUTN 0 outn dc 0 ac 0
+
+* AC shorts, 1 fF until altered to 1 F, to hold a gate or a drain while the other node is measured
+CHOLD_IN in 0 1f
+CHOLD_GATE_REP gate_rep 0 1f
+CHOLD_OUTP outp 0 1f
+CHOLD_OUTN outn 0 1f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+op
+{chr(10).join(devices)}
+let v_in = v(in)
+let v_outp = v(outp)
+let v_outn = v(outn)
+{echo(["gm_signal", "gmbs_signal", "id_signal", "cgg_signal", "cgd_signal", "gm_replica", "gmbs_replica",
+       "id_replica", "cgd_replica", "v_in", "v_outp", "v_outn"])}
+
+{chr(10).join(tests)}
+
+ac dec 200 1meg 20meg
+let gain_in = mag((v(outp) - v(outn)) / v(in))
+wrdata ac.txt gain_in
+
+* The spectrum is the plot before the integrated noise.
+noise v(outp, outn) vsrc dec 200 1meg 20meg
+setplot previous
+wrdata noise.txt onoise_spectrum
+
+alter vsrc acmag = 0
+{chr(10).join(outputs)}
+alter chold_outn = 1
+alter itest_gate_rep acmag = 1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+let c_gate_replica = imag(1 / v(gate_rep)) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_gate_replica"])}
+.endc
+.end
+"""
+
+
+# single devices: the signal transistor's flicker noise and the write switch's overlap
+
+def device_deck(header, netlist, vdd, lna, signal, switch):
+    signal_model, signal_geometry = signal
+    switch_model, switch_geometry = switch
+    low, high = FLICKER_FREQUENCIES
+    return f"""* kutbeam model: flicker noise of the LNA transistor and overlap of the write switch
+.include {header}
+.include {netlist}
+
+* signal transistor at the LNA's operating point
+VDD vdd 0 {vdd}
+VG g 0 dc {lna["v_in"]:.6f} ac 1
+VD d 0 {lna["v_outp"]:.6f}
+XM d g vdd vdd {signal_model} {signal_geometry}
+HSENSE sense 0 VD 1
+
+* write switch off, holding the output common mode
+VHOLD hold 0 {lna["v_outp"]:.6f}
+XSW hold 0 hold 0 {switch_model} {switch_geometry}
+
+.control
+set num_threads=1
+op
+let c_overlap_write = @m.xsw.m{switch_model}[cgso]
+{echo(["c_overlap_write"])}
+noise v(sense) vg lin 2 {low:g} {high:g}
+setplot previous
+let gate_noise = inoise_spectrum^2
+let flicker_alpha = ln(gate_noise[0] / gate_noise[1]) / ln({high:g} / {low:g})
+let flicker_k = gate_noise[0] * {low:g}^flicker_alpha
+{echo(["flicker_alpha", "flicker_k"])}
+.endc
+.end
+"""
+
+
+# core capacitances: write node with cell 0 tracking, read bus with the V/I converter, hold capacitor
+
+def caps_deck(header, netlist, vdd, vcm):
+    return f"""* kutbeam model: write node, read bus and hold capacitance
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/sum_load.spice
+VDD vdd 0 {vdd}
+VPD pd 0 0
+IVI ivi 0 10u
+
+VINP inp 0 dc {vcm:.4f} ac 1
+VINN inn 0 dc {vcm:.4f}
+VWR0 wr0 0 {vdd}
+VRD0 rd0 0 0
+VEQ eq 0 0
+VBUSP busp 0 dc {0.4 * vdd:.4f} ac 0
+VBUSN busn 0 dc {0.4 * vdd:.4f} ac 0 180
+{core_line({"wr0": "wr0", "rd0": "rd0", "eq": "eq"})}
+XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
+XLOAD ioutp ioutn 0 sum_load
+{wires({"inp": "outp", "busp": "busp", "busn": "busn"})}
+
+.control
+set num_threads=1
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+let c_write_node = abs(imag(i(vinp))) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_write_node"])}
+
+alter vinp acmag = 0
+alter vbusp acmag = 1
+alter vbusn acmag = 1
+alter vwr0 dc = 0
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+let c_bus_off = abs(imag(i(vbusp))) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_bus_off"])}
+
+alter vrd0 dc = {vdd}
+ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+let c_bus_on = abs(imag(i(vbusp))) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_bus_on"])}
+.endc
+.end
+"""
+
+
+# one cell written and read with the phase driver's own edges, at two input levels
+
+CELL_TIMES = {"input": 40e-9, "held": 70e-9, "after": 120.5e-9}
+
+
+def cell_deck(header, netlist, vdd, vcm, source_resistance):
+    low, high = vcm - LEVEL_STEP, vcm + LEVEL_STEP
+    selects = [f"VWS{cell} wr_sel{cell} 0 0" for cell in range(1, 8)] + [f"VRS{cell} rd_sel{cell} 0 0" for cell in range(1, 8)]
+    ports = " ".join(["vdd 0 clk run", *(f"wr_sel{cell}" for cell in range(8)), *(f"rd_sel{cell}" for cell in range(8)),
+                      *(f"wr{cell}" for cell in range(8)), *(f"rd{cell}" for cell in range(8)), "eq"])
+    clocks = {name: name for name in CORE_CLOCKS}
+    runs = []
+    for index in (1, 2):
+        runs.append(f"""tran 0.1n 122n
+meas tran t_read_{index} when v(rd0)={vdd / 2:.4f} rise=1
+let t_before = t_read_{index} - 0.1n
+{chr(10).join(f'''meas tran input_{side}_{index} find v(in{side}) at={CELL_TIMES["input"]:g}
+meas tran held_{side}_{index} find v(xcore.xc0_cap{side}) at={CELL_TIMES["held"]:g}
+meas tran before_{side}_{index} find v(bus{side}) at=$&t_before
+meas tran hold_{side}_{index} find v(xcore.xc0_cap{side}) at=$&t_before
+meas tran after_{side}_{index} find v(bus{side}) at={CELL_TIMES["after"]:g}''' for side in "pn")}
+{echo([f"{quantity}_{side}_{index}" for quantity in ("input", "held", "before", "hold", "after") for side in "pn"])}""")
+        if index == 1:
+            runs.append(f"alterparam level = {high:.5f}\nreset")
+    return f"""* kutbeam model: one delay cell written and read through the phase driver
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/sum_load.spice
+.param level = {low:.5f}
+
+* supplies and bias
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd}
+IREF vref ibias 10u
+VPD pd 0 0
+VRUN run 0 {vdd}
+VCLK clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 19.8n 40n)
+
+* cell 0 written in slot 0, held in slot 1 and read in slot 2; selects move 1 ns after each edge
+VWS0 wr_sel0 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0)
+VRS0 rd_sel0 0 pwl(0 0 82n 0 82.2n {vdd} 122n {vdd})
+{chr(10).join(selects)}
+
+* LNA outputs as sources through its output resistance, both halves at one level
+VLP lnap 0 {{level}}
+VLN lnan 0 {{level}}
+RSP lnap inp {source_resistance:.1f}
+RSN lnan inn {source_resistance:.1f}
+
+XBIAS vdd 0 ibias pd bias ivi bias_mirror
+XPHASE {ports} phase_driver
+{core_line(clocks)}
+XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
+XLOAD ioutp ioutn 0 sum_load
+{wires({"inp": "outp", "inn": "outn", **{net: net for net in ("busp", "busn", "eq", "wr0", "rd0")}})}
+
+.options reltol=1e-4
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def cell_parameters(values):
+    """Write offset and slope of each half, and read loss and kick of each bus side."""
+    parameters = {}
+    for side in "pn":
+        inputs = [values[f"input_{side}_{index}"] for index in (1, 2)]
+        offsets = [values[f"held_{side}_{index}"] - inputs[index - 1] for index in (1, 2)]
+        if abs(inputs[1] - inputs[0]) < LEVEL_STEP:
+            raise BenchError(f"input levels of side {side} did not move: {inputs}")
+        slope = (offsets[1] - offsets[0]) / (inputs[1] - inputs[0])
+        hold = [values[f"hold_{side}_{index}"] for index in (1, 2)]
+        before = [values[f"before_{side}_{index}"] for index in (1, 2)]
+        after = [values[f"after_{side}_{index}"] for index in (1, 2)]
+        loss = ((after[1] - after[0]) - (before[1] - before[0])) / ((hold[1] - hold[0]) - (before[1] - before[0]))
+        kicks = [after[index] - loss * hold[index] - (1 - loss) * before[index] for index in (0, 1)]
+        parameters[f"write_offset_{side}"] = sum(offsets) / 2
+        parameters[f"write_slope_{side}"] = slope
+        parameters[f"read_loss_{side}"] = loss
+        parameters[f"read_kick_{side}"] = sum(kicks) / 2
+        parameters[f"input_level_{side}"] = sum(inputs) / 2
+        parameters[f"bus_level_{side}"] = sum(before) / 2
+        parameters[f"bus_output_{side}"] = sum(after) / 2
+    parameters["bus_pedestal"] = parameters["bus_output_p"] - parameters["bus_output_n"]
+    return parameters
+
+
+def transistor_noise(folder):
+    noise = read_record(folder / "noise.txt", ["onoise_spectrum"])
+    ac = read_record(folder / "ac.txt", ["gain_in"])
+    return in_band_noise(noise["scale"], noise["onoise_spectrum"], ac["scale"], ac["gain_in"])
+
+
+def bench(folder, header, netlist, vdd, celsius):
+    text = Path(netlist).read_text()
+    parameters = {"temp": celsius, "vdd": vdd, **transducer()}
+
+    output = run(folder, "lna", lna_deck(header, netlist, vdd))
+    lna = printed(output, LNA_VALUES, "LNA deck")
+    for side, drain in (("signal", "v_outp"), ("replica", "v_outn")):
+        parameters[f"rl_{side}"] = lna[drain] / lna[f"id_{side}"]
+        parameters[f"slope_{side}"] = 1 + lna[f"gmbs_{side}"] / lna[f"gm_{side}"]
+        for name in ("gm", "r_out", "id", "cgd", "c_out", "rb"):
+            parameters[f"{name}_{side}"] = lna[f"{name}_{side}"]
+    parameters["c_gate_signal"] = lna["cgg_signal"] + top_wires()["in"]
+    parameters["c_gate_replica"] = lna["c_gate_replica"] - lna["cgd_replica"]
+    parameters["v_out_cm"] = (lna["v_outp"] + lna["v_outn"]) / 2
+
+    output = run(folder, "device", device_deck(header, netlist, vdd, lna, signal_device(text), write_switch(text)))
+    parameters.update(printed(output, ["c_overlap_write", "flicker_alpha", "flicker_k"], "device deck"))
+
+    output = run(folder, "caps", caps_deck(header, netlist, vdd, parameters["v_out_cm"]))
+    caps = printed(output, ["c_write_node", "c_bus_off", "c_bus_on"], "capacitance deck")
+    caps["c_hold"] = caps["c_bus_on"] - caps["c_bus_off"]
+    parameters.update(caps)
+    parameters["c_write_node"] = caps["c_write_node"] - caps["c_hold"]
+
+    source_resistance = parameters["r_out_signal"]
+    output = run(folder, "cell", cell_deck(header, netlist, vdd, parameters["v_out_cm"], source_resistance))
+    names = [f"{quantity}_{side}_{index}" for quantity in ("input", "held", "before", "hold", "after")
+             for side in "pn" for index in (1, 2)]
+    parameters.update(cell_parameters(printed(output, names, "cell deck")))
+
+    return parameters, transistor_noise(folder)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, celsius = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        print(f"model_bench.py: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    try:
+        parameters, noise = bench(folder, header, netlist, vdd, celsius)
+        figures = model.figures(parameters, noise)
+    except (BenchError, RecordError, model.ParameterError) as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.json").write_text(json.dumps({"parameters": parameters, "figures": figures}, indent=1))
+    print("# parameters")
+    for name, value in parameters.items():
+        print(f"# {name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""The sequencer through the stock OpenROAD flow on sky130hd, and its violations and slack."""
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+CORES = 2
+CORNERS = ("slow", "fast")
+STEP = Path("sky130hd", "sequencer", "base")
+DERATE = {"-early": 0.95, "-late": 1.05}
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_text(path):
+    if not path.is_file():
+        raise FlowError(f"{path}: missing")
+    return path.read_text()
+
+
+def read_metric(path, key):
+    try:
+        value = json.loads(read_text(path))[key]
+    except (ValueError, KeyError):
+        raise FlowError(f"{path}: no metric {key}")
+    if not isinstance(value, (int, float)):
+        raise FlowError(f"{path}: metric {key} is {value!r}, not a number")
+    return value
+
+
+def last_match(pattern, text, where):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if not found:
+        raise FlowError(f"{where}: no line matches {pattern!r}")
+    return found[-1]
+
+
+def run_flow(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME is unset or holds no flow Makefile")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is unset")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"NUM_CORES={CORES}", "FLOW_VARIANT=base"]
+    log = work / "flow.log"
+    started = time.time()
+    with open(log, "w") as handle:
+        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=work).returncode
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"flow: {time.time() - started:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU, "
+          f"log in {log}")
+    if status != 0:
+        tail = log.read_text(errors="replace").splitlines()[-25:]
+        # no "name = number" in what this prints, so that a failure is never read as a figure
+        print("\n".join(line.replace("=", ":") for line in tail), file=sys.stderr)
+        raise FlowError(f"the flow failed with status {status}, see {log}")
+    written = written_since(Path(flow_home), started)
+    if written:
+        raise FlowError(f"the flow wrote under FLOW_HOME: {', '.join(written[:5])}")
+
+
+def written_since(top, started):
+    found = []
+    for folder, _, files in os.walk(top):
+        for name in files:
+            path = Path(folder, name)
+            if path.lstat().st_mtime >= started:
+                found.append(str(path))
+    return found
+
+
+def router_markers(reports, logs):
+    """DRC markers of the final detailed-routing report, checked against the router's own count."""
+    path = reports / "5_route_drc.rpt"
+    text = read_text(path)
+    markers = len(re.findall(r"^violation type:", text, re.MULTILINE))
+    if text.strip() and not markers:
+        raise FlowError(f"{path}: holds lines but no 'violation type:' marker")
+    logged = int(last_match(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.",
+                            read_text(logs / "5_2_route.log"), logs / "5_2_route.log"))
+    metric = read_metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
+    if not markers == logged == metric:
+        raise FlowError(f"router markers disagree: {markers} in {path}, {logged} in the log, "
+                        f"{metric} in the metrics")
+    return markers
+
+
+def antenna_violations(reports, logs):
+    """Nets that break the antenna rule, from the route stage's last check_antennas."""
+    path = reports / "drt_antennas.log"
+    text = read_text(path)
+    nets = int(last_match(r"^\[INFO ANT-0002\] Found (\d+) net violations\.",
+                          read_text(logs / "5_2_route.log"), logs / "5_2_route.log"))
+    metric = read_metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
+    if nets != metric:
+        raise FlowError(f"antenna violations disagree: {nets} in the log, {metric} in the metrics")
+    if (nets == 0) != (not text.strip()):
+        raise FlowError(f"{path} does not match the {nets} net violations that "
+                        "check_antennas logged")
+    return nets
+
+
+def final_figures(reports, logs):
+    """Worst slack at each corner and the unrouted nets, from the final stage's report."""
+    path = reports / "6_seq_flow.rpt"
+    slack = {}
+    unrouted = None
+    side = None
+    for line in read_text(path).splitlines():
+        if not line.strip() or line.startswith("---") or re.match(r"^Group\s+Slack$", line):
+            continue
+        heading = re.match(r"^corner (\w+) (setup|hold)$", line)
+        group = re.match(rf"^(.*\S)\s+({NUMBER})$", line)
+        count = re.match(r"^unrouted nets (\d+) of (\d+)$", line)
+        if heading:
+            side = heading.groups()
+            slack.setdefault(side, [])
+        elif count:
+            unrouted, nets = map(int, count.groups())
+            if nets == 0:
+                raise FlowError(f"{path}: no signal nets found")
+            side = None
+        elif group and side:
+            slack[side].append(float(group.group(2)))
+        else:
+            raise FlowError(f"{path}: can't read the line {line!r}")
+    for corner in CORNERS:
+        for name in ("setup", "hold"):
+            if not slack.get((corner, name)):
+                raise FlowError(f"{path}: no {name} paths at the {corner} corner")
+    if unrouted is None:
+        raise FlowError(f"{path}: no count of unrouted nets")
+    worst = {name: min(min(slack[(corner, name)]) for corner in CORNERS)
+             for name in ("setup", "hold")}
+    for name in worst:
+        metric = read_metric(logs / "6_report.json", f"finish__timing__{name}__ws")
+        if abs(metric - worst[name]) > 0.001:
+            raise FlowError(f"worst {name} slack {worst[name]} from {path} differs from the "
+                            f"flow's metric {metric}")
+    for corner in CORNERS:
+        print(f"{corner}: setup {min(slack[(corner, 'setup')]):.4f} ns, "
+              f"hold {min(slack[(corner, 'hold')]):.4f} ns")
+    return worst["setup"], worst["hold"], unrouted
+
+
+def check_derate(results):
+    """The final SDC must still carry the 5% derate, early and late."""
+    path = results / "6_final.sdc"
+    lines = re.findall(r"^set_timing_derate\b(.*)$", read_text(path), re.MULTILINE)
+    if not lines:
+        raise FlowError(f"{path}: no set_timing_derate")
+    for line in lines:
+        words = line.split()
+        side = [word for word in words if word in DERATE]
+        value = float(words[-1]) if re.fullmatch(NUMBER, words[-1]) else None
+        if len(side) != 1 or value != DERATE[side[0]]:
+            raise FlowError(f"{path}: derate line 'set_timing_derate{line}' is not the 5% derate")
+    for side in DERATE:
+        if not any(side in line.split() for line in lines):
+            raise FlowError(f"{path}: no {side} derate")
+
+
+def main():
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    out = Path(signoff_dir) if signoff_dir else ROOT / "build" / "flow"
+    work = (out / "orfs").resolve()
+    try:
+        run_flow(work)
+        reports, logs, results = (work / kind / STEP for kind in ("reports", "logs", "results"))
+        check_derate(results)
+        markers = router_markers(reports, logs)
+        antennas = antenna_violations(reports, logs)
+        setup, hold, unrouted = final_figures(reports, logs)
+    except (FlowError, OSError) as error:
+        print(f"error: {error}".replace("=", ":"))
+        return 1
+    print(f"counted: {markers} router markers, {antennas} antenna violations, "
+          f"{unrouted} unrouted nets")
+    print(f"violations = {markers + antennas + unrouted}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,325 @@
+"""Model of the kutbeam channel's errors and noise, from parameters that the block benches measure."""
+
+import math
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+SAMPLE_RATE = 25e6
+BAND = (4.5e6, 7.5e6)
+CENTRE = 6e6
+
+
+class ParameterError(Exception):
+    pass
+
+
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * kelvin(celsius) / ELECTRON
+
+
+def require(parameters, *names):
+    """The named parameters as floats; a missing or non-finite one is an error."""
+    values = []
+    for name in names:
+        if name not in parameters:
+            raise ParameterError(f"parameter {name} is missing")
+        value = float(parameters[name])
+        if not math.isfinite(value):
+            raise ParameterError(f"parameter {name} is {value}")
+        values.append(value)
+    return values
+
+
+# MOSFET channel noise
+
+def source_charge(gm_over_id, slope, celsius):
+    """Normalised inversion charge at the source, q_s, from gm/Id = 1 / (n U_T (1 + q_s))."""
+    efficiency = slope * thermal_voltage(celsius) * gm_over_id
+    return max(1 / efficiency - 1, 0.0)
+
+
+def inversion_coefficient(charge):
+    return charge * charge + charge
+
+
+def excess_noise_factor(charge):
+    """Charge-sheet channel noise in saturation, referred to the source transconductance:
+    1/2 in weak inversion, 2/3 in strong inversion."""
+    return (0.5 + 2 * charge / 3) / (1 + charge)
+
+
+def drain_noise(gm, slope, drain_current, celsius):
+    """Channel noise current density 4kT n gamma gm, in A^2/Hz."""
+    charge = source_charge(gm / drain_current, slope, celsius)
+    return 4 * BOLTZMANN * kelvin(celsius) * slope * excess_noise_factor(charge) * gm
+
+
+def flicker_gate_noise(coefficient, exponent, frequency):
+    """Gate-referred flicker noise K / f^alpha, in V^2/Hz."""
+    return coefficient / np.power(frequency, exponent)
+
+
+def resistor_noise(resistance, celsius):
+    """Thermal noise current density of a resistor, in A^2/Hz."""
+    return 4 * BOLTZMANN * kelvin(celsius) / resistance
+
+
+# networks
+
+def transducer_impedance(frequency, rs, ls, cs, cp):
+    """Butterworth-Van Dyke transducer seen from its electrode, source side grounded."""
+    omega = 2j * np.pi * frequency
+    motional = rs + omega * ls + 1 / (omega * cs)
+    return 1 / (1 / motional + omega * cp)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / impedance for impedance in impedances)
+
+
+# LNA
+
+def lna_half(parameters, side):
+    keys = ("gm", "slope", "id", "rl", "r_out", "c_out", "cgd", "c_gate", "rb")
+    return dict(zip(keys, require(parameters, *(f"{key}_{side}" for key in keys))))
+
+
+def omega(frequency):
+    return 2j * np.pi * frequency
+
+
+def load_admittance(half, frequency):
+    """Drain node to ground with the gate held, the gate-drain overlap included."""
+    return 1 / half["r_out"] + omega(frequency) * half["c_out"]
+
+
+def forward(half, frequency):
+    return half["gm"] - omega(frequency) * half["cgd"]
+
+
+def gate_admittance(parameters, side, frequency):
+    """Gate node to ground, the gate-drain overlap left out. The signal gate also sees the
+    transducer; the replica sees its capacitor."""
+    half = lna_half(parameters, side)
+    admittance = 1 / half["rb"] + omega(frequency) * half["c_gate"]
+    if side == "signal":
+        rs, ls, cs, cp = require(parameters, "transducer_rs", "transducer_ls", "transducer_cs", "transducer_cp")
+        admittance = admittance + 1 / transducer_impedance(frequency, rs, ls, cs, cp)
+    return admittance
+
+
+def half_gain(half, frequency):
+    """Gate to drain with the gate driven, inverting."""
+    return -forward(half, frequency) / load_admittance(half, frequency)
+
+
+def lna_gain(parameters, frequency):
+    """Gain from the IN pin to OUTP - OUTN. The replica half carries no signal."""
+    return -half_gain(lna_half(parameters, "signal"), frequency)
+
+
+def drain_transfer(parameters, side, frequency):
+    """Drain voltage per unit noise current at the drain. The overlap feeds the drain back to a
+    gate that sits on a finite impedance, which lowers this below the plain load."""
+    half = lna_half(parameters, side)
+    overlap = omega(frequency) * half["cgd"]
+    feedback = forward(half, frequency) * overlap / (gate_admittance(parameters, side, frequency) + overlap)
+    return 1 / (load_admittance(half, frequency) + feedback)
+
+
+def gate_transfer(parameters, side, frequency):
+    """Drain voltage per unit noise current into the gate node (the gate bias resistor's)."""
+    half = lna_half(parameters, side)
+    gain = half_gain(half, frequency)
+    gate = gate_admittance(parameters, side, frequency) + omega(frequency) * half["cgd"] * (1 - gain)
+    return gain / gate
+
+
+def lna_noise_parts(parameters, frequency):
+    """Output noise density of OUTP - OUTN in V^2/Hz, by source."""
+    celsius, = require(parameters, "temp")
+    coefficient, exponent = require(parameters, "flicker_k", "flicker_alpha")
+    parts = {}
+    for side in ("signal", "replica"):
+        half = lna_half(parameters, side)
+        drain = np.abs(drain_transfer(parameters, side, frequency)) ** 2
+        parts[f"channel_{side}"] = drain_noise(half["gm"], half["slope"], half["id"], celsius) * drain
+        parts[f"load_{side}"] = resistor_noise(half["rl"], celsius) * drain
+        parts[f"flicker_{side}"] = half["gm"] ** 2 * flicker_gate_noise(coefficient, exponent, frequency) * drain
+        parts[f"rb_{side}"] = resistor_noise(half["rb"], celsius) * np.abs(gate_transfer(parameters, side, frequency)) ** 2
+    return parts
+
+
+def lna_input_noise(parameters, frequency):
+    """Input-referred noise density at the IN pin, V^2/Hz, by source."""
+    gain = np.abs(lna_gain(parameters, frequency)) ** 2
+    return {name: density / gain for name, density in lna_noise_parts(parameters, frequency).items()}
+
+
+def band_rms(frequency, density, band=BAND):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise ParameterError("band has fewer than three frequency points")
+    return math.sqrt(trapezoid(density[inside], frequency[inside]))
+
+
+def band_grid(band=BAND, points=601):
+    return np.linspace(band[0], band[1], points)
+
+
+GATE_NETWORK = ("rb_signal", "rb_replica", "flicker_signal", "flicker_replica")
+
+
+def lna_band_noise(parameters, band=BAND):
+    """In-band input-referred LNA noise in Vrms, and each source's in-band power in V^2."""
+    grid = band_grid(band)
+    parts = lna_input_noise(parameters, grid)
+    powers = {name: trapezoid(density, grid) for name, density in parts.items()}
+    return band_rms(grid, sum(parts.values()), band), powers
+
+
+def error_db(model_vrms, transistor_vrms):
+    return abs(20 * math.log10(model_vrms / transistor_vrms))
+
+
+# sampling
+
+def ktc_variance(capacitance, celsius):
+    return BOLTZMANN * kelvin(celsius) / capacitance
+
+
+def fold_fraction(sample_rate, bandwidth):
+    """Share of a white sampled sequence's power that lands in a band of this width."""
+    return min(2 * bandwidth / sample_rate, 1.0)
+
+
+def aliased_density(density, frequency, sample_rate=SAMPLE_RATE, images=40):
+    """Density of a sampled sequence at each frequency: the continuous density summed over its
+    images k fs +- f, one-sided."""
+    total = np.array(density(frequency), dtype=float)
+    for k in range(1, images + 1):
+        total += density(k * sample_rate - frequency) + density(k * sample_rate + frequency)
+    return total
+
+
+def write_switch_variance(hold, write_node, celsius):
+    """Noise of the write switch itself on the hold capacitor when it opens. The LNA's load and
+    channel noise are counted in the LNA's output density."""
+    return BOLTZMANN * kelvin(celsius) * write_node / (hold * (write_node + hold))
+
+
+def read_variance(hold, bus, celsius):
+    """Noise that the equalise and read switches leave on one bus side: the equalised bus's kT/C
+    shared into the read, and the read switch's own noise when it opens."""
+    loss = hold / (hold + bus)
+    equalised = (1 - loss) ** 2 * ktc_variance(bus, celsius)
+    read = BOLTZMANN * kelvin(celsius) * hold / (bus * (hold + bus))
+    return equalised + read
+
+
+def bus_capacitance(hold, read_loss):
+    return hold * (1 / read_loss - 1)
+
+
+# delay line errors
+
+def feedthrough(overlap, hold, swing):
+    """Clock feedthrough of a switch's falling gate onto its hold capacitor, V."""
+    return swing * overlap / (overlap + hold)
+
+
+def delay_line_errors(parameters):
+    """Pedestal and gain error of one cell, written then read, from the cell bench's records. The
+    write edge leaves an offset on each hold capacitor (feedthrough by the overlap, the rest
+    channel charge), the read shares it onto the bus with a loss and a kick of its own, and a
+    difference in read loss between the sides turns the common level into a pedestal too."""
+    vdd, overlap, hold = require(parameters, "vdd", "c_overlap_write", "c_hold")
+    figures = {}
+    for side in ("p", "n"):
+        offset, slope, loss, kick, level, bus = require(
+            parameters, f"write_offset_{side}", f"write_slope_{side}", f"read_loss_{side}", f"read_kick_{side}",
+            f"input_level_{side}", f"bus_level_{side}")
+        figures[f"feedthrough_{side}"] = -feedthrough(overlap, hold, vdd)
+        figures[f"injection_{side}"] = offset - figures[f"feedthrough_{side}"]
+        figures[f"output_offset_{side}"] = loss * offset + kick
+        figures[f"read_level_{side}"] = loss * (level - bus)
+        figures[f"gain_{side}"] = loss * (1 + slope)
+    figures["residual_injection"] = figures["injection_p"] - figures["injection_n"]
+    figures["residual_feedthrough"] = figures["feedthrough_p"] - figures["feedthrough_n"]
+    figures["read_mismatch"] = figures["read_level_p"] - figures["read_level_n"]
+    figures["pedestal"] = figures["output_offset_p"] - figures["output_offset_n"] + figures["read_mismatch"]
+    figures["gain_error"] = parameters["write_slope_p"]
+    return figures
+
+
+# channel
+
+def channel_gain(parameters, frequency):
+    """Gain from the IN pin to the sampled bus, differential."""
+    loss, slope = require(parameters, "read_loss_p", "write_slope_p")
+    return np.abs(lna_gain(parameters, frequency)) * loss * (1 + slope)
+
+
+def gain_db(parameters, frequency):
+    return 20 * np.log10(channel_gain(parameters, np.asarray(frequency, dtype=float)))
+
+
+def channel_noise(parameters, band=BAND, sample_rate=SAMPLE_RATE):
+    """Input-referred channel noise in band, Vrms, and its parts. ngspice has no periodic noise
+    analysis, so this is an estimate: the LNA's output noise aliased by the write sampling, the
+    write switch's kT/C and the bus's equalise and read noise, each white over the Nyquist band
+    where it is a sampled variance."""
+    celsius, hold, write_node = require(parameters, "temp", "c_hold", "c_write_node")
+    loss, = require(parameters, "read_loss_p")
+    bus = bus_capacitance(hold, loss)
+    grid = band_grid(band)
+    gain = channel_gain(parameters, grid) ** 2
+
+    def lna_output(frequency):
+        return sum(lna_noise_parts(parameters, np.maximum(frequency, 1.0)).values())
+
+    lna = aliased_density(lna_output, grid, sample_rate) * loss ** 2
+    sampled = 2 * (loss ** 2 * write_switch_variance(hold, write_node, celsius) + read_variance(hold, bus, celsius))
+    sampled_density = np.full_like(grid, sampled / (sample_rate / 2))
+    parts = {"lna_aliased": band_rms(grid, lna / gain, band), "switches": band_rms(grid, sampled_density / gain, band)}
+    total = math.sqrt(parts["lna_aliased"] ** 2 + parts["switches"] ** 2)
+    return total, parts, bus
+
+
+def figures(parameters, transistor_noise_vrms):
+    """Every figure the model prints, in the units the bench prints them."""
+    noise, powers = lna_band_noise(parameters)
+    total, parts, bus = channel_noise(parameters)
+    errors = delay_line_errors(parameters)
+    result = {
+        "lna_noise_model_uvrms": noise * 1e6,
+        "lna_noise_transistor_uvrms": transistor_noise_vrms * 1e6,
+        "gate_noise_uv2": sum(powers[name] for name in GATE_NETWORK) * 1e12,
+        "noise_error_db": error_db(noise, transistor_noise_vrms),
+        "channel_noise_uvrms": total * 1e6,
+        "channel_noise_lna_uvrms": parts["lna_aliased"] * 1e6,
+        "channel_noise_switches_uvrms": parts["switches"] * 1e6,
+        "c_bus_ff": bus * 1e15,
+        "gain_db": float(gain_db(parameters, CENTRE)),
+        "lna_gain_db": float(20 * math.log10(abs(lna_gain(parameters, CENTRE)))),
+        "pedestal_mv": errors["pedestal"] * 1e3,
+        "cell_pedestal_mv": parameters["bus_pedestal"] * 1e3,
+        "read_mismatch_mv": errors["read_mismatch"] * 1e3,
+        "residual_injection_mv": errors["residual_injection"] * 1e3,
+        "residual_feedthrough_mv": errors["residual_feedthrough"] * 1e3,
+        "feedthrough_mv": errors["feedthrough_p"] * 1e3,
+        "injection_mv": errors["injection_p"] * 1e3,
+        "gain_error_pct": errors["gain_error"] * 100,
+    }
+    for name, power in powers.items():
+        result[f"noise_{name}_uv2"] = power * 1e12
+    return result
