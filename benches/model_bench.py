@@ -309,8 +309,8 @@ XLOAD ioutp ioutn 0 sum_load
 .control
 set num_threads=1
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
-let c_write_node = abs(imag(i(vinp))) / (2 * pi * {CAP_FREQUENCY:g})
-{echo(["c_write_node"])}
+let c_write_tracking = abs(imag(i(vinp))) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_write_tracking"])}
 
 alter vinp acmag = 0
 alter vbusp acmag = 1
@@ -444,10 +444,10 @@ def bench(folder, header, netlist, vdd, celsius):
     parameters.update(printed(output, ["c_overlap_write", "flicker_alpha", "flicker_k"], "device deck"))
 
     output = run(folder, "caps", caps_deck(header, netlist, vdd, parameters["v_out_cm"]))
-    caps = printed(output, ["c_write_node", "c_bus_off", "c_bus_on"], "capacitance deck")
-    caps["c_hold"] = caps["c_bus_on"] - caps["c_bus_off"]
+    caps = printed(output, ["c_write_tracking", "c_bus_off", "c_bus_on"], "capacitance deck")
     parameters.update(caps)
-    parameters["c_write_node"] = caps["c_write_node"] - caps["c_hold"]
+    parameters["c_hold"] = caps["c_bus_on"] - caps["c_bus_off"]
+    parameters["c_write_node"] = caps["c_write_tracking"] - parameters["c_hold"]
 
     source_resistance = parameters["r_out_signal"]
     output = run(folder, "cell", cell_deck(header, netlist, vdd, parameters["v_out_cm"], source_resistance))

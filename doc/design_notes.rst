@@ -154,38 +154,44 @@ CPU budget
 ----------
 
 Every ngspice run is single-threaded, and signoff runs as many at once as there are cores. The
-table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on the
-commit that first ran the channel on the extracted core (``.ci/run`` in a clean clone, 8 cores,
-907 s of wall time), as ``sweeps/cpu.py`` read it from the run's folders. ``.ci/run`` measured
-89.8 CPU-minutes for both signoff runs with GNU time (87.1 for kutbeam, 2.7 for delay_core), and
-the table adds up to 89.7. The core's DRC, LVS and extraction took about 10 s more.
+table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on commit
+3a15970, the first with the model, the sequencer's testbench and its flow (``.ci/run`` in a
+clean clone, 8 cores, 1174 s of wall time), as ``sweeps/cpu.py`` read it from the run's folders.
+``.ci/run`` measured 119.4 CPU-minutes for both signoff runs with GNU time (116.2 for kutbeam,
+3.2 for delay_core), and the table adds up to 122.4. Other simulations shared the machine for
+the first part of that run, and the channel testbenches took 20 to 50% longer than in the run
+before it on unchanged circuits. The new parts cost 3.4 CPU-minutes: the model 0.7, the flow
+2.2, the sequencer's testbench under 0.1, and the two new faults 0.5.
 
 =================================  ======  =======  ======  ======================
 testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
 =================================  ======  =======  ======  ======================
-channel                            2.61    2.65     2.48    7.7
-codes                              5.01    5.01     4.92    14.9
-hd2                                4.18    4.03     4.37    12.6
-lna_noise                          0.01    0.01     0.01    0.03
-pedestal, 30 samples               12.49   12.13    10.32   34.9
-power                              2.63    2.48     2.53    7.6
-wake                               3.06    3.13     3.10    9.3
-fault lna_load_length              0.01    0.01     0.01    0.03
-delay_core: held                   0.38    0.40     0.38    1.2
-delay_core: core_caps              0.01    0.01     0.01    0.03
-delay_core: fault missing shield   0.42    0.43     0.44    1.3
-total                                                       89.7
+channel                            3.87    3.82     3.98    11.7
+codes                              6.75    6.98     6.85    20.6
+hd2                                5.45    4.74     4.74    14.9
+lna_noise                          0.01    0.02     0.02    0.05
+model                              0.22    0.23     0.22    0.67
+pedestal, 30 samples               17.68   15.45    13.36   46.5
+power                              3.39    3.51     3.49    10.4
+wake                               3.98    3.89     4.02    11.9
+seq_bench (once)                   0.01                     0.01
+seq_flow (once)                    2.18                     2.2
+fault lna_load_length              0.02    0.01     0.01    0.04
+fault wake_switch_polarity         0.17    0.18     0.17    0.52
+fault read_pointer (once)          0.01                     0.01
+delay_core: held                   0.49    0.46     0.45    1.4
+delay_core: core_caps              0.02    0.01     0.02    0.05
+delay_core: fault missing shield   0.56    0.44     0.49    1.5
+total                                                       122.4
 =================================  ======  =======  ======  ======================
 
-The extracted core adds no time that these runs can resolve. The channel and codes testbenches
-took 29.1 CPU-minutes on it in a scratch run with six at once, against 28.7 on the schematic core
-in the CI run before it, while the machine's speed under full load varies by up to half from run
-to run (the schematic core's testbenches read 107.6 and 164.9 CPU-minutes in two clean-clone runs
-of one day, against 87.2 here). The ceiling for a whole signoff run is 120 CPU-minutes on this
-kind of machine, which is 15 to 20 minutes of wall time on 8 cores and about an hour on 2. The model and the
-flow come on top of this, so every later testbench must be counted against the ceiling, and a
-fault must aim at a short testbench (the two planted now rerun lna_noise, a second a corner, and
-the core's held testbench, half a minute a corner).
+The two clean-clone runs before the model, on the same circuits, took 89.8 and 101.3
+CPU-minutes, so on a quiet machine a whole run now needs about 95 to 105 CPU-minutes. The
+ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine, which is 15 to 20
+minutes of wall time on 8 cores and about an hour on 2. The pedestal mismatch run is 39% of the
+budget. Every fault aims at a short testbench: lna_noise, a second a corner, the model's
+testbench, 10 s a corner, the sequencer's testbench once, and the core's held testbench, half a
+minute a corner.
 
 Two testbenches changed length. The channel burst now starts at 4.4 us, just after wake_n rises,
 instead of 5.3 us, which shortens the run from 7.1 to 6.2 us. With seven runs at once its CPU
@@ -350,10 +356,9 @@ The model's total channel noise is 21.4 uVrms at ss_cold, 26.9 at tt and 34.6 at
 the stretch row's 20 (``signoff sim`` of the model testbench, 2026-12-20), and 20.5 to 36.2 at
 the crossed corners. Two terms make it up, in about equal parts:
 
-- The LNA's output noise runs past its output pole near 17 to 19 MHz (14 to 16 kOhm on about
-  600 fF), and the write sampling folds all of
-  it into the 12.5 MHz Nyquist band, which raises the in-band LNA noise from 9.0 to 15.5 uVrms at
-  tt.
+- The LNA's output noise runs past its output pole near 17 to 19 MHz (14 to 16 kOhm on about 600
+  fF), and the write sampling folds all of it into the 12.5 MHz Nyquist band, which raises the
+  in-band LNA noise from 9.0 to 15.5 uVrms at tt.
 - The destructive read leaves kT/C noise of the bus itself. When the read switch opens, the bus
   (36 fF a side) keeps kT C/(Cbus (C + Cbus)), close to kT/Cbus, which is 0.34 mVrms a side at
   tt. Referred through the channel gain and folded into the band this is 22 uVrms, more than

@@ -23,7 +23,8 @@ def parameters(out):
         found[path.parent.name] = json.loads(path.read_text())["parameters"]
     if not found:
         raise SystemExit(f"model_records.py: no model.json under {out}/spec/model; run the model bench first")
-    return found
+    order = [corner for corner in ("tt", "ss_cold", "ff_hot") if corner in found]
+    return {corner: found[corner] for corner in order + sorted(set(found) - set(order))}
 
 
 def output_error(values, signal, common):

@@ -1,0 +1,417 @@
+kutbeam receive channel
+=======================
+
+kutbeam is one receive channel of a 3D trans-esophageal echocardiography probe ASIC, built as an
+analog hard macro in SKY130 on the kit's 1.8 V devices. It amplifies the echo of one transducer
+element, delays it by 40 to 320 ns in steps of 40 ns, and hands it to the group's summing node
+as a differential current. A group of channels with their outputs tied together forms one
+micro-beamformer.
+
+The echo enters a PMOS common-source LNA whose matched replica half gives the negative side of a
+pseudo-differential signal. An eight-cell sample-and-hold delay line, clocked at 25 MHz, writes
+the LNA's output into one cell in each 40 ns slot and reads, by charge sharing onto a read bus,
+the cell written ``code + 1`` slots earlier. A source-degenerated PMOS pair turns the bus
+voltage into the output current. A bias mirror feeds the LNA and the converter from one
+reference current, and a wake switch shorts the LNA's gate bias resistors for 4 us after each
+power-down, so the channel is settled before the next echo. The sequencer, which makes the
+selects and the wake timing, is SystemVerilog on the chip's digital supply.
+
+::
+
+   IN --> LNA (signal + replica) --> delay core: 8 cells x 2 x 250 fF --> V/I --> IOUTP, IOUTN
+             ^ bias and wake switch        ^ WR0..7, RD0..7, EQ
+             |                             |
+         bias mirror <-- IBIAS         phase driver <-- CLK, selects <-- sequencer <-- PD, D2..D0
+
+Pins
+----
+
+========  =========  ======================================================================
+pin       direction  function
+========  =========  ======================================================================
+VDD       supply     1.7 to 1.9 V for the LNA, bias, delay line, phase driver and V/I
+VSS       supply     ground and substrate
+IN        input      transducer electrode; DC set inside through 510 kOhm to the LNA bias
+IBIAS     input      10 uA reference into the pin, sunk to VSS, also in power-down
+CLK       input      25 MHz sample clock; only rising edges set timing
+PD        input      high puts the channel to sleep and resets the sequencer at once
+D2..D0    input      delay code; delay = 40 (code + 1) ns
+IOUTP     output     output current into the summing node, positive side
+IOUTN     output     output current into the summing node, negative side
+========  =========  ======================================================================
+
+The sequencer is placed beside the macro on the digital supply. Its outputs (wr_sel[7:0],
+rd_sel[7:0], run and wake_n) drive the phase driver and the wake switch inside the macro.
+
+Operating conditions
+--------------------
+
+========================  ======================================================================
+quantity                  condition
+========================  ======================================================================
+supply                    1.7 to 1.9 V
+temperature               -10 to 85 C
+reference current         10 uA into IBIAS
+clock                     25 MHz, rise and fall about 0.2 ns, any duty cycle
+source                    transducer of 2.5 kOhm at its 6 MHz series resonance, Q of 2
+                          (Butterworth-Van Dyke model: Rs 3.95 kOhm, Ls 210 uH, Cs 3.35 pF, Cp 8.2 pF)
+signal                    up to 5 mV peak at IN in the 4.5 to 7.5 MHz band
+load                      summing node near 0.3 V, 30 kOhm and 1 pF a side in the testbenches
+========================  ======================================================================
+
+Timing
+------
+
+A slot is one clock period from a rising CLK edge. In slot ``m`` the channel writes cell
+``m mod 8`` and reads cell ``(m - code - 1) mod 8``. Within a slot the phase driver first
+equalises the read bus (0.5 to 2.5 ns after the edge), then reads the cell (3.5 to 9.5 ns) and
+then lets the written cell track the LNA (11 ns to the next edge). The cell samples on the next
+rising edge, and the read bus holds the read value from the end of the read until the next
+equalise. Sampled just before a rising edge, the bus therefore carries the LNA output of exactly
+``40 (code + 1)`` ns before. Code 7 reads a cell in the same slot that rewrites it, which is why
+the read comes before the write.
+
+Power-down and wake:
+
+- PD high turns off the bias mirror's outputs, the LNA and the V/I converter, and resets every
+  flop of the sequencer at once. The clock may stop while PD is high, and a PD pulse shorter
+  than a clock period still resets the channel.
+- After PD falls, the second rising CLK edge releases the sequencer. The delay line starts at
+  slot 0 on the next edge, and the clock must run from release on.
+- wake_n stays low for 100 clock cycles (4.0 us) after release, while the wake switch shorts
+  the gate bias resistors. The output is within 1 mV of its settled value 5 us after release.
+- The code is loaded at the release edge and at each wrap of the slot counter, so a change on
+  D2..D0 takes effect at the next frame of eight slots. The read selects stay low until
+  ``code + 1`` slots after release, so the bus stays equalised until the first valid sample.
+
+Performance
+-----------
+
+Every row of the specification is judged by ``signoff run signoff/kutbeam.toml`` at the three
+corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
+ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
+signoff/delay_core.toml``. The figures below are those of the CI run of 2026-12-20 on commit
+3a15970 (``.ci/run`` in a clean clone), in which both configurations ended in ``SIGNOFF PASS``.
+The crossed corners are those of ``make crossed`` on the same day (seven crossings, the pedestal
+with 10 mismatch samples each, in the crossed-corner record). The table was printed by
+``sweeps/datasheet_table.py`` from the runs' ``values.csv``.
+
+The last column says what each figure is computed on. The channel rows simulate the delay core
+from its extracted layout and every other block from its schematic, with the channel top's
+estimated route loads between blocks. The model rows come from the Python model with
+parameters from block testbenches at that corner (model_noise compares it with a transistor
+``.noise`` run), and the sequencer's rows from its RTL in Icarus and from its routed layout
+after the stock OpenROAD flow, timed at the flow's own slow and fast Liberty corners with a 5%
+derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - crossed corners, least margin
+     - from
+   * - gain_6mhz
+     - 16.5 to 23.5
+     - dB
+     - 19.96
+     - 21.62
+     - 18.05
+     - 17.63 at ss_hot_1v7
+     - extracted core and schematic blocks
+   * - lna_noise
+     - at most 14
+     - uVrms
+     - 9.035
+     - 7.982
+     - 10.68
+     - 10.86 at ss_hot_1v7
+     - extracted core and schematic blocks
+   * - delay_step
+     - at most 2
+     - ns
+     - 0.265
+     - 0.3187
+     - 0.3433
+     - 0.3183 at ss_hot_1v9
+     - extracted core and schematic blocks
+   * - pedestal
+     - at most 4
+     - mV
+     - 0.4445
+     - 0.7214
+     - 0.378
+     - 0.5509 at ff_cold
+     - extracted core and schematic blocks
+   * - wake
+     - at most 1
+     - mV
+     - 0.06667
+     - 0.06838
+     - 0.06257
+     - 0.07285 at ss_hot_1v7
+     - extracted core and schematic blocks
+   * - active_power
+     - at most 600
+     - uW
+     - 298
+     -
+     -
+     - 322.7 at fs_hot_1v9
+     - extracted core and schematic blocks
+   * - pd_current
+     - at most 2
+     - uA
+     - 0.0111
+     - 0.09
+     - 0.08363
+     - 0.09566 at sf_cold
+     - extracted core and schematic blocks
+   * - function_tt
+     - 158 to 162
+     - ns
+     - 160.1
+     -
+     -
+     - 160.1 at sf_cold
+     - extracted core and schematic blocks
+   * - function
+     - 158 to 162
+     - ns
+     - 160.1
+     - 160.3
+     - 160.1
+     - 160.1 at sf_cold
+     - extracted core and schematic blocks
+   * - model_noise
+     - at most 1
+     - dB
+     - 0.4047
+     - 0.3927
+     - 0.3059
+     - 0.3998 at sf_cold
+     - model and transistors
+   * - seq_bench_failures
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     - RTL
+   * - seq_reset_unknowns
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     - RTL
+   * - seq_violations
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     - routed layout
+   * - seq_setup_slack
+     - at least 0
+     - ns
+     - 0.3245
+     -
+     -
+     -
+     - routed layout
+   * - seq_hold_slack
+     - at least 0
+     - ns
+     - 0.2562
+     -
+     -
+     -
+     - routed layout
+   * - hd2 (stretch)
+     - at most -35
+     - dBc
+     - -46.86
+     - -45.12
+     - -47.35
+     - -44.49 at sf_cold
+     - extracted core and schematic blocks
+   * - channel_noise (stretch)
+     - at most 20
+     - uVrms
+     - 26.93
+     - 21.44
+     - 34.59
+     - 36.16 at ss_hot_1v7
+     - model
+   * - gate_noise
+     - at most 30
+     - uV^2
+     - 1.767
+     - 1.361
+     - 2.495
+     - 2.621 at ss_hot_1v7
+     - model
+   * - held_spread
+     - at most 0.5
+     - mV
+     - 0.2083
+     - 0.3269
+     - 0.1001
+     -
+     - extracted core
+   * - read_bus
+     - at most 32
+     - fF
+     - 30.81
+     - 31.3
+     - 30.27
+     -
+     - extracted core
+
+Every row holds but the stretch row channel_noise, which gates nothing. Its estimate is 21 to
+36 uVrms against 20, because the write sampling folds the LNA's wideband output noise into the
+band and the destructive read leaves the read bus's own kT/C (about 36 fF a side) on every
+sample. The design notes give the breakdown.
+
+The rows in the table, in words:
+
+- gain_6mhz is the gain from IN to the sampled bus for a 6 MHz burst at code 3.
+- lna_noise is the LNA's noise over 4.5 to 7.5 MHz, both halves counted, referred to the IN pin,
+  with the transducer's Rs noiseless.
+- delay_step is the largest error of a code's delay against code 0 and 40 ns a step.
+- pedestal is the largest deviation of a cell's pedestal from the mean of the eight, at 3 sigma
+  of 30 mismatch samples.
+- wake is the largest error of the output against its settled value from 5 us after PD falls.
+- function and function_tt are the delay at code 3, 160 ns nominal.
+- model_noise is the model's in-band LNA noise against the transistors', and gate_noise the
+  model's in-band noise of the bias resistors and flicker (the plan's budget for all but the
+  two halves' channel and load noise is 30 uV^2).
+- held_spread is the delay core's own pedestal spread with nominal devices, and read_bus the
+  core's share of the 45 fF read bus.
+
+Curves
+------
+
+The curves come from ``make datasheet-plots``, which runs ``doc/plots.py``: it runs the
+testbenches through ``signoff sim`` into build/datasheet/ and draws each PNG from those records
+(runs of 2026-12-20). The layout plot comes from ``make plots`` (``layout/plot.py``).
+
+.. figure:: gain_vs_frequency.png
+
+   Channel gain from IN to the sampled delay-line output. The curves are the model's, from
+   parameters of the model testbench at each corner, and the markers are the channel testbench
+   at 6 MHz on transistors with the extracted core (19.96, 21.62 and 18.05 dB at tt, ss_cold and
+   ff_hot). The model reads 0.1 to 0.3 dB high, because it leaves out the write settling.
+
+.. figure:: delay_vs_code.png
+
+   Output delay against code at the three corners, from the codes testbench (extracted core),
+   and its difference from 40 (code + 1) ns. The largest step error is 0.34 ns at ff_hot.
+
+.. figure:: lna_noise_density.png
+
+   LNA noise density referred to the IN pin, from ``.noise`` and ``.ac`` of the lna_noise
+   testbench, with the 4.5 to 7.5 MHz band shaded: 9.04, 7.98 and 10.68 uVrms in band at tt,
+   ss_cold and ff_hot (5.2, 4.6 and 6.2 nV/rtHz at 6 MHz).
+
+.. figure:: wake.png
+
+   Differential delay-line output after PD falls, zero input through the transducer, from the
+   wake testbench. The bias line slews down from VDD during the wake window, and the output is
+   inside 1 mV of its settled value from 2.0 to 2.6 us on. After 5 us it stays within 0.068 mV.
+
+.. figure:: pedestal_histogram.png
+
+   Pedestal of each cell against the mean of its eight, over the 30 mismatch samples of the
+   pedestal testbench at ss_cold with the extracted core. The cells spread with a sigma of
+   0.20 mV, and the row's figure (mean plus 3 sigma of each sample's largest) is 0.72 mV.
+
+.. figure:: delay_core_layout.png
+
+   The drawn delay core, 110.5 x 90.1 um: eight columns of four 125 fF MIM units (P N N P) in a
+   ring of dummies, write switches above and read switches below, and the shielded pairs and
+   clock channels.
+
+Model records
+-------------
+
+The model (``model/kutbeam_model.py``) computes the channel's gain and errors from parameters
+that its testbench measures at each corner: the LNA's gm, output resistance, load and gate
+capacitances, bias resistors and slope factor, a flicker coefficient from a single-device
+``.noise`` run, and one delay cell's hold capacitance, write offset and slope, read loss and read
+kick, taken with the phase driver's own edges at two input levels. ``make model-records`` prints
+the records that are too long for CI. The run of 2026-12-20 gave:
+
+Channel gain over the band, in dB. The model has no hold-time term, so it is the same at every
+code. The codes testbench on transistors carries the code dependence (delay steps within 0.34 ns,
+old-sample echo 0.23 to 0.26%).
+
+=======  =====  =======  ======
+MHz      tt     ss_cold  ff_hot
+=======  =====  =======  ======
+4.5      20.40  21.97    18.38
+5.0      20.35  21.90    18.35
+5.5      20.29  21.82    18.31
+6.0      20.23  21.74    18.27
+6.5      20.17  21.65    18.22
+7.0      20.10  21.56    18.18
+7.5      20.03  21.46    18.13
+=======  =====  =======  ======
+
+Output error of one cell, written and read, in mV at the bus, with the read loss taken out. The
+first part is a signal on OUTP alone (the replica side carries none), the second a shift of both
+sides' common level. The slope of the first is the gain error of the signal-dependent charge
+injection (0.18% at ss_cold to 1.08% at ff_hot), and the offset at zero is the cell's pedestal
+with nominal devices.
+
+=============  ======  =======  ======
+OUTP signal    tt      ss_cold  ff_hot
+=============  ======  =======  ======
+-65 mV         -0.354  -0.010   -0.495
+-32 mV         -0.115  0.043    -0.192
+0              0.124   0.096    0.111
++32 mV         0.363   0.149    0.415
++65 mV         0.602   0.202    0.718
+=============  ======  =======  ======
+
+=============  =====  =======  ======
+common level   tt     ss_cold  ff_hot
+=============  =====  =======  ======
+-100 mV        0.097  0.074    0.081
+-50 mV         0.111  0.085    0.096
+0              0.124  0.096    0.111
++50 mV         0.138  0.107    0.127
++100 mV        0.152  0.118    0.142
+=============  =====  =======  ======
+
+The write edge leaves -3.7 to -5.7 mV of clock feedthrough (the overlap of the 3 um write switch
+onto the hold capacitor, as in Low-Power Receive-Electronics for a Miniature 3D Ultrasound
+Probe, section 5.4.2) and -0.6 to -6.6 mV of channel charge on each hold capacitor. Both halves
+take the same amount, so the pseudo-differential output keeps only the difference, which is the
+pedestal.
+
+The channel noise figure is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The model takes the LNA's output noise density from its
+parameters, folds every image of it into the band as the write sampling does, and adds the
+sampled kT/C of the write switch, the bus equaliser and the read switch as white noise over the
+Nyquist band. It leaves out the V/I converter's noise.
+
+Power
+-----
+
+The power rows count the VDD supply alone: the LNA (2 x 50 uA), its bias diode (20 uA), the V/I
+converter's tails (2 x 10 uA and its diode), and the phase driver. The channel draws 298 uW at
+tt while active and 0.011 to 0.090 uA in power-down with CLK running (power testbench in the CI
+run above). The 10 uA reference into IBIAS comes from the chip's own reference and keeps flowing
+in power-down, 17 to 19 uW while active, and it is not in these figures. The sequencer sits on
+the digital supply. After the stock flow it holds 243 sky130_fd_sc_hd cell instances (2,213 um2
+of cells) on a 6,097 um2 die, with 0.32 ns of setup slack and 0.26 ns of hold slack at its slow
+and fast corners.

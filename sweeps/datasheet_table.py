@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""The datasheet's table of every row at every corner, from the values.csv of signoff runs."""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOCKED = ("tt", "ss_cold", "ff_hot")
+
+# what each row's figure is computed on
+SOURCE = {"model_noise": "model and transistors", "channel_noise": "model", "gate_noise": "model",
+          "seq_bench_failures": "RTL", "seq_reset_unknowns": "RTL", "seq_violations": "routed layout",
+          "seq_setup_slack": "routed layout", "seq_hold_slack": "routed layout",
+          "held_spread": "extracted core", "read_bus": "extracted core"}
+
+
+def rows():
+    found = {}
+    for name in ("kutbeam.limits.toml", "kutbeam.toml", "delay_core.toml"):
+        for row in tomllib.load(open(ROOT / "signoff" / name, "rb")).get("spec", []):
+            found[row["name"]] = row
+    return found
+
+
+def values(paths):
+    """{row: {corner: value}}; where a row has two figures at a corner (mean less and plus 3 sigma
+    of a mismatch run), the one nearer its limit is kept."""
+    table = defaultdict(dict)
+    limits = rows()
+    for path in paths:
+        if not Path(path).is_file():
+            raise SystemExit(f"datasheet_table.py: {path} is missing")
+        for entry in csv.DictReader(open(path)):
+            row, corner, value = entry["row"], entry["where"].split(",")[0], float(entry["value"])
+            limit = limits[row]
+            earlier = table[row].get(corner)
+            if earlier is None or margin(limit, value) < margin(limit, earlier):
+                table[row][corner] = value
+    return table
+
+
+def margin(limit, value):
+    return min(limit[key] - value if key == "max" else value - limit[key] for key in ("min", "max") if key in limit)
+
+
+def bounds(limit):
+    if "min" in limit and "max" in limit:
+        return f"{limit['min']:g} to {limit['max']:g}"
+    return f"at most {limit['max']:g}" if "max" in limit else f"at least {limit['min']:g}"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: datasheet_table.py VALUES.csv [VALUES.csv ...] (spec/values.csv of signoff runs)", file=sys.stderr)
+        return 2
+    limits = rows()
+    table = values(argv[1:])
+    locked = {name: {corner: value for corner, value in corners.items() if corner in LOCKED}
+              for name, corners in table.items()}
+    crossed = {name: {corner: value for corner, value in corners.items() if corner not in LOCKED}
+               for name, corners in table.items()}
+    print(".. list-table::\n   :header-rows: 1\n")
+    header = ["row", "limit", "unit", *LOCKED, "crossed corners, least margin", "from"]
+    print("\n".join(["   * - " + header[0], *(f"     - {cell}" for cell in header[1:])]))
+    for name, limit in limits.items():
+        if name not in locked:
+            continue
+        cells = [name + (" (stretch)" if limit.get("stretch") else ""), bounds(limit), limit.get("unit", "")]
+        cells += [number(locked[name][corner]) if corner in locked[name] else "" for corner in LOCKED]
+        if crossed.get(name):
+            corner = min(crossed[name], key=lambda where: margin(limit, crossed[name][where]))
+            cells.append(f"{number(crossed[name][corner])} at {corner}")
+        else:
+            cells.append("")
+        cells.append(SOURCE.get(name, "extracted core and schematic blocks"))
+        print("\n".join(["   * - " + cells[0], *(f"     - {cell}".rstrip() for cell in cells[1:])]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -36,6 +36,58 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
           | IOUTP    | IOUTN  --> summing node (sum_load in testbenches)
 ```
 
+## Results
+
+Every row of the specification is met, and both configurations in signoff/ end in
+`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 3a15970 (`.ci/run` in a
+clean clone, 1174 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
+(1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
+simulate the drawn core from its extraction and the other blocks from their schematics. The
+datasheet (doc/datasheet.rst) gives each row at each corner and at the seven crossed corners,
+with the channel's curves.
+
+| row | limit | worst | at | range over corners | judged on |
+|---|---|---|---|---|---|
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 18.05 dB | ff_hot | 18.05 to 21.62 dB | extracted core |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.68 uVrms | ff_hot | 7.98 to 10.68 uVrms | extracted core as load |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.34 ns | ff_hot | 0.27 to 0.34 ns | extracted core |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.72 mV | ss_cold | 0.38 to 0.72 mV | extracted core |
+| wake, output 5 us after power-down release | at most 1 mV | 0.068 mV | ss_cold | 0.063 to 0.068 mV | extracted core |
+| active_power | at most 600 uW | 298 uW | tt | | extracted core |
+| pd_current, CLK running | at most 2 uA | 0.090 uA | ss_cold | 0.011 to 0.090 uA | extracted core |
+| function_tt, code 3 delay | 158 to 162 ns | 160.06 ns | tt | | extracted core |
+| function, code 3 delay | 158 to 162 ns | 160.31 ns | ss_cold | 160.06 to 160.31 ns | extracted core |
+| model_noise, model against transistor .noise | at most 1 dB | 0.40 dB | tt | 0.31 to 0.40 dB | model |
+| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
+| seq_violations | 0 | 0 | | | routed sequencer |
+| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.32, 0.26 ns | slow, fast | | routed sequencer |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -45.1 dBc | ss_cold | -47.3 to -45.1 dBc | extracted core |
+| channel_noise (stretch), model estimate | at most 20 uVrms | 34.6 uVrms | ff_hot | 21.4 to 34.6 uVrms, missed | model |
+
+The project adds three rows of its own. `gate_noise` holds the model's in-band noise of the LNA's
+bias resistors and flicker to the plan's 30 uV^2 (1.36 to 2.49 uV^2). The delay core's own
+configuration holds the core's pedestal spread with nominal devices to 0.5 mV (`held_spread`,
+0.10 to 0.33 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF).
+
+The stretch row channel_noise is missed. The write sampling folds the LNA's wideband output noise
+into the band, and the destructive read leaves the read bus's own kT/C (about 36 fF a side) on
+every sample, each worth 13 to 28 uVrms. doc/design_notes.rst gives the analysis. It gates
+nothing and is listed in signoff/pending.
+
+Four planted faults are caught at every corner where they run:
+
+| fault | slip | caught by |
+|---|---|---|
+| lna_load_length | signal half's load resistor at a tenth of its length | lna_noise |
+| wake_switch_polarity | wake switches' gates from the wrong side of their inverter, closed in operation | gate_noise (model) |
+| missing_bus_shield | VSS line between BUSN and the clock channel left off the drawn core | held_spread (delay core) |
+| read_pointer | sequencer's read pointer one slot short | seq_bench_failures |
+
+`make crossed` ran every testbench, the model included, at seven crossed corners (sf cold and ff
+cold with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), and
+every binding row held at each. The tightest was the gain at ss_hot_1v7, 17.63 dB against
+16.5 dB. doc/crossed_corners.rst records every figure with its margin.
+
 ## Drawn core
 
 delay_core, the capacitor and switch array of the delay line, is the one drawn block.
@@ -93,94 +145,59 @@ the clock channel (`tests/faults/missing_bus_shield.patch`). signoff runs no ant
 rules on the core. Magic's `antennacheck`, run by hand on the GDS on 2026-12-20, reported no
 violation.
 
-## Results
+## Model of errors and noise
 
-The channel rows are judged in `signoff run signoff/kutbeam.toml`, in which delay_core is
-simulated from its extraction and every other block from its schematic. The figures below come
-from the CI run of 2026-12-20 (`.ci/run` in a clean clone), at the three corners of the lock: tt
-(1.8 V, 27 C), ss_cold (1.7 V, -10 C, high resistor and capacitor values) and ff_hot (1.9 V,
-85 C, low values). The run ended in `SIGNOFF OPEN`, because the rows of the model and of the
-sequencer's testbench and flow have no bench yet. Both planted faults were caught at every
-corner: the LNA load drawn at a tenth of its length by the lna_noise row, and the missing bus
-shield by the core's held_spread row. The last column gives the same rows with the core's
-schematic (`signoff sim` of every testbench with `--schematic`, 2026-12-20), which carries no
-wiring inside the core.
+model/kutbeam_model.py computes the LNA's noise from its parts, the kT/C of the sampling folded
+into the band, the residual charge injection and clock feedthrough of a cell as pedestal and gain
+error, and the channel gain. Its testbench, `benches/model_bench.py`, runs block decks at each
+corner through signoff and passes their parameters to the model: the LNA's operating point, bias
+resistors and node capacitances, a flicker coefficient from a single-device `.noise` run, the
+core's hold and bus capacitances, and one cell written and read with the phase driver's own edges
+at two input levels. It never reads the transistor `.noise` result that it is compared with, so
+the comparison (`noise_error_db`) can fail. It prints its parameters beside its figures, and
+`make model-records` prints the gain over the band and the cell's error against input level.
 
-| row | limit | worst | at | range over corners | judged on | with the core's schematic |
-|---|---|---|---|---|---|---|
-| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 18.05 dB | ff_hot | 18.05 to 21.62 dB | extracted core | 18.78 to 22.34 dB |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.69 uVrms | ff_hot | 7.98 to 10.69 uVrms | extracted core | 7.98 to 10.68 uVrms |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.34 ns | ff_hot | 0.27 to 0.34 ns | extracted core | 0.14 to 0.23 ns |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.72 mV | ss_cold | 0.38 to 0.72 mV | extracted core | 1.14 mV at ss_cold |
-| wake, output 5 us after power-down release | at most 1 mV | 0.068 mV | ss_cold | 0.063 to 0.068 mV | extracted core | 0.00003 to 0.0033 mV |
-| active_power | at most 600 uW | 298 uW | tt | | extracted core | 295 uW |
-| pd_current, CLK running | at most 2 uA | 0.090 uA | ss_cold | 0.011 to 0.090 uA | extracted core | 0.011 to 0.090 uA |
-| function_tt, code 3 delay | 158 to 162 ns | 160.06 ns | tt | | extracted core | 160.05 ns |
-| function, code 3 delay | 158 to 162 ns | 160.31 ns | ss_cold | 160.06 to 160.31 ns | extracted core | 160.05 to 160.21 ns |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -45.1 dBc | ss_cold | -47.3 to -45.1 dBc | extracted core | -44.4 to -42.9 dBc |
-| model_noise, channel_noise (stretch) | | | | | | the model is not built yet |
-| seq_bench_failures, seq_reset_unknowns | | | | | | the command bench is not built yet |
-| seq_violations, seq_setup_slack, seq_hold_slack | | | | | | the flow is not run yet |
+## Sequencer
 
-The core's own configuration, `signoff run signoff/delay_core.toml`, ended in `SIGNOFF PASS` in
-the same CI run: no DRC error in either deck, an LVS match, and its two rows met.
-
-| row of delay_core | limit | worst | at | range over corners |
-|---|---|---|---|---|
-| held_spread, held pedestal of each cell against the mean, nominal devices | at most 0.5 mV | 0.33 mV | ss_cold | 0.10 to 0.33 mV |
-| read_bus, Cground + 2 Cmutual + switches inside the core, larger side | at most 32 fF | 31.3 fF | ss_cold | 30.3 to 31.3 fF |
-
-The extracted core lowers the gain by about 0.7 dB, because its bus wiring adds to the read
-loss, and it lowers the pedestal spread, because the heavier bus takes a smaller step from each
-read switch's charge. The design notes give the reasons for the other moves.
-
-The power rows count the VDD supply alone: the LNA, the bias mirror's outputs, the V/I converter
-and the phase driver. The sequencer sits on the chip's digital supply and is not counted. The
-10 uA reference into IBIAS comes from the bench's own supply and flows in power-down too. The
-power testbench prints it beside the rows, 17 to 19 uW while active and 10 uA in power-down
-(`ref_active_uw`, `ref_pd_ua`). Active power is taken over the microsecond after wake_n rises,
-and the power-down current from 2 us after PD, with CLK running throughout.
-
-The same run printed figures that no row judges. The old-sample echo of the codes testbench was
-0.23 to 0.26% of the main output, against 0.03 to 0.04% with the core's schematic, because the
-drawn hold nodes and write pair carry about 30 fF more each. The 5 mV peak tone of the hd2
-testbench gave -35.5 dBc of HD2 at tt and at most 0.013 dB of gain compression at any corner. The
-wake testbench's differential output moved by at most 0.0031 mV over the last microsecond of its
-record.
-
-`make crossed` of 2026-12-20 ran every testbench at seven crossed corners (sf cold and ff cold
-with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), with the
-extracted core, and every row held at each of them. The tightest was the gain at ss_hot_1v7,
-17.63 dB against 16.5 dB. doc/crossed_corners.rst records every figure with its margin.
+rtl/sequencer.sv is checked by `benches/sequencer_tb.sv`, a self-checking testbench around a
+reference model of the slot sequence, with reset cases for a PD high from t = 0, a clock stopped
+in power-down and PD pulses shorter than a clock period. `benches/seq_bench.py` runs it in Icarus
+and prints its failures and unknown outputs. `flow/run.py` takes the sequencer through the stock
+OpenROAD flow on sky130hd (flow/config.mk, flow/sequencer.sdc), repaired and timed at the slow
+and fast Liberty corners with a 5% derate, and prints the router's DRC markers, antenna
+violations and unrouted nets with the worst setup and hold slack. Its layout and reports stay in
+build/.
 
 ## Use
 
     make sim     # the channel testbench at tt: a 6 MHz burst through the whole channel at code 3
-    make test    # measurement and sequencer tests, signoff run of every configuration in signoff/, signoff/pending
+    make test    # tests of the measurement code and model, signoff run of every configuration in signoff/, signoff/pending
 
 `make` builds the sequencer for ngspice's Icarus co-simulation and draws the core
-(`make layout`, build/layout/delay_core.gds). `make plots` redraws the committed layout plot from
-that GDS with KLayout's Python module (`$PYTHON_EXE`). `make test` is what CI runs
-(`.ci/run`), and it prints signoff/pending, the list of every limit not yet met and every part not
-yet built. Two longer runs stay outside CI, and their results are recorded in doc/:
+(`make layout`, build/layout/delay_core.gds). `make test` is what CI runs (`.ci/run`), and it
+prints signoff/pending, the list of every limit not yet met and every part not yet built. These
+runs stay outside CI, and their results are recorded in doc/:
 
-    make crossed    # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
-    make wake-long  # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
+    make crossed          # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
+    make wake-long        # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
+    make model-records    # the model's gain over the band and a cell's error against input level (doc/datasheet.rst)
+    make datasheet-plots  # the datasheet's curves, from their own testbench runs (installs matplotlib)
+    make plots            # the layout plot, from the GDS with KLayout's Python module ($PYTHON_EXE)
+    make flow             # the sequencer through the stock OpenROAD flow, into build/flow/
+    make test-rtl         # the sequencer's testbench alone in Icarus
 
-`.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20
-in a clean clone took 907 s on 8 cores, with 89.8 CPU-minutes of signoff (87.1 for the channel,
-2.7 for the core) against a ceiling of 120. A second clean-clone run the same day, on the commit
-that folded the core script's riser and clock-drop code into procedures (same GDS), printed the
-same figures in 1044 s and 101.3 CPU-minutes. The machine's speed under full load varies by up to
-half from run to run, so the same run can take half as long again. doc/design_notes.rst holds the
-CPU time of every testbench at every corner.
+`.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
+commit 3a15970 took 1174 s on 8 cores, with 119.4 CPU-minutes of signoff (116.2 for the channel,
+3.2 for the core) against a ceiling of 120, while other simulations shared the machine for part
+of it. The model adds 0.7 CPU-minutes, the flow 2.2 and the two new faults 0.5. The machine's
+speed under full load varies by up to half from run to run. doc/design_notes.rst holds the CPU
+time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
-Icarus Verilog, Yosys, Magic, Netgen and KLayout (which signoff runs for DRC, LVS and
-extraction), Python 3 with NumPy and pytest, GNU time, the SKY130 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list, which is the state of the work until that list is empty.
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
+and KLayout (which signoff runs for DRC, LVS and extraction), Python 3 with NumPy and pytest,
+GNU time, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only
+a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 ## Layout of the project
 
@@ -188,9 +205,11 @@ list, which is the state of the work until that list is empty.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the channel top `kutbeam.spice` |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | ngspice testbenches, `measure.py`, which turns their records into figures, and `core_caps.py`, the core's capacitance testbench |
+| benches/ | ngspice testbenches, `measure.py`, which turns their records into figures, the core's capacitance testbench, the model's block testbenches and the sequencer's testbench |
+| model/ | the Python model of errors and noise |
+| flow/ | the sequencer's OpenROAD configuration, constraints, hooks and run script |
 | layout/ | the Magic Tcl script of the drawn core, and the script that plots a GDS |
-| tests/ | pytest tests of the measurement code, Icarus tests of the sequencer, their inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | pytest tests of the measurement code, the model and the plot readers, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
-| sweeps/ | configurations of the runs outside CI, and the scripts that tabulate their figures and the CPU time of a signoff run |
-| doc/ | design review, design notes, the crossed-corner record and the layout plot |
+| sweeps/ | configurations of the runs outside CI, and the scripts that tabulate their figures, the datasheet's table and the CPU time of a signoff run |
+| doc/ | datasheet with its curves and their script, design review, design notes and the crossed-corner record |
