@@ -40,34 +40,32 @@ def output_error(values, signal, common):
     return error - values["read_loss_p"] * signal
 
 
+def table(title, heading, labels, cells, corners):
+    print(f"{title}\n| {heading} | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for label, row in zip(labels, cells):
+        print(f"| {label} | " + " | ".join(row) + " |")
+    print()
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: model_records.py OUT (the --out folder of a signoff sim run of the model bench)")
         return 2
     corners = parameters(argv[1])
 
-    print("Channel gain over the band, dB (the model holds no hold-time term, so it is the same at every code)")
-    print("| MHz | " + " | ".join(corners) + " |")
-    print("|---|" + "---|" * len(corners))
-    for frequency in FREQUENCIES:
-        gains = [f"{float(model.gain_db(values, frequency)):.2f}" for values in corners.values()]
-        print(f"| {frequency / 1e6:.1f} | " + " | ".join(gains) + " |")
-
-    print()
-    print("Cell output error against the signal on OUTP, mV (after the read loss is taken out)")
-    print("| signal mV | " + " | ".join(corners) + " |")
-    print("|---|" + "---|" * len(corners))
-    for signal in SWING:
-        errors = [f"{output_error(values, signal, 0.0) * 1e3:.3f}" for values in corners.values()]
-        print(f"| {signal * 1e3:+.0f} | " + " | ".join(errors) + " |")
-
-    print()
-    print("Pedestal against the LNA's output common level, mV")
-    print("| common mV | " + " | ".join(corners) + " |")
-    print("|---|" + "---|" * len(corners))
-    for common in COMMON:
-        errors = [f"{output_error(values, 0.0, common) * 1e3:.3f}" for values in corners.values()]
-        print(f"| {common * 1e3:+.0f} | " + " | ".join(errors) + " |")
+    table("Channel gain over the band, dB (the model holds no hold-time term, so it is the same at every code)",
+          "MHz", [f"{frequency / 1e6:.1f}" for frequency in FREQUENCIES],
+          [[f"{float(model.gain_db(values, frequency)):.2f}" for values in corners.values()] for frequency in FREQUENCIES],
+          corners)
+    table("Cell output error against the signal on OUTP, mV (after the read loss is taken out)",
+          "signal mV", [f"{signal * 1e3:+.0f}" for signal in SWING],
+          [[f"{output_error(values, signal, 0.0) * 1e3:.3f}" for values in corners.values()] for signal in SWING],
+          corners)
+    table("Pedestal against the LNA's output common level, mV",
+          "common mV", [f"{common * 1e3:+.0f}" for common in COMMON],
+          [[f"{output_error(values, 0.0, common) * 1e3:.3f}" for values in corners.values()] for common in COMMON],
+          corners)
     return 0
 
 
