@@ -342,12 +342,12 @@ transistor ``.noise`` run of the same LNA, load and bias, referred to the IN pin
   and gate nodes together for each noise current.
 
 The model still reads 0.30 to 0.40 dB above the transistors at the three locked corners and at
-the seven crossed corners (``make crossed`` for the model testbench, 2026-12-20). The
-channel noise of the kit's PMOS, taken in a single-device ``.noise`` run at the LNA's bias, is
-4kT (2/3) gm at tt, while the charge-sheet factor that the model takes from the inversion level
-(gm/Id of 17, slope factor 1.28 from gmbs/gm, so q_s = 0.75 and n gamma = 0.73) is 10% higher.
-We keep the physical formula rather than fit it to the kit, so that the comparison can still
-fail.
+the seven crossed corners (``make crossed`` for the model testbench, 2026-12-20). The channel
+noise of the kit's PMOS, from a scratch single-device ``.noise`` run at the LNA's bias and 6
+MHz, is 4kT (2/3) gm at tt, while the charge-sheet factor that the model takes from the
+inversion level (gm/Id of 17, slope factor 1.28 from gmbs/gm, so q_s = 0.78 and n gamma = 0.73,
+printed by the model testbench) is 10% higher. We keep the physical formula rather than fit it
+to the kit, so that the comparison can still fail.
 
 Channel noise estimate above the stretch row
 --------------------------------------------

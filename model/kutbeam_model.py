@@ -57,6 +57,16 @@ def excess_noise_factor(charge):
     return (0.5 + 2 * charge / 3) / (1 + charge)
 
 
+def noise_factors(parameters, side):
+    """gm/Id, source charge, inversion coefficient and n gamma of one LNA half, for the printout."""
+    half = lna_half(parameters, side)
+    celsius, = require(parameters, "temp")
+    efficiency = half["gm"] / half["id"]
+    charge = source_charge(efficiency, half["slope"], celsius)
+    return {"gm_over_id": efficiency, "source_charge": charge, "inversion_coefficient": inversion_coefficient(charge),
+            "n_gamma": half["slope"] * excess_noise_factor(charge)}
+
+
 def drain_noise(gm, slope, drain_current, celsius):
     """Channel noise current density 4kT n gamma gm, in A^2/Hz."""
     charge = source_charge(gm / drain_current, slope, celsius)
@@ -322,4 +332,7 @@ def figures(parameters, transistor_noise_vrms):
     }
     for name, power in powers.items():
         result[f"noise_{name}_uv2"] = power * 1e12
+    for side in ("signal", "replica"):
+        for name, value in noise_factors(parameters, side).items():
+            result[f"{name}_{side}"] = value
     return result

@@ -195,3 +195,11 @@ def test_sequencer_counts():
 def test_sequencer_counts_missing_or_garbled_fail(output):
     with pytest.raises(seq_bench.BenchError):
         seq_bench.counts(output)
+
+
+def test_noise_factors_of_a_half_in_weak_inversion():
+    parameters = simple_lna()
+    parameters["gm_signal"] = 50e-6 / (1.3 * model.thermal_voltage(ROOM))
+    factors = model.noise_factors(parameters, "signal")
+    assert factors["source_charge"] == pytest.approx(0.0, abs=1e-9)
+    assert factors["n_gamma"] == pytest.approx(1.3 * 0.5)
