@@ -91,7 +91,7 @@ Every row of the specification is judged by ``signoff run signoff/kutbeam.toml``
 corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
 ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
 signoff/delay_core.toml``. The figures below are those of the CI run of 2026-12-20 on commit
-3a15970 (``.ci/run`` in a clean clone), in which both configurations ended in ``SIGNOFF PASS``.
+78d3925 (``.ci/run`` in a clean clone), in which both configurations ended in ``SIGNOFF PASS``.
 The crossed corners are those of ``make crossed`` on the same day (seven crossings, the pedestal
 with 10 mismatch samples each, in the crossed-corner record). The table was printed by
 ``sweeps/datasheet_table.py`` from the runs' ``values.csv``.
@@ -309,7 +309,9 @@ testbenches through ``signoff sim`` into build/datasheet/ and draws each PNG fro
    Channel gain from IN to the sampled delay-line output. The curves are the model's, from
    parameters of the model testbench at each corner, and the markers are the channel testbench
    at 6 MHz on transistors with the extracted core (19.96, 21.62 and 18.05 dB at tt, ss_cold and
-   ff_hot). The model reads 0.1 to 0.3 dB high, because it leaves out the write settling.
+   ff_hot). The model reads 0.1 to 0.3 dB high. It has no term for the write settling or for
+   the droop of a held sample, and we expect those to make most of the difference, but that was
+   not isolated in a run.
 
 .. figure:: delay_vs_code.png
 

@@ -155,43 +155,44 @@ CPU budget
 
 Every ngspice run is single-threaded, and signoff runs as many at once as there are cores. The
 table gives the CPU time of each testbench at each corner in the CI run of 2026-12-20 on commit
-3a15970, the first with the model, the sequencer's testbench and its flow (``.ci/run`` in a
-clean clone, 8 cores, 1174 s of wall time), as ``sweeps/cpu.py`` read it from the run's folders.
-``.ci/run`` measured 119.4 CPU-minutes for both signoff runs with GNU time (116.2 for kutbeam,
-3.2 for delay_core), and the table adds up to 122.4. Other simulations shared the machine for
-the first part of that run, and the channel testbenches took 20 to 50% longer than in the run
-before it on unchanged circuits. The new parts cost 3.4 CPU-minutes: the model 0.7, the flow
-2.2, the sequencer's testbench under 0.1, and the two new faults 0.5.
+78d3925, with the model, the sequencer's testbench and its flow (``.ci/run`` in a clean clone,
+8 cores, 1000 s of wall time), as ``sweeps/cpu.py`` read it from the run's folders.
+``.ci/run`` measured 101.2 CPU-minutes for both signoff runs with GNU time (98.3 for kutbeam,
+2.9 for delay_core), and the table adds up to 101.1. An earlier clean-clone run of the same
+figures on commit 3a15970 took 119.4 CPU-minutes while other simulations shared the machine.
 
 =================================  ======  =======  ======  ======================
 testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
 =================================  ======  =======  ======  ======================
-channel                            3.87    3.82     3.98    11.7
-codes                              6.75    6.98     6.85    20.6
-hd2                                5.45    4.74     4.74    14.9
-lna_noise                          0.01    0.02     0.02    0.05
-model                              0.22    0.23     0.22    0.67
-pedestal, 30 samples               17.68   15.45    13.36   46.5
-power                              3.39    3.51     3.49    10.4
-wake                               3.98    3.89     4.02    11.9
+channel                            3.40    3.39     3.36    10.2
+codes                              5.70    5.48     5.41    16.6
+hd2                                4.14    3.97     4.39    12.5
+lna_noise                          0.02    0.02     0.01    0.05
+model                              0.20    0.20     0.21    0.61
+pedestal, 30 samples               13.00   12.19    12.69   37.9
+power                              2.66    2.62     2.86    8.1
+wake                               3.32    3.15     3.49    10.0
 seq_bench (once)                   0.01                     0.01
-seq_flow (once)                    2.18                     2.2
-fault lna_load_length              0.02    0.01     0.01    0.04
-fault wake_switch_polarity         0.17    0.18     0.17    0.52
+seq_flow (once)                    1.87                     1.9
+fault lna_load_length              0.02    0.01     0.02    0.05
+fault wake_switch_polarity         0.24    0.17     0.23    0.64
 fault read_pointer (once)          0.01                     0.01
-delay_core: held                   0.49    0.46     0.45    1.4
-delay_core: core_caps              0.02    0.01     0.02    0.05
-delay_core: fault missing shield   0.56    0.44     0.49    1.5
-total                                                       122.4
+delay_core: held                   0.40    0.41     0.41    1.2
+delay_core: core_caps              0.01    0.01     0.01    0.03
+delay_core: fault missing shield   0.45    0.42     0.50    1.4
+total                                                       101.1
 =================================  ======  =======  ======  ======================
 
+The new parts cost 3.1 CPU-minutes: the model 0.6, the flow 1.9, the sequencer's testbench
+under 0.1, and the two new faults 0.7.
+
 The two clean-clone runs before the model, on the same circuits, took 89.8 and 101.3
-CPU-minutes, so on a quiet machine a whole run now needs about 95 to 105 CPU-minutes. The
-ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine, which is 15 to 20
-minutes of wall time on 8 cores and about an hour on 2. The pedestal mismatch run is 39% of the
-budget. Every fault aims at a short testbench: lna_noise, a second a corner, the model's
-testbench, 10 s a corner, the sequencer's testbench once, and the core's held testbench, half a
-minute a corner.
+CPU-minutes, and the run above took 101.2, so a whole run needs about 95 to 105 CPU-minutes on a
+quiet machine. The ceiling for a whole signoff run is 120 CPU-minutes on this kind of machine,
+which is 15 to 20 minutes of wall time on 8 cores and about an hour on 2. The pedestal mismatch
+run is 37% of the budget. Every fault aims at a short testbench: lna_noise, a second a corner,
+the model's testbench, 10 s a corner, the sequencer's testbench once, and the core's held
+testbench, half a minute a corner.
 
 Two testbenches changed length. The channel burst now starts at 4.4 us, just after wake_n rises,
 instead of 5.3 us, which shortens the run from 7.1 to 6.2 us. With seven runs at once its CPU
@@ -393,3 +394,23 @@ With the read pointer one slot short (``tests/faults/read_pointer.patch``, the c
 ``slot - code`` instead of ``slot - code - 1``), the sequencer's testbench counts 745 failures
 (``benches/seq_bench.py`` in a patched copy, 2026-12-20). Every code then gives a delay of
 40 code ns, and code 0 reads the cell that it writes in the same slot.
+
+Sequencer through the stock flow
+--------------------------------
+
+``flow/run.py`` runs OpenROAD-flow-scripts on sky130hd with the slow and fast Liberty corners in
+every session, the SDC read again after the clock tree, and a conb_1 tie cell padded before each
+legalisation. Three things failed on the way (first runs of the flow, 2026-12-20):
+
+- This OpenROAD rejects ``report_worst_slack -corner`` (STA-0562) and selects a corner with
+  ``-scenes``, so the final report takes each corner's slack by ``report_checks -scenes``.
+- Synthesis ties the input of the first synchroniser flop low, which puts a conb_1 in the design.
+  It gets one site of padding on each side, which keeps npc.2 clean.
+- The script's first reader took the line that counts unrouted nets for a slack line. It now
+  reads that line first.
+
+The routed sequencer has 243 cell instances on a 6,097 um2 die. Its tightest path is a select
+output at the slow corner, which arrives 2.68 ns after the clock edge against the 3 ns that the
+phase driver's read window allows, so its setup slack is 0.32 ns. The output loads in the SDC
+are estimates from the phase driver's and wake switch's device sizes and a route of 200 um
+(400 um for wake_n), and the slack shrinks first if the real routes are longer.

@@ -39,8 +39,8 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 ## Results
 
 Every row of the specification is met, and both configurations in signoff/ end in
-`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 3a15970 (`.ci/run` in a
-clean clone, 1174 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
+`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 78d3925 (`.ci/run` in a
+clean clone, 1000 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
 simulate the drawn core from its extraction and the other blocks from their schematics. The
 datasheet (doc/datasheet.rst) gives each row at each corner and at the seven crossed corners,
@@ -187,11 +187,12 @@ runs stay outside CI, and their results are recorded in doc/:
     make test-rtl         # the sequencer's testbench alone in Icarus
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
-commit 3a15970 took 1174 s on 8 cores, with 119.4 CPU-minutes of signoff (116.2 for the channel,
-3.2 for the core) against a ceiling of 120, while other simulations shared the machine for part
-of it. The model adds 0.7 CPU-minutes, the flow 2.2 and the two new faults 0.5. The machine's
-speed under full load varies by up to half from run to run. doc/design_notes.rst holds the CPU
-time of every testbench at every corner.
+commit 78d3925 took 1000 s on 8 cores, with 101.2 CPU-minutes of signoff (98.3 for the channel,
+2.9 for the core) against a ceiling of 120. An earlier clean-clone run on commit 3a15970 printed
+the same figures in 1174 s and 119.4 CPU-minutes, while other simulations shared the machine. The
+model adds 0.6 CPU-minutes, the flow 1.9 and the two new faults 0.7. The machine's speed under
+full load varies by up to half from run to run. doc/design_notes.rst holds the CPU time of every
+testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
