@@ -1,7 +1,6 @@
 # kutbeam: build, channel simulation at tt, tests and sign-off
 PYTHON ?= python3
 IVERILOG ?= iverilog
-VVP ?= vvp
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # a Python with KLayout's module, for the layout plot
@@ -48,10 +47,9 @@ test: all test-python signoff pending
 test-python:
 	$(PYTHON) -m pytest -q tests
 
+# the sequencer's testbench alone, as the seq_bench row runs it; its log lands in build/seq_bench/
 test-rtl:
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -o $(BUILD)/rtl/sequencer_tb.vvp -s sequencer_tb benches/sequencer_tb.sv rtl/sequencer.sv
-	$(VVP) -n $(BUILD)/rtl/sequencer_tb.vvp
+	$(PYTHON) benches/seq_bench.py
 
 # Each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
 signoff: all

@@ -1,5 +1,6 @@
 """Block benches of the channel at one corner, and the model's figures from their parameters."""
 
+import functools
 import json
 import math
 import os
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import kutbeam_model as model  # noqa: E402
+from core_caps import NetlistError, spice_number  # noqa: E402
 from measure import RecordError, in_band_noise, read_record  # noqa: E402
 
 CORE_CLOCKS = [*(f"wr{cell}" for cell in range(8)), *(f"rd{cell}" for cell in range(8)), "eq"]
@@ -59,6 +61,7 @@ def write_switch(text):
     raise BenchError("no write switch on WR0 and the hold node xc0_capp")
 
 
+@functools.cache
 def top_wires(root=ROOT):
     """The channel top's estimated route loads, by net."""
     text = (root / "circuits" / "kutbeam.spice").read_text()
@@ -78,15 +81,6 @@ def transducer(root=ROOT):
             raise BenchError(f"transducer model has no {element}")
         values[f"transducer_{element.lower()}"] = spice_number(match[1])
     return values
-
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", word.lower())
-    if not match:
-        raise BenchError(f"not a number: {word}")
-    scale = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-             "f": 1e-15, "a": 1e-18}
-    return float(match[1]) * scale[match[2]]
 
 
 # running
@@ -469,7 +463,7 @@ def main():
     try:
         parameters, noise = bench(folder, header, netlist, vdd, celsius)
         figures = model.figures(parameters, noise)
-    except (BenchError, RecordError, model.ParameterError) as error:
+    except (BenchError, NetlistError, RecordError, model.ParameterError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
     (folder / "model.json").write_text(json.dumps({"parameters": parameters, "figures": figures}, indent=1))

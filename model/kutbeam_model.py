@@ -85,15 +85,14 @@ def resistor_noise(resistance, celsius):
 
 # networks
 
+def omega(frequency):
+    return 2j * np.pi * frequency
+
+
 def transducer_impedance(frequency, rs, ls, cs, cp):
     """Butterworth-Van Dyke transducer seen from its electrode, source side grounded."""
-    omega = 2j * np.pi * frequency
-    motional = rs + omega * ls + 1 / (omega * cs)
-    return 1 / (1 / motional + omega * cp)
-
-
-def parallel(*impedances):
-    return 1 / sum(1 / impedance for impedance in impedances)
+    motional = rs + omega(frequency) * ls + 1 / (omega(frequency) * cs)
+    return 1 / (1 / motional + omega(frequency) * cp)
 
 
 # LNA
@@ -101,10 +100,6 @@ def parallel(*impedances):
 def lna_half(parameters, side):
     keys = ("gm", "slope", "id", "rl", "r_out", "c_out", "cgd", "c_gate", "rb")
     return dict(zip(keys, require(parameters, *(f"{key}_{side}" for key in keys))))
-
-
-def omega(frequency):
-    return 2j * np.pi * frequency
 
 
 def load_admittance(half, frequency):
@@ -224,16 +219,14 @@ def aliased_density(density, frequency, sample_rate=SAMPLE_RATE, images=40):
 def write_switch_variance(hold, write_node, celsius):
     """Noise of the write switch itself on the hold capacitor when it opens. The LNA's load and
     channel noise are counted in the LNA's output density."""
-    return BOLTZMANN * kelvin(celsius) * write_node / (hold * (write_node + hold))
+    return ktc_variance(hold, celsius) * write_node / (write_node + hold)
 
 
 def read_variance(hold, bus, celsius):
     """Noise that the equalise and read switches leave on one bus side: the equalised bus's kT/C
     shared into the read, and the read switch's own noise when it opens."""
     loss = hold / (hold + bus)
-    equalised = (1 - loss) ** 2 * ktc_variance(bus, celsius)
-    read = BOLTZMANN * kelvin(celsius) * hold / (bus * (hold + bus))
-    return equalised + read
+    return ((1 - loss) ** 2 + loss) * ktc_variance(bus, celsius)
 
 
 def bus_capacitance(hold, read_loss):
@@ -299,7 +292,8 @@ def channel_noise(parameters, band=BAND, sample_rate=SAMPLE_RATE):
 
     lna = aliased_density(lna_output, grid, sample_rate) * loss ** 2
     sampled = 2 * (loss ** 2 * write_switch_variance(hold, write_node, celsius) + read_variance(hold, bus, celsius))
-    sampled_density = np.full_like(grid, sampled / (sample_rate / 2))
+    width = band[1] - band[0]
+    sampled_density = np.full_like(grid, sampled * fold_fraction(sample_rate, width) / width)
     parts = {"lna_aliased": band_rms(grid, lna / gain, band), "switches": band_rms(grid, sampled_density / gain, band)}
     total = math.sqrt(parts["lna_aliased"] ** 2 + parts["switches"] ** 2)
     return total, parts, bus
