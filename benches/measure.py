@@ -241,6 +241,12 @@ def codes_figures(record):
     return figures
 
 
+# The read phase opens 3.2 to 5.0 ns after the edge over the corners and lasts at least 5 ns, and
+# a held read gate stays open into the first half nanosecond of the next slot, so the cell that a
+# slot reads is the one whose gate is open at this instant.
+READ_INSTANT = 6.5e-9
+
+
 def pedestals(record):
     """Differential bus value of the last read of each cell, at zero input."""
     edges = clock_edges(record)
@@ -252,8 +258,7 @@ def pedestals(record):
         raise RecordError("no read gate opens")
     found = {}
     for begin, end in zip(edges[:-1], edges[1:]):
-        inside = (t > begin) & (t < end)
-        opened = [cell for cell, name in enumerate(names) if np.any(record[name][inside] > high)]
+        opened = [cell for cell, name in enumerate(names) if np.interp(begin + READ_INSTANT, t, record[name]) > high]
         if len(opened) > 1:
             raise RecordError(f"cells {opened} read in one slot at {begin * 1e9:.1f} ns")
         if opened:

@@ -346,12 +346,20 @@ meas tran hold_{side}_{index} find v(xcore.xc0_cap{side}) at=$&t_before
 meas tran after_{side}_{index} find v(bus{side}) at={CELL_TIMES["after"]:g}''' for side in "pn")}
 {echo([f"{quantity}_{side}_{index}" for quantity in ("input", "held", "before", "hold", "after") for side in "pn"])}""")
         if index == 1:
-            runs.append(f"alterparam level = {high:.5f}\nreset")
+            runs.append(f"""meas tran read_end find v(rd0) at={CELL_TIMES["after"]:g}
+{echo(["read_end"])}
+alterparam level = {high:.5f}
+reset""")
+    runs.append(f"""alterparam same_slot = 1
+reset
+tran 0.1n 122n
+meas tran read_end_same_slot find v(rd0) at={CELL_TIMES["after"]:g}
+{echo(["read_end_same_slot"])}""")
     return f"""* kutbeam model: one delay cell written and read through the phase driver
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/sum_load.spice
-.param level = {low:.5f}
+.param level = {low:.5f} same_slot = 0
 
 * supplies and bias
 VDD vdd 0 {vdd}
@@ -361,8 +369,9 @@ VPD pd 0 0
 VRUN run 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 19.8n 40n)
 
-* cell 0 written in slot 0, held in slot 1 and read in slot 2; selects move 1 ns after each edge
-VWS0 wr_sel0 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0)
+* Cell 0 written in slot 0, held in slot 1 and read in slot 2; selects move 1 ns after each edge.
+* The last run writes it again in slot 2, as at code 7, to see whether its read is still held.
+VWS0 wr_sel0 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 82n 0 82.2n {{same_slot * {vdd}}})
 VRS0 rd_sel0 0 pwl(0 0 82n 0 82.2n {vdd} 122n {vdd})
 {chr(10).join(selects)}
 
@@ -448,6 +457,9 @@ def bench(folder, header, netlist, vdd, celsius):
     names = [f"{quantity}_{side}_{index}" for quantity in ("input", "held", "before", "hold", "after")
              for side in "pn" for index in (1, 2)]
     parameters.update(cell_parameters(printed(output, names, "cell deck")))
+    ends = printed(output, ["read_end", "read_end_same_slot"], "cell deck")
+    parameters["read_held"] = float(ends["read_end"] > vdd / 2)
+    parameters["read_held_same_slot"] = float(ends["read_end_same_slot"] > vdd / 2)
 
     return parameters, transistor_noise(folder)
 

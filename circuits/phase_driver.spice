@@ -74,19 +74,29 @@ XMPREADA READ S3 READ_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 p
 XMNREADN READN READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPREADN READN READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* Held read window, from the read phase to the next rising edge. A read cell that is not
+* written in the same slot keeps its switch closed through it, so the hold capacitor stays on
+* the bus and the bus never samples its own kT/C. HOLD = NOT(S3 AND SLOT OR EDGE).
+XMNHOLDA HOLD_S S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ eight gate loads
+XMNHOLDB HOLD SLOT HOLD_S VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNHOLDE HOLD EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPHOLDA HOLD_T S3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPHOLDB HOLD_T SLOT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPHOLDE HOLD EDGE HOLD_T VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
 * cells, one slice each
-XSLICE0 VDD VSS READ READN EDGE SLOT WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
-XSLICE1 VDD VSS READ READN EDGE SLOT WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
-XSLICE2 VDD VSS READ READN EDGE SLOT WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
-XSLICE3 VDD VSS READ READN EDGE SLOT WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
-XSLICE4 VDD VSS READ READN EDGE SLOT WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
-XSLICE5 VDD VSS READ READN EDGE SLOT WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
-XSLICE6 VDD VSS READ READN EDGE SLOT WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
-XSLICE7 VDD VSS READ READN EDGE SLOT WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
+XSLICE0 VDD VSS READ READN HOLD EDGE SLOT WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
+XSLICE1 VDD VSS READ READN HOLD EDGE SLOT WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
+XSLICE2 VDD VSS READ READN HOLD EDGE SLOT WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
+XSLICE3 VDD VSS READ READN HOLD EDGE SLOT WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
+XSLICE4 VDD VSS READ READN HOLD EDGE SLOT WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
+XSLICE5 VDD VSS READ READN HOLD EDGE SLOT WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
+XSLICE6 VDD VSS READ READN HOLD EDGE SLOT WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
+XSLICE7 VDD VSS READ READN HOLD EDGE SLOT WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
 .ends phase_driver
 
 * Gate drivers of one cell: latched write select and write gate, read gate
-.subckt phase_slice VDD VSS READ READN EDGE SLOT WR_SEL RD_SEL WR RD
+.subckt phase_slice VDD VSS READ READN HOLD EDGE SLOT WR_SEL RD_SEL WR RD
 
 * write select latch, open in the read phase
 XMNT WL READ WR_SEL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -104,10 +114,15 @@ XMPWX WP WLN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 p
 XMPWE WQ EDGE WP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMPWS WR SLOT WQ VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* read gate, NAND of read phase and select, then the driver
+* Read gate, RDN = NOT(RD_SEL AND (READ OR HOLD AND WLN)), then the driver. A cell that is
+* written in this slot (code 7) opens at the end of the read phase, before its write.
 XMNRDA RDN READ RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNRDH RDN HOLD RD_H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNRDW RD_H WLN RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDB RD_S RD_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRDA RDN READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRDA RD_T READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPRDH RDN HOLD RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPRDW RDN WLN RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDB RDN RD_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRD RD RDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPRD RD RDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

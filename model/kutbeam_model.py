@@ -222,11 +222,14 @@ def write_switch_variance(hold, write_node, celsius):
     return ktc_variance(hold, celsius) * write_node / (write_node + hold)
 
 
-def read_variance(hold, bus, celsius):
+def read_variance(hold, bus, celsius, held=False):
     """Noise that the equalise and read switches leave on one bus side: the equalised bus's kT/C
-    shared into the read, and the read switch's own noise when it opens."""
+    shared into the read, and, where the read switch opens before the slot ends, the bus's own
+    kT C / (Cbus (C + Cbus)) that it samples then. A held read keeps the hold capacitor on the bus
+    to the end of the slot, so its switch leaves only wideband noise that the slot averages out."""
     loss = hold / (hold + bus)
-    return ((1 - loss) ** 2 + loss) * ktc_variance(bus, celsius)
+    opened = 0.0 if held else loss
+    return ((1 - loss) ** 2 + opened) * ktc_variance(bus, celsius)
 
 
 def bus_capacitance(hold, read_loss):
@@ -276,11 +279,12 @@ def gain_db(parameters, frequency):
     return 20 * np.log10(channel_gain(parameters, np.asarray(frequency, dtype=float)))
 
 
-def channel_noise(parameters, band=BAND, sample_rate=SAMPLE_RATE):
+def channel_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
     """Input-referred channel noise in band, Vrms, and its parts. ngspice has no periodic noise
     analysis, so this is an estimate: the LNA's output noise aliased by the write sampling, the
     write switch's kT/C and the bus's equalise and read noise, each white over the Nyquist band
-    where it is a sampled variance."""
+    where it is a sampled variance. held says whether the read switch stays closed to the end of
+    the slot."""
     celsius, hold, write_node = require(parameters, "temp", "c_hold", "c_write_node")
     loss, = require(parameters, "read_loss_p")
     bus = bus_capacitance(hold, loss)
@@ -291,7 +295,7 @@ def channel_noise(parameters, band=BAND, sample_rate=SAMPLE_RATE):
         return sum(lna_noise_parts(parameters, np.maximum(frequency, 1.0)).values())
 
     lna = aliased_density(lna_output, grid, sample_rate) * loss ** 2
-    sampled = 2 * (loss ** 2 * write_switch_variance(hold, write_node, celsius) + read_variance(hold, bus, celsius))
+    sampled = 2 * (loss ** 2 * write_switch_variance(hold, write_node, celsius) + read_variance(hold, bus, celsius, held))
     width = band[1] - band[0]
     sampled_density = np.full_like(grid, sampled * fold_fraction(sample_rate, width) / width)
     parts = {"lna_aliased": band_rms(grid, lna / gain, band), "switches": band_rms(grid, sampled_density / gain, band)}
@@ -302,7 +306,11 @@ def channel_noise(parameters, band=BAND, sample_rate=SAMPLE_RATE):
 def figures(parameters, transistor_noise_vrms):
     """Every figure the model prints, in the units the bench prints them."""
     noise, powers = lna_band_noise(parameters)
-    total, parts, bus = channel_noise(parameters)
+    held, held_same_slot = require(parameters, "read_held", "read_held_same_slot")
+    # Codes 0 to 6 read a cell that is not written in the same slot; code 7 rewrites it.
+    held_total, held_parts, bus = channel_noise(parameters, held > 0.5)
+    code7_total, code7_parts, _ = channel_noise(parameters, held_same_slot > 0.5)
+    total, parts = max((held_total, held_parts), (code7_total, code7_parts), key=lambda pair: pair[0])
     errors = delay_line_errors(parameters)
     result = {
         "lna_noise_model_uvrms": noise * 1e6,
@@ -312,6 +320,11 @@ def figures(parameters, transistor_noise_vrms):
         "channel_noise_uvrms": total * 1e6,
         "channel_noise_lna_uvrms": parts["lna_aliased"] * 1e6,
         "channel_noise_switches_uvrms": parts["switches"] * 1e6,
+        "channel_noise_codes_0_6_uvrms": held_total * 1e6,
+        "channel_noise_switches_codes_0_6_uvrms": held_parts["switches"] * 1e6,
+        "channel_noise_code_7_uvrms": code7_total * 1e6,
+        "read_held": held,
+        "read_held_code_7": held_same_slot,
         "c_bus_ff": bus * 1e15,
         "gain_db": float(gain_db(parameters, CENTRE)),
         "lna_gain_db": float(20 * math.log10(abs(lna_gain(parameters, CENTRE)))),

@@ -83,6 +83,14 @@ def test_pedestal_spread_either_order():
     assert first["pedestal6_mv"] == pytest.approx(-1.2, abs=1e-3)
 
 
+def test_pedestal_two_cells_read_at_once_fails():
+    names = ["clk", "busp", "busn"] + [f"rd{cell}" for cell in range(8)]
+    record = measure.read_record(case("pedestal_order_a.txt"), names)
+    record["rd5"] = record["rd4"].copy()
+    with pytest.raises(measure.RecordError, match="read in one slot"):
+        measure.pedestal_figures(record)
+
+
 def test_wake_error_either_order():
     for name in ("wake_order_a.txt", "wake_order_b.txt"):
         record = measure.read_record(case(name), ["clk", "pd", "busp", "busn"])

@@ -64,6 +64,15 @@ def test_read_noise_of_a_bus_without_hold_capacitance_is_its_ktc():
     assert model.read_variance(1e-21, 40e-15, ROOM) == pytest.approx(model.ktc_variance(40e-15, ROOM), rel=1e-3)
 
 
+def test_held_read_leaves_only_the_equalised_share():
+    hold, bus = 250e-15, 50e-15
+    loss = hold / (hold + bus)
+    held = model.read_variance(hold, bus, ROOM, held=True)
+    opened = model.read_variance(hold, bus, ROOM)
+    assert held == pytest.approx((1 - loss) ** 2 * model.ktc_variance(bus, ROOM), rel=1e-9)
+    assert opened - held == pytest.approx(model.ktc_variance(bus, ROOM) * hold / (hold + bus), rel=1e-9)
+
+
 # LNA
 
 def simple_lna():

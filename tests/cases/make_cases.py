@@ -141,7 +141,8 @@ def pedestal_case(name, values):
     for slot in range(len(edges) - 1):
         cell = (slot - 1) % 8
         if slot >= 1:
-            gates[cell] += VDD * ((t > edges[slot] + 3.5e-9) & (t < edges[slot] + 9.5e-9))
+            # held read: the gate stays open into the next slot's first 0.4 ns
+            gates[cell] += VDD * ((t > edges[slot] + 3.5e-9) & (t < edges[slot + 1] + 0.4e-9))
             reads.append(values[cell])
         else:
             reads.append(0.0)
