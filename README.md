@@ -181,6 +181,7 @@ runs stay outside CI, and their results are recorded in doc/:
     make crossed          # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
     make wake-long        # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
     make model-records    # the model's gain over the band and a cell's error against input level (doc/datasheet.rst)
+    make noise-check      # the LNA's folded noise from seeded transients at tt against the model, 6 seeds (doc/design_notes.rst)
     make datasheet-plots  # the datasheet's curves, from their own testbench runs (installs matplotlib)
     make plots            # the layout plot, from the GDS with KLayout's Python module ($PYTHON_EXE)
     make flow             # the sequencer through the stock OpenROAD flow, into build/flow/
