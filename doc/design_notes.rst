@@ -372,6 +372,68 @@ Ultrasound Probe, section 5.4.3), so that its bus was never sampled by charge sh
 or buffered read bus, which costs read loss, gain or power. We have not attempted it: the row
 is a stretch row, and the binding rows all hold. The figure is printed in every signoff run.
 
+Folded LNA noise in a transient
+-------------------------------
+
+ngspice's devices make no noise in a transient, so the model's folding of the LNA noise by the
+write sampling had not been seen in a simulation. ``make noise-check`` runs it. The command
+testbench ``benches/noise_check.py`` (configuration ``sweeps/noise_check.toml``) drives the
+channel's analog top from sources as the pedestal testbench does: CLK, RUN and the selects of
+code 0 with real edges, repeating every 320 ns, the transducer at the input and sum_load on the
+outputs. It includes circuits/ as they stand, so a change in the phase driver or a capacitor on
+the LNA outputs needs no edit here.
+
+Most of the LNA's output noise is drain-current noise, so a white current into each output node
+(OUTP and OUTN, independent) stands in for it, and the node's own pole and the overlap's feedback
+to the gate shape it as in the circuit. Each half gets 4kT n gamma gm + 4kT/RL from the model's
+parameters at the same corner, which is 3.40 pA/rtHz at tt (gm 0.855 mS, n gamma 0.73, RL 14.3
+kOhm). The gate network's noise is left out, because it is 2% of the LNA's in-band noise and
+less of what folds. The currents come from numpy's generator with a fixed seed, one normal value
+every 0.2 ns, interpolated linearly by ngspice's ``filesource`` model. The interpolation shapes
+the density by sinc^4(f x 0.2 ns), which lowers the folded figure by 0.05 dB, and the testbench
+prints the model's fold of exactly these sources (``model_injected_uvrms``) beside the result.
+A PWL source was tried first, but ngspice searches a PWL source's points from the start at every
+time step: 140,000 points into an RC node took 228 CPU-s for 28 us in a scratch run, against
+0.8 s with ``filesource``. The seed is the parameter ``noise_seed``, because ``--at seed=`` is
+taken by signoff's own mismatch seed and reached the testbench empty.
+
+The switches' own noise is not simulated. Their on-resistance with the hold and bus capacitors
+spreads it over a few GHz, which needs source steps of tens of picoseconds, and a noise current
+across a switch would have to follow its conductance as it opens, or it integrates on the hold
+capacitor. Both need sources inside the extracted core. The model's switch term
+(``channel_noise_switches_uvrms``) therefore stands alone.
+
+The differential bus is sampled 0.2 ns before each rising edge, after 24 slots of settling. A
+least-squares fit takes out one mean per cell, because the cells' pedestals repeat every eight
+slots and put a line at 6.25 MHz, and a 6 MHz tone of 1 mV at the source (0.51 mV at IN), whose
+ratio of amplitudes on the bus and at IN gives the gain. The in-band power is Welch's estimate
+with periodic Hann segments of 50 samples (2 us, so the band edges fall on 0.5 MHz bins), half
+overlapped, each segment's mean and slope removed, integrated from 4.5 to 7.5 MHz. The fit takes
+four of the band's 0.24 N degrees of freedom, and the estimate is scaled up by that share.
+Seeds are pooled by their mean power. On white sequences the estimator reads the known density
+to within 1% on average, and one seed of 700 samples scatters by 11% in power, so six seeds
+give about 0.2 dB.
+
+Development runs at tt, 100 slots after settling (``signoff sim`` of sweeps/noise_check.toml,
+2026-12-20), against ``channel_noise_lna_uvrms`` = 15.49 uVrms and a gain of 20.23 dB from the
+model testbench at tt the same day:
+
+=====  ============  ================  ========  ==================
+seed   noise scale   bus, uVrms        gain, dB  at IN, uVrms
+=====  ============  ================  ========  ==================
+1      0             0.70              20.03     0.07
+1      1             166.8             20.08     16.53
+1      2             333.4             20.14     32.81
+2      2             291.8             20.10     28.86
+=====  ============  ================  ========  ==================
+
+The transient's own floor, with the sources at zero, is 47 dB below the folded noise, and
+doubling the sources doubles the bus figure to within 0.01 dB. Seeds 1 and 2 at scale 1 (the
+second halved) pool to 15.51 uVrms, against 15.49 for the model and 15.43 for its fold of the
+injected sources alone. With 200 samples that agreement only holds to about 1 dB. The transient
+used 64 to 70 CPU-s per simulated microsecond while other simulations shared the machine, so the
+full run of six seeds of 700 slots (29 us each) takes about 3.2 CPU-hours.
+
 Circuit fault on the model
 --------------------------
 
