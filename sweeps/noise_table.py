@@ -36,7 +36,8 @@ def seeds(out, corner="tt"):
             continue
         runs.append({"seed": int(data["seed"]), **values})
     if not runs:
-        raise RecordError(f"no noise_check.json at {corner} with the sources at scale 1 under {out}/spec/noise_check; run the noise check first")
+        raise RecordError(f"no noise_check.json at {corner} with the sources at scale 1 under {out}/spec/noise_check; "
+                          "run the noise check first")
     return sorted(runs, key=lambda run: run["seed"])
 
 
