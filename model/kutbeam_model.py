@@ -303,6 +303,11 @@ def channel_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
     return total, parts, bus
 
 
+def worst(*estimates):
+    """The (total, parts) estimate with the largest total."""
+    return max(estimates, key=lambda estimate: estimate[0])
+
+
 def figures(parameters, transistor_noise_vrms):
     """Every figure the model prints, in the units the bench prints them."""
     noise, powers = lna_band_noise(parameters)
@@ -310,7 +315,7 @@ def figures(parameters, transistor_noise_vrms):
     # Codes 0 to 6 read a cell that is not written in the same slot; code 7 rewrites it.
     held_total, held_parts, bus = channel_noise(parameters, held > 0.5)
     code7_total, code7_parts, _ = channel_noise(parameters, held_same_slot > 0.5)
-    total, parts = max((held_total, held_parts), (code7_total, code7_parts), key=lambda pair: pair[0])
+    total, parts = worst((held_total, held_parts), (code7_total, code7_parts))
     errors = delay_line_errors(parameters)
     result = {
         "lna_noise_model_uvrms": noise * 1e6,

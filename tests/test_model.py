@@ -73,6 +73,12 @@ def test_held_read_leaves_only_the_equalised_share():
     assert opened - held == pytest.approx(model.ktc_variance(bus, ROOM) * hold / (hold + bus), rel=1e-9)
 
 
+def test_worst_code_in_either_order():
+    quiet, loud = (14.0, {"switches": 4.0}), (26.0, {"switches": 22.0})
+    assert model.worst(quiet, loud) == loud
+    assert model.worst(loud, quiet) == loud
+
+
 # LNA
 
 def simple_lna():
