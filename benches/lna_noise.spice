@@ -6,7 +6,7 @@ LNA noise and gain at the operating point, write bus and one tracking cell as lo
 .include ../circuits/delay_core.spice
 
 * supplies and bias reference
-VDD vdd 0 {vdd}
+VDD vdd 0 dc {vdd} ac 0
 VSS vss 0 0
 VREF vref 0 {vdd}
 IREF vref ibias 10u
@@ -58,5 +58,13 @@ let band = (frequency ge 4.5meg) and (frequency le 7.5meg)
 let summed = integ(referred * band)
 let noise_check_uvrms = sqrt(summed[length(summed) - 1]) * 1e6
 echo "noise_check_uvrms = $&noise_check_uvrms"
+
+* supply ripple, same operating point, transducer source quiet
+alter vsrc acmag = 0
+alter vdd acmag = 1
+ac dec 200 1meg 20meg
+let supply_gain = mag(v(outp) - v(outn))
+let supply_cm_gain = mag((v(outp) + v(outn)) / 2)
+wrdata supply.txt supply_gain supply_cm_gain
 .endc
 .end

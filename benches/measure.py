@@ -380,6 +380,37 @@ def noise_figures(noise, ac):
     return {"noise_uvrms": value * 1e6, "noise_at_source_uvrms": at_source * 1e6}
 
 
+def supply_figures(ac, supply, frequency=FREQUENCY, band=BAND):
+    """Supply rejection referred to the IN pin: the gain from IN to OUTP - OUTN over the gain from
+    VDD to OUTP - OUTN, in dB, at 6 MHz and at its worst in band."""
+    for record in (ac, supply):
+        if record["scale"][0] > band[0] or record["scale"][-1] < band[1]:
+            raise RecordError("gain or supply record does not span the band")
+    grid = np.concatenate([np.linspace(band[0], band[1], 601), [frequency]])
+    from_input = np.interp(grid, ac["scale"], ac["gain_in"])
+    from_supply = np.interp(grid, supply["scale"], supply["supply_gain"])
+    common = np.interp(frequency, supply["scale"], supply["supply_cm_gain"])
+    if np.any(from_input <= 0) or np.any(from_supply <= 0) or common <= 0:
+        raise RecordError("gain or supply record holds a zero or negative magnitude")
+    rejection = 20 * np.log10(from_input / from_supply)
+    return {
+        "psrr_db": rejection[-1],
+        "psrr_band_min_db": rejection[:-1].min(),
+        # VDD ripple at 6 MHz that reads as 1 uVrms at IN
+        "ripple_uvrms": 10 ** (rejection[-1] / 20),
+        "supply_gain_db": 20 * math.log10(from_supply[-1]),
+        "supply_cm_gain_db": 20 * math.log10(common),
+    }
+
+
+def lna_noise_figures(folder):
+    ac = read_record(os.path.join(folder, "ac.txt"), ["gain_in", "gain_src"])
+    figures = noise_figures(read_record(os.path.join(folder, "noise.txt"), ["onoise_spectrum"]), ac)
+    supply = read_record(os.path.join(folder, "supply.txt"), ["supply_gain", "supply_cm_gain"])
+    figures.update(supply_figures(ac, supply))
+    return figures
+
+
 def sampled_tone(record, start, stop, harmonics):
     edges = clock_edges(record)
     times, bus = window(*sample_bus(record, edges), start, stop)
@@ -420,9 +451,7 @@ BENCHES = {
     "wake": lambda folder: wake_figures(read_record(os.path.join(folder, "wake.txt"), WAKE)),
     "wake_long": lambda folder: wake_long_figures(read_record(os.path.join(folder, "wake.txt"), WAKE)),
     "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), POWER)),
-    "lna_noise": lambda folder: noise_figures(
-        read_record(os.path.join(folder, "noise.txt"), ["onoise_spectrum"]),
-        read_record(os.path.join(folder, "ac.txt"), ["gain_in", "gain_src"])),
+    "lna_noise": lna_noise_figures,
     "hd2": lambda folder: hd2_figures(read_record(os.path.join(folder, "hd2.txt"), CHANNEL)),
 }
 

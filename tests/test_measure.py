@@ -146,6 +146,67 @@ def test_noise_referred_to_in_pin():
     assert figures["noise_at_source_uvrms"] == pytest.approx(2 * figures["noise_uvrms"], rel=1e-3)
 
 
+def test_supply_rejection_referred_to_in_pin():
+    ac = measure.read_record(case("ac_flat.txt"), ["gain_in", "gain_src"])
+    supply = measure.read_record(case("supply_flat.txt"), ["supply_gain", "supply_cm_gain"])
+    figures = measure.supply_figures(ac, supply)
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["psrr_band_min_db"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["ripple_uvrms"] == pytest.approx(100.0, rel=1e-4)
+    assert figures["supply_gain_db"] == pytest.approx(-20.0, abs=1e-3)
+    assert figures["supply_cm_gain_db"] == pytest.approx(20 * math.log10(8.0), abs=1e-3)
+
+
+def test_supply_rejection_worst_in_either_order():
+    ac = measure.read_record(case("ac_flat.txt"), ["gain_in", "gain_src"])
+    for name in ("supply_rising.txt", "supply_falling.txt"):
+        supply = measure.read_record(case(name), ["supply_gain", "supply_cm_gain"])
+        figures = measure.supply_figures(ac, supply)
+        assert figures["psrr_db"] == pytest.approx(40.0, abs=0.01)
+        assert figures["psrr_band_min_db"] == pytest.approx(20 * math.log10(10 / 0.15), abs=0.05)
+
+
+def test_supply_record_with_zero_gain_fails(tmp_path):
+    ac = measure.read_record(case("ac_flat.txt"), ["gain_in", "gain_src"])
+    supply = measure.read_record(case("supply_flat.txt"), ["supply_gain", "supply_cm_gain"])
+    supply["supply_gain"] = np.zeros_like(supply["supply_gain"])
+    with pytest.raises(measure.RecordError, match="zero or negative"):
+        measure.supply_figures(ac, supply)
+
+
+def lna_noise_folder(folder, supply="supply_flat.txt"):
+    shutil.copy(case("noise_flat.txt"), folder / "noise.txt")
+    shutil.copy(case("ac_flat.txt"), folder / "ac.txt")
+    if supply:
+        shutil.copy(case(supply), folder / "supply.txt")
+
+
+def test_lna_noise_command_prints_both(tmp_path, monkeypatch, capsys):
+    lna_noise_folder(tmp_path)
+    status, out, _ = run_bench("lna_noise", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    figures = figures_of(out)
+    assert figures["noise_uvrms"] == pytest.approx(1e-7 / 10 * math.sqrt(3e6) * 1e6, rel=1e-3)
+    assert figures["psrr_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_lna_noise_without_supply_record_fails(tmp_path, monkeypatch, capsys):
+    lna_noise_folder(tmp_path, supply=None)
+    status, out, err = run_bench("lna_noise", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    assert "supply.txt: no such record" in err
+
+
+def test_lna_noise_with_garbled_supply_record_fails(tmp_path, monkeypatch, capsys):
+    lna_noise_folder(tmp_path)
+    lines = open(case("supply_flat.txt")).read().splitlines()
+    lines[100] = lines[100].replace(" ", " x", 1)
+    (tmp_path / "supply.txt").write_text("\n".join(lines) + "\n")
+    status, out, err = run_bench("lna_noise", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    assert "not a number" in err
+
+
 def test_hd2_and_compression():
     figures = measure.hd2_figures(measure.read_record(case("hd2.txt"), measure.CHANNEL))
     assert figures["hd2_dbc"] == pytest.approx(-40.0, abs=0.2)

@@ -214,6 +214,17 @@ def noise_cases():
                           "gain_src": np.full_like(frequency, 5.0)})
 
 
+def supply_cases():
+    """Gain from VDD on the noise cases' grid: flat, then tilted each way across the band."""
+    frequency = np.logspace(6, np.log10(20e6), 400)
+    write("supply_flat.txt", {"frequency": frequency, "supply_gain": np.full_like(frequency, 0.1),
+                              "supply_cm_gain": np.full_like(frequency, 8.0)})
+    tilt = np.clip((frequency - 6e6) / 1.5e6, -1, 1)
+    for name, sign in (("supply_rising.txt", 1), ("supply_falling.txt", -1)):
+        write(name, {"frequency": frequency, "supply_gain": 0.1 * (1 + sign * 0.5 * tilt),
+                     "supply_cm_gain": np.full_like(frequency, 8.0)})
+
+
 def hd2_case(name, tones):
     """Two tones one after the other, each given as (input peak, gain, second-harmonic ratio)."""
     length, rest, start = 2.5e-6, 0.2e-6, 0.3e-6
@@ -266,6 +277,7 @@ def main():
     wake_long_case("wake_long.txt")
     power_case("power.txt")
     noise_cases()
+    supply_cases()
     hd2_case("hd2.txt", [(2e-3, 10.0, 0.01), (5e-3, 9.5, 0.01)])
     core_caps_case("core_caps.spice")
 
