@@ -134,7 +134,7 @@ def core_line(clocks, inputs=("inp", "inn")):
 # LNA: operating point, bias resistors, gate capacitance of the replica, transistor noise
 
 LNA_VALUES = ["gm_signal", "gmbs_signal", "id_signal", "cgg_signal", "cgd_signal", "gm_replica", "gmbs_replica",
-              "id_replica", "cgd_replica", "v_in", "v_outp", "v_outn", "rb_signal", "rb_replica", "r_out_signal",
+              "id_replica", "cgd_replica", "v_in", "v_source", "v_outp", "v_outn", "rb_signal", "rb_replica", "r_out_signal",
               "r_out_replica", "c_out_signal", "c_out_replica", "c_gate_replica"]
 
 
@@ -212,10 +212,11 @@ set wr_singlescale
 op
 {chr(10).join(devices)}
 let v_in = v(in)
+let v_source = v(in) + abs(@m.xlna.xm1.msky130_fd_pr__pfet_01v8[vgs])
 let v_outp = v(outp)
 let v_outn = v(outn)
 {echo(["gm_signal", "gmbs_signal", "id_signal", "cgg_signal", "cgd_signal", "gm_replica", "gmbs_replica",
-       "id_replica", "cgd_replica", "v_in", "v_outp", "v_outn"])}
+       "id_replica", "cgd_replica", "v_in", "v_source", "v_outp", "v_outn"])}
 
 {chr(10).join(tests)}
 
@@ -242,7 +243,7 @@ let c_gate_replica = imag(1 / v(gate_rep)) / (2 * pi * {CAP_FREQUENCY:g})
 
 # single devices: the signal transistor's flicker noise and the write switch's overlap
 
-def device_deck(header, netlist, vdd, lna, signal, switch):
+def device_deck(header, netlist, lna, signal, switch):
     signal_model, signal_geometry = signal
     switch_model, switch_geometry = switch
     low, high = FLICKER_FREQUENCIES
@@ -250,8 +251,9 @@ def device_deck(header, netlist, vdd, lna, signal, switch):
 .include {header}
 .include {netlist}
 
-* signal transistor at the LNA's operating point
-VDD vdd 0 {vdd}
+* Signal transistor at the LNA's operating point. Its source sits on the LNA's filtered
+* supply, below VDD, so the deck takes the source level from the LNA deck.
+VDD vdd 0 {lna["v_source"]:.6f}
 VG g 0 dc {lna["v_in"]:.6f} ac 1
 VD d 0 {lna["v_outp"]:.6f}
 XM d g vdd vdd {signal_model} {signal_geometry}
@@ -434,7 +436,7 @@ def bench(folder, header, netlist, vdd, celsius):
     parameters["c_gate_replica"] = lna["c_gate_replica"] - lna["cgd_replica"]
     parameters["v_out_cm"] = (lna["v_outp"] + lna["v_outn"]) / 2
 
-    output = run(folder, "device", device_deck(header, netlist, vdd, lna, signal_device(text), write_switch(text)))
+    output = run(folder, "device", device_deck(header, netlist, lna, signal_device(text), write_switch(text)))
     parameters.update(printed(output, ["c_overlap_write", "flicker_alpha", "flicker_k"], "device deck"))
 
     output = run(folder, "caps", caps_deck(header, netlist, vdd, parameters["v_out_cm"]))
