@@ -414,3 +414,137 @@ output at the slow corner, which arrives 2.68 ns after the clock edge against th
 phase driver's read window allows, so its setup slack is 0.32 ns. The output loads in the SDC
 are estimates from the phase driver's and wake switch's device sizes and a route of 200 um
 (400 um for wake_n), and the slack shrinks first if the real routes are longer.
+
+Supply rejection of the LNA
+---------------------------
+
+The two LNA halves now run on a filtered supply, VDDL, which a resistor of five res_high_po units
+in parallel (1.7 kOhm at tt) feeds from VDD and 165 pF of NMOS gate holds to VSS. The bias diode
+stays on VDD and feeds the mirror through one more unit of the same resistor (XRD, 8.5 kOhm), and
+the gate bias resistors and the wake switches take their level from ILNA below it. At 20 uA that
+unit drops as much as the five units drop at the halves' 100 uA (168 mV at tt), so the halves keep
+the diode's gate-source voltage and its 2.5:1 ratio.
+
+Each gate couples to its source and well through Cgs and Cgb (about 2.4 pF) and to VSS through its
+own network. A ripple v on the sources reaches the gate as H v, with H = Yvdd / (Yvdd + Yvss), and
+each half passes gm RL (1 - H) v to its output. Referred to IN, the differential supply gain is
+H(signal) - H(replica). At 6 MHz the transducer is at series resonance, so the signal gate sees Rs
+(253 uS) beside Cp (309 uS), while the replica gate sees 11.55 pF (435 uS). With the model's
+parameters at tt this gives H = 0.159 + j0.101 on the signal gate and 0.170 on the replica, a
+difference of -19.9 dB, nearly all of it the imaginary part that the transducer's resistance
+makes. The lna_noise testbench read -18.8 dB.
+
+A replica network without loss has an imaginary admittance, so its H is real. The best it can do
+is match the real part of H(signal), which leaves -19.9 dB. Matching the imaginary part needs a
+conductance at the replica gate like the transducer's, and that brings the thermal noise
+4kT Re(Z) that Rs brings to the signal gate, about 49 uV^2 in band at tt by arithmetic, against the
+30 uV^2 that the plan's budget leaves to everything at the gates. So the ripple has to be stopped
+before it reaches the sources. Behind R and C it falls by ``|1 + R (Ylna + j w C)|``, where Ylna, about
+2 gm (1 - H) or 1.4 mS, is the halves' own source conductance.
+
+The attempts are below, all ``signoff sim`` runs of the lna_noise testbench at tt, ss_cold and
+ff_hot on 2026-12-20. The first line is the circuit as it was. Both versions with the diode on
+the shared VDDL also had the bias mirror's LNA output raised from 20 to 20.5 uA (w=4.1), to make up
+for the halves' lower drain-source voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 18 6
+
+   * - circuit
+     - psrr_db
+     - lna_noise, uVrms
+     - LNA gain, dB
+     - kept
+   * - as it was
+     - 18.78, 18.49, 18.87
+     - 9.04, 7.98, 10.69
+     - 21.21, 22.68, 19.46
+     -
+   * - replica capacitor 12.45 pF (real parts matched)
+     - 18.80, 18.38, 19.06
+     - 9.04, 7.99, 10.69
+     - unchanged
+     - no
+   * - replica capacitor 9.9 pF
+     - 18.42, 18.44, 18.18
+     - 9.02, 7.97, 10.67
+     - unchanged
+     - no
+   * - replica matched at 6 MHz (3.4 kOhm and 20 pF, beside 5.6 pF)
+     - 49.4, 40.4, 49.4
+     - 11.53, 10.27, 13.32
+     - unchanged
+     - no
+   * - VDDL shared with the diode, 2.6 kOhm, no capacitor (tt only)
+     - 30.81
+     - 10.07
+     - 20.12
+     - no
+   * - VDDL shared with the diode, 1.7 kOhm, 165 pF varactor
+     - 39.34, 39.41, 38.90
+     - 9.05, 8.03, 10.68
+     - 21.20, 22.59, 19.49
+     - no
+   * - VDDL shared with the diode, 1.7 kOhm, 165 pF NMOS gate
+     - 39.35, 39.94, 38.45
+     - 9.05, 8.02, 10.69
+     - 21.20, 22.60, 19.49
+     - no
+   * - halves on VDDL, diode on VDD behind XRD
+     - 38.05, 38.68, 37.10
+     - 9.15, 8.07, 10.84
+     - 21.03, 22.49, 19.26
+     - yes
+
+Why the others were dropped:
+
+- Retuning the replica capacitor moved the rejection by less than 0.5 dB, as the arithmetic says.
+  It would also undo the wake matching, which wants the transducer's low-frequency capacitance.
+- The resistive replica met the transducer only at 6 MHz. Its worst rejection in band was 21.0 to
+  21.6 dB, it added 51 uV^2 of noise at tt, and its low-frequency capacitance is 25.6 pF.
+- A resistor alone in the shared supply cost 1.1 dB of gain and 1 uVrms of noise at tt. The signal
+  current flows through it, and the replica gate follows the source node through its Cgs, so part
+  of the signal comes back on the replica half. The capacitor shorts that node in band.
+- The first capacitor was the kit's varactor (sky130_fd_pr__cap_var_lvt, 400 units of 10 by 5 um).
+  The channel, wake and power testbenches at tt then failed in the operating point with
+  ``Error: -5487.1 out of range for cosh``, which comes from the varactor model's charge
+  expression while ngspice steps the node voltages. NMOS gate of about the same area took its place.
+- With the diode on the shared VDDL the wake was too slow. The bias line and VDDL then settle
+  together with a time constant of about R (C + 6 Cb), where Cb is the 29 pF on the bias line and
+  6 is the current of the halves and the diode over the diode's own, which comes to about 0.6 us.
+  In a scratch front-end transient at ss_cold (PD released at 0.2 us, WAKE_N high at 4.28 us) the
+  bias line was still 2.4 mV above its final value when WAKE_N rose. The channel gain fell to
+  19.56 dB at tt and 20.50 dB at ss_cold, and the wake row read 0.092 and 0.369 mV there. With the
+  diode on VDD behind XRD, VDDL settles in about C / (1/R + 2 gm), some 70 ns, and the bias line
+  in Cb times XRD plus the diode's 1/gm, about 0.33 us. In the same transient the gates came
+  within 30 uV of the bias line by the time WAKE_N rose.
+
+The kept circuit costs 0.2 dB of LNA gain and 0.1 to 0.16 uVrms of LNA noise. VDDL lies 0.15 to
+0.18 V below VDD, the halves' drain-source voltage falls by as much, and channel-length modulation
+takes about 1.3% of their current. The bias line now sits 1.03 to 1.26 V below VDD (0.44 V above
+VSS at ss_cold), where the mirror's output device still has 0.43 V of drain-source voltage. The
+21 NMOS gates of 100 by 10 um take about 21,000 um2 before layout. The other figures of the kept
+circuit, from ``signoff sim`` runs of the same day:
+
+======================================  =======  =======  =======  ========================
+figure                                  tt       ss_cold  ff_hot   before (tt, ss, ff)
+======================================  =======  =======  =======  ========================
+psrr_db, worst in 4.5 to 7.5 MHz        36.85    37.07    36.43    16.39, 15.56, 17.21
+supply_gain_db (differential)           -17.03   -16.18   -17.84   2.43, 4.19, 0.58
+supply_cm_gain_db                       -1.93    -1.30    -2.72    19.33, 20.79, 17.58
+channel gain_db                         19.76    21.42    17.85    19.96, 21.62, 18.05
+wake error_mv                           0.067    0.085    0.063    0.067, 0.068, 0.063
+active_uw                               295.4                      298 at tt
+pd_ua                                   0.031             0.095
+model noise_error_db                    0.35     0.34     0.25     0.40 at tt
+model gate_noise_uv2                    1.78     1.37     2.52     1.77 at tt
+======================================  =======  =======  =======  ========================
+
+The earlier channel, wake and power figures are the datasheet's, from the CI run on commit
+78d3925. The model testbench builds the signal transistor's flicker deck at the LNA's operating
+point, and it now takes the transistor's source level from the LNA deck, because the source is no
+longer at VDD. Both planted faults of the LNA still fail their rows in scratch copies: with the
+signal load at l=4.3 lna_noise reads 33.3 to 47.5 uVrms, and with the wake switches on the wrong
+phase gate_noise reads 67.6 uV^2 at tt. The row ``supply_rejection`` holds psrr_db at 30 dB or
+more at every corner.
