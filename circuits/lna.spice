@@ -1,7 +1,7 @@
 * PMOS common-source LNA with matched replica half
 .subckt lna VDD VSS IN OUTP OUTN GATE_REP ILNA
 
-* Supply filter for the two halves, 1.6 kOhm and 165 pF of NMOS gate. The transducer is resistive
+* Supply filter for the two halves, 1.7 kOhm and 165 pF of NMOS gate. The transducer is resistive
 * at 6 MHz and the replica capacitor is not, so ripple that reached the two gates through Cgs
 * would come out differential.
 XRF VDD VDDL VSS sky130_fd_pr__res_high_po w=1 l=25 m=5
