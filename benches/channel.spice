@@ -11,7 +11,7 @@ VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 .param start=4.4u length=1.2u amplitude=4m
 BSRC src 0 V = {amplitude} * (time > {start} && time < {start + length} ? 0.5 - 0.5 * cos(2 * pi * (time - {start}) / {length}) : 0) * sin(2 * pi * 6e6 * (time - {start}))
 
-.save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn)
+.save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn) i(vsensep) i(vsensen)
 
 .control
 tran 0.1n 6.2u 4.2u 2n
@@ -22,8 +22,10 @@ let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let busp = v(xdut.busp)
 let busn = v(xdut.busn)
+let i_outp = i(vsensep)
+let i_outn = i(vsensen)
 set wr_vecnames
 set wr_singlescale
-wrdata channel.txt clk src in outp outn busp busn
+wrdata channel.txt clk src in outp outn busp busn i_outp i_outn
 .endc
 .end

@@ -23,5 +23,9 @@ RD0 d0_source d0 1k
 
 * transducer, channel and summing-node load
 XSOURCE src in vss transducer
-XDUT vdd vss in ibias clk pd d2 d1 d0 ioutp ioutn kutbeam
+XDUT vdd vss in ibias clk pd d2 d1 d0 channel_outp channel_outn kutbeam
 XLOAD ioutp ioutn vss sum_load
+
+* output current sense
+VSENSEP channel_outp ioutp 0
+VSENSEN channel_outn ioutn 0

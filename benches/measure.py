@@ -182,8 +182,56 @@ def channel_figures(record):
     end = stop + 12 * SLOT
     line_in = record["outp"] - record["outn"]
     delay, _ = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
-    _, gain = align(*window(t, record["in"], start, end), *window(t_bus, bus, start, end), inverted=True)
-    return {"delay_ns": delay * 1e9, "gain_db": 20 * math.log10(abs(gain))}
+    in_delay, gain = align(*window(t, record["in"], start, end), *window(t_bus, bus, start, end), inverted=True)
+    figures = {"delay_ns": delay * 1e9, "gain_db": 20 * math.log10(abs(gain))}
+    figures.update(output_figures(record, edges, t_bus, bus, start, end, in_delay, gain))
+    return figures
+
+
+def slot_charges(record, edges):
+    """Charge of IOUTP - IOUTN into the load over each slot, stamped with the edge that ends it."""
+    t = record["scale"]
+    current = record["i_outp"] - record["i_outn"]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    edges = edges[(edges >= t[0]) & (edges <= t[-1])]
+    if len(edges) < 3:
+        raise RecordError("too few slots for a charge record")
+    at_edges = np.interp(edges, t, charge)
+    return edges[1:], np.diff(at_edges)
+
+
+def output_figures(record, edges, t_bus, bus, start, end, delay, gain):
+    """Slot charge against IN at the bus's delay and one slot earlier, and the converter's Gm.
+
+    The charge of each slot is fitted to IN sampled at the delay of the gain fit (this slot's
+    sample) and one slot earlier (the previous sample). Gm is the slope of the differential
+    current against the differential bus, both taken where the bus is sampled. A PMOS pair's
+    current rises as its gate falls, so the slope is printed with its sign turned.
+    """
+    t = record["scale"]
+    stamps, charges = window(*slot_charges(record, edges), start, end)
+    if len(stamps) < 8:
+        raise RecordError("too few slots in the burst for a charge fit")
+    line = record["in"] - np.median(record["in"])
+    matrix = np.column_stack([np.interp(stamps - delay, t, line, left=0.0, right=0.0),
+                              np.interp(stamps - delay - SLOT, t, line, left=0.0, right=0.0),
+                              np.ones_like(stamps)])
+    this, previous, _ = np.linalg.lstsq(matrix, charges, rcond=None)[0]
+    if this == 0:
+        raise RecordError("no output charge follows IN")
+
+    _, current = sample_bus(record, edges, signal=record["i_outp"] - record["i_outn"])
+    held = (t_bus >= start) & (t_bus <= end)
+    if np.ptp(bus[held]) == 0:
+        raise RecordError("the bus does not move in the burst")
+    gm = -np.polyfit(bus[held], current[held], 1)[0]
+    return {
+        "charge_fc_per_mv": this * 1e12,
+        "charge_gm_us": this / SLOT * 1e6,
+        "leakage_pct": 100 * previous / this,
+        "vi_gm_us": gm * 1e6,
+        "charge_ratio": this / (-gain * gm * SLOT),
+    }
 
 
 def step_errors(delays):
@@ -217,13 +265,44 @@ def old_sample_echo(t, line_in, t_bus, bus, start, stop, delay):
     return solution[1] / solution[0]
 
 
+def read_openings(record, edges):
+    """Time at which a read gate first rises through half its swing in each slot, keyed by slot."""
+    t = record["scale"]
+    names = [f"rd{cell}" for cell in range(8)]
+    high = 0.5 * max(record[name].max() for name in names)
+    if high < 0.2:
+        raise RecordError("no read gate opens")
+    rises = crossings(t, np.max([record[name] for name in names], axis=0), high)
+    openings = {}
+    for slot, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = rises[(rises > begin) & (rises < end)]
+        if len(inside):
+            openings[slot] = inside[0]
+    return openings
+
+
+def equalize_residue(record, edges):
+    """Share of the previous held bus sample still on the bus when the next read opens."""
+    t = record["scale"]
+    bus = record["busp"] - record["busn"]
+    openings = read_openings(record, edges)
+    slots = [slot for slot in openings if edges[slot] - 0.2e-9 > t[0]]
+    if len(slots) < 8:
+        raise RecordError(f"{len(slots)} reads in the record, too few for the equalize residue")
+    held = np.interp([edges[slot] - 0.2e-9 for slot in slots], t, bus)
+    before = np.interp([openings[slot] for slot in slots], t, bus)
+    if np.ptp(held) < 1e-4:
+        raise RecordError("the held bus does not move, so no residue can be fitted")
+    return float(np.polyfit(held, before, 1)[0])
+
+
 def codes_figures(record):
     t = record["scale"]
     edges = clock_edges(record)
     t_bus, bus = sample_bus(record, edges)
     line_in = record["outp"] - record["outn"]
     found = bursts(t, record["src"])
-    delays = {}
+    delays, gains = {}, {}
     for index, (start, stop) in enumerate(found):
         code = code_at(record, start)
         if code in delays:
@@ -231,13 +310,18 @@ def codes_figures(record):
         end = stop + SLOT * (code + 3)
         if index + 1 < len(found):
             end = min(end, found[index + 1][0])
-        delays[code], _ = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
+        delays[code], gains[code] = align(*window(t, line_in, start, end), *window(t_bus, bus, start, end))
         if index == len(found) - 1:
             echo = old_sample_echo(t, line_in, t_bus, bus, start, end + 8 * SLOT, delays[code])
     worst, _ = step_errors(delays)
     figures = {"step_error_ns": worst * 1e9}
     figures.update({f"delay_code{code}_ns": delays[code] * 1e9 for code in range(8)})
     figures["echo_pct"] = 100 * abs(echo)
+    # The read keeps the bus's share of the charge, one minus the line's gain, of what EQ left.
+    residue = equalize_residue(record, edges)
+    passed = 1 - np.mean([abs(gain) for gain in gains.values()])
+    figures["equalize_residue_pct"] = 100 * residue
+    figures["echo_one_slot_pct"] = 100 * abs(residue * passed)
     return figures
 
 
@@ -410,11 +494,13 @@ def hd2_figures(record):
 # command line
 
 CHANNEL = ["clk", "src", "in", "outp", "outn", "busp", "busn"]
+OUTPUT = CHANNEL + ["i_outp", "i_outn"]
+CODES = CHANNEL + ["d2", "d1", "d0"] + [f"rd{cell}" for cell in range(8)]
 WAKE = ["clk", "pd", "busp", "busn"]
 POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
 BENCHES = {
-    "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), CHANNEL)),
-    "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CHANNEL + ["d2", "d1", "d0"])),
+    "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), OUTPUT)),
+    "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CODES)),
     "pedestal": lambda folder: pedestal_figures(
         read_record(os.path.join(folder, "pedestal.txt"), ["clk", "busp", "busn"] + [f"rd{cell}" for cell in range(8)])),
     "wake": lambda folder: wake_figures(read_record(os.path.join(folder, "wake.txt"), WAKE)),

@@ -43,8 +43,44 @@ def test_code2_tone_reads_120_ns():
     assert measure.channel_figures(record)["delay_ns"] == pytest.approx(120.0, abs=0.3)
 
 
+def test_output_charge_leakage_and_gm():
+    figures = measure.channel_figures(measure.read_record(case("channel_code3.txt"), measure.OUTPUT))
+    # 35 uS on a bus 10.2 times IN, which carries a slot's read for 33.5 ns and the previous one for 1.5 ns
+    charge = 35e-6 * 12 * 0.85 * 33.5e-9
+    assert figures["charge_fc_per_mv"] == pytest.approx(charge * 1e12, rel=0.005)
+    assert figures["charge_gm_us"] == pytest.approx(charge / 40e-9 * 1e6, rel=0.005)
+    assert figures["leakage_pct"] == pytest.approx(100 * 1.5 / 33.5, abs=0.05)
+    assert figures["vi_gm_us"] == pytest.approx(35.0, rel=1e-3)
+    assert figures["charge_ratio"] == pytest.approx(33.5 / 40, abs=0.002)
+
+
+def test_output_sides_swapped_read_negative():
+    record = measure.read_record(case("channel_code3.txt"), measure.OUTPUT)
+    record["i_outp"], record["i_outn"] = record["i_outn"], record["i_outp"]
+    figures = measure.channel_figures(record)
+    assert figures["charge_fc_per_mv"] < 0
+    assert figures["vi_gm_us"] == pytest.approx(-35.0, rel=1e-3)
+    assert figures["leakage_pct"] == pytest.approx(100 * 1.5 / 33.5, abs=0.05)
+
+
+def test_channel_needs_its_output_currents(tmp_path, monkeypatch, capsys):
+    lines = [line.split() for line in open(case("channel_code3.txt")) if not line.startswith("#")]
+    (tmp_path / "channel.txt").write_text("\n".join(" ".join(fields[:-2]) for fields in lines) + "\n")
+    status, out, err = run_bench("channel", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    assert "i_outp" in err
+
+
+def test_flat_bus_has_no_gm():
+    record = measure.read_record(case("channel_code3.txt"), measure.OUTPUT)
+    record["busp"] = np.full_like(record["busp"], 0.65)
+    record["busn"] = np.full_like(record["busn"], 0.65)
+    with pytest.raises(measure.RecordError):
+        measure.channel_figures(record)
+
+
 def test_codes_step_error_and_echo():
-    record = measure.read_record(case("codes_read_first.txt"), measure.CHANNEL + ["d2", "d1", "d0"])
+    record = measure.read_record(case("codes_read_first.txt"), measure.CODES)
     figures = measure.codes_figures(record)
     for code in range(8):
         assert figures[f"delay_code{code}_ns"] == pytest.approx(40.0 * (code + 1), abs=0.5)
@@ -52,8 +88,27 @@ def test_codes_step_error_and_echo():
     assert figures["echo_pct"] == pytest.approx(100 * 0.01 / 0.99, abs=0.1)
 
 
+def test_equalize_residue_and_one_slot_echo():
+    figures = measure.codes_figures(measure.read_record(case("codes_equalize.txt"), measure.CODES))
+    assert figures["equalize_residue_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["echo_one_slot_pct"] == pytest.approx(2.0 * 0.15, abs=0.01)
+    clean = measure.codes_figures(measure.read_record(case("codes_read_first.txt"), measure.CODES))
+    assert abs(clean["equalize_residue_pct"]) < 0.01
+    assert clean["echo_one_slot_pct"] < 0.01
+
+
+def test_codes_need_their_read_gates():
+    with pytest.raises(measure.RecordError, match="missing vectors"):
+        measure.read_record(case("hd2.txt"), measure.CODES)
+    record = measure.read_record(case("codes_equalize.txt"), measure.CODES)
+    for cell in range(8):
+        record[f"rd{cell}"] = np.zeros_like(record["scale"])
+    with pytest.raises(measure.RecordError, match="no read gate"):
+        measure.codes_figures(record)
+
+
 def test_swapped_phases_fail_at_code7():
-    record = measure.read_record(case("codes_swapped.txt"), measure.CHANNEL + ["d2", "d1", "d0"])
+    record = measure.read_record(case("codes_swapped.txt"), measure.CODES)
     figures = measure.codes_figures(record)
     assert figures["step_error_ns"] > 100
     assert figures["delay_code7_ns"] < 100

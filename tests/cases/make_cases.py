@@ -60,17 +60,39 @@ def delay_line(edges, line_input, codes, read_first=True, residue=0.0, write_clo
     return reads
 
 
-def bus(t, edges, reads, gain=1.0):
-    """Differential bus: equalised at 0.5 to 2.5 ns, charge shared 3.5 to 9.5 ns, held until the next EQ."""
+def bus(t, edges, reads, gain=1.0, residue=0.0):
+    """Differential bus: equalised at 0.5 to 2.5 ns, charge shared 3.5 to 9.5 ns, held until the next EQ.
+
+    EQ leaves residue times the previous held value until the read.
+    """
     value = np.zeros_like(t)
     for slot, read in enumerate(reads):
         edge = edges[slot]
         previous = reads[slot - 1] * gain if slot else 0.0
         ramp = np.clip((t - edge - 3.5e-9) / 6e-9, 0, 1)
         inside = (t >= edge) & (t < edge + SLOT)
-        level = np.where(t < edge + 0.5e-9, previous, np.where(t < edge + 3.5e-9, 0.0, ramp * read * gain))
+        shared = (1 - ramp) * residue * previous + ramp * read * gain
+        level = np.where(t < edge + 0.5e-9, previous, np.where(t < edge + 3.5e-9, residue * previous, shared))
         value = np.where(inside, level, value)
     return value
+
+
+def output_current(t, edges, reads, gain, gm):
+    """Differential output current of a converter of transconductance gm on the bus of bus().
+
+    It follows the previous read until 0.5 ns, falls to zero by 2.5 ns, rises from 3.5 to 9.5 ns
+    and then holds, all on grid points, so that each slot carries gm gain (1.5 ns x previous read
+    + 33.5 ns x read) and the PMOS pair's current rises as the bus falls.
+    """
+    level = np.zeros_like(t)
+    for slot, read in enumerate(reads):
+        edge = edges[slot]
+        previous = reads[slot - 1] * gain if slot else 0.0
+        fall = np.clip((t - edge - 0.5e-9) / 2e-9, 0, 1)
+        rise = np.clip((t - edge - 3.5e-9) / 6e-9, 0, 1)
+        inside = (t >= edge) & (t < edge + SLOT)
+        level = np.where(inside, (1 - fall) * previous + rise * read * gain, level)
+    return -gm * level
 
 
 def write(name, columns):
@@ -83,9 +105,9 @@ def write(name, columns):
             handle.write(" ".join(f"{value:.7g}" for value in row) + "\n")
 
 
-def channel_columns(t, edges, source, reads, line_gain, lna_gain):
+def channel_columns(t, edges, source, reads, line_gain, lna_gain, residue=0.0):
     line_input = source
-    differential = bus(t, edges, reads, line_gain)
+    differential = bus(t, edges, reads, line_gain, residue)
     return {
         "time": t,
         "clk": clock(t, edges),
@@ -98,7 +120,7 @@ def channel_columns(t, edges, source, reads, line_gain, lna_gain):
     }
 
 
-def channel_case(name, code, read_first=True):
+def channel_case(name, code, read_first=True, gm=35e-6, idle=10e-6):
     stop = 2.4e-6
     edges = edges_until(stop)
     t = grid(stop, 2.5e-9, edges)
@@ -106,10 +128,14 @@ def channel_case(name, code, read_first=True):
     amplitude = 0.02
     reads = delay_line(edges, lambda time: float(burst(np.array([time]), start, length, amplitude)[0]),
                        [code] * len(edges), read_first)
-    write(name, channel_columns(t, edges, burst(t, start, length, amplitude), reads, 0.85, 12.0))
+    columns = channel_columns(t, edges, burst(t, start, length, amplitude), reads, 0.85, 12.0)
+    current = output_current(t, edges, reads, 0.85, gm)
+    columns["i_outp"] = idle + current / 2
+    columns["i_outn"] = idle - current / 2
+    write(name, columns)
 
 
-def codes_case(name, read_first=True, residue=0.01):
+def codes_case(name, read_first=True, residue=0.01, equalize=0.0):
     segment = 16 * SLOT
     stop = FIRST_EDGE + 8 * segment + 1.2e-6
     edges = edges_until(stop)
@@ -122,7 +148,15 @@ def codes_case(name, read_first=True, residue=0.01):
         return sum(burst(times, start, 300e-9, amplitude) for start in starts)
 
     reads = delay_line(edges, lambda time: float(source(np.array([time]))[0]), slot_codes, read_first, residue)
-    columns = channel_columns(t, edges, source(t), reads, 0.85, 12.0)
+    # the read passes on the bus's share (1 - gain) of what EQ left
+    reads = [read + equalize * 0.15 * reads[slot - 1] if slot else read for slot, read in enumerate(reads)]
+    columns = channel_columns(t, edges, source(t), reads, 0.85, 12.0, equalize)
+    gates = np.zeros((8, len(t)))
+    for slot in range(len(edges) - 1):
+        cell = (slot - slot_codes[slot] - 1) % 8
+        gates[cell] += VDD * ((t > edges[slot] + 3e-9) & (t < edges[slot] + 9.5e-9))
+    for cell in range(8):
+        columns[f"rd{cell}"] = gates[cell]
     # D2..D0 change a slot before the wrap that loads them
     code_level = np.zeros_like(t, dtype=int)
     for code in range(8):
@@ -259,6 +293,7 @@ def main():
     channel_case("channel_code2.txt", 2)
     codes_case("codes_read_first.txt")
     codes_case("codes_swapped.txt", read_first=False)
+    codes_case("codes_equalize.txt", residue=0.0, equalize=0.02)
     pedestal_case("pedestal_order_a.txt", [0.3e-3, -0.2e-3, 0.5e-3, 1.9e-3, -0.1e-3, 0.0, -1.2e-3, 0.2e-3])
     pedestal_case("pedestal_order_b.txt", [0.2e-3, -1.2e-3, 0.0, -0.1e-3, 1.9e-3, 0.5e-3, -0.2e-3, 0.3e-3])
     wake_case("wake_order_a.txt", [(5.3e-6, 0.6e-3), (5.9e-6, -0.9e-3)])
