@@ -61,10 +61,13 @@ XMNC9 S9 S8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=
 XMPC9 S9 S8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * equalize phase
+* The series PMOS must lift EQ to the rail well before S2 starts to rise, or EQ peaks short of
+* VDD at ss_cold. The device on S2 is on in power-down, so it can be short; the one on SLOTN is
+* off there and keeps L = 0.25 for leakage.
 XMNEQA EQ SLOTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNEQB EQ S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPEQB EQ_S S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPEQA EQ SLOTN EQ_S VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNEQB EQ S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends EQ early on the slow S2 edge
+XMPEQB EQ_S S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate area as before, light on S2
+XMPEQA EQ SLOTN EQ_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * read phase
 XMNREADA READ S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ sixteen gate loads
