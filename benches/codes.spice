@@ -20,9 +20,9 @@ BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + le
 + v(xdut.xanalog.rd0) v(xdut.xanalog.rd1) v(xdut.xanalog.rd2) v(xdut.xanalog.rd3)
 + v(xdut.xanalog.rd4) v(xdut.xanalog.rd5) v(xdut.xanalog.rd6) v(xdut.xanalog.rd7)
 
-* At a 2 ns step limit the bus kept 1 to 3% of the previous sample after EQ in scratch runs with
-* the phase driver alone, where a 0.2 ns limit gives the fine-step result. The equalize residue
-* is printed in tenths of a percent, so we cap the step here.
+* At a 2 ns step limit the bus kept up to 3% of the previous sample after EQ in scratch runs of
+* the phase driver and core, where a 0.2 ns limit gives the fine-step result. The equalize
+* residue is printed in tenths of a percent, so we cap the step here.
 .control
 tran 0.1n 10.4u 4.7u 0.2n
 let clk = v(clk)

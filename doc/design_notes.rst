@@ -414,3 +414,149 @@ output at the slow corner, which arrives 2.68 ns after the clock edge against th
 phase driver's read window allows, so its setup slack is 0.32 ns. The output loads in the SDC
 are estimates from the phase driver's and wake switch's device sizes and a route of 200 um
 (400 um for wake_n), and the slack shrinks first if the real routes are longer.
+
+Output charge per slot
+----------------------
+
+The group's summing node integrates the channel's current, so what the next stage receives is the
+charge of IOUTP - IOUTN in each 40 ns slot, not the bus sampled before the edge. The channel
+testbench now senses both outputs with 0 V sources between the channel and ``sum_load`` and
+prints four figures beside the gain. ``charge_fc_per_mv`` is the slot charge fitted to IN at the
+delay of the gain fit (fC per mV at IN, which is the same number as pC per V), and
+``charge_gm_us`` is the same divided by 40 ns. ``leakage_pct`` is the fitted share of the
+previous slot's sample in each slot's charge. ``vi_gm_us`` is the converter's Gm, the slope of
+the held differential current against the held differential bus with the sign turned (the PMOS
+pair's current rises as its gate falls). ``charge_ratio`` compares the slot charge with that of
+the held current kept for a whole slot.
+
+The current follows the whole bus waveform. It carries the previous sample until EQ has shorted
+the bus, is zero until the read, and only then takes the new sample, which is why the charge
+ratio is 0.87 to 0.94. In the testbench the drains also sit on 30 kOhm and 1 pF a side, so each
+drain still holds part of the previous slot's voltage when the next slot starts (a 30 ns time
+constant), and through the converter's output resistance this draws a current of the opposite
+sign that decays over the slot. In the tt record it starts at -5% of the previous held current
+right after EQ. This tail is the testbench's and not the converter's, and it hides most of the
+converter's own leakage in the printed figure.
+
+To separate the two, the channel testbench was run at ss_cold in scratch copies with the summing
+node load replaced, first by 0.3 V sources (a virtual ground) and then by 3 kOhm into 0.27 V
+(``signoff sim`` on 2026-12-20, with the earlier equalize drive):
+
+==============================  ===========  ============  =====  ======
+load at each output             charge       leakage       Gm     ratio
+==============================  ===========  ============  =====  ======
+30 kOhm and 1 pF (sum_load)     15.29 fC/mV  3.61%         36.06  0.879
+3 kOhm                          15.51 fC/mV  6.77%         37.46  0.857
+0.3 V source                    15.62 fC/mV  6.76%         37.71  0.857
+==============================  ===========  ============  =====  ======
+
+The converter's own leakage into a virtual ground is therefore about 6.8% at ss_cold with the
+earlier drive, and the testbench load removes about 3.1 points of it and 4% of Gm. A 3 kOhm
+summing node changed the leakage by 0.01 point against the virtual ground, so an integrator that
+presents an input impedance of 3 kOhm or less at the summing node keeps the load's share of the
+leakage below 0.1 point. Only a resistance was run, so a reactive input is to be checked in the
+group's own testbench. The channel testbench keeps ``sum_load``, because the gain and function
+rows are defined on it.
+
+With the stronger equalize drive below, the channel testbench printed (``signoff sim
+signoff/kutbeam.toml channel codes --corner tt,ss_cold,ff_hot -j 2``, 2026-12-20, before and
+after the drive change):
+
+=========  ========================  ===========  ==========  ========  =====  ===========
+corner     drive                     charge       equivalent  leakage   Gm     gain
+=========  ========================  ===========  ==========  ========  =====  ===========
+tt         earlier                   13.03 fC/mV  325.8 uS    0.64%     35.61  19.963 dB
+tt         stronger                  12.98 fC/mV  324.5 uS    -0.58%    35.61  19.964 dB
+ss_cold    earlier                   15.29 fC/mV  382.1 uS    3.61%     36.06  21.619 dB
+ss_cold    stronger                  15.19 fC/mV  379.7 uS    0.85%     36.06  21.613 dB
+ff_hot     earlier                   10.40 fC/mV  260.1 uS    -0.72%    34.60  18.046 dB
+ff_hot     stronger                  10.37 fC/mV  259.3 uS    -1.43%    34.60  18.045 dB
+=========  ========================  ===========  ==========  ========  =====  ===========
+
+The delay read 160.06, 160.31 and 160.08 ns before and 160.06, 160.23 and 160.08 ns after.
+Into the 0.3 V sources at ss_cold the stronger drive gave 15.52 fC/mV, a leakage of 3.92% and
+a Gm of 37.71 uS (scratch copy, ``signoff sim``, 2026-12-20), so the converter's own leakage
+fell from 6.8 to 3.9% there. What is left is the previous sample's current until EQ has shorted
+the bus, worth about 1.3 ns of held current, and it falls further only if EQ starts sooner after
+the edge.
+The sense sources alone did not move the gain or the delay (19.96, 21.62 and 18.05 dB in the
+CI run of 2026-12-20 on commit 78d3925).
+
+Equalize drive at ss_cold
+-------------------------
+
+EQ is a NOR of SLOTN and S2 in the phase driver. With 0.84/0.25 um PMOS in series it rose only
+to 1.64 V on 1.7 V at ss_cold and was above 90% of VDD for 1.1 ns, and the slow S2 edge of the
+delay chain ended it before the series stack had lifted it further. How much the bus kept then
+depends on its common mode. In a scratch testbench of the phase driver, the extracted core and
+the converter (ideal line sources, 0.05 ns step, 2026-12-20) the bus kept 0.007% of the previous
+sample when the read opened at a common mode of 0.72 V, but 1.09% at 0.77 V, which is where the
+whole channel's bus sits at ss_cold (0.74 to 0.77 V). The codes testbench of the earlier
+design, run in a scratch copy with the new figures and a 0.2 ns step, read an equalize residue
+of 1.90% at ss_cold and an echo of 0.22% of the previous sample passed on by the read.
+
+The PMOS on SLOTN is now 2/0.25 um and the one on S2 1.5/0.15 um, which has the gate area of
+the old one, so S2 is no slower. The PMOS on S2 is on in power-down, so it can be short, while
+the one on SLOTN is off there and keeps the longer channel for leakage. The NMOS on S2 is
+0.84 um wide, so that EQ falls as soon as S2 crosses its threshold and the gap to the read
+grows. EQ now reaches 1.705 V at ss_cold and stays above 90% of VDD for 2.0 ns. The phase
+windows below are from the same scratch testbench (50% of VDD, times after the rising clock
+edge in ns, range over the slots of the record):
+
+=========  ===========  =====  ===========  =============  ===========  ==========
+corner     EQ           peak   RD opens     RD closes      WR opens     WR closes
+=========  ===========  =====  ===========  =============  ===========  ==========
+tt         0.72-2.69    1.80   4.05-4.16    8.09-8.13      10.78-11.10  0.29-0.31
+ss_cold    0.94-3.47    1.71   5.14-5.31    10.22-10.28    13.58-14.02  0.36-0.39
+ff_hot     0.57-2.23    1.90   3.37-3.45    6.73-6.77      9.03-9.27    0.24-0.26
+=========  ===========  =====  ===========  =============  ===========  ==========
+
+With the earlier drive the same testbench gave EQ 0.95-2.71, 1.28-3.53 and 0.74-2.18 ns and the
+read opening at 3.90, 4.96 and 3.25 ns at tt, ss_cold and ff_hot. EQ now ends 1.36, 1.67 and
+1.14 ns before the first read opens (1.19, 1.43 and 1.07 ns before), the read ends at least
+2.26 ns before the write opens, and WR falls within 0.39 ns of the edge. The read phase opens
+0.12 to 0.18 ns later than before, because S2 drives a little more gate.
+
+The power testbench read an active power of 298.5, 273.6 and 324.9 uW and a power-down
+current of 0.0111, 0.0900 and 0.0836 uA at tt, ss_cold and ff_hot (``signoff sim``,
+2026-12-20), against 298 uW at tt and 0.0111, 0.0900 and 0.0836 uA in the CI run of commit
+78d3925. The wider PMOS on SLOTN leaks too little at L = 0.25 um to show.
+
+The codes testbench now prints ``equalize_residue_pct``, the share of the previous held bus
+sample still on the bus when the next read gate rises through half its swing, and
+``echo_one_slot_pct``, that residue times the share the read passes on (one minus the line's
+gain, about 0.15). It read (``signoff sim``, 2026-12-20, the same run as above):
+
+=========  =================  =================  ===============  ==========
+corner     equalize residue   one-slot echo      delay_step       echo_pct
+=========  =================  =================  ===============  ==========
+tt         -0.155%            0.022%             0.349 ns         0.246%
+ss_cold    -0.118%            0.014%             0.303 ns         0.249%
+ff_hot     -0.206%            0.031%             0.266 ns         0.225%
+=========  =================  =================  ===============  ==========
+
+delay_step read 0.265, 0.319 and 0.343 ns before, with the earlier drive and the 2 ns step.
+
+Bus residue and the time step
+-----------------------------
+
+The whole-channel testbenches limit the time step to 2 ns at ngspice's default tolerances. In
+the scratch phase driver testbench at ss_cold that limit left -2.8% of the previous sample on
+the bus when the read opened, and a 0.5 ns limit 4.3%, where a 0.05 ns step gave 0.007%. A
+0.2 ns limit or reltol = 1e-4 gave the fine-step result, and method = gear did not. The codes testbench, which prints the
+residue, now limits the step to 0.2 ns. At ss_cold that took 6.6 CPU-minutes against 5.5 with
+the 2 ns limit, and the three corners of channel and codes took 32.2 CPU-minutes together against
+27.7 before. The channel testbench keeps its 2 ns limit, because its rows must read as before.
+
+One-slot echo from a fit to the line input
+------------------------------------------
+
+The first one-slot echo was fitted like the old-sample echo, with the bus fitted to the line
+input at the measured delay and one slot later together. At 6 MHz one slot is close to a
+quarter period, so the aligned delay takes up most of the echo. On a generated record with a
+0.5% echo the fit read 0.13%, and a fit that searched the delay as well read 0.50%. On the
+whole channel, though, the searched fit read -0.1 to 1.1% from code to code at tt, at reltol =
+1e-4 as at the default, where the bus kept no more than 0.01% before the read. Each code's burst
+holds only seven to ten large samples, and what the fit does not model (most likely the cells'
+own gains and pedestals and the write kicks on the line input) moves it by that much. The residue is now taken
+from the bus itself just before each read opens, which needs no model of the line.
