@@ -187,6 +187,72 @@ runs of 2026-12-20 (``make signoff``) that show them on the extracted core.
        (with the V/I input, 3.0 fF at tt, and the route estimate of 10 fF, about 44 fF), and
        ``gain_6mhz`` on the extracted core, 18.05 dB at ff_hot against 16.5.
 
+Review of the signed-off channel
+--------------------------------
+
+The channel that first ended in SIGNOFF PASS was read as netlists and run at its three corners by
+one reviewer who had no part in it (S rows). Every binding row held. S2 and S5 concern the
+nine-channel group as much as the channel, and they are taken up with the group's sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At 6 MHz the transducer looks like Rs in parallel with Cp, while the replica gate saw a
+       bare 11.55 pF, so VDD ripple reached OUTP - OUTN at +0.6 to +4.2 dB, about -18.8 dB
+       referred to IN. 1 mV of in-band ripple read as about 115 uV at IN.
+     - medium
+     - The two LNA halves run from VDDL, filtered from VDD by 1.7 kOhm and 165 pF of NMOS gate,
+       and the gates sit one matched resistor drop below the bias diode. No replica network
+       can match the transducer's real part without adding its noise (design notes, "Supply
+       rejection of the LNA").
+     - ``lna_noise`` testbench, ``psrr_db`` at every corner, held by the project's row
+       ``supply_rejection`` (at least 30 dB). The datasheet gives the VDD ripple that reads as
+       1 uVrms at IN.
+   * - S2
+     - A code increase at a wrap re-read cells that had already been read and not rewritten,
+       so the bus repeated samples 320 ns old for up to 280 ns.
+     - medium
+     - A fresh bit per cell, set by the write and cleared by the read, gating the read select.
+       This is built with the group's sequencer, which shares the read-pointer logic.
+     - The group sequencer's work: code-increase and code-decrease cases in the sequencer
+       testbenches. Not built yet.
+   * - S3
+     - Every row stopped at the bus sampled before the edge, while the next stage integrates
+       the V/I converter's current, which follows the whole bus waveform and leaks into the
+       testbench's 30 kOhm and 1 pF.
+     - medium
+     - The channel testbench prints the charge per slot against IN, its equivalent
+       transconductance, its one-slot leakage and the converter's Gm. Into a virtual ground
+       the converter leaks more than into the testbench load, and the datasheet gives the
+       load that an integrator must present.
+     - ``channel`` testbench at every corner (``charge_fc_per_mv``, ``charge_gm_us``,
+       ``leakage_pct``, ``vi_gm_us``), design notes "Output charge per slot".
+   * - S4
+     - EQ reached only 1.60 V on 1.7 V at ss_cold through the weak series PMOS of its NOR gate,
+       so the bus kept about 2% of the previous sample when the read opened.
+     - medium
+     - Wider PMOS in the equalize gate and a wider NMOS on its S2 input, so EQ reaches the
+       rail at every corner and ends sooner. The held read keeps the old cell on the bus until
+       just before EQ rises.
+     - ``codes`` testbench at every corner: ``equalize_residue_pct`` and
+       ``echo_one_slot_pct``, the residue's share passed on by the next read.
+   * - S5
+     - The datasheet's phase windows and the flow's select budget were the plan's. At ff_hot
+       the read phase opened 3.03 ns after the edge against a select budget of 3 ns.
+     - low
+     - The datasheet now gives the windows simulated at each corner with the held read. The
+       latched read select and the flow's budget from the latch window come with the group's
+       sequencer.
+     - Datasheet timing table (scratch testbench of the phase driver, 2026-12-20); the group
+       sequencer's flow for the select budget. Not built yet.
+
 Changes to the plan from simulation
 -----------------------------------
 
