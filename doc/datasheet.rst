@@ -64,12 +64,29 @@ Timing
 
 A slot is one clock period from a rising CLK edge. In slot ``m`` the channel writes cell
 ``m mod 8`` and reads cell ``(m - code - 1) mod 8``. Within a slot the phase driver first
-equalises the read bus (0.5 to 2.5 ns after the edge), then reads the cell (3.5 to 9.5 ns) and
-then lets the written cell track the LNA (11 ns to the next edge). The cell samples on the next
-rising edge, and the read bus holds the read value from the end of the read until the next
-equalise. Sampled just before a rising edge, the bus therefore carries the LNA output of exactly
-``40 (code + 1)`` ns before. Code 7 reads a cell in the same slot that rewrites it, which is why
-the read comes before the write.
+equalises the read bus, then closes the read cell's switch, and then lets the written cell track
+the LNA until the next edge, where it samples. The read switch stays closed until just after the
+next edge, so the read cell's hold capacitor stays on the bus for the whole slot (the held read)
+and the bus never samples its own kT/C. Sampled just before a rising edge, the bus therefore
+carries the LNA output of exactly ``40 (code + 1)`` ns before. Code 7 reads a cell that is
+rewritten in the same slot, so there the read switch opens at the end of the read phase, before
+the write, and the bus holds the sample on its own.
+
+The phase windows below were simulated in a scratch testbench of the phase driver with lumped
+gate loads and an ideal clock (2026-12-20), in ns after the rising edge at half of VDD.
+
+=======  =========  ==========  =====================  ================  ========  =========
+corner   EQ         read opens  held read closes       code-7 read       write     write
+                                (after the next edge)  closes            opens     falls
+=======  =========  ==========  =====================  ================  ========  =========
+tt       0.65-2.65  4.40        0.61                   8.43              11.11     0.31
+ss_cold  0.87-3.42  5.59        0.81                   10.67             14.01     0.40
+ff_hot   0.51-2.18  3.66        0.47                   7.01              9.30      0.25
+=======  =========  ==========  =====================  ================  ========  =========
+
+EQ reaches VDD at every corner. It rises 0.04 to 0.06 ns after the previous held read has closed,
+ends at least 1.4 ns before a read opens, and the code-7 read closes at least 2.2 ns before the
+write opens.
 
 Power-down and wake:
 

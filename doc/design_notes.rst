@@ -350,27 +350,85 @@ inversion level (gm/Id of 17, slope factor 1.28 from gmbs/gm, so q_s = 0.78 and 
 printed by the model testbench) is 10% higher. We keep the physical formula rather than fit it
 to the kit, so that the comparison can still fail.
 
-Channel noise estimate above the stretch row
---------------------------------------------
+Channel noise: three attempts
+-----------------------------
 
-The model's total channel noise is 21.4 uVrms at ss_cold, 26.9 at tt and 34.6 at ff_hot against
-the stretch row's 20 (``signoff sim`` of the model testbench, 2026-12-20), and 20.5 to 36.2 at
-the crossed corners. Two terms make it up, in about equal parts:
+Before these attempts the model put the channel's noise at 21.4 uVrms at ss_cold, 26.9 at tt and
+34.6 at ff_hot against the stretch row's 20 (``signoff sim`` of the model testbench,
+2026-12-20). Two terms made it up, in about equal parts:
 
 - The LNA's output noise runs past its output pole near 17 to 19 MHz (14 to 16 kOhm on about 600
   fF), and the write sampling folds all of it into the 12.5 MHz Nyquist band, which raises the
-  in-band LNA noise from 9.0 to 15.5 uVrms at tt.
+  in-band LNA noise from 9.0 to 15.5 uVrms at tt (the model's ``channel_noise_lna_uvrms``).
 - The destructive read leaves kT/C noise of the bus itself. When the read switch opens, the bus
   (36 fF a side) keeps kT C/(Cbus (C + Cbus)), close to kT/Cbus, which is 0.34 mVrms a side at
-  tt. Referred through the channel gain and folded into the band this is 22 uVrms, more than
-  the hold capacitor's own kT/C.
+  tt and 22 uVrms referred to IN in band (``channel_noise_switches_uvrms``).
 
-Neither is an error of the model. The prototype that the plan follows put a source follower
-between each hold capacitor and the read bus (Low-Power Receive-Electronics for a Miniature 3D
-Ultrasound Probe, section 5.4.3), so that its bus was never sampled by charge sharing. Meeting
-20 uVrms here would need a band limit at the LNA output ahead of the write switch and a heavier
-or buffered read bus, which costs read loss, gain or power. We have not attempted it: the row
-is a stretch row, and the binding rows all hold. The figure is printed in every signoff run.
+Relative to the signal the bus term is kT (1/Cbus + 1/C) a side, so a band limit alone cannot
+meet the row, and a heavier bus costs read loss that the LNA can only win back with a larger
+load, which the headroom of the write switches limits. We made three attempts, each one change
+aimed at one term, and ran every binding row at the three locked corners for each
+(``signoff sim signoff/kutbeam.toml channel codes lna_noise pedestal wake power model --corner
+tt,ss_cold,ff_hot``, 30 pedestal samples, 2026-12-20, on the commit named in each).
+
+Attempt 1, held read (commit 4371e08). The read switch of a cell that is not written in the same
+slot now stays closed from the read phase to the next rising edge, and opens just before EQ. The
+hold capacitor then stays on the bus for the whole slot, so no switch samples the bus on its own.
+What is left of the bus term is the equalize switch's kT/C shared into the read, about
+(Cbus/(C + Cbus))^2 of it, and the read switch's wideband noise, whose correlation time is about
+0.1 ns and which the next stage's integration over the slot averages away. At code 7 the cell
+read in a slot is rewritten in that slot, so its read must open before the write and the bus
+holds the sample alone, as before. The phase driver makes the held window from a global gate
+(HOLD, high from the read phase until the edge pulse) and the cell's own latched write select,
+so nothing in the sequencer changed. The model testbench checks in its cell testbench whether
+the read is still closed at the end of the slot, for a cell read in a slot of its own and for one
+written in the same slot, and the model counts the bus term only where the switch opens early.
+Its ``channel_noise_uvrms`` is now the worse of codes 0 to 6 and code 7, and both are printed.
+
+Attempt 2, band limit (commit c6b7d24, on attempt 1). A 200 fF MIM capacitor on each LNA output
+takes the output pole from about 19 to 15 MHz at tt, so less of the LNA's noise folds, for about
+0.25 dB of gain at 6 MHz. The write residue (``echo_pct``) rose from 0.25 to 0.27%.
+
+Attempt 3, bus hold capacitors (commit a51712a, on attempt 2). A 40 fF MIM capacitor on each
+side of the read bus, at the V/I converter's input, halves the bus term at code 7, and longer
+LNA loads (16.1 kOhm at tt) win back the read loss. The LNA's output common mode rose from 0.78
+to 0.87 V at ss_cold, where the low-threshold write switches then ran out of overdrive: the
+sampled output lagged by 5.9 ns (function 165.86 ns against 162), the old-sample echo rose to
+2.6% and delay_step to 0.47 ns. The attempt was dropped.
+
+=====================================  ======================  ======================  ======================  ======================
+figure (tt / ss_cold / ff_hot)         before                  attempt 1               attempt 2               attempt 3
+=====================================  ======================  ======================  ======================  ======================
+channel_noise, worst code, uVrms       26.9 / 21.4 / 34.6      26.5 / 21.2 / 35.1      26.2 / 21.2 / 34.5      20.4 / 17.1 / 27.1
+  codes 0 to 6, uVrms                  26.9 / 21.4 / 34.6      16.0 / 13.2 / 20.6      14.5 / 12.0 / 18.6      14.1 / 12.1 / 17.9
+  LNA folded part, uVrms               15.5 / 12.8 / 19.6      15.5 / 12.8 / 19.7      13.8 / 11.6 / 17.5      13.3 / 11.6 / 16.6
+  switch part, code 7, uVrms           22.0 / 17.2 / 28.5      21.5 / 16.9 / 29.1      22.2 / 17.8 / 29.7      15.5 / 12.5 / 21.4
+  switch part, codes 0 to 6, uVrms     22.0 / 17.2 / 28.5      4.1 / 2.9 / 6.1         4.3 / 3.1 / 6.3         4.7 / 3.6 / 6.7
+gain_6mhz, dB                          19.96 / 21.62 / 18.05   19.99 / 21.58 / 18.08   19.72 / 21.22 / 17.89   19.47 / 20.76 / 17.75
+lna_noise, uVrms                       9.04 / 7.98 / 10.68     9.04 / 7.98 / 10.68     9.05 / 8.00 / 10.69     8.98 / 7.96 / 10.60
+delay_step, ns                         0.27 / 0.32 / 0.34      0.15 / 0.22 / 0.28      0.15 / 0.16 / 0.26      0.11 / 0.47 / 0.15
+pedestal, mV                           0.44 / 0.72 / 0.38      0.48 / 0.66 / 0.36      0.43 / 0.82 / 0.28      0.50 / 1.52 / 0.36
+function, ns                           160.1 / 160.3 / 160.1   160.0 / 160.3 / 160.0   160.0 / 160.3 / 160.0   160.0 / 165.9 / 160.0
+active_power at tt, uW                 298.0                   300.8                   300.8                   300.1
+kept                                                           yes                     yes                     no
+=====================================  ======================  ======================  ======================  ======================
+
+The "before" column comes from the CI run of 2026-12-20 on commit 78d3925 (rows) and the model
+testbench run of the same day. The model's switch part of codes 0 to 6 was not printed before the
+held read and equals the code 7 figure there.
+
+The kept design is attempt 2, with the filtered LNA supply and the stronger equalize drive that
+came after it (sections below), and its figures are in the datasheet with their run. It meets
+20 uVrms at codes 0 to 6 at every corner, but not at code 7, so the row's figure (the worse code)
+stays missed and the row stays in signoff/pending. Code 7 is where this architecture runs out:
+with eight cells and a delay of eight slots every cell holds a live sample, so the bus is the
+only place that can hold the code-7 output while its cell is rewritten. Two ways past it are
+outside this channel: a ninth cell, which would change the drawn core and the sequencer's slot
+count, or a next stage that integrates the output current only while the read switch is closed
+(about 4 to 10 ns of the slot), in the way that prototype II resets its summing node each slot
+(Low-Power Receive-Electronics for a Miniature 3D Ultrasound Probe, section 5.4.4). The thesis's
+prototype I avoided the charge-sharing read altogether with a source follower per cell (section
+5.4.3), at a power that this channel's 600 uW budget can hold but that the plan did not take.
 
 Folded LNA noise in a transient
 -------------------------------
