@@ -466,11 +466,15 @@ def bench(folder, header, netlist, vdd, celsius):
     return parameters, transistor_noise(folder)
 
 
+def signoff_environment():
+    """Run folder, corner header, netlist, supply and temperature that signoff gives a command bench."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, celsius = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, celsius = signoff_environment()
     except KeyError as missing:
         print(f"model_bench.py: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2

@@ -180,9 +180,7 @@ def check(folder, header, netlist, vdd, celsius):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, celsius = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        folder, header, netlist, vdd, celsius = model_bench.signoff_environment()
     except KeyError as missing:
         print(f"noise_check.py: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2

@@ -14,7 +14,7 @@ LOCKED = ("tt", "ss_cold", "ff_hot")
 SOURCE = {"model_noise": "model and transistors", "channel_noise": "model", "gate_noise": "model",
           "seq_bench_failures": "RTL", "seq_reset_unknowns": "RTL", "seq_violations": "routed layout",
           "seq_setup_slack": "routed layout", "seq_hold_slack": "routed layout",
-          "held_spread": "extracted core", "read_bus": "extracted core"}
+          "held_spread": "extracted core", "read_bus": "extracted core", "supply_rejection": "schematic LNA, extracted core as load"}
 
 
 def rows():
@@ -25,20 +25,20 @@ def rows():
     return found
 
 
-def values(paths):
-    """{row: {corner: value}}; where a row has two figures at a corner (mean less and plus 3 sigma
-    of a mismatch run), the one nearer its limit is kept."""
+def values(runs):
+    """{row: {corner: (value, run)}} from (run label, values.csv) pairs; where a row has two figures
+    at a corner (mean less and plus 3 sigma of a mismatch run), the one nearer its limit is kept."""
     table = defaultdict(dict)
     limits = rows()
-    for path in paths:
+    for label, path in runs:
         if not Path(path).is_file():
             raise SystemExit(f"datasheet_table.py: {path} is missing")
         for entry in csv.DictReader(open(path)):
             row, corner, value = entry["row"], entry["where"].split(",")[0], float(entry["value"])
             limit = limits[row]
             earlier = table[row].get(corner)
-            if earlier is None or margin(limit, value) < margin(limit, earlier):
-                table[row][corner] = value
+            if earlier is None or margin(limit, value) < margin(limit, earlier[0]):
+                table[row][corner] = (value, label)
     return table
 
 
@@ -57,29 +57,34 @@ def number(value):
 
 
 def main(argv):
-    if len(argv) < 2:
-        print("usage: datasheet_table.py VALUES.csv [VALUES.csv ...] (spec/values.csv of signoff runs)", file=sys.stderr)
+    runs = [argument.split("=", 1) for argument in argv[1:]]
+    if not runs or any(len(run) != 2 for run in runs):
+        print("usage: datasheet_table.py LABEL=VALUES.csv [LABEL=VALUES.csv ...] (spec/values.csv of signoff runs, "
+              "each named by the run that made it)", file=sys.stderr)
         return 2
     limits = rows()
-    table = values(argv[1:])
-    locked = {name: {corner: value for corner, value in corners.items() if corner in LOCKED}
+    table = values(runs)
+    locked = {name: {corner: entry for corner, entry in corners.items() if corner in LOCKED}
               for name, corners in table.items()}
-    crossed = {name: {corner: value for corner, value in corners.items() if corner not in LOCKED}
+    crossed = {name: {corner: entry for corner, entry in corners.items() if corner not in LOCKED}
                for name, corners in table.items()}
     print(".. list-table::\n   :header-rows: 1\n")
-    header = ["row", "limit", "unit", *LOCKED, "crossed corners, least margin", "from"]
+    header = ["row", "limit", "unit", *LOCKED, "crossed corners, least margin", "from", "run"]
     print("\n".join(["   * - " + header[0], *(f"     - {cell}" for cell in header[1:])]))
     for name, limit in limits.items():
         if name not in locked:
             continue
         cells = [name + (" (stretch)" if limit.get("stretch") else ""), bounds(limit), limit.get("unit", "")]
-        cells += [number(locked[name][corner]) if corner in locked[name] else "" for corner in LOCKED]
+        cells += [number(locked[name][corner][0]) if corner in locked[name] else "" for corner in LOCKED]
+        labels = sorted({label for _, label in locked[name].values()})
         if crossed.get(name):
-            corner = min(crossed[name], key=lambda where: margin(limit, crossed[name][where]))
-            cells.append(f"{number(crossed[name][corner])} at {corner}")
+            corner = min(crossed[name], key=lambda where: margin(limit, crossed[name][where][0]))
+            cells.append(f"{number(crossed[name][corner][0])} at {corner}")
+            labels += sorted({label for _, label in crossed[name].values()} - set(labels))
         else:
-            cells.append("")
+            cells.append("not run")
         cells.append(SOURCE.get(name, "extracted core and schematic blocks"))
+        cells.append(", ".join(labels))
         print("\n".join(["   * - " + cells[0], *(f"     - {cell}".rstrip() for cell in cells[1:])]))
     return 0
 
