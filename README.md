@@ -2,8 +2,9 @@
 
 kutbeam is the receive channel of a 3D trans-esophageal echocardiography probe ASIC, built as an
 analog hard macro in SKY130. A PMOS common-source LNA with a matched replica amplifies the
-transducer's echo. An eight-cell pipeline-operated sample-and-hold delay line, clocked at 25 MHz,
-stores it and hands it out 40(code + 1) ns later (40 to 320 ns, set by D2..D0). A degenerated
+transducer's echo, from a supply that it filters on chip. An eight-cell pipeline-operated
+sample-and-hold delay line, clocked at 25 MHz, stores it and hands it out 40(code + 1) ns later
+(40 to 320 ns, set by D2..D0). Each read keeps its cell on the read bus for the rest of the slot. A degenerated
 differential pair turns the delayed voltage into a current for the group's summing node. The
 channel sleeps between frames, and a SystemVerilog sequencer makes the write and read phases and
 times the wake-up switch after power-down. Every block is hand-written SPICE on the kit's 1.8 V
@@ -149,7 +150,10 @@ violation.
 
 model/kutbeam_model.py computes the LNA's noise from its parts, the kT/C of the sampling folded
 into the band, the residual charge injection and clock feedthrough of a cell as pedestal and gain
-error, and the channel gain. Its testbench, `benches/model_bench.py`, runs block decks at each
+error, and the channel gain. It gives the channel's noise at codes 0 to 6, where the read switch
+stays closed to the end of the slot, and at code 7, where the bus holds the sample alone, and
+judges the worse of the two. `make noise-check` checks its folding of the LNA's noise against a
+seeded transient of the whole channel. Its testbench, `benches/model_bench.py`, runs block decks at each
 corner through signoff and passes their parameters to the model: the LNA's operating point, bias
 resistors and node capacitances, a flicker coefficient from a single-device `.noise` run, the
 core's hold and bus capacitances, and one cell written and read with the phase driver's own edges
@@ -179,6 +183,7 @@ prints signoff/pending, the list of every limit not yet met and every part not y
 runs stay outside CI, and their results are recorded in doc/:
 
     make crossed          # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
+    make crossed-short    # lna_noise, model and channel alone at the seven crossed corners (doc/crossed_corners.rst)
     make wake-long        # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
     make model-records    # the model's gain over the band and a cell's error against input level (doc/datasheet.rst)
     make noise-check      # the LNA's folded noise from seeded transients at tt against the model, 6 seeds (doc/design_notes.rst)
