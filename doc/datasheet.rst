@@ -367,53 +367,54 @@ that its testbench measures at each corner: the LNA's gm, output resistance, loa
 capacitances, bias resistors and slope factor, a flicker coefficient from a single-device
 ``.noise`` run, and one delay cell's hold capacitance, write offset and slope, read loss and read
 kick, taken with the phase driver's own edges at two input levels. ``make model-records`` prints
-the records that are too long for CI. The run of 2026-12-20 gave:
+the records that are too long for CI. The run of 2026-12-20 on commit ccf3cf9 (the kept design
+of the channel-noise attempts) gave:
 
 Channel gain over the band, in dB. The model has no hold-time term, so it is the same at every
 code. The codes testbench on transistors carries the code dependence (delay steps within 0.34 ns,
 old-sample echo 0.23 to 0.26%).
 
-=======  =====  =======  ======
-MHz      tt     ss_cold  ff_hot
-=======  =====  =======  ======
-4.5      20.40  21.97    18.38
-5.0      20.35  21.90    18.35
-5.5      20.29  21.82    18.31
-6.0      20.23  21.74    18.27
-6.5      20.17  21.65    18.22
-7.0      20.10  21.56    18.18
-7.5      20.03  21.46    18.13
-=======  =====  =======  ======
+=====  =====  =======  ======
+MHz    tt     ss_cold  ff_hot
+=====  =====  =======  ======
+4.5    20.13  21.66    18.23
+5.0    20.04  21.53    18.17
+5.5    19.94  21.39    18.10
+6.0    19.83  21.24    18.03
+6.5    19.72  21.09    17.95
+7.0    19.60  20.93    17.87
+7.5    19.48  20.76    17.79
+=====  =====  =======  ======
 
 Output error of one cell, written and read, in mV at the bus, with the read loss taken out. The
 first part is a signal on OUTP alone (the replica side carries none), the second a shift of both
 sides' common level. The slope of the first is the gain error of the signal-dependent charge
-injection (0.18% at ss_cold to 1.08% at ff_hot), and the offset at zero is the cell's pedestal
+injection (0.25% at ss_cold to 0.98% at tt), and the offset at zero is the cell's pedestal
 with nominal devices.
 
-=============  ======  =======  ======
-OUTP signal    tt      ss_cold  ff_hot
-=============  ======  =======  ======
--65 mV         -0.354  -0.010   -0.495
--32 mV         -0.115  0.043    -0.192
-0              0.124   0.096    0.111
-+32 mV         0.363   0.149    0.415
-+65 mV         0.602   0.202    0.718
-=============  ======  =======  ======
+===========  ======  =======  ======
+OUTP signal  tt      ss_cold  ff_hot
+===========  ======  =======  ======
+-65 mV       -0.388  -0.007   -0.381
+-32 mV       -0.108  0.067    -0.110
+0            0.172   0.140    0.161
++32 mV       0.452   0.214    0.432
++65 mV       0.733   0.287    0.703
+===========  ======  =======  ======
 
-=============  =====  =======  ======
-common level   tt     ss_cold  ff_hot
-=============  =====  =======  ======
--100 mV        0.097  0.074    0.081
--50 mV         0.111  0.085    0.096
-0              0.124  0.096    0.111
-+50 mV         0.138  0.107    0.127
-+100 mV        0.152  0.118    0.142
-=============  =====  =======  ======
+============  =====  =======  ======
+common level  tt     ss_cold  ff_hot
+============  =====  =======  ======
+-100 mV       0.144  0.118    0.129
+-50 mV        0.158  0.129    0.145
+0             0.172  0.140    0.161
++50 mV        0.186  0.151    0.178
++100 mV       0.200  0.162    0.194
+============  =====  =======  ======
 
 The write edge leaves -3.7 to -5.7 mV of clock feedthrough (the overlap of the 3 um write switch
 onto the hold capacitor, as in Low-Power Receive-Electronics for a Miniature 3D Ultrasound
-Probe, section 5.4.2) and -0.6 to -6.6 mV of channel charge on each hold capacitor. Both halves
+Probe, section 5.4.2) and -0.5 to -6.8 mV of channel charge on each hold capacitor. Both halves
 take the same amount, so the pseudo-differential output keeps only the difference, which is the
 pedestal.
 

@@ -257,7 +257,8 @@ Changes to the plan from simulation
 -----------------------------------
 
 Simulation of the first circuits showed five places where the plan could not stand as written,
-and the review of the first working channel added a sixth (W4). Each change keeps every limit of
+the review of the first working channel added a sixth (W4), and the work on the channel's noise
+and the review of the signed-off channel four more. Each change keeps every limit of
 the specification, and the design notes give the failing run.
 
 .. list-table::
@@ -289,6 +290,27 @@ the specification, and the design notes give the failing run.
      - The kit's PMOS reaches gm/Id of about 15 at ff_hot, so 50 uA gives 0.77 mS at most.
      - Kept at 0.77 mS, because the noise row holds at ff_hot (10.7 uVrms against 14 in the
        signoff run of 2026-12-19).
+   * - Read switch open from the end of the read phase, the bus holding the sample alone
+     - The bus (about 38 fF a side) keeps its own kT/C when the read switch opens, 22 uVrms
+       referred to IN at tt, more than the LNA's folded noise (model testbench, 2026-12-20).
+     - Held read: a read cell that is not written in the same slot keeps its switch closed until
+       just after the next edge, so its hold capacitor stays on the bus. Code 7 still opens
+       early, because its cell is rewritten in the same slot.
+   * - LNA outputs loaded only by the write bus and the tracking cell
+     - The output pole near 19 MHz lets the write sampling fold the LNA's noise from up to about
+       30 MHz into the band, 15.5 uVrms at tt against 9.0 in band.
+     - A 200 fF MIM capacitor on each output takes the pole to about 15 MHz for about 0.25 dB of
+       gain.
+   * - LNA halves on VDD
+     - A VDD ripple reached the two gates through Cgs against different networks (the
+       transducer's real part against the replica capacitor), about -18.8 dB referred to IN
+       (review row S1).
+     - The halves run from VDDL, filtered by 1.7 kOhm and 165 pF of NMOS gate, and the bias
+       line sits one matched resistor drop below the diode.
+   * - Equalize gate with minimum series PMOS
+     - EQ reached only 1.60 V at ss_cold and left about 2% of the previous sample on the bus
+       (review row S4).
+     - Wider PMOS and a wider NMOS on the S2 input, so EQ reaches the rail at every corner.
    * - LNA ports VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS
      - ILNA and BIAS were joined by a one-square resistor inside the LNA (review row W4).
      - The LNA has no ILNA pin. The bias mirror's ILNA output drives the BIAS net in the channel
