@@ -65,7 +65,7 @@ The model
 The model's testbench came later and was run alone at the seven crossings
 (``signoff sim sweeps/crossed.toml model``, 2026-12-20, now part of ``make crossed``). Its
 agreement row and the gate network row held everywhere, and the stretch row channel_noise was
-missed everywhere, as at the locked corners (design notes, channel noise estimate).
+missed everywhere, as at the locked corners (design notes, "Channel noise: three attempts").
 
 .. code-block:: text
 
@@ -105,3 +105,47 @@ ss_hot_1v9    0.2494    -36.74       -0.004574       -0.03036, -0.03753
 fs_hot_1v7    0.2465    -36.26       -0.004917       -0.1375, -0.1452
 fs_hot_1v9    0.2435    -36.78       -0.006025       0.0221, 0.01751
 ============  ========  ===========  ==============  ==============================
+
+The kept design of the channel-noise work
+-----------------------------------------
+
+The held read, the 200 fF band limit on the LNA outputs, the filtered LNA supply and the stronger
+equalize drive came after the run above. ``make crossed-short`` reran the three shortest
+testbenches (lna_noise, model and channel) at the seven crossings on commit 928d8a7
+(2026-12-20), and every row that they judge held. The other testbenches were not rerun there,
+and the table above still gives their figures on the earlier design.
+
+.. code-block:: text
+
+   ============  ============  =========  ===========  ===========  =============  ==========  ================
+   corner        gain_6mhz     lna_noise  function     model_noise  channel_noise  gate_noise  supply_rejection
+   ============  ============  =========  ===========  ===========  =============  ==========  ================
+   sf_cold       21.14         8.071      160          0.3515       21.25          1.355       38.88
+   ff_cold       21.47         7.963      160          0.3431       20.57          1.315       39.01
+   ff_hot_1v7    17.56         10.91      160          0.259        35.18          2.539       37.09
+   ss_hot_1v7    17.29         11         159.9        0.2502       35.62          2.647       36.87
+   ss_hot_1v9    17.43         10.94      159.9        0.2413       35.19          2.634       36.92
+   fs_hot_1v7    17.41         10.94      160          0.2558       35.16          2.59        36.98
+   fs_hot_1v9    17.55         10.89      160          0.2475       34.68          2.577       37.03
+   limit         16.5 to 23.5  14         158 to 162   1.0          20             30          30
+   least margin  0.7867        3.002      1.917        0.6485       -15.62         27.35       6.873
+   ============  ============  =========  ===========  ===========  =============  ==========  ================
+
+The least gain is now 17.29 dB at ss_hot_1v7 (0.79 dB of margin), 0.34 dB below the earlier
+design, from the band limit and the filtered supply. channel_noise is the worse code, code 7,
+and misses everywhere. At codes 0 to 6 the model gives 11.7 to 18.9 uVrms, inside 20 at every
+crossing:
+
+.. code-block:: text
+
+   ============  ===================  ===========  ================
+   corner        codes 0 to 6, uVrms  code 7       LNA folded part
+   ============  ===================  ===========  ================
+   sf_cold       11.83                21.25        11.44
+   ff_cold       11.74                20.57        11.38
+   ff_hot_1v7    18.68                35.18        17.53
+   ss_hot_1v7    18.79                35.62        17.56
+   ss_hot_1v9    18.73                35.19        17.53
+   fs_hot_1v7    18.9                 35.16        17.7
+   fs_hot_1v9    18.8                 34.68        17.63
+   ============  ===================  ===========  ================
