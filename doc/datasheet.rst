@@ -107,11 +107,13 @@ Performance
 Every row of the specification is judged by ``signoff run signoff/kutbeam.toml`` at the three
 corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
 ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
-signoff/delay_core.toml``. The figures below are those of the CI run of 2026-12-20 on commit
-78d3925 (``.ci/run`` in a clean clone), in which both configurations ended in ``SIGNOFF PASS``.
-The crossed corners are those of ``make crossed`` on the same day (seven crossings, the pedestal
-with 10 mismatch samples each, in the crossed-corner record). The table was printed by
-``sweeps/datasheet_table.py`` from the runs' ``values.csv``.
+signoff/delay_core.toml``. The locked-corner figures below are those of the CI run of 2026-12-20
+on commit edf06ee (``.ci/run`` in a clean clone, 1327 s on 8 cores), in which both configurations
+ended in ``SIGNOFF PASS``. The crossed corners are those of ``make crossed-short`` on commit
+928d8a7 (lna_noise, model and channel at seven crossings, same circuits), and the rows that it
+does not run say so. The crossed-corner record also keeps the full ``make crossed`` of the
+earlier design. The table was printed by ``sweeps/datasheet_table.py`` from the runs'
+``values.csv``, and its last column names the run of each figure.
 
 The last column says what each figure is computed on. The channel rows simulate the delay core
 from its extracted layout and every other block from its schematic, with the channel top's
@@ -132,171 +134,204 @@ derate.
      - ff_hot
      - crossed corners, least margin
      - from
+     - run
    * - gain_6mhz
      - 16.5 to 23.5
      - dB
-     - 19.96
-     - 21.62
-     - 18.05
-     - 17.63 at ss_hot_1v7
+     - 19.53
+     - 21.02
+     - 17.69
+     - 17.29 at ss_hot_1v7
      - extracted core and schematic blocks
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - lna_noise
      - at most 14
      - uVrms
-     - 9.035
-     - 7.982
-     - 10.68
-     - 10.86 at ss_hot_1v7
+     - 9.162
+     - 8.092
+     - 10.85
+     - 11 at ss_hot_1v7
      - extracted core and schematic blocks
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - delay_step
      - at most 2
      - ns
-     - 0.265
-     - 0.3187
-     - 0.3433
-     - 0.3183 at ss_hot_1v9
+     - 0.1643
+     - 0.1832
+     - 0.2371
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - pedestal
      - at most 4
      - mV
-     - 0.4445
-     - 0.7214
-     - 0.378
-     - 0.5509 at ff_cold
+     - 0.5865
+     - 0.8727
+     - 0.3604
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - wake
      - at most 1
      - mV
-     - 0.06667
-     - 0.06838
-     - 0.06257
-     - 0.07285 at ss_hot_1v7
+     - 0.01272
+     - 0.02117
+     - 0.01702
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - active_power
      - at most 600
      - uW
-     - 298
+     - 298.6
      -
      -
-     - 322.7 at fs_hot_1v9
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - pd_current
      - at most 2
      - uA
-     - 0.0111
-     - 0.09
-     - 0.08363
-     - 0.09566 at sf_cold
+     - 0.03065
+     - 0.1006
+     - 0.09518
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - function_tt
      - 158 to 162
      - ns
-     - 160.1
+     - 160
      -
      -
-     - 160.1 at sf_cold
+     - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - function
      - 158 to 162
      - ns
+     - 160
      - 160.1
-     - 160.3
-     - 160.1
-     - 160.1 at sf_cold
+     - 160
+     - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - model_noise
      - at most 1
      - dB
-     - 0.4047
-     - 0.3927
-     - 0.3059
-     - 0.3998 at sf_cold
+     - 0.3505
+     - 0.3424
+     - 0.2502
+     - 0.3515 at sf_cold
      - model and transistors
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - seq_bench_failures
      - at most 0
      -
      - 0
      -
      -
-     -
+     - not run
      - RTL
+     - CI run of edf06ee
    * - seq_reset_unknowns
      - at most 0
      -
      - 0
      -
      -
-     -
+     - not run
      - RTL
+     - CI run of edf06ee
    * - seq_violations
      - at most 0
      -
      - 0
      -
      -
-     -
+     - not run
      - routed layout
+     - CI run of edf06ee
    * - seq_setup_slack
      - at least 0
      - ns
      - 0.3245
      -
      -
-     -
+     - not run
      - routed layout
+     - CI run of edf06ee
    * - seq_hold_slack
      - at least 0
      - ns
      - 0.2562
      -
      -
-     -
+     - not run
      - routed layout
+     - CI run of edf06ee
    * - hd2 (stretch)
      - at most -35
      - dBc
-     - -46.86
-     - -45.12
-     - -47.35
-     - -44.49 at sf_cold
+     - -44.29
+     - -43.95
+     - -44.81
+     - not run
      - extracted core and schematic blocks
+     - CI run of edf06ee
    * - channel_noise (stretch)
      - at most 20
      - uVrms
-     - 26.93
-     - 21.44
-     - 34.59
-     - 36.16 at ss_hot_1v7
+     - 26.3
+     - 21.26
+     - 34.8
+     - 35.62 at ss_hot_1v7
      - model
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - gate_noise
      - at most 30
      - uV^2
-     - 1.767
-     - 1.361
-     - 2.495
-     - 2.621 at ss_hot_1v7
+     - 1.786
+     - 1.377
+     - 2.525
+     - 2.647 at ss_hot_1v7
      - model
+     - CI run of edf06ee, make crossed-short on 928d8a7
+   * - supply_rejection
+     - at least 30
+     - dB
+     - 38.11
+     - 38.77
+     - 37.14
+     - 36.87 at ss_hot_1v7
+     - schematic LNA, extracted core as load
+     - CI run of edf06ee, make crossed-short on 928d8a7
    * - held_spread
      - at most 0.5
      - mV
-     - 0.2083
-     - 0.3269
-     - 0.1001
-     -
+     - 0.2474
+     - 0.4111
+     - 0.1161
+     - not run
      - extracted core
+     - CI run of edf06ee
    * - read_bus
      - at most 32
      - fF
      - 30.81
      - 31.3
      - 30.27
-     -
+     - not run
      - extracted core
+     - CI run of edf06ee
 
-Every row holds but the stretch row channel_noise, which gates nothing. Its estimate is 21 to
-36 uVrms against 20, because the write sampling folds the LNA's wideband output noise into the
-band and the destructive read leaves the read bus's own kT/C (about 36 fF a side) on every
-sample. The design notes give the breakdown.
+Every row holds but the stretch row channel_noise, which gates nothing. The model's estimate of
+the channel's noise is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
+where the held read keeps the hold capacitor on the bus, and 26.3, 21.3 and 34.8 uVrms at code 7,
+where the bus holds the sample on its own and keeps its kT/C. The row takes the worse code. The
+LNA alone reads 9.16, 8.09 and 10.85 uVrms on transistors (lna_noise), and the transducer's own
+noise is about 15 uVrms in band (Low-Power Receive-Electronics for a Miniature 3D Ultrasound
+Probe, section 2.3.3). The design notes give the three attempts at the row.
 
 The rows in the table, in words:
 
@@ -311,47 +346,100 @@ The rows in the table, in words:
 - model_noise is the model's in-band LNA noise against the transistors', and gate_noise the
   model's in-band noise of the bias resistors and flicker (the plan's budget for all but the
   two halves' channel and load noise is 30 uV^2).
+- supply_rejection is the gain from IN to the LNA's output over the gain from VDD to it, at
+  6 MHz (the project's own row).
 - held_spread is the delay core's own pedestal spread with nominal devices, and read_bus the
   core's share of the 45 fF read bus.
+
+Output
+------
+
+The next stage integrates the output current, so what it receives is a charge per slot. The
+channel testbench integrates IOUTP - IOUTN over each 40 ns slot and fits it to the signal at IN
+at the channel's delay. In the CI run above, into the testbench's summing-node stand-in (30 kOhm
+and 1 pF a side near 0.3 V), and in a scratch copy of it with 0.3 V sources as a virtual ground
+(``signoff sim``, 2026-12-20):
+
+=========  ================  ===========  ================  ==========================  ==========
+corner     load              charge per   equivalent        share of the previous       V/I Gm
+                             mV at IN     transconductance  slot's sample (leakage)
+=========  ================  ===========  ================  ==========================  ==========
+tt         30 kOhm, 1 pF     12.26 fC     306 uS            -0.5%                       35.7 uS
+tt         virtual ground    12.57 fC     314 uS            2.7%                        37.5 uS
+ss_cold    30 kOhm, 1 pF     14.09 fC     352 uS            1.0%                        36.2 uS
+ss_cold    virtual ground    14.37 fC     359 uS            4.0%                        37.8 uS
+ff_hot     30 kOhm, 1 pF     9.91 fC      248 uS            -1.3%                       34.7 uS
+ff_hot     virtual ground    10.21 fC     255 uS            2.1%                        36.8 uS
+=========  ================  ===========  ================  ==========================  ==========
+
+The equivalent transconductance is the charge per slot over 40 ns. The leakage is the
+converter's own: its current follows the previous sample for about 1 to 1.6 ns after the edge,
+until the read switch has opened and EQ has shorted the bus. The testbench's 30 kOhm and 1 pF
+still hold part of the previous slot's voltage and draw a current of the other sign through the
+converter's output resistance, which hides about three points of it. An integrator that presents
+3 kOhm or less at the summing node sees the virtual-ground figures to within 0.1 point (a scratch
+run at ss_cold with the earlier read and equalize drive changed the leakage by 0.01 point between
+3 kOhm and a virtual ground).
+
+Supply rejection
+----------------
+
+The two LNA halves run from an internal supply, VDDL, filtered from VDD by about 1.7 kOhm and
+165 pF, and the gate bias sits one matched resistor drop below the bias diode. In-band ripple on
+VDD is rejected as below, referred to the IN pin (gain from IN to OUTP - OUTN over the gain from
+VDD to it), from the lna_noise testbench in the CI run above. The last column is the VDD ripple
+at 6 MHz that reads as 1 uVrms at IN. Over 4.5 to 7.5 MHz the rejection is at least 36.5 dB.
+
+=======  =============  ================  =======================
+corner   at 6 MHz, dB   in band, worst    VDD ripple read as
+                        dB                1 uVrms at IN, uVrms
+=======  =============  ================  =======================
+tt       38.1           36.9              80
+ss_cold  38.8           37.2              87
+ff_hot   37.1           36.5              72
+=======  =============  ================  =======================
 
 Curves
 ------
 
-The curves come from ``make datasheet-plots``, which runs ``doc/plots.py``: it runs the
-testbenches through ``signoff sim`` into build/datasheet/ and draws each PNG from those records
-(runs of 2026-12-20). The layout plot comes from ``make plots`` (``layout/plot.py``).
+The curves come from ``doc/plots.py``, which ``make datasheet-plots`` runs: it runs the
+testbenches through ``signoff sim`` into build/datasheet/ and draws each PNG from those records.
+The PNGs here were drawn with ``doc/plots.py --no-run`` from the run folders of the CI run above
+(commit edf06ee), which hold the same testbenches. The layout plot comes from ``make plots``
+(``layout/plot.py``).
 
 .. figure:: gain_vs_frequency.png
 
    Channel gain from IN to the sampled delay-line output. The curves are the model's, from
    parameters of the model testbench at each corner, and the markers are the channel testbench
-   at 6 MHz on transistors with the extracted core (19.96, 21.62 and 18.05 dB at tt, ss_cold and
-   ff_hot). The model reads 0.1 to 0.3 dB high. It has no term for the write settling or for
+   at 6 MHz on transistors with the extracted core (19.53, 21.02 and 17.69 dB at tt, ss_cold and
+   ff_hot). The model reads 0.2 to 0.35 dB high. It has no term for the write settling or for
    the droop of a held sample, and we expect those to make most of the difference, but that was
    not isolated in a run.
 
 .. figure:: delay_vs_code.png
 
    Output delay against code at the three corners, from the codes testbench (extracted core),
-   and its difference from 40 (code + 1) ns. The largest step error is 0.34 ns at ff_hot.
+   and its difference from 40 (code + 1) ns. The largest step error is 0.24 ns at ff_hot.
 
 .. figure:: lna_noise_density.png
 
    LNA noise density referred to the IN pin, from ``.noise`` and ``.ac`` of the lna_noise
-   testbench, with the 4.5 to 7.5 MHz band shaded: 9.04, 7.98 and 10.68 uVrms in band at tt,
-   ss_cold and ff_hot (5.2, 4.6 and 6.2 nV/rtHz at 6 MHz).
+   testbench, with the 4.5 to 7.5 MHz band shaded: 9.16, 8.09 and 10.85 uVrms in band at tt,
+   ss_cold and ff_hot (5.3, 4.7 and 6.3 nV/rtHz at 6 MHz).
 
 .. figure:: wake.png
 
    Differential delay-line output after PD falls, zero input through the transducer, from the
-   wake testbench. The bias line slews down from VDD during the wake window, and the output is
-   inside 1 mV of its settled value from 2.0 to 2.6 us on. After 5 us it stays within 0.068 mV.
+   wake testbench. The bias line slews down from VDD during the wake window while the LNA's
+   filtered supply charges, and the output is inside 1 mV of its settled value from 2.2 to
+   3.2 us on. After 5 us it stays within 0.021 mV.
 
 .. figure:: pedestal_histogram.png
 
    Pedestal of each cell against the mean of its eight, over the 30 mismatch samples of the
    pedestal testbench at ss_cold with the extracted core. The cells spread with a sigma of
-   0.20 mV, and the row's figure (mean plus 3 sigma of each sample's largest) is 0.72 mV.
+   0.20 mV, and the row's figure (mean plus 3 sigma of each sample's largest) is 0.87 mV.
 
 .. figure:: delay_core_layout.png
 
@@ -371,8 +459,8 @@ the records that are too long for CI. The run of 2026-12-20 on commit ccf3cf9 (t
 of the channel-noise attempts) gave:
 
 Channel gain over the band, in dB. The model has no hold-time term, so it is the same at every
-code. The codes testbench on transistors carries the code dependence (delay steps within 0.34 ns,
-old-sample echo 0.23 to 0.26%).
+code. The codes testbench on transistors carries the code dependence (delay steps within 0.24 ns,
+old-sample echo 0.22 to 0.29%, in the CI run above).
 
 =====  =====  =======  ======
 MHz    tt     ss_cold  ff_hot
@@ -421,15 +509,17 @@ pedestal.
 The channel noise figure is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The model takes the LNA's output noise density from its
 parameters, folds every image of it into the band as the write sampling does, and adds the
-sampled kT/C of the write switch, the bus equaliser and the read switch as white noise over the
-Nyquist band. It leaves out the V/I converter's noise.
+sampled kT/C of the write switch, the bus equaliser and, at code 7 only, the read switch as
+white noise over the Nyquist band. It leaves out the V/I converter's noise. A seeded transient of
+the whole channel at tt (``make noise-check``, design notes) read the folded LNA noise 0.27 dB
+above the model, most of it from the model's 0.25 dB higher gain.
 
 Power
 -----
 
 The power rows count the VDD supply alone: the LNA (2 x 50 uA), its bias diode (20 uA), the V/I
-converter's tails (2 x 10 uA and its diode), and the phase driver. The channel draws 298 uW at
-tt while active and 0.011 to 0.090 uA in power-down with CLK running (power testbench in the CI
+converter's tails (2 x 10 uA and its diode), and the phase driver. The channel draws 299 uW at
+tt while active and 0.031 to 0.101 uA in power-down with CLK running (power testbench in the CI
 run above). The 10 uA reference into IBIAS comes from the chip's own reference and keeps flowing
 in power-down, 17 to 19 uW while active, and it is not in these figures. The sequencer sits on
 the digital supply. After the stock flow it holds 243 sky130_fd_sc_hd cell instances (2,213 um2

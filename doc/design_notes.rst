@@ -492,6 +492,30 @@ injected sources alone. With 200 samples that agreement only holds to about 1 dB
 used 64 to 70 CPU-s per simulated microsecond while other simulations shared the machine, so the
 full run of six seeds of 700 slots (29 us each) takes about 3.2 CPU-hours.
 
+The full run (``make noise-check``, six seeds of 700 slots at tt, 2026-12-20, commit 928d8a7,
+the kept design of the channel-noise attempts) gave:
+
+=====  ========  ==================  ===========  ============  ===============
+seed   samples   gain at 6 MHz, dB   bus, uVrms   at IN, uVrms  CPU-s per us
+=====  ========  ==================  ===========  ============  ===============
+1      700       19.55               133.1        14.02         75
+2      700       19.60               144.0        15.09         75
+3      700       19.60               127.3        13.33         74
+4      700       19.56               137.9        14.50         79
+5      700       19.57               134.7        14.15         75
+6      700       19.58               138.0        14.48         77
+=====  ========  ==================  ===========  ============  ===============
+
+The six seeds pool to 14.27 uVrms at IN over 4,200 samples, with a standard error of 0.14 dB from
+the spread between seeds. The model testbench of the same run gives ``channel_noise_lna_uvrms`` =
+13.83 uVrms, so the transient reads 0.27 dB above the model, and 0.32 dB above the model's fold of
+the injected sources alone (13.76 uVrms). The tone read a gain of 19.58 dB against the model's
+19.83 dB, and this 0.25 dB, which the input-referred figure takes in full, is most of the
+difference. The model's gain has no term for the write settling (datasheet, channel gain), so we
+take the folding itself as confirmed to within about 0.1 dB, and the model's folded LNA term as
+about 0.3 dB low at tt for that reason. The switches' term (22.37 uVrms at code 7, 4.28 at codes 0
+to 6) was not simulated. The run took 32 to 35 CPU-minutes a seed.
+
 Circuit fault on the model
 --------------------------
 
@@ -735,6 +759,27 @@ the bus, worth about 1.3 ns of held current, and it falls further only if EQ sta
 the edge.
 The sense sources alone did not move the gain or the delay (19.96, 21.62 and 18.05 dB in the
 CI run of 2026-12-20 on commit 78d3925).
+
+With the held read the bus carries the previous sample until its read switch opens just after
+the edge, and EQ follows about 0.05 ns later. The CI run of 2026-12-20 on commit edf06ee and a
+scratch copy of it with 0.3 V sources in place of ``sum_load`` (``signoff sim`` of the channel
+testbench, same day) gave:
+
+=========  ================  ===========  ==========  ========  ========  ======
+corner     load              charge       equivalent  leakage   Gm        ratio
+=========  ================  ===========  ==========  ========  ========  ======
+tt         sum_load          12.26 fC/mV  306.4 uS    -0.46%    35.67 uS  0.907
+tt         0.3 V source      12.57 fC/mV  314.3 uS    2.67%     37.53 uS  0.883
+ss_cold    sum_load          14.09 fC/mV  352.2 uS    0.99%     36.17 uS  0.866
+ss_cold    0.3 V source      14.37 fC/mV  359.3 uS    4.00%     37.79 uS  0.845
+ff_hot     sum_load          9.91 fC/mV   247.7 uS    -1.31%    34.71 uS  0.931
+ff_hot     0.3 V source      10.21 fC/mV  255.4 uS    2.07%     36.80 uS  0.905
+=========  ================  ===========  ==========  ========  ========  ======
+
+The converter's own leakage is 2.1 to 4.0% of the previous sample, about the held current of the
+1 to 1.6 ns between the edge and the end of EQ's rise, and the testbench load hides about three
+points of it. The charge per mV at IN fell by 4 to 7% against the earlier read, mostly with the
+gain, which the band limit and the filtered supply lowered by 0.4 to 0.6 dB.
 
 Equalize drive at ss_cold
 -------------------------

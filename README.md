@@ -39,41 +39,49 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 
 ## Results
 
-Every row of the specification is met, and both configurations in signoff/ end in
-`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 78d3925 (`.ci/run` in a
-clean clone, 1000 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
+Every binding row of the specification is met, and both configurations in signoff/ end in
+`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit edf06ee (`.ci/run` in a
+clean clone, 1327 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
 simulate the drawn core from its extraction and the other blocks from their schematics. The
-datasheet (doc/datasheet.rst) gives each row at each corner and at the seven crossed corners,
-with the channel's curves.
+datasheet (doc/datasheet.rst) gives each row at each corner and at the crossed corners, with the
+channel's curves.
 
-| row | limit | worst | at | range over corners | judged on |
-|---|---|---|---|---|---|
-| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 18.05 dB | ff_hot | 18.05 to 21.62 dB | extracted core |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.68 uVrms | ff_hot | 7.98 to 10.68 uVrms | extracted core as load |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.34 ns | ff_hot | 0.27 to 0.34 ns | extracted core |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.72 mV | ss_cold | 0.38 to 0.72 mV | extracted core |
-| wake, output 5 us after power-down release | at most 1 mV | 0.068 mV | ss_cold | 0.063 to 0.068 mV | extracted core |
-| active_power | at most 600 uW | 298 uW | tt | | extracted core |
-| pd_current, CLK running | at most 2 uA | 0.090 uA | ss_cold | 0.011 to 0.090 uA | extracted core |
-| function_tt, code 3 delay | 158 to 162 ns | 160.06 ns | tt | | extracted core |
-| function, code 3 delay | 158 to 162 ns | 160.31 ns | ss_cold | 160.06 to 160.31 ns | extracted core |
-| model_noise, model against transistor .noise | at most 1 dB | 0.40 dB | tt | 0.31 to 0.40 dB | model |
-| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus |
-| seq_violations | 0 | 0 | | | routed sequencer |
-| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.32, 0.26 ns | slow, fast | | routed sequencer |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -45.1 dBc | ss_cold | -47.3 to -45.1 dBc | extracted core |
-| channel_noise (stretch), model estimate | at most 20 uVrms | 34.6 uVrms | ff_hot | 21.4 to 34.6 uVrms, missed | model |
+| row | limit | worst | at | range over corners | judged on | run |
+|---|---|---|---|---|---|---|
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.69 dB | ff_hot | 17.69 to 21.02 dB | extracted core | CI, edf06ee |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.85 uVrms | ff_hot | 8.09 to 10.85 uVrms | extracted core as load | CI, edf06ee |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.24 ns | ff_hot | 0.16 to 0.24 ns | extracted core | CI, edf06ee |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.87 mV | ss_cold | 0.36 to 0.87 mV | extracted core | CI, edf06ee |
+| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, edf06ee |
+| active_power | at most 600 uW | 299 uW | tt | | extracted core | CI, edf06ee |
+| pd_current, CLK running | at most 2 uA | 0.101 uA | ss_cold | 0.031 to 0.101 uA | extracted core | CI, edf06ee |
+| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, edf06ee |
+| function, code 3 delay | 158 to 162 ns | 160.13 ns | ss_cold | 159.96 to 160.13 ns | extracted core | CI, edf06ee |
+| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, edf06ee |
+| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, edf06ee |
+| seq_violations | 0 | 0 | | | routed sequencer | CI, edf06ee |
+| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.32, 0.26 ns | slow, fast | | routed sequencer | CI, edf06ee |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -43.9 dBc | ss_cold | -44.8 to -43.9 dBc | extracted core | CI, edf06ee |
+| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.8 uVrms | ff_hot | 21.3 to 34.8 uVrms, missed | model | CI, edf06ee |
 
-The project adds three rows of its own. `gate_noise` holds the model's in-band noise of the LNA's
-bias resistors and flicker to the plan's 30 uV^2 (1.36 to 2.49 uV^2). The delay core's own
-configuration holds the core's pedestal spread with nominal devices to 0.5 mV (`held_spread`,
-0.10 to 0.33 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF).
+The channel's noise is an estimate of the model, because ngspice has no periodic noise analysis.
+Referred to IN over 4.5 to 7.5 MHz it is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at
+codes 0 to 6, and 26.3, 21.3 and 34.8 uVrms at code 7, beside the LNA's own 9.16, 8.09 and
+10.85 uVrms from transistor `.noise` (lna_noise) and the transducer's own floor of about
+15 uVrms. At codes 0 to 6 each read keeps its cell's 250 fF on the read bus to the end of the
+slot. At code 7 the cell is rewritten in the slot that reads it, so the 38 fF bus holds the
+sample alone and keeps its own kT/C, and the stretch row, which takes the worse code, is missed.
+Three attempts at it are recorded in doc/design_notes.rst, and it is listed in signoff/pending.
+A seeded transient of the whole channel (`make noise-check`, tt) read the folded LNA noise
+within 0.3 dB of the model.
 
-The stretch row channel_noise is missed. The write sampling folds the LNA's wideband output noise
-into the band, and the destructive read leaves the read bus's own kT/C (about 36 fF a side) on
-every sample, each worth 13 to 28 uVrms. doc/design_notes.rst gives the analysis. It gates
-nothing and is listed in signoff/pending.
+The project adds four rows of its own. `supply_rejection` holds the LNA's in-band rejection of
+VDD ripple, referred to IN, to at least 30 dB (37.1 to 38.8 dB). `gate_noise` holds the model's
+in-band noise of the LNA's bias resistors and flicker to the plan's 30 uV^2 (1.38 to 2.53 uV^2).
+The delay core's own configuration holds the core's pedestal spread with nominal devices to
+0.5 mV (`held_spread`, 0.12 to 0.41 mV) and its share of the read bus to 32 fF (`read_bus`,
+30.3 to 31.3 fF).
 
 Four planted faults are caught at every corner where they run:
 
@@ -85,9 +93,11 @@ Four planted faults are caught at every corner where they run:
 | read_pointer | sequencer's read pointer one slot short | seq_bench_failures |
 
 `make crossed` ran every testbench, the model included, at seven crossed corners (sf cold and ff
-cold with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low), and
-every binding row held at each. The tightest was the gain at ss_hot_1v7, 17.63 dB against
-16.5 dB. doc/crossed_corners.rst records every figure with its margin.
+cold with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low) on
+the design before the held read, and every binding row held at each. On the present design
+`make crossed-short` reran lna_noise, the model and the channel testbench at the same crossings
+(commit 928d8a7), and every row that they judge held. The tightest was the gain at ss_hot_1v7,
+17.29 dB against 16.5 dB. doc/crossed_corners.rst records every figure with its margin.
 
 ## Drawn core
 
@@ -193,12 +203,13 @@ runs stay outside CI, and their results are recorded in doc/:
     make test-rtl         # the sequencer's testbench alone in Icarus
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
-commit 78d3925 took 1000 s on 8 cores, with 101.2 CPU-minutes of signoff (98.3 for the channel,
-2.9 for the core) against a ceiling of 120. An earlier clean-clone run on commit 3a15970 printed
-the same figures in 1174 s and 119.4 CPU-minutes, while other simulations shared the machine. The
-model adds 0.6 CPU-minutes, the flow 1.9 and the two new faults 0.7. The machine's speed under
-full load varies by up to half from run to run. doc/design_notes.rst holds the CPU time of every
-testbench at every corner.
+commit edf06ee took 1327 s on 8 cores, with 137.8 CPU-minutes of signoff (134.5 for the channel,
+3.3 for the core) against a ceiling of 160, so a 2-core machine needs about 75 minutes. Every
+whole-channel testbench ran 25 to 47% longer than in the run on commit 78d3925 (1000 s,
+101.2 CPU-minutes), and the codes testbench's finer time step adds about 1.5 CPU-minutes a
+corner. The machine's speed under full load varies by up to half from run to run, so part of
+the rise may be the machine's. doc/design_notes.rst holds the CPU time of every testbench at
+every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
