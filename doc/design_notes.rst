@@ -194,6 +194,42 @@ run is 37% of the budget. Every fault aims at a short testbench: lna_noise, a se
 the model's testbench, 10 s a corner, the sequencer's testbench once, and the core's held
 testbench, half a minute a corner.
 
+The held read, the band limit, the filtered LNA supply and the stronger equalize drive raised the
+whole CI run to 1327 s and 137.8 CPU-minutes (134.5 for kutbeam, 3.3 for delay_core), on commit
+edf06ee on 2026-12-20, against a ceiling of 160 CPU-minutes. ``sweeps/cpu.py`` read, in
+CPU-minutes:
+
+=================================  ======  =======  ======  ======================
+testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
+=================================  ======  =======  ======  ======================
+channel                            4.23    4.35     4.35    12.9
+codes                              8.35    7.93     8.10    24.4
+hd2                                5.38    4.45     5.01    14.8
+lna_noise                          0.01    0.01     0.01    0.03
+model                              0.35    0.38     0.39    1.1
+pedestal, 30 samples               18.69   16.63    18.66   54.0
+power                              3.90    3.52     3.72    11.1
+wake                               4.65    4.39     4.47    13.5
+seq_bench (once)                   0.01                     0.01
+seq_flow (once)                    2.09                     2.1
+fault lna_load_length              0.01    0.02     0.02    0.05
+fault wake_switch_polarity         0.30    0.29     0.39    1.0
+fault read_pointer (once)          0.01                     0.01
+delay_core: held                   0.53    0.49     0.56    1.6
+delay_core: core_caps              0.01    0.01     0.01    0.03
+delay_core: fault missing shield   0.46    0.49     0.51    1.5
+total                                                       138.1
+=================================  ======  =======  ======  ======================
+
+Every whole-channel testbench ran 25 to 47% longer than on commit 78d3925. To find out why, the
+channel testbench was run at tt alone, two at a time on an otherwise idle machine (``signoff
+sim``, 2026-12-20): 221 CPU-s on commit d9a078c (before this work), 268 CPU-s with the held read
+alone (commit 4371e08), 206 CPU-s with the filtered LNA supply alone, and 283 CPU-s on commit
+af2ca96 with all of it. The held read therefore costs about a fifth more time in every
+whole-channel transient. We have not found which part of it slows the time step. The codes
+testbench's 0.2 ns step cap adds about 1.5 CPU-minutes a corner on top. A 2-core machine needs
+about 75 minutes for the whole run, inside CI's 120.
+
 Two testbenches changed length. The channel burst now starts at 4.4 us, just after wake_n rises,
 instead of 5.3 us, which shortens the run from 7.1 to 6.2 us. With seven runs at once its CPU
 time at tt went from 250 to 218 s, and the gain moved by 0.03 dB (``signoff sim`` runs of both
