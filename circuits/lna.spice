@@ -10,9 +10,9 @@ XM2 OUTN GATE_REP VDD VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=30 ad=174 as=174 
 * Twice the planned diode current halves the wake slew and settling time on about 30 pF.
 XM3 BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=69.6 as=69.6 pd=7 ps=53.8
 
-* loads, 14.4 kOhm at tt
-XRLP OUTP VSS VSS sky130_fd_pr__res_high_po w=1 l=43
-XRLN OUTN VSS VSS sky130_fd_pr__res_high_po w=1 l=43
+* loads, 16.1 kOhm at tt, which wins back the read loss of the heavier bus
+XRLP OUTP VSS VSS sky130_fd_pr__res_high_po w=1 l=48
+XRLN OUTN VSS VSS sky130_fd_pr__res_high_po w=1 l=48
 
 * Band limit, 200 fF a side. The write sampling folds the outputs' noise from up to about
 * 30 MHz into the band, and this takes the output pole from about 19 to 15 MHz at tt for

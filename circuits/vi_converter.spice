@@ -12,6 +12,11 @@ XMTN SN IVI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.5
 XMP IOUTP INP SP SP sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN IOUTN INN SN SN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* Bus hold capacitors, 40 fF a side. At code 7 the bus holds each sample on its own after the
+* read opens, and its own kT/C sets the channel's noise there.
+XCHP INP VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCHN INN VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+
 * degeneration, about 30 kOhm for Gm near 35 uS
 XRD SP SN VSS sky130_fd_pr__res_high_po w=1 l=79
 
