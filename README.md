@@ -4,7 +4,8 @@ kutbeam is the receive channel of a 3D trans-esophageal echocardiography probe A
 analog hard macro in SKY130. A PMOS common-source LNA with a matched replica amplifies the
 transducer's echo, from a supply that it filters on chip. An eight-cell pipeline-operated
 sample-and-hold delay line, clocked at 25 MHz, stores it and hands it out 40(code + 1) ns later
-(40 to 320 ns, set by D2..D0). Each read keeps its cell on the read bus for the rest of the slot. A degenerated
+(40 to 320 ns, set by D2..D0). Below code 7 each read keeps its cell on the read bus for the
+rest of the slot. A degenerated
 differential pair turns the delayed voltage into a current for the group's summing node. The
 channel sleeps between frames, and a SystemVerilog sequencer makes the write and read phases and
 times the wake-up switch after power-down. Every block is hand-written SPICE on the kit's 1.8 V
@@ -204,7 +205,8 @@ runs stay outside CI, and their results are recorded in doc/:
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
 commit edf06ee took 1327 s on 8 cores, with 137.8 CPU-minutes of signoff (134.5 for the channel,
-3.3 for the core) against a ceiling of 160, so a 2-core machine needs about 75 minutes. Every
+3.3 for the core) against a ceiling of 160, so a 2-core machine needs about 75 minutes. A second
+clean-clone run on commit a6a384f printed the same figures in 1445 s and 147.1 CPU-minutes. Every
 whole-channel testbench ran 25 to 47% longer than in the run on commit 78d3925 (1000 s,
 101.2 CPU-minutes), and the codes testbench's finer time step adds about 1.5 CPU-minutes a
 corner. The machine's speed under full load varies by up to half from run to run, so part of
