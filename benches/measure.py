@@ -265,32 +265,43 @@ def old_sample_echo(t, line_in, t_bus, bus, start, stop, delay):
     return solution[1] / solution[0]
 
 
-def read_openings(record, edges):
-    """Time at which a read gate first rises through half its swing in each slot, keyed by slot."""
+def read_rises(record):
+    """Times at which each cell's read gate rises through half the gates' swing, keyed by cell."""
     t = record["scale"]
     names = [f"rd{cell}" for cell in range(8)]
     high = 0.5 * max(record[name].max() for name in names)
     if high < 0.2:
         raise RecordError("no read gate opens")
-    rises = crossings(t, np.max([record[name] for name in names], axis=0), high)
-    openings = {}
+    return {cell: crossings(t, record[name], high) for cell, name in enumerate(names)}
+
+
+def slot_reads(record, edges):
+    """{slot: (cell, time its read gate opened)} for each slot in which a read gate opens.
+
+    A held read gate stays open into the next slot, so a read belongs to the slot in which its
+    gate rises."""
+    rises = read_rises(record)
+    found = {}
     for slot, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):
-        inside = rises[(rises > begin) & (rises < end)]
-        if len(inside):
-            openings[slot] = inside[0]
-    return openings
+        opened = {cell: times[(times > begin) & (times < end)] for cell, times in rises.items()}
+        opened = {cell: times[0] for cell, times in opened.items() if len(times)}
+        if len(opened) > 1:
+            raise RecordError(f"cells {sorted(opened)} read in one slot at {begin * 1e9:.1f} ns")
+        if opened:
+            found[slot] = next(iter(opened.items()))
+    return found
 
 
 def equalize_residue(record, edges):
     """Share of the previous held bus sample still on the bus when the next read opens."""
     t = record["scale"]
     bus = record["busp"] - record["busn"]
-    openings = read_openings(record, edges)
-    slots = [slot for slot in openings if edges[slot] - 0.2e-9 > t[0]]
+    reads = slot_reads(record, edges)
+    slots = [slot for slot in reads if edges[slot] - 0.2e-9 > t[0]]
     if len(slots) < 8:
         raise RecordError(f"{len(slots)} reads in the record, too few for the equalize residue")
     held = np.interp([edges[slot] - 0.2e-9 for slot in slots], t, bus)
-    before = np.interp([openings[slot] for slot in slots], t, bus)
+    before = np.interp([reads[slot][1] for slot in slots], t, bus)
     if np.ptp(held) < 1e-4:
         raise RecordError("the held bus does not move, so no residue can be fitted")
     return float(np.polyfit(held, before, 1)[0])
@@ -325,28 +336,13 @@ def codes_figures(record):
     return figures
 
 
-# The read phase opens 3.2 to 5.0 ns after the edge over the corners and lasts at least 5 ns, and
-# a held read gate stays open into the first half nanosecond of the next slot, so the cell that a
-# slot reads is the one whose gate is open at this instant.
-READ_INSTANT = 6.5e-9
-
-
 def pedestals(record):
     """Differential bus value of the last read of each cell, at zero input."""
     edges = clock_edges(record)
     t = record["scale"]
     bus = record["busp"] - record["busn"]
-    names = [f"rd{cell}" for cell in range(8)]
-    high = 0.5 * max(record[name].max() for name in names)
-    if high < 0.2:
-        raise RecordError("no read gate opens")
-    found = {}
-    for begin, end in zip(edges[:-1], edges[1:]):
-        opened = [cell for cell, name in enumerate(names) if np.interp(begin + READ_INSTANT, t, record[name]) > high]
-        if len(opened) > 1:
-            raise RecordError(f"cells {opened} read in one slot at {begin * 1e9:.1f} ns")
-        if opened:
-            found[opened[0]] = float(np.interp(end - 0.2e-9, t, bus))
+    found = {cell: float(np.interp(edges[slot + 1] - 0.2e-9, t, bus))
+             for slot, (cell, _) in slot_reads(record, edges).items()}
     if sorted(found) != list(range(8)):
         raise RecordError(f"cells read: {sorted(found)}, want all eight")
     return [found[cell] for cell in range(8)]

@@ -25,7 +25,7 @@ XRLN OUTN VSS VSS sky130_fd_pr__res_high_po w=1 l=43
 
 * Band limit, 200 fF a side. The write sampling folds the outputs' noise from up to about
 * 30 MHz into the band, and this takes the output pole from about 19 to 15 MHz at tt for
-* 0.2 dB of gain at 6 MHz.
+* about 0.25 dB of gain at 6 MHz.
 XCBP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 XCBN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 

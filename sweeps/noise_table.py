@@ -33,6 +33,7 @@ def seeds(out, corner="tt"):
     for path in sorted(Path(out).glob(f"spec/noise_check/{corner}_*/noise_check.json")):
         data, values = load(path, RUN_FIGURES)
         if data.get("scale", 1.0) != 1.0:
+            print(f"noise_table.py: {path} left out, its sources run at scale {data['scale']}", file=sys.stderr)
             continue
         runs.append({"seed": int(data["seed"]), **values})
     if not runs:

@@ -151,10 +151,12 @@ def codes_case(name, read_first=True, residue=0.01, equalize=0.0):
     # the read passes on the bus's share (1 - gain) of what EQ left
     reads = [read + equalize * 0.15 * reads[slot - 1] if slot else read for slot, read in enumerate(reads)]
     columns = channel_columns(t, edges, source(t), reads, 0.85, 12.0, equalize)
+    # held read gates, but at code 7, whose cell is rewritten in the slot that reads it
     gates = np.zeros((8, len(t)))
     for slot in range(len(edges) - 1):
         cell = (slot - slot_codes[slot] - 1) % 8
-        gates[cell] += VDD * ((t > edges[slot] + 3e-9) & (t < edges[slot] + 9.5e-9))
+        close = edges[slot] + 9.5e-9 if slot_codes[slot] == 7 else edges[slot + 1] + 0.4e-9
+        gates[cell] += VDD * ((t > edges[slot] + 3e-9) & (t < close))
     for cell in range(8):
         columns[f"rd{cell}"] = gates[cell]
     # D2..D0 change a slot before the wrap that loads them
