@@ -23,12 +23,16 @@ LAYOUT_PLOT := doc/delay_core_layout.png
 
 all: rtl layout
 
-# sequencer for ngspice (d_cosim through Icarus)
-rtl: $(BUILD)/rtl/sequencer.vvp
+# sequencers for ngspice (d_cosim through Icarus)
+rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/group_sequencer.vvp
 
-$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv rtl/slot_core.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ -s sequencer_cosim rtl/sequencer_cosim.sv rtl/sequencer.sv
+	$(IVERILOG) -g2012 -o $@ -s sequencer_cosim $^
+
+$(BUILD)/rtl/group_sequencer.vvp: rtl/group_sequencer.sv rtl/group_sequencer_cosim.sv rtl/slot_core.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s group_sequencer_cosim $^
 
 # drawn delay-line core, from the kit's device generators
 layout: $(BUILD)/layout/delay_core.gds

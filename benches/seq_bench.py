@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "benches" / "sequencer_tb.sv", ROOT / "rtl" / "sequencer.sv"]
+SOURCES = [ROOT / "benches" / "sequencer_tb.sv", ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "slot_core.sv"]
 FIGURES = ("failures", "unknown_outputs")
 
 

@@ -45,13 +45,17 @@ module sequencer_tb;
 
   // Reference model
   // edges counts rising clk edges since PD last fell. The release edge is edge 2, slot m starts
-  // at edge m + 3, and each frame reads with the code taken at the edge before its slot 0.
+  // at edge m + 3, and each frame reads with the code taken at the edge before its slot 0. A
+  // cell is read only while fresh: the last slot's read clears its bit, then the last slot's
+  // write sets its own.
   int         edges = 0;
   int         slot_number;
+  int         pointer;
   logic [2:0] model_code = '0;
+  logic [7:0] model_fresh = '0;
   realtime    last_edge = -1.0;
-  logic [7:0] expect_wr;
-  logic [7:0] expect_rd;
+  logic [7:0] expect_wr = '0;
+  logic [7:0] expect_rd = '0;
   logic       expect_run;
   logic       expect_wake_n;
 
@@ -67,15 +71,21 @@ module sequencer_tb;
         model_code = code;
     end
 
-    slot_number   = edges - RELEASE_EDGE - 1;
+    slot_number = edges - RELEASE_EDGE - 1;
+    if (slot_number >= 0)
+      model_fresh = (model_fresh & ~expect_rd) | expect_wr;
+    else
+      model_fresh = '0;
+
     expect_run    = edges >= RELEASE_EDGE;
     expect_wake_n = edges >= RELEASE_EDGE + WAKE;
     expect_wr     = '0;
     expect_rd     = '0;
     if (slot_number >= 0) begin
       expect_wr = 8'b1 << (slot_number % 8);
-      if (slot_number > model_code)
-        expect_rd = 8'b1 << ((slot_number - model_code - 1) % 8);
+      pointer = ((slot_number - model_code - 1) % 8 + 8) % 8;
+      if (model_fresh[pointer])
+        expect_rd = 8'b1 << pointer;
       if (slot_number % 8 == 7)
         model_code = code;
     end
@@ -86,6 +96,30 @@ module sequencer_tb;
       fail($sformatf("edge %0d: wr_sel %b rd_sel %b run %b wake_n %b, model %b %b %b %b",
                      edges, wr_sel, rd_sel, run, wake_n,
                      expect_wr, expect_rd, expect_run, expect_wake_n));
+  end
+
+  // Re-read monitor
+  // Apart from the model, a cell that the outputs read must have been written in an earlier
+  // slot since the outputs last read it.
+  logic [7:0] seen_written = '0;
+  logic [7:0] seen_write = '0;
+  logic [7:0] seen_read = '0;
+  int         rereads = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (pd || !run) begin
+      seen_written = '0;
+    end else begin
+      seen_written = (seen_written & ~seen_read) | seen_write;
+      if ((rd_sel & ~seen_written) != '0) begin
+        rereads++;
+        fail($sformatf("edge %0d: rd_sel %b reads a cell not written since its last read",
+                       edges, rd_sel));
+      end
+    end
+    seen_write = wr_sel;
+    seen_read = rd_sel;
   end
 
   // Unknown and stray-change monitor
@@ -258,6 +292,8 @@ module sequencer_tb;
     score("codes 0 to 7 against the model", mark, 0);
 
     // 7: code change within a frame takes effect at the next frame
+    // Code 3 to 6 at slot 16: cells 1 to 3 were read at slots 13 to 15, so slots 16 to 18 are
+    // silent, and slot 19 reads cell 4.
     mark = errors;
     power_down(2);
     code = 3'd3;
@@ -266,14 +302,76 @@ module sequencer_tb;
     #(PERIOD / 4) code = 3'd6;
     repeat (5) @(posedge clk);
     #1 if (rd_sel !== 8'b1 << 3) fail($sformatf("slot 15 after a code change: rd_sel %b", rd_sel));
+    for (int m = 16; m < 19; m++) begin
+      @(posedge clk);
+      #1 if (rd_sel !== '0) fail($sformatf("slot %0d after a code change: rd_sel %b", m, rd_sel));
+    end
     @(posedge clk);
-    #1 if (rd_sel !== 8'b1 << 1) fail($sformatf("slot 16 after a code change: rd_sel %b", rd_sel));
+    #1 if (rd_sel !== 8'b1 << 4) fail($sformatf("slot 19 after a code change: rd_sel %b", rd_sel));
     repeat (16) @(posedge clk);
     #1;
     score("code change takes effect at the next frame", mark, 0);
 
+    // 8: code increase 0 to 7 at a wrap
+    // Cells 0 to 6 were read at slots 9 to 15 and are not rewritten before slots 16 to 22 would
+    // read them again, so those slots are silent. Slot 23 reads cell 7, written at slot 15.
+    mark = errors;
+    power_down(2);
+    code = 3'd0;
+    pd = 1'b0;
+    repeat (RELEASE_EDGE + 12 + 1) @(posedge clk);
+    #(PERIOD / 4) code = 3'd7;
+    repeat (3) @(posedge clk);
+    #1 if (rd_sel !== 8'b1 << 6) fail($sformatf("code 0, slot 15: rd_sel %b", rd_sel));
+    for (int m = 16; m < 23; m++) begin
+      @(posedge clk);
+      #1 if (rd_sel !== '0) fail($sformatf("code 0 to 7, slot %0d: rd_sel %b", m, rd_sel));
+    end
+    for (int m = 23; m < 40; m++) begin
+      @(posedge clk);
+      #1 if (rd_sel !== 8'b1 << (m % 8))
+        fail($sformatf("code 7, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel, m % 8));
+    end
+    score("code increase 0 to 7 reads no cell twice", mark, 0);
+
+    // 9: code decrease 7 to 0 at a wrap
+    // Slot 16 reads cell 7, written at slot 15 after slot 15's own read, and every slot after
+    // it reads the cell written in the slot before.
+    mark = errors;
+    power_down(2);
+    code = 3'd7;
+    pd = 1'b0;
+    repeat (RELEASE_EDGE + 12 + 1) @(posedge clk);
+    #(PERIOD / 4) code = 3'd0;
+    repeat (3) @(posedge clk);
+    #1 if (rd_sel !== 8'b1 << 7) fail($sformatf("code 7, slot 15: rd_sel %b", rd_sel));
+    for (int m = 16; m < 40; m++) begin
+      @(posedge clk);
+      #1 if (rd_sel !== 8'b1 << ((m + 7) % 8))
+        fail($sformatf("code 7 to 0, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel,
+                       (m + 7) % 8));
+    end
+    score("code decrease 7 to 0 reads every slot", mark, 0);
+
+    // 10: every code change at a wrap, against the model and the re-read monitor
+    mark = errors;
+    power_down(2);
+    code = 3'd0;
+    pd = 1'b0;
+    repeat (RELEASE_EDGE + 4) @(posedge clk);
+    for (int from = 0; from < 8; from++) begin
+      for (int to = 0; to < 8; to++) begin
+        #(PERIOD / 4) code = 3'(from);
+        repeat (8) @(posedge clk);
+        #(PERIOD / 4) code = 3'(to);
+        repeat (8) @(posedge clk);
+      end
+    end
+    score("code changes between every pair of codes", mark, 0);
+
     $display("sequencer reset tests: %0d passed, %0d failed", passed_reset, failed_reset);
     $display("sequencer slot tests: %0d passed, %0d failed", passed_slots, failed_slots);
+    $display("re-read cells: %0d", rereads);
     $display("failures = %0d", errors);
     $display("unknown_outputs = %0d", unknowns);
     if (errors != 0)

@@ -4,14 +4,13 @@ export SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIS
 export DESIGN_NAME = sequencer
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(SEQ_FLOW_DIR)/../rtl/sequencer.sv
+export VERILOG_FILES = $(SEQ_FLOW_DIR)/../rtl/slot_core.sv $(SEQ_FLOW_DIR)/../rtl/sequencer.sv
 export SDC_FILE      = $(SEQ_FLOW_DIR)/sequencer.sdc
 # SDC_FILE is erased before the hooks of the clock tree stage run, so they read this name.
 export SEQ_SDC_FILE  = $(SDC_FILE)
 
-# slang, the complete SystemVerilog front end built into this yosys. The stock read_verilog -sv
-# reads the RTL too, to the same cells before mapping.
-export SYNTH_HDL_FRONTEND = slang
+# The stock read_verilog -sv front end: the wake flop has an asynchronous set and clear, which
+# slang does not take.
 
 # Both corners of the sign-off set are timed and repaired in every session.
 SEQ_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
