@@ -525,3 +525,102 @@ in power-down, 17 to 19 uW while active, and it is not in these figures. The seq
 the digital supply. After the stock flow it holds 243 sky130_fd_sc_hd cell instances (2,213 um2
 of cells) on a 6,097 um2 die, with 0.32 ns of setup slack and 0.26 ns of hold slack at its slow
 and fast corners.
+
+Nine-channel group sequencer
+----------------------------
+
+Nine channels form the micro-beamformer of a 3 x 3 sub-array. Their delayed samples are summed
+on one shared read bus, so the group needs one sequencer for all nine: one slot counter and write
+pointer shared by every channel, and a read pointer, fresh bits and a mute bit for each channel.
+Its codes arrive serially, so a 45 x 45 array can load its 225 groups through a few pins. The
+sequencer (rtl/group_sequencer.sv) is built and verified. The group's analog top, with the nine
+channel cores on the summing bus and one V/I converter, is not built yet, so the analog pins
+below are the plan's.
+
+Pins
+~~~~
+
+========  =========  ======================================================================
+pin       direction  function
+========  =========  ======================================================================
+VDD, VSS  supply     as for the channel
+IN1..IN9  input      the nine transducer electrodes (analog top, not built yet)
+IBIAS1..9 input      10 uA reference a channel (analog top, not built yet)
+CLK       input      25 MHz sample clock, shared by the nine phase drivers
+RST_N     input      power-on reset, active low, asynchronous
+PD        input      high puts the group to sleep; codes are kept
+SDI       input      serial code data, taken on rising CLK while SHIFT is high
+SHIFT     input      shift enable
+LOAD      input      a rising CLK with LOAD high copies the shift register into the holding
+                     register
+SDO       output     serial code data to the next group, changes only while CLK is low
+IOUTP/N   output     the group's output current (analog top, not built yet)
+========  =========  ======================================================================
+
+Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] to
+channel c's phase driver, run to the nine clock gates and wake_n to the nine wake switches.
+
+Codes
+~~~~~
+
+Each channel takes four bits, a mute bit and its 3-bit code. The 36 bits enter channel 9 first,
+mute bit first, so the last bit shifted in is channel 1's code bit 0:
+
+==============  ======================================
+shift register  contents
+==============  ======================================
+bits 35..32     channel 9: mute, code[2:0]
+bits 31..28     channel 8: mute, code[2:0]
+...             ...
+bits 3..0       channel 1: mute, code[2:0]
+==============  ======================================
+
+A muted channel reads no cell, for a dead element or to shade the sub-array's edge. The code
+register takes the holding register at the edge that starts slot 7, and the new codes apply
+from the next slot 0, so every channel changes at the same frame boundary. Shifting for the next
+line can start on the edge after LOAD while this line is still received. A load on the very edge
+that starts slot 7 waits for the following frame.
+
+One load, with LOAD on the edge that starts slot 2 of frame f (edge numbers count rising CLK
+edges from the first shift):
+
+=============  =====  ====  ==========  ==================  ===============  =================
+edge           SHIFT  LOAD  SDI         shift register      holding          codes in use
+=============  =====  ====  ==========  ==================  ===============  =================
+1 to 36        1      0     bit 35..0   takes one bit       previous line    previous line
+37 (slot 2)    0      1     any         full                takes the chain  previous line
+38 on          any    0     next line   may shift again     new line         previous line
+slot 7 of f    any    0                                     new line         takes holding
+slot 0 of f+1  any    0                                     new line         new line
+=============  =====  ====  ==========  ==================  ===============  =================
+
+After a code change a channel reads a cell only if it was written since it was last read. A
+code increase from k to k' therefore leaves that channel silent for k' - k slots instead of
+repeating old samples, and a decrease skips the samples in between. At code 7 the cell read in
+a slot is written in the same slot, and the write marks it fresh again.
+
+SDO leaves the last bit of the shift register through a latch that is transparent while CLK is
+low, so it changes half a period after the shift. A next group whose clock lags or leads by up
+to 0.5 ns still takes the right bit. Groups are chained SDO to SDI. A 45 x 45 array in 15 chains
+of 15 groups shifts 540 bits a chain, 21.6 us at 25 MHz.
+
+Reset and power-down
+~~~~~~~~~~~~~~~~~~~~
+
+====================================  ==============================  ================================
+state                                 RST_N low                       PD high
+====================================  ==============================  ================================
+shift register, SDO latch             cleared                         kept, and shifts
+holding and code registers            cleared                         kept, LOAD works
+start flag (a load seen)              cleared                         kept
+slots, selects, fresh bits, run       cleared                         cleared
+wake timer                            cleared, wake_n high            cleared, wake_n low
+====================================  ==============================  ================================
+
+After RST_N the delay lines idle, with run and every select low, while the codes shift in. The
+first LOAD starts them: run rises two edges after the load edge, and slot 0 starts on the edge
+after that. A reset by RST_N alone, with PD low, leaves wake_n high, because the bias has not
+slept. After PD falls, the second rising edge releases the slots as in the channel, and wake_n
+rises 100 cycles later. A load made during PD takes effect at that release. RST_N must be
+released before PD at power-up; if PD falls while RST_N is still low, the reset wins and no
+wake window follows.
