@@ -51,9 +51,10 @@ test: all test-python signoff pending
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-# the sequencer's testbench alone, as the seq_bench row runs it; its log lands in build/seq_bench/
+# the sequencer testbenches alone, as their rows run them; logs land in build/seq_bench/ and build/group_seq_bench/
 test-rtl:
 	$(PYTHON) benches/seq_bench.py
+	$(PYTHON) benches/seq_bench.py group
 
 # Each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
 signoff: all
