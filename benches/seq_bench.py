@@ -79,7 +79,7 @@ def main(arguments):
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / bench.folder))
         folder.mkdir(parents=True, exist_ok=True)
         found = run(bench, folder)
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"seq_bench.py: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
