@@ -600,7 +600,7 @@ repeating old samples, and a decrease skips the samples in between. At code 7 th
 a slot is written in the same slot, and the write marks it fresh again.
 
 SDO leaves the last bit of the shift register through a latch that is transparent while CLK is
-low, so it changes half a period after the shift. A next group whose clock lags or leads by up
+low, so it changes half a period after the shift (RST_N clears it at once). A next group whose clock lags or leads by up
 to 0.5 ns still takes the right bit. Groups are chained SDO to SDI. A 45 x 45 array in 15 chains
 of 15 groups shifts 540 bits a chain, 21.6 us at 25 MHz.
 

@@ -172,16 +172,55 @@ at two input levels. It never reads the transistor `.noise` result that it is co
 the comparison (`noise_error_db`) can fail. It prints its parameters beside its figures, and
 `make model-records` prints the gain over the band and the cell's error against input level.
 
-## Sequencer
+## Nine-channel group
 
-rtl/sequencer.sv is checked by `benches/sequencer_tb.sv`, a self-checking testbench around a
-reference model of the slot sequence, with reset cases for a PD high from t = 0, a clock stopped
-in power-down and PD pulses shorter than a clock period. `benches/seq_bench.py` runs it in Icarus
-and prints its failures and unknown outputs. `flow/run.py` takes the sequencer through the stock
-OpenROAD flow on sky130hd (flow/config.mk, flow/sequencer.sdc), repaired and timed at the slow
-and fast Liberty corners with a 5% derate, and prints the router's DRC markers, antenna
-violations and unrouted nets with the worst setup and hold slack. Its layout and reports stay in
-build/.
+Nine channels on one summing bus form the micro-beamformer of a 3 x 3 sub-array. The group's
+sequencer is built: one slot counter for all nine channels, a read pointer and a mute bit a
+channel, and codes loaded serially. Its analog top (nine channel cores, the summing bus and one
+V/I converter) is not built yet, and signoff/pending lists it.
+
+| pin | direction | function |
+|---|---|---|
+| IN1..IN9, IBIAS1..IBIAS9 | input | the nine elements and their references (analog top, not built yet) |
+| CLK | input | 25 MHz sample clock |
+| RST_N | input | power-on reset, active low; clears every flop, and the slots wait for the first load |
+| PD | input | sleep; clears the slots and the wake timer, keeps every code |
+| SDI, SHIFT | input | serial codes, 36 bits shifted on rising CLK while SHIFT is high, channel 9's mute bit first |
+| LOAD | input | copies the shift register into a holding register, which the slots take at the next frame |
+| SDO | output | serial codes to the next group, through a lock-up latch open while CLK is low |
+| IOUTP, IOUTN | output | the group's output current (analog top, not built yet) |
+
+A line's codes shift in while the previous line is received. LOAD on any edge fills the holding
+register, the code register takes it at the edge that starts slot 7, and all nine channels use
+the new codes from the next slot 0. The datasheet's section "Nine-channel group sequencer" has
+the waveform table of one load.
+
+## Sequencers
+
+The single channel and the nine-channel group share one slot core (rtl/slot_core.sv): a slot
+counter and write pointer, and for each channel a read pointer with a fresh bit a cell, so that
+a cell is read only once after each write. After a code increase the channel stays silent for
+the slots that have no fresh sample instead of repeating old ones. rtl/sequencer.sv is the
+channel's, with its code on D2..D0. rtl/group_sequencer.sv is the group's: nine read pointers
+with a mute bit each, a 36-bit serial code chain with a holding register that the slots take at
+the next frame, SDO through a lock-up latch, RST_N and PD. The datasheet gives its pins, the
+code-loading timing and what RST_N and PD keep.
+
+`benches/sequencer_tb.sv` checks the channel's sequencer against a reference model of the slot
+sequence, with reset cases (PD high from t = 0, a clock stopped in power-down, PD pulses shorter
+than a clock period) and code changes at a wrap (0 to 7, 7 to 0 and every pair of codes).
+`benches/group_sequencer_tb.sv` checks the group's, two instances chained through SDO with
+their clocks 0.5 ns apart, in 16 cases: reset by RST_N from t = 0, wake timing, PD pulses,
+codes kept and loaded through PD, loads between wraps while shifting goes on, code changes and
+mute on every channel. `benches/seq_bench.py` runs either in Icarus (`group` for the group's)
+and prints its failures and unknown outputs. A planted fault (a read that never clears its
+fresh bit) must make the group's testbench fail.
+
+`flow/run.py` takes a sequencer through the stock OpenROAD flow on sky130hd, repaired and
+timed at the slow and fast Liberty corners with a 5% derate, and prints the router's DRC
+markers, antenna violations and unrouted nets with the worst setup and hold slack. Its layout
+and reports stay in build/. The selects' output budgets come from the phase driver's latch
+windows (datasheet, "Timing").
 
 ## Use
 
@@ -201,7 +240,7 @@ runs stay outside CI, and their results are recorded in doc/:
     make datasheet-plots  # the datasheet's curves, from their own testbench runs (installs matplotlib)
     make plots            # the layout plot, from the GDS with KLayout's Python module ($PYTHON_EXE)
     make flow             # the sequencer through the stock OpenROAD flow, into build/flow/
-    make test-rtl         # the sequencer's testbench alone in Icarus
+    make test-rtl         # the channel's and the group's sequencer testbenches alone in Icarus
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
 commit edf06ee took 1327 s on 8 cores, with 137.8 CPU-minutes of signoff (134.5 for the channel,
@@ -224,7 +263,7 @@ a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the channel top `kutbeam.spice` |
-| rtl/ | the sequencer and its co-simulation wrapper |
+| rtl/ | the shared slot core, the channel's and the group's sequencers, and their co-simulation wrappers |
 | benches/ | ngspice testbenches, `measure.py`, which turns their records into figures, the core's capacitance testbench, the model's block testbenches and the sequencer's testbench |
 | model/ | the Python model of errors and noise |
 | flow/ | the sequencer's OpenROAD configuration, constraints, hooks and run script |
