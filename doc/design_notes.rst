@@ -571,9 +571,40 @@ Logic fault
 -----------
 
 With the read pointer one slot short (``tests/faults/read_pointer.patch``, the cell read is
-``slot - code`` instead of ``slot - code - 1``), the sequencer's testbench counts 745 failures
-(``benches/seq_bench.py`` in a patched copy, 2026-12-20). Every code then gives a delay of
-40 code ns, and code 0 reads the cell that it writes in the same slot.
+``slot - code`` instead of ``slot - code - 1``), the channel sequencer's testbench counts 1,799
+failures (``benches/seq_bench.py`` in a patched copy, 2026-12-20, on the shared slot core).
+Every code then gives a delay of 40 code ns, and code 0 reads the cell that it writes in the
+same slot.
+
+With a read that never clears its cell's fresh bit (``tests/faults/group_fresh_bit.patch``),
+the group sequencer's testbench counts 487 failures and the channel's 366 (``seq_bench.py
+group`` and ``seq_bench.py`` in a patched copy, 2026-12-20). A constant code reads exactly as
+before, so only the cases with a code change fail: codes kept through PD, loads between wraps,
+the load at slot 7, code increase and decrease, and mute.
+
+Fresh bits after a code change
+------------------------------
+
+The first sequencer loaded the new code at a wrap and read ``slot - code - 1`` at once. With the
+code going from 0 to 7, slots 16 to 22 read cells 0 to 6, which slots 9 to 15 had already read
+and nothing had rewritten. The bus then repeated samples 320 ns old for 280 ns, a ghost echo in
+a group whose delays grow between lines. The slot core now keeps a fresh bit a cell and channel.
+At each edge the last slot's read clears its cell's bit, then the last slot's write sets its
+own, and a cell is read only while its bit is set. A constant code reads exactly as before, and
+the fresh bits also replace the old flag that held the reads off after release. The channel's
+testbench gained the 0 to 7 and 7 to 0 cases and every pair of codes, and a monitor that flags
+any cell read twice without a write between, apart from the model.
+
+The wake flop's two asynchronous controls
+-----------------------------------------
+
+In the group, PD must set the wake state at once, because the clock may stop in power-down, and
+RST_N must clear it while PD is low, so that a reset alone leaves wake_n high. That takes one
+flop with an asynchronous set and clear. The slang front end of this Yosys rejects it ("multiple
+asynchronous loads unsupported"), and a single asynchronous load of PD's level left an
+``$_ALDFFE_`` cell that the kit's library cannot map. The stock ``read_verilog -sv`` front end
+maps the flop to sky130_fd_sc_hd__dfbbp_1, so both flows now use it (a Yosys run of the group
+sequencer, 2026-12-20). In the channel RST_N is tied high and the flop keeps only its set.
 
 Sequencer through the stock flow
 --------------------------------
