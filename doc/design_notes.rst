@@ -602,7 +602,7 @@ In the group, PD must set the wake state at once, because the clock may stop in 
 RST_N must clear it while PD is low, so that a reset alone leaves wake_n high. That takes one
 flop with an asynchronous set and clear. The slang front end of this Yosys rejects it ("multiple
 asynchronous loads unsupported"), and a single asynchronous load of PD's level left an
-``$_ALDFFE_`` cell that the kit's library cannot map. The stock ``read_verilog -sv`` front end
+``$_ALDFFE_`` cell that dfflibmap left unmapped. The stock ``read_verilog -sv`` front end
 maps the flop to sky130_fd_sc_hd__dfbbp_1, so both flows now use it (a Yosys run of the group
 sequencer, 2026-12-20). In the channel RST_N is tied high and the flop keeps only its set.
 
