@@ -187,6 +187,7 @@ module group_check #(
   int      errors = 0;
   int      unknowns = 0;
   realtime last_rise = -1.0;
+  realtime last_fall = -1.0;
   realtime last_control = 0.0;
   logic [7:0] written [9];
 
@@ -263,6 +264,7 @@ module group_check #(
   end
 
   always @(negedge clk) begin
+    last_fall = $realtime;
     #1;
     compare_sdo("falling");
   end
@@ -282,12 +284,16 @@ module group_check #(
                    where, sdo, wr_sel, run, wake_n, rd_sel));
   endtask
 
-  task automatic judge_change(input realtime changed);
+  // A slot's selects change on the falling edge half a period ahead of it, run and wake_n on
+  // rising edges, so the checks after each rising edge see every select value.
+  task automatic judge_change(input realtime changed, input bit select);
     #0.001;
     if (outputs_unknown())
       count_unknown("after a change");
-    else if (changed != last_rise && changed != last_control)
-      fail("selects, run or wake_n changed away from a rising clk edge");
+    else if (select && changed != last_fall && changed != last_control)
+      fail("selects changed away from a falling clk edge");
+    else if (!select && changed != last_rise && changed != last_control)
+      fail("run or wake_n changed away from a rising clk edge");
   endtask
 
   task automatic judge_sdo(input realtime changed);
@@ -296,9 +302,14 @@ module group_check #(
       fail("sdo changed while clk was high");
   endtask
 
-  always @(wr_sel or rd_sel or run or wake_n)
+  always @(wr_sel or rd_sel)
     fork
-      judge_change($realtime);
+      judge_change($realtime, 1'b1);
+    join_none
+
+  always @(run or wake_n)
+    fork
+      judge_change($realtime, 1'b0);
     join_none
 
   always @(sdo)

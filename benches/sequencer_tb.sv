@@ -129,14 +129,28 @@ module sequencer_tb;
     return ^{wr_sel, rd_sel, run, wake_n} === 1'bx;
   endfunction
 
+  // The selects of a slot change on the falling edge half a period ahead of it, and run and
+  // wake_n on rising edges, so the checks 1 ns after each rising edge see every select value.
+  realtime last_fall = -1.0;
+
+  always @(negedge clk) last_fall = $realtime;
+
   always @(wr_sel or rd_sel or run or wake_n) begin
     if (outputs_unknown()) begin
       unknowns++;
       fail($sformatf("unknown output: wr_sel %b rd_sel %b run %b wake_n %b",
                      wr_sel, rd_sel, run, wake_n));
-    end else if (!pd && $realtime != last_edge) begin
-      fail("output changed away from a rising clk edge");
     end
+  end
+
+  always @(wr_sel or rd_sel) begin
+    if (!pd && $realtime != last_fall)
+      fail("select changed away from a falling clk edge");
+  end
+
+  always @(run or wake_n) begin
+    if (!pd && $realtime != last_edge)
+      fail("run or wake_n changed away from a rising clk edge");
   end
 
   initial begin

@@ -3,7 +3,10 @@
 // cell (m - code - 1) mod 8, but only while that cell is fresh: written since it was last read.
 // A fresh bit a cell and channel makes a code change silence the channel for the slots it would
 // otherwise repeat, and at code 7 the slot's write sets the bit again after its read cleared it.
-// Codes and mute bits are taken at the release edge and at the edge that starts slot 7.
+// Codes and mute bits are taken at the release edge and at the edge that starts slot 7. The
+// selects of each slot leave on the falling clk edge half a period ahead of it, so the phase
+// drivers' select latches, open only after their own rising edge, take them with about half a
+// period to spare on either side whatever the clock tree and the skew across the tile.
 `timescale 1ns / 1ps
 
 module slot_core #(
@@ -36,6 +39,8 @@ module slot_core #(
   logic [CHANNELS-1:0][7:0]  fresh_next;
   logic [CHANNELS-1:0][2:0]  pointer;
   logic [CHANNELS-1:0][7:0]  read_next;
+  logic [7:0]                write_out;
+  logic [CHANNELS-1:0][7:0]  read_out;
   logic [CHANNELS-1:0][2:0]  code_q;
   logic [CHANNELS-1:0]       mute_q;
   logic                      wake_early;
@@ -88,6 +93,17 @@ module slot_core #(
     end
   end
 
+  // Selects of the next slot, from the state the last rising edge left
+  always_ff @(negedge clk or posedge clear) begin
+    if (clear) begin
+      write_out <= '0;
+      read_out  <= '0;
+    end else if (released) begin
+      write_out <= 8'b1 << slot;
+      read_out  <= read_next;
+    end
+  end
+
   // Code register. PD keeps it, so only RST_N clears it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -127,8 +143,8 @@ module slot_core #(
 
   // Gate the outputs as well. A PD or RST_N already asserted when simulation starts gives the
   // flops no edge, and this keeps every output defined from the first instant all the same.
-  assign wr_sel = write_q & {8{active}};
-  assign rd_sel = read_q & {CHANNELS{{8{active}}}};
+  assign wr_sel = write_out & {8{active}};
+  assign rd_sel = read_out & {CHANNELS{{8{active}}}};
   assign run    = run_q & active;
   assign wake_n = ~pd & (~rst_n | ~asleep);
 
