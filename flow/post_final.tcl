@@ -21,3 +21,17 @@ foreach net [[ord::get_db_block] getNets] {
 set handle [open $report a]
 puts $handle "unrouted nets $unrouted of $nets"
 close $handle
+
+# Worst paths into the selects and sdo at each corner, where the design has them.
+foreach corner $::env(CORNERS) {
+  foreach {ports delays} {{wr_sel[*]} max {rd_sel[*]} max sdo {max min}} {
+    set found [get_ports -quiet $ports]
+    if {[llength $found] == 0} continue
+    set name [string map {{[*]} {}} $ports]
+    foreach delay $delays {
+      report_checks -path_delay $delay -scenes $corner -to $found -group_path_count 1000 \
+        -endpoint_path_count 1 -format json -digits 4 \
+        > $::env(REPORTS_DIR)/6_seq_${name}_${corner}_${delay}.json
+    }
+  }
+}

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""The sequencer through the stock OpenROAD flow on sky130hd, and its violations and slack."""
+"""A sequencer through the stock OpenROAD flow on sky130hd, and its violations and slack.
+
+Runs the channel's sequencer, or with the argument "group" the nine-channel group's.
+"""
 
 import json
 import os
@@ -12,10 +15,14 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
 CORES = 2
 CORNERS = ("slow", "fast")
-STEP = Path("sky130hd", "sequencer", "base")
+DESIGNS = {
+    "channel": ("sequencer", ROOT / "flow" / "config.mk", ROOT / "build" / "flow"),
+    "group": ("group_sequencer", ROOT / "flow" / "group.mk", ROOT / "build" / "flow_group"),
+}
+# select ports of the group and their bit counts
+SELECTS = {"rd_sel": 72, "wr_sel": 8}
 DERATE = {"-early": 0.95, "-late": 1.05}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -47,7 +54,7 @@ def last_match(pattern, text, where):
     return found[-1]
 
 
-def run_flow(work):
+def run_flow(config, work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME is unset or holds no flow Makefile")
@@ -56,7 +63,7 @@ def run_flow(work):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", "FLOW_VARIANT=base"]
     log = work / "flow.log"
     started = time.time()
@@ -177,17 +184,96 @@ def check_derate(results):
             raise FlowError(f"{path}: no {side} derate")
 
 
-def main():
-    signoff_dir = os.environ.get("SIGNOFF_DIR")
-    out = Path(signoff_dir) if signoff_dir else ROOT / "build" / "flow"
-    work = (out / "orfs").resolve()
+def read_paths(path):
+    """The paths of one report_checks -format json report."""
     try:
-        run_flow(work)
-        reports, logs, results = (work / kind / STEP for kind in ("reports", "logs", "results"))
+        checks = json.loads(read_text(path))["checks"]
+    except (ValueError, KeyError, TypeError):
+        raise FlowError(f"{path}: not a report_checks json report")
+    if not isinstance(checks, list) or not checks:
+        raise FlowError(f"{path}: no paths")
+    return checks
+
+
+def path_number(check, key, path):
+    value = check.get(key) if isinstance(check, dict) else None
+    if not isinstance(value, (int, float)):
+        raise FlowError(f"{path}: a path has no {key}")
+    return value * 1e9
+
+
+def worst_arrival(path, port, bits):
+    """Latest arrival at any bit of a select port, in ns from the rising edge at the clk port."""
+    worst = None
+    endpoints = set()
+    for check in read_paths(path):
+        endpoint = check.get("endpoint", "")
+        if not re.fullmatch(rf"{port}\[\d+\]", endpoint):
+            raise FlowError(f"{path}: path to {endpoint!r}, not to {port}")
+        if (check.get("source_clock"), check.get("source_clock_edge")) != ("clk", "rise"):
+            raise FlowError(f"{path}: the path to {endpoint} does not start at the rising clk edge")
+        arrival = path_number(check, "data_arrival_time", path)
+        endpoints.add(endpoint)
+        if worst is None or arrival > worst[0]:
+            worst = (arrival, endpoint, check.get("startpoint", "?"))
+    if len(endpoints) != bits:
+        raise FlowError(f"{path}: {len(endpoints)} of the {bits} bits of {port} are timed")
+    return worst
+
+
+def sdo_slack(path):
+    """Slack of the worst path from this group's sdo to the next group's flop."""
+    checks = read_paths(path)
+    check = checks[0]
+    if len(checks) != 1 or check.get("endpoint") != "sdo":
+        raise FlowError(f"{path}: expected one path to sdo")
+    if check.get("target_clock") != "next_clk":
+        raise FlowError(f"{path}: the path to sdo is not captured by next_clk")
+    return path_number(check, "slack", path), check.get("startpoint", "?")
+
+
+def group_figures(reports, logs):
+    """Area, select arrivals and sdo slack of the group, from the final stage."""
+    metrics = logs / "6_report.json"
+    area = read_metric(metrics, "finish__design__instance__area__stdcell")
+    core = read_metric(metrics, "finish__design__core__area")
+    die = read_metric(metrics, "finish__design__die__area")
+    arrivals = {port: [] for port in SELECTS}
+    for corner in CORNERS:
+        words = []
+        for port, bits in SELECTS.items():
+            arrival, endpoint, start = worst_arrival(
+                reports / f"6_seq_{port}_{corner}_max.json", port, bits)
+            arrivals[port].append(arrival)
+            words.append(f"{port} arrives {arrival:.4f} ns ({endpoint} from {start})")
+        print(f"{corner}: " + ", ".join(words))
+        setup, start = sdo_slack(reports / f"6_seq_sdo_{corner}_max.json")
+        hold, _ = sdo_slack(reports / f"6_seq_sdo_{corner}_min.json")
+        print(f"{corner}: sdo setup {setup:.4f} ns, hold {hold:.4f} ns (from {start})")
+    print(f"area: {area:.1f} um2 of standard cells, taps included and fill left out, "
+          f"in a {core:.1f} um2 core and a {die:.1f} um2 die")
+    return area, {port: max(values) for port, values in arrivals.items()}
+
+
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in DESIGNS):
+        print(f"usage: run.py [{' | '.join(DESIGNS)}]", file=sys.stderr)
+        return 2
+    kind = argv[0] if argv else "channel"
+    design, config, default_out = DESIGNS[kind]
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    out = Path(signoff_dir) if signoff_dir else default_out
+    work = (out / "orfs").resolve()
+    step = Path("sky130hd", design, "base")
+    try:
+        run_flow(config, work)
+        reports, logs, results = (work / folder / step for folder in ("reports", "logs", "results"))
         check_derate(results)
         markers = router_markers(reports, logs)
         antennas = antenna_violations(reports, logs)
         setup, hold, unrouted = final_figures(reports, logs)
+        if kind == "group":
+            area, arrivals = group_figures(reports, logs)
     except (FlowError, OSError) as error:
         print(f"error: {error}".replace("=", ":"))
         return 1
@@ -196,8 +282,12 @@ def main():
     print(f"violations = {markers + antennas + unrouted}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    if kind == "group":
+        print(f"area_um2 = {area:.1f}")
+        for port in SELECTS:
+            print(f"{port}_arrival_ns = {arrivals[port]:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
