@@ -1,6 +1,14 @@
 # Sequencer constraints: 25 MHz clk, outputs into the phase driver and the wake switch.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
+# Latch windows of the phase driver at ff_hot, the earliest corner, counted from its clk edge.
+# These are the first-cut values for the phase driver with its read-select latch; they are not
+# yet simulated and will be replaced by the simulated windows.
+set read_latch_close  3.0
+set write_latch_close 5.5
+# setup margin of the latches; the phase driver shares this block's clk net, so no skew
+set select_margin 0.2
+
 set period 40.0
 create_clock -name clk -period $period [get_ports clk]
 
@@ -28,11 +36,16 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd] -to [all_registers
 # pd has no hold relation to clk, its release being resynchronised.
 set_false_path -hold -from [get_ports pd]
 
-# Outputs: the selects must settle within 3 ns of the rising clk edge (the phase driver latches
-# wr_sel only in its read window, 3.5 to 9.5 ns after the edge, and gates rd_sel with it), so the
-# outside takes the rest of the period. Counted from the edge at the clk port, which the phase
-# driver shares, so this block's clock tree counts against the 3 ns.
-set_output_delay -clock clk -max [expr {$period - 3.0}] [all_outputs]
+# Select budgets. The phase driver latches rd_sel from just after its edge until its read phase
+# opens and wr_sel during the read phase, so a select must settle before its latch closes, less
+# the margin. Counted from the edge at the clk port, which the phase driver shares, so this
+# block's clock tree counts against the budget. Both latches are closed at the edge itself, so an
+# early change can do no harm and the hold bound is 0.
+set read_budget  [expr {$read_latch_close - $select_margin}]
+set write_budget [expr {$write_latch_close - $select_margin}]
+set_output_delay -clock clk -max [expr {$period - $read_budget}] [get_ports {rd_sel[*]}]
+set_output_delay -clock clk -max [expr {$period - $write_budget}] [get_ports {wr_sel[*]}]
+set_output_delay -clock clk -max [expr {$period - 3.0}] [get_ports {run wake_n}]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Loads from circuits/phase_driver.spice and circuits/wake_switch.spice, with the kit's models
@@ -42,12 +55,12 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 #   wr_sel: pass gate's two junctions, 1.4 fF, and with the latch open its channel and node WL
 #           (inverter gates 0.42/0.15 and 0.84/0.25, keeper drains), 8 fF in all; route 200 um,
 #           40 fF; 48 fF.
-#   rd_sel: the NAND input pair, NMOS 0.42/0.15 and PMOS 0.42/0.25, 1.6 fF; route 40 fF; 42 fF.
+#   rd_sel: the read select's latch, built like the write select's, 8 fF; route 40 fF; 48 fF.
 #   run: the first NAND gate of the clock gate, NMOS 0.65/0.15 and PMOS 0.84/0.25, 2.9 fF; route
 #        40 fF; 43 fF.
 #   wake_n: the local inverter (0.42/0.15 each) and the two PMOS switches (0.42/0.15), 2.4 fF;
 #           route 400 um to the front end, 80 fF; 83 fF.
 set_load 0.048 [get_ports {wr_sel[*]}]
-set_load 0.042 [get_ports {rd_sel[*]}]
+set_load 0.048 [get_ports {rd_sel[*]}]
 set_load 0.043 [get_ports run]
 set_load 0.083 [get_ports wake_n]
