@@ -1,12 +1,13 @@
 # Group sequencer constraints: 25 MHz clk, selects into nine phase drivers, sdo to the next group.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Latch windows of the phase driver at ff_hot, the earliest corner, counted from its clk edge.
-# These are the first-cut values for the phase driver with its read-select latch; they are not
-# yet simulated and will be replaced by the simulated windows.
-set read_latch_close  3.0
-set write_latch_close 5.5
-# clk skew between this block and any of the nine phase drivers, and the latches' setup margin
+# Latch windows of the phase driver, in ns after its clk edge, earliest at ff_hot and latest at
+# ss_cold (phase testbench at the three corners, 2026-12-20)
+set read_latch_close_early  3.26
+set read_latch_close_late   4.86
+set write_latch_close_early 6.79
+set write_latch_close_late  10.18
+# clk skew between this block and any of the nine phase drivers, and the latches' margin
 set driver_skew   0.5
 set select_margin 0.2
 
@@ -48,17 +49,24 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports {pd rst_n}] \
 # no hold relation to clk
 set_false_path -hold -from [get_ports {pd rst_n}]
 
-# Select budgets. Each phase driver latches rd_sel from just after its edge until its read phase
-# opens and wr_sel during the read phase, so a select must settle before its latch closes, less
-# the skew and the margin. Counted from the edge at the clk port, so this block's clock tree
-# counts against the budget. Both latches are closed at the edge itself, so an early change can
-# do no harm and the hold bound is 0.
-set read_budget  [expr {$read_latch_close - $driver_skew - $select_margin}]
-set write_budget [expr {$write_latch_close - $driver_skew - $select_margin}]
-set_output_delay -clock clk -max [expr {$period - $read_budget}] [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -max [expr {$period - $write_budget}] [get_ports {wr_sel[*]}]
+# Select windows. The selects of a slot leave on the falling edge half a period ahead of it. Each
+# phase driver latches rd_sel from just after its edge until its read phase opens and wr_sel
+# during the read phase, so a select must settle before its latch closes after the next rising
+# edge of a phase driver that leads by the skew, and must not change before the latch of the
+# current slot has closed in one that lags by it. Hence the negative output delays, against the
+# rising edge at the clk port.
+set_output_delay -clock clk -max [expr {-($read_latch_close_early - $driver_skew - $select_margin)}] \
+  [get_ports {rd_sel[*]}]
+set_output_delay -clock clk -min [expr {-($read_latch_close_late + $driver_skew + $select_margin)}] \
+  [get_ports {rd_sel[*]}]
+set_output_delay -clock clk -max [expr {-($write_latch_close_early - $driver_skew - $select_margin)}] \
+  [get_ports {wr_sel[*]}]
+set_output_delay -clock clk -min [expr {-($write_latch_close_late + $driver_skew + $select_margin)}] \
+  [get_ports {wr_sel[*]}]
+
+# run and wake_n leave on the rising edge and settle within 3 ns of it.
 set_output_delay -clock clk -max [expr {$period - 3.0}] [get_ports {run wake_n}]
-set_output_delay -clock clk -min 0.0 [get_ports {rd_sel[*] wr_sel[*] run wake_n}]
+set_output_delay -clock clk -min 0.0 [get_ports {run wake_n}]
 
 # The next group in the chain captures sdo on its rising edge, and its clk lags ours by up to
 # 0.5 ns at the port. Its virtual clock has no tree, so the late latency adds 1.5 ns for a tree

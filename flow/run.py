@@ -23,6 +23,10 @@ DESIGNS = {
 }
 # select ports of the group and their bit counts
 SELECTS = {"rd_sel": 72, "wr_sel": 8}
+# The sequencers' clk period. The selects leave on the falling edge, and their delay is counted
+# from it.
+PERIOD_NS = 40.0
+EDGE_TIME = {"rise": 0.0, "fall": PERIOD_NS / 2}
 DERATE = {"-early": 0.95, "-late": 1.05}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -184,6 +188,15 @@ def check_derate(results):
             raise FlowError(f"{path}: no {side} derate")
 
 
+def check_period(results):
+    """The final SDC's clk must have the period that the select delays are counted with."""
+    path = results / "6_final.sdc"
+    periods = re.findall(rf"^create_clock -name clk -period ({NUMBER})\b", read_text(path),
+                         re.MULTILINE)
+    if len(periods) != 1 or float(periods[0]) != PERIOD_NS:
+        raise FlowError(f"{path}: clk period {periods} is not {PERIOD_NS} ns")
+
+
 def read_paths(path):
     """The paths of one report_checks -format json report."""
     try:
@@ -203,16 +216,17 @@ def path_number(check, key, path):
 
 
 def worst_arrival(path, port, bits):
-    """Latest arrival at any bit of a select port, in ns from the rising edge at the clk port."""
+    """Latest arrival at any bit of a select port, in ns after the clk edge that launches it."""
     worst = None
     endpoints = set()
     for check in read_paths(path):
         endpoint = check.get("endpoint", "")
         if not re.fullmatch(rf"{port}\[\d+\]", endpoint):
             raise FlowError(f"{path}: path to {endpoint!r}, not to {port}")
-        if (check.get("source_clock"), check.get("source_clock_edge")) != ("clk", "rise"):
-            raise FlowError(f"{path}: the path to {endpoint} does not start at the rising clk edge")
-        arrival = path_number(check, "data_arrival_time", path)
+        edge = check.get("source_clock_edge")
+        if check.get("source_clock") != "clk" or edge not in EDGE_TIME:
+            raise FlowError(f"{path}: the path to {endpoint} does not start at a clk edge")
+        arrival = path_number(check, "data_arrival_time", path) - EDGE_TIME[edge]
         endpoints.add(endpoint)
         if worst is None or arrival > worst[0]:
             worst = (arrival, endpoint, check.get("startpoint", "?"))
@@ -269,6 +283,7 @@ def main(argv):
         run_flow(config, work)
         reports, logs, results = (work / folder / step for folder in ("reports", "logs", "results"))
         check_derate(results)
+        check_period(results)
         markers = router_markers(reports, logs)
         antennas = antenna_violations(reports, logs)
         setup, hold, unrouted = final_figures(reports, logs)

@@ -1,12 +1,13 @@
 # Sequencer constraints: 25 MHz clk, outputs into the phase driver and the wake switch.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Latch windows of the phase driver at ff_hot, the earliest corner, counted from its clk edge.
-# These are the first-cut values for the phase driver with its read-select latch; they are not
-# yet simulated and will be replaced by the simulated windows.
-set read_latch_close  3.0
-set write_latch_close 5.5
-# setup margin of the latches; the phase driver shares this block's clk net, so no skew
+# Latch windows of the phase driver, in ns after its clk edge, earliest at ff_hot and latest at
+# ss_cold (phase testbench at the three corners, 2026-12-20)
+set read_latch_close_early  3.26
+set read_latch_close_late   4.86
+set write_latch_close_early 6.79
+set write_latch_close_late  10.18
+# setup and hold margin of the latches; the phase driver shares this block's clk net, so no skew
 set select_margin 0.2
 
 set period 40.0
@@ -36,17 +37,23 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd] -to [all_registers
 # pd has no hold relation to clk, its release being resynchronised.
 set_false_path -hold -from [get_ports pd]
 
-# Select budgets. The phase driver latches rd_sel from just after its edge until its read phase
-# opens and wr_sel during the read phase, so a select must settle before its latch closes, less
-# the margin. Counted from the edge at the clk port, which the phase driver shares, so this
-# block's clock tree counts against the budget. Both latches are closed at the edge itself, so an
-# early change can do no harm and the hold bound is 0.
-set read_budget  [expr {$read_latch_close - $select_margin}]
-set write_budget [expr {$write_latch_close - $select_margin}]
-set_output_delay -clock clk -max [expr {$period - $read_budget}] [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -max [expr {$period - $write_budget}] [get_ports {wr_sel[*]}]
+# Select windows. The selects of a slot leave on the falling edge half a period ahead of it. The
+# phase driver latches rd_sel from just after its edge until its read phase opens and wr_sel
+# during the read phase, so a select must settle before its latch closes after the next rising
+# edge, and must not change before the latch of the current slot has closed. Hence the negative
+# output delays, against the rising edge at the clk port, which the phase driver shares.
+set_output_delay -clock clk -max [expr {-($read_latch_close_early - $select_margin)}] \
+  [get_ports {rd_sel[*]}]
+set_output_delay -clock clk -min [expr {-($read_latch_close_late + $select_margin)}] \
+  [get_ports {rd_sel[*]}]
+set_output_delay -clock clk -max [expr {-($write_latch_close_early - $select_margin)}] \
+  [get_ports {wr_sel[*]}]
+set_output_delay -clock clk -min [expr {-($write_latch_close_late + $select_margin)}] \
+  [get_ports {wr_sel[*]}]
+
+# run and wake_n leave on the rising edge and settle within 3 ns of it.
 set_output_delay -clock clk -max [expr {$period - 3.0}] [get_ports {run wake_n}]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [get_ports {run wake_n}]
 
 # Loads from circuits/phase_driver.spice and circuits/wake_switch.spice, with the kit's models
 # (Cox about 8.3 fF/um2; gate overlap 0.24 fF/um NMOS and 0.05 fF/um PMOS; junctions 1.34 and

@@ -45,13 +45,32 @@ def test_wrong_port_fails():
         flow_run.worst_arrival(case("rd_sel_slow.json"), "wr_sel", 3)
 
 
-def test_falling_edge_launch_fails(tmp_path):
+def test_falling_edge_launch_counts_from_the_falling_edge(tmp_path):
     report = json.loads(case("rd_sel_slow.json").read_text())
-    report["checks"][1]["source_clock_edge"] = "fall"
+    report["checks"][0]["source_clock_edge"] = "fall"
+    report["checks"][0]["data_arrival_time"] = 22.6e-9
     path = tmp_path / "fall.json"
+    path.write_text(json.dumps(report))
+    arrival, endpoint, _ = flow_run.worst_arrival(path, "rd_sel", 3)
+    assert arrival == pytest.approx(2.6)
+    assert endpoint == "rd_sel[3]"
+
+
+def test_launch_from_another_clock_fails(tmp_path):
+    report = json.loads(case("rd_sel_slow.json").read_text())
+    report["checks"][1]["source_clock"] = "next_clk"
+    path = tmp_path / "other.json"
     path.write_text(json.dumps(report))
     with pytest.raises(flow_run.FlowError):
         flow_run.worst_arrival(path, "rd_sel", 3)
+
+
+def test_period_of_the_final_sdc(tmp_path):
+    (tmp_path / "6_final.sdc").write_text("create_clock -name clk -period 40.0000 [get_ports {clk}]\n")
+    flow_run.check_period(tmp_path)
+    (tmp_path / "6_final.sdc").write_text("create_clock -name clk -period 20.0000 [get_ports {clk}]\n")
+    with pytest.raises(flow_run.FlowError):
+        flow_run.check_period(tmp_path)
 
 
 def test_sdo_slack():
