@@ -56,11 +56,22 @@ test-rtl:
 	$(PYTHON) benches/seq_bench.py
 	$(PYTHON) benches/seq_bench.py group
 
-# Each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
+# Every configuration runs at once, each into its own log, which is printed when all are done.
+# The group's flow uses two cores for a few minutes and would otherwise add its whole time to
+# CI's. Each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
 signoff: all
-	@rm -f $(BUILD)/signoff_cpu.txt
+	@rm -rf $(BUILD)/signoff_cpu.txt $(BUILD)/signoff_logs && mkdir -p $(BUILD)/signoff_logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( /usr/bin/time -o $(BUILD)/signoff_logs/$$name.cpu -f "$$config %U %S" \
+	      signoff run $$config > $(BUILD)/signoff_logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff_logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  /usr/bin/time -a -o $(BUILD)/signoff_cpu.txt -f "$$config %U %S" signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(BUILD)/signoff_logs/$$name.log; \
+	  cat $(BUILD)/signoff_logs/$$name.cpu >> $(BUILD)/signoff_cpu.txt; \
+	  test "$$(cat $(BUILD)/signoff_logs/$$name.status)" = 0 || status=1; \
 	done; exit $$status
 
 pending:

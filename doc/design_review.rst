@@ -192,7 +192,7 @@ Review of the signed-off channel
 
 The channel that first ended in SIGNOFF PASS was read as netlists and run at its three corners by
 one reviewer who had no part in it (S rows). Every binding row held. S2 and S5 concern the
-nine-channel group as much as the channel, and they are taken up with the group's sequencer.
+nine-channel group as much as the channel, and they were taken up with the group's sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +219,13 @@ nine-channel group as much as the channel, and they are taken up with the group'
      - A code increase at a wrap re-read cells that had already been read and not rewritten,
        so the bus repeated samples 320 ns old for up to 280 ns.
      - medium
-     - A fresh bit per cell, set by the write and cleared by the read, gating the read select.
-       This is built with the group's sequencer, which shares the read-pointer logic.
-     - The group sequencer's work: code-increase and code-decrease cases in the sequencer
-       testbenches. Not built yet.
+     - A fresh bit per cell and channel in the slot core that the channel and the group share.
+       The write sets it, the read clears it, and a cell is read only while it is set, so a
+       code increase from k to k' leaves the channel silent for k' - k slots.
+     - Channel sequencer testbench: code 0 to 7 and 7 to 0 at a wrap, every pair of codes, and
+       a monitor of cells read twice without a write. Group sequencer testbench: code increase
+       and decrease on every channel. Planted fault ``group_fresh_bit`` (a read that never
+       clears its bit), caught by the group's testbench (``group_seq_failures``).
    * - S3
      - Every row stopped at the bus sampled before the edge, while the next stage integrates
        the V/I converter's current, which follows the whole bus waveform and leaks into the
@@ -247,11 +250,76 @@ nine-channel group as much as the channel, and they are taken up with the group'
      - The datasheet's phase windows and the flow's select budget were the plan's. At ff_hot
        the read phase opened 3.03 ns after the edge against a select budget of 3 ns.
      - low
-     - The datasheet now gives the windows simulated at each corner with the held read. The
-       latched read select and the flow's budget from the latch window come with the group's
-       sequencer.
-     - Datasheet timing table (scratch testbench of the phase driver, 2026-12-20); the group
-       sequencer's flow for the select budget. Not built yet.
+     - The phase driver latches its read select (G4). The selects now leave the sequencer on
+       the falling edge half a period ahead of their slot, and both SDCs take the latch windows
+       simulated at each corner, so a select has about half a period to spare on either side.
+     - ``phase`` testbench at every corner, which prints the windows and the select latches'
+       closing, with the project's rows ``read_latch_window`` and ``write_latch_window`` that
+       keep them inside the SDCs' values; ``seq_flow`` and ``group_flow`` slack.
+
+Review of the nine-channel group plan
+-------------------------------------
+
+The plan's section on the nine-channel group went to one reviewer who had no part in it, with
+the specification, the plan, the earlier findings and the channel as built, who worked by
+reading and arithmetic (G rows). The plan carried each fix before the group's work began. The
+group's sequencer is built, and its analog top comes next, so G1, G3 and G5 name that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A nine-channel transient costs far more than nine channels' time. Three channels took
+       about 240 CPU-s per simulated us against 33 for one, so a run through a PD release, the
+       4 us wake and a burst would cost 74 to 180 CPU-minutes a corner.
+     - high
+     - The group's testbenches start from the active operating point after RST_N, with no PD
+       release. The slots idle until the first code load after RST_N, so the codes shift in
+       while the phase drivers stand still, and then one burst runs.
+     - The group sequencer testbench checks that the slots idle until the first load after
+       RST_N. The timed nine-channel run and the CPU table come with the group's analog top,
+       which is not built yet.
+   * - G2
+     - PD cleared the codes, a chain of 225 groups took 243 us to reload, a SHIFT edge between
+       LOAD and the wrap moved every code, and SDO's rising-edge hop had less clock-to-Q than
+       the 0.5 ns of skew allowed to a next group.
+     - high
+     - RST_N clears every flop, PD keeps the shift, holding and code registers and lets the
+       chain shift, the code register takes the holding register at the next wrap, SDO leaves
+       through a lock-up latch open while CLK is low, and the array loads in parallel chains.
+     - Group sequencer testbench: codes kept through PD, shifting and a load during PD, loads
+       between wraps while shifting goes on, a SHIFT edge between LOAD and the wrap, and the
+       SDO chain of two groups with their clocks 0.5 ns apart either way. ``group_flow`` times
+       SDO into a next group whose clock lags by up to 0.5 ns.
+   * - G3
+     - The summing bus's kT/C used the wrong formula: the bus keeps kT(1/Cbus - 1/(9C + Cbus))
+       when the reads open, about 90 uV a side at tt, not kT/(9C + Cbus).
+     - medium
+     - The corrected formula in the plan's budget and in the model's group term.
+     - The model's group noise figure, which comes with the group's analog top. Not built yet.
+   * - G4
+     - With the read select unlatched, a phase driver whose CLK leads by 0.5 ns opened its read
+       phase before a late select had settled and read the previous slot's cell.
+     - medium
+     - The phase driver latches its read select from just after the edge until its read phase
+       opens, and keeps the latch open while RUN is low. The selects leave the sequencer on
+       the falling edge half a period ahead, so they settle long before any latch opens.
+     - ``phase`` testbench at every corner (latch windows, a select that arrives late after
+       the edge and one that arrives early, with no overlap of the old and the new cell's read);
+       the channel's rows at every corner; ``group_flow`` with the selects against the latch
+       windows and 0.5 ns of skew. The group's function testbench at ff_hot comes with its
+       analog top.
+   * - G5
+     - channel_core had no IVI port, so the group's V/I converter had no tail current.
+     - low
+     - IVI on channel_core, the group's V/I converter taking channel 1's.
+     - The group's function testbench, which comes with its analog top. Not built yet.
 
 Changes to the plan from simulation
 -----------------------------------
