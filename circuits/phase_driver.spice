@@ -87,19 +87,33 @@ XMPHOLDA HOLD_T S3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.
 XMPHOLDB HOLD_T SLOT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMPHOLDE HOLD EDGE HOLD_T VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
+* Read select window, from the edge to the read phase, and always open while RUN is low.
+* It opens after HOLD has fallen, so the held read of the old cell has ended before the latched
+* select can move, and closes before READ rises. RDLATCH = S3 AND SLOT OR NOT RUN.
+XMNWINA WINDOWN S3 WINDOW_S VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNWINB WINDOW_S SLOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPWINA WINDOWN S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPWINB WINDOWN SLOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNLATA RDLATCH WINDOWN LATCH_S VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ eight pass gates
+XMNLATB LATCH_S RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPLATA RDLATCH WINDOWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPLATB RDLATCH RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNLATN RDLATCHN RDLATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPLATN RDLATCHN RDLATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
 * cells, one slice each
-XSLICE0 VDD VSS READ READN HOLD EDGE SLOT WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
-XSLICE1 VDD VSS READ READN HOLD EDGE SLOT WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
-XSLICE2 VDD VSS READ READN HOLD EDGE SLOT WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
-XSLICE3 VDD VSS READ READN HOLD EDGE SLOT WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
-XSLICE4 VDD VSS READ READN HOLD EDGE SLOT WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
-XSLICE5 VDD VSS READ READN HOLD EDGE SLOT WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
-XSLICE6 VDD VSS READ READN HOLD EDGE SLOT WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
-XSLICE7 VDD VSS READ READN HOLD EDGE SLOT WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
+XSLICE0 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
+XSLICE1 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
+XSLICE2 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
+XSLICE3 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
+XSLICE4 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
+XSLICE5 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
+XSLICE6 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
+XSLICE7 VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
 .ends phase_driver
 
-* Gate drivers of one cell: latched write select and write gate, read gate
-.subckt phase_slice VDD VSS READ READN HOLD EDGE SLOT WR_SEL RD_SEL WR RD
+* Gate drivers of one cell: latched write and read selects, write gate, read gate
+.subckt phase_slice VDD VSS READ READN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL RD_SEL WR RD
 
 * write select latch, open in the read phase
 XMNT WL READ WR_SEL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -109,6 +123,16 @@ XMPWL WLN WL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 XMNWK WL WLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, at least 5:1 weaker than the pass gate with mismatch at ss_cold
 XMPWK WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Read select latch, open from the edge to the read phase. A select that moves early, while a
+* lagging clock still holds the old read, or late, after a leading clock's edge, reaches the read
+* gate only between the held read and the read phase.
+XMNRT RL RDLATCH RD_SEL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPRT RL RDLATCHN RD_SEL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L above minimum for leakage
+XMNRL RLN RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRL RLN RL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNRK RL RLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, as in the write select latch
+XMPRK RL RLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * write gate, a NOR of edge, slot and latched select
 XMNWE WR EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the edge pulse closes the write switch at once
 XMNWS WR SLOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,16 +141,16 @@ XMPWX WP WLN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 p
 XMPWE WQ EDGE WP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMPWS WR SLOT WQ VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Read gate, RDN = NOT(RD_SEL AND (READ OR HOLD AND WLN)), then the driver. A cell that is
+* Read gate, RDN = NOT(RL AND (READ OR HOLD AND WLN)), then the driver. A cell that is
 * written in this slot (code 7) opens at the end of the read phase, before its write.
 XMNRDA RDN READ RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDH RDN HOLD RD_H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDW RD_H WLN RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNRDB RD_S RD_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNRDB RD_S RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPRDA RD_T READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDH RDN HOLD RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDW RDN WLN RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPRDB RDN RD_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRDB RDN RL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRD RD RDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPRD RD RDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends phase_slice
