@@ -523,6 +523,87 @@ def hd2_figures(record):
     return figures
 
 
+def first_crossing(t, values, level, start, stop, rising, what):
+    """First crossing of level between start and stop, or an error naming what was looked for."""
+    found = crossings(t, values, level, rising)
+    found = found[(found > start) & (found < stop)]
+    if len(found) == 0:
+        raise RecordError(f"no {what} between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(found[0])
+
+
+def overlap(t, first, second, level, start, stop, step=1e-12):
+    """Time in [start, stop] during which both gates are above level, on a 1 ps grid."""
+    grid = np.arange(start, stop, step)
+    both = (np.interp(grid, t, first) > level) & (np.interp(grid, t, second) > level)
+    return float(np.count_nonzero(both) * step)
+
+
+# The phase testbench reads cells 4, 5, 6 and 7 in slots 0 to 3. Slot 1 has on-time selects, the
+# read select of slot 2 comes 0.5 ns after its edge and that of slot 3 0.5 ns before it. The select
+# of slot 4 comes after the latch has closed, so that slot reads cell 7 again. RUN falls in slot 6.
+
+# clock skew across a group and setup margin, taken off the latch windows for the select budgets
+SKEW = 0.5e-9
+SETUP = 0.2e-9
+# Both gates above a fifth of VDD counts as overlap, which is below the read switch's threshold.
+OVERLAP_FRACTION = 0.2
+
+
+def phase_figures(record):
+    """Phase windows of slot 1 after its rising edge, the read select checks and the select budgets."""
+    t = record["scale"]
+    edges = clock_edges(record)
+    if len(edges) < 7:
+        raise RecordError(f"{len(edges)} rising edges, want seven slots")
+    high = record["clk"].max()
+    half = 0.5 * high
+
+    def cross(name, start, stop, rising, what=None):
+        return first_crossing(t, record[name], half, start, stop, rising, what or f"{name} {'rise' if rising else 'fall'}")
+
+    edge, after = edges[1], edges[2]
+    figures = {}
+    eq_start = cross("equalize", edge, after, True)
+    figures["eq_start_ns"] = eq_start - edge
+    figures["eq_end_ns"] = cross("equalize", eq_start, after, False) - edge
+    latch_open = cross("rdlatch", edge, after, True, "read select window opening")
+    figures["rd_latch_open_ns"] = latch_open - edge
+    figures["rd_latch_close_ns"] = cross("rdlatch", latch_open, after, False, "read select window closing") - edge
+    read_open = cross("read", edge, after, True)
+    figures["read_open_ns"] = read_open - edge
+    rd_open = cross("rd5", edge, after, True)
+    figures["rd_open_ns"] = rd_open - edge
+    figures["held_read_end_ns"] = cross("rd5", after, edges[3], False) - after
+    figures["wr_latch_close_ns"] = cross("read", read_open, after, False) - edge
+    figures["wr_fall_ns"] = cross("wr1", after - 5e-9, edges[3], False) - after
+    figures = {name: value * 1e9 for name, value in figures.items()}
+    figures["rd_select_budget_ns"] = figures["rd_latch_close_ns"] - (SKEW + SETUP) * 1e9
+    figures["wr_select_budget_ns"] = figures["wr_latch_close_ns"] - (SKEW + SETUP) * 1e9
+
+    level = OVERLAP_FRACTION * high
+    for name, slot, old, new in (("late", 2, "rd5", "rd6"), ("early", 3, "rd6", "rd7")):
+        start, stop = edges[slot] - 5e-9, edges[slot + 1] - 5e-9
+        figures[f"{name}_read_ns"] = (cross(new, start, stop, True, f"read of the new cell in slot {slot}") - edges[slot]) * 1e9
+        figures[f"{name}_overlap_ns"] = overlap(t, record[old], record[new], level, start, stop) * 1e9
+
+    opened = []
+    for cell in range(8):
+        rises = crossings(t, record[f"rd{cell}"], half)
+        if np.any((rises > edges[4]) & (rises < edges[5])):
+            opened.append(cell)
+    if len(opened) != 1:
+        raise RecordError(f"cells {opened} open in slot 4, want exactly one")
+    figures["stale_read_cell"] = opened[0]
+
+    falls = crossings(t, record["run"], 0.5 * record["run"].max(), rising=False)
+    if len(falls) != 1 or falls[0] > t[-1] - 20e-9:
+        raise RecordError("want RUN to fall once, at least 20 ns before the record ends")
+    asleep = t > t[-1] - 10e-9
+    figures["pd_read_mv"] = 1e3 * max(float(record[f"rd{cell}"][asleep].max()) for cell in range(8))
+    return figures
+
+
 # command line
 
 CHANNEL = ["clk", "src", "in", "outp", "outn", "busp", "busn"]
@@ -530,6 +611,8 @@ OUTPUT = CHANNEL + ["i_outp", "i_outn"]
 CODES = CHANNEL + ["d2", "d1", "d0"] + [f"rd{cell}" for cell in range(8)]
 WAKE = ["clk", "pd", "busp", "busn"]
 POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
+PHASE = (["clk", "run", "equalize", "read", "rdlatch"] + [f"wr{cell}" for cell in range(8)]
+         + [f"rd{cell}" for cell in range(8)])
 BENCHES = {
     "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), OUTPUT)),
     "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CODES)),
@@ -540,6 +623,7 @@ BENCHES = {
     "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), POWER)),
     "lna_noise": lna_noise_figures,
     "hd2": lambda folder: hd2_figures(read_record(os.path.join(folder, "hd2.txt"), CHANNEL)),
+    "phase": lambda folder: phase_figures(read_record(os.path.join(folder, "phase.txt"), PHASE)),
 }
 
 

@@ -319,3 +319,66 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     status, out, _ = run_bench("channel", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures_of(out)["delay_ns"] == pytest.approx(160.0, abs=0.3)
+
+
+# phase windows
+
+def test_phase_windows_and_budgets():
+    figures = measure.phase_figures(measure.read_record(case("phase_windows.txt"), measure.PHASE))
+    expected = {"eq_start_ns": 0.75, "eq_end_ns": 2.7, "rd_latch_open_ns": 0.6, "rd_latch_close_ns": 4.0,
+                "read_open_ns": 4.1, "rd_open_ns": 4.5, "held_read_end_ns": 0.65, "wr_latch_close_ns": 8.1,
+                "wr_fall_ns": 0.3, "rd_select_budget_ns": 3.3, "wr_select_budget_ns": 7.4,
+                "late_read_ns": 4.5, "early_read_ns": 4.5}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.002), name
+    assert figures["late_overlap_ns"] == 0 and figures["early_overlap_ns"] == 0
+    assert figures["stale_read_cell"] == 7
+    assert figures["pd_read_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_new_cell_opened_before_the_edge_overlaps_the_held_read():
+    figures = measure.phase_figures(measure.read_record(case("phase_early_open.txt"), measure.PHASE))
+    assert figures["early_read_ns"] == pytest.approx(-0.3, abs=0.002)
+    # both above a fifth of VDD from 0.03 ns after the new cell's 50% point less its ramp
+    assert figures["early_overlap_ns"] == pytest.approx(0.65 + 0.3 + 2 * 0.03, abs=0.003)
+    assert figures["late_overlap_ns"] == 0
+
+
+def test_read_gate_left_closed_in_power_down():
+    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
+    record["rd1"] = np.where(record["scale"] > 260e-9, 1.8, record["rd1"])
+    assert measure.phase_figures(record)["pd_read_mv"] == pytest.approx(1800.0)
+
+
+def test_two_cells_read_in_the_stale_slot_fail():
+    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
+    t = record["scale"]
+    record["rd0"] = np.where((t > 176e-9) & (t < 180e-9), 1.8, record["rd0"])
+    with pytest.raises(measure.RecordError, match=r"cells \[0, 7\] open in slot 4"):
+        measure.phase_figures(record)
+
+
+def test_phase_without_latch_window_fails():
+    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
+    record["rdlatch"] = np.zeros_like(record["rdlatch"])
+    with pytest.raises(measure.RecordError, match="read select window opening"):
+        measure.phase_figures(record)
+
+
+def test_phase_record_missing_or_garbled_fails(tmp_path, monkeypatch, capsys):
+    status, out, err = run_bench("phase", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == "" and "no such record" in err
+    lines = open(case("phase_windows.txt")).read().splitlines()
+    lines[200] = lines[200].replace(" ", " x", 1)
+    (tmp_path / "phase.txt").write_text("\n".join(lines) + "\n")
+    status, out, err = run_bench("phase", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == "" and "not a number" in err
+    with pytest.raises(measure.RecordError, match="missing vectors"):
+        measure.read_record(case("pedestal_order_a.txt"), measure.PHASE)
+
+
+def test_phase_command_prints_figures(tmp_path, monkeypatch, capsys):
+    shutil.copy(case("phase_windows.txt"), tmp_path / "phase.txt")
+    status, out, _ = run_bench("phase", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures_of(out)["rd_select_budget_ns"] == pytest.approx(3.3, abs=0.002)

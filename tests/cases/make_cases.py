@@ -302,6 +302,55 @@ def core_caps_case(name):
         handle.write("\n".join(lines))
 
 
+def ramps(t, transitions, width=0.1e-9):
+    """Gate level from (time, rising) transitions, each a linear ramp of width centred on its time."""
+    level = np.zeros_like(t)
+    for time, rising in transitions:
+        step = np.clip((t - time) / width + 0.5, 0, 1)
+        level += step if rising else -step
+    return VDD * level
+
+
+def pulses(windows):
+    return [edge for start, stop in windows for edge in ((start, True), (stop, False))]
+
+
+def phase_case(name, early_open=None):
+    """Phase driver gates with known windows after each rising edge, at 10 ns + 40 ns x slot.
+
+    The slots read cells 4, 5, 6, 7, 7 (a select that came after the latch closed), 0 and 1 and
+    write cells 0 to 6, and RUN falls at 270 ns. The read select latch closes at 4.0 ns on its
+    PMOS gate if pmos_late, else on its NMOS gate. With early_open, cell 7 opens that long after
+    the edge of slot 3 (negative: before it) while cell 6 is still held.
+    """
+    stop = 300e-9
+    edges = 10e-9 + SLOT * np.arange(8)
+    columns = {
+        "clk": pulses([(edge, edge + 20e-9) for edge in edges]),
+        "run": pulses([(2e-9, 270e-9)]),
+        "equalize": pulses([(edge + 0.75e-9, edge + 2.7e-9) for edge in edges[:7]]),
+        "read": pulses([(edge + 4.1e-9, edge + 8.1e-9) for edge in edges[:7]]),
+        # open while RUN is low and from the edge to the read phase
+        "rdlatch": pulses([(-1e-9, 2.2e-9)] + [(edge + 0.6e-9, edge + 4.0e-9) for edge in edges[:7]]
+                          + [(270.3e-9, 2 * stop)]),
+    }
+    for cell in range(8):
+        columns[f"wr{cell}"] = pulses([(edges[cell] + 11e-9, edges[cell + 1] + 0.3e-9 if cell < 6 else 2 * stop)]
+                                      if cell < 7 else [])
+    reads = [4, 5, 6, 7, 7, 0, 1]
+    for cell in range(8):
+        held = [(edges[slot] + 4.5e-9, 271.5e-9 if slot == 6 else edges[slot + 1] + 0.65e-9)
+                for slot, read in enumerate(reads) if read == cell]
+        if cell == 7 and early_open is not None:
+            held[0] = (edges[3] + early_open, held[0][1])
+        columns[f"rd{cell}"] = pulses(held)
+    events = np.array([time for transitions in columns.values() for time, _ in transitions])
+    t = np.unique(np.round(np.concatenate([np.arange(0, stop, 1e-9), events - 0.05e-9, events + 0.05e-9]), 15))
+    t = t[(t >= 0) & (t < stop)]
+    record = {"time": t}
+    record.update({label: ramps(t, transitions) for label, transitions in columns.items()})
+    write(name, record)
+
 def main():
     channel_case("channel_code3.txt", 3)
     channel_case("channel_code2.txt", 2)
@@ -318,6 +367,8 @@ def main():
     supply_cases()
     hd2_case("hd2.txt", [(2e-3, 10.0, 0.01), (5e-3, 9.5, 0.01)])
     core_caps_case("core_caps.spice")
+    phase_case("phase_windows.txt")
+    phase_case("phase_early_open.txt", early_open=-0.3e-9)
 
 
 if __name__ == "__main__":
