@@ -567,6 +567,7 @@ def phase_figures(record):
     eq_start = cross("equalize", edge, after, True)
     figures["eq_start_ns"] = eq_start - edge
     figures["eq_end_ns"] = cross("equalize", eq_start, after, False) - edge
+    figures["hold_end_ns"] = cross("hold", edge - 1e-9, after, False, "held read window closing") - edge
     latch_open = cross("rdlatch", edge, after, True, "read select window opening")
     figures["rd_latch_open_ns"] = latch_open - edge
     figures["rd_latch_close_ns"] = cross("rdlatch", latch_open, after, False, "read select window closing") - edge
@@ -576,16 +577,21 @@ def phase_figures(record):
     figures["rd_open_ns"] = rd_open - edge
     figures["held_read_end_ns"] = cross("rd5", after, edges[3], False) - after
     figures["wr_latch_close_ns"] = cross("read", read_open, after, False) - edge
+    figures["wr_open_ns"] = cross("wr1", edge, after, True) - edge
     figures["wr_fall_ns"] = cross("wr1", after - 5e-9, edges[3], False) - after
     figures = {name: value * 1e9 for name, value in figures.items()}
     figures["rd_select_budget_ns"] = figures["rd_latch_close_ns"] - (SKEW + SETUP) * 1e9
     figures["wr_select_budget_ns"] = figures["wr_latch_close_ns"] - (SKEW + SETUP) * 1e9
 
+    # The new cell's gate must stay low until its slot's read phase, or it shares charge with the
+    # bus that still holds the old cell's sample.
     level = OVERLAP_FRACTION * high
     for name, slot, old, new in (("late", 2, "rd5", "rd6"), ("early", 3, "rd6", "rd7")):
         start, stop = edges[slot] - 5e-9, edges[slot + 1] - 5e-9
         figures[f"{name}_read_ns"] = (cross(new, start, stop, True, f"read of the new cell in slot {slot}") - edges[slot]) * 1e9
         figures[f"{name}_overlap_ns"] = overlap(t, record[old], record[new], level, start, stop) * 1e9
+        before = (t > start) & (t < cross("read", edges[slot], edges[slot + 1], True))
+        figures[f"{name}_glitch_mv"] = 1e3 * float(record[new][before].max())
 
     opened = []
     for cell in range(8):
@@ -611,7 +617,7 @@ OUTPUT = CHANNEL + ["i_outp", "i_outn"]
 CODES = CHANNEL + ["d2", "d1", "d0"] + [f"rd{cell}" for cell in range(8)]
 WAKE = ["clk", "pd", "busp", "busn"]
 POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
-PHASE = (["clk", "run", "equalize", "read", "rdlatch"] + [f"wr{cell}" for cell in range(8)]
+PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch"] + [f"wr{cell}" for cell in range(8)]
          + [f"rd{cell}" for cell in range(8)])
 BENCHES = {
     "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), OUTPUT)),

@@ -60,7 +60,7 @@ CWIRE_RD5 rd5 0 5f
 CWIRE_RD6 rd6 0 5f
 CWIRE_RD7 rd7 0 5f
 
-.save v(clk) v(run) v(equalize) v(xphase.read) v(xphase.rdlatch)
+.save v(clk) v(run) v(equalize) v(xphase.read) v(xphase.hold) v(xphase.rdlatch)
 + v(wr0) v(wr1) v(wr2) v(wr3) v(wr4) v(wr5) v(wr6) v(wr7)
 + v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
 
@@ -68,9 +68,10 @@ CWIRE_RD7 rd7 0 5f
 set num_threads=1
 tran 0.01n 300n 0 0.05n
 let read = v(xphase.read)
+let hold = v(xphase.hold)
 let rdlatch = v(xphase.rdlatch)
 set wr_vecnames
 set wr_singlescale
-wrdata phase.txt clk run equalize read rdlatch wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7
+wrdata phase.txt clk run equalize read hold rdlatch wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7
 .endc
 .end

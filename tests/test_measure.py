@@ -325,13 +325,14 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_phase_windows_and_budgets():
     figures = measure.phase_figures(measure.read_record(case("phase_windows.txt"), measure.PHASE))
-    expected = {"eq_start_ns": 0.75, "eq_end_ns": 2.7, "rd_latch_open_ns": 0.6, "rd_latch_close_ns": 4.0,
+    expected = {"eq_start_ns": 0.75, "eq_end_ns": 2.7, "hold_end_ns": 0.35, "rd_latch_open_ns": 0.6, "rd_latch_close_ns": 4.0,
                 "read_open_ns": 4.1, "rd_open_ns": 4.5, "held_read_end_ns": 0.65, "wr_latch_close_ns": 8.1,
-                "wr_fall_ns": 0.3, "rd_select_budget_ns": 3.3, "wr_select_budget_ns": 7.4,
+                "wr_open_ns": 11.0, "wr_fall_ns": 0.3, "rd_select_budget_ns": 3.3, "wr_select_budget_ns": 7.4,
                 "late_read_ns": 4.5, "early_read_ns": 4.5}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.002), name
     assert figures["late_overlap_ns"] == 0 and figures["early_overlap_ns"] == 0
+    assert figures["late_glitch_mv"] == 0 and figures["early_glitch_mv"] == 0
     assert figures["stale_read_cell"] == 7
     assert figures["pd_read_mv"] == pytest.approx(0.0, abs=1e-6)
 
@@ -342,6 +343,8 @@ def test_new_cell_opened_before_the_edge_overlaps_the_held_read():
     # both above a fifth of VDD from 0.03 ns after the new cell's 50% point less its ramp
     assert figures["early_overlap_ns"] == pytest.approx(0.65 + 0.3 + 2 * 0.03, abs=0.003)
     assert figures["late_overlap_ns"] == 0
+    assert figures["early_glitch_mv"] == pytest.approx(1800.0)
+    assert figures["late_glitch_mv"] == 0
 
 
 def test_read_gate_left_closed_in_power_down():

@@ -330,6 +330,8 @@ def phase_case(name, early_open=None):
         "run": pulses([(2e-9, 270e-9)]),
         "equalize": pulses([(edge + 0.75e-9, edge + 2.7e-9) for edge in edges[:7]]),
         "read": pulses([(edge + 4.1e-9, edge + 8.1e-9) for edge in edges[:7]]),
+        "hold": pulses([(-1e-9, edges[0] + 0.35e-9)] + [(edge + 4.05e-9, edge + SLOT + 0.35e-9) for edge in edges[:6]]
+                       + [(edges[6] + 4.05e-9, 2 * stop)]),
         # open while RUN is low and from the edge to the read phase
         "rdlatch": pulses([(-1e-9, 2.2e-9)] + [(edge + 0.6e-9, edge + 4.0e-9) for edge in edges[:7]]
                           + [(270.3e-9, 2 * stop)]),
