@@ -72,21 +72,61 @@ carries the LNA output of exactly ``40 (code + 1)`` ns before. Code 7 reads a ce
 rewritten in the same slot, so there the read switch opens at the end of the read phase, before
 the write, and the bus holds the sample on its own.
 
-The phase windows below were simulated in a scratch testbench of the phase driver with lumped
-gate loads and an ideal clock (2026-12-20), in ns after the rising edge at half of VDD.
+The phase driver holds both selects in latches. The read select latch is open from just after
+the edge until just before the read phase, and the write select latch during the read phase.
+While RUN is low the read select latch is always open, so in power-down the read gates follow
+the sequencer's selects, which are all low. A select that changes while its latch is closed
+reaches the gates only in the next window. A read select that arrives before the edge, as it
+can in a group whose phase drivers' clocks lag the sequencer's, therefore never opens the new
+cell while the old cell's held read is still closed. One that arrives after the window has
+closed leaves the previous slot's cell selected for the whole slot, which is what the select
+budget below rules out.
 
-=======  =========  ==========  =====================  ================  ========  =========
-corner   EQ         read opens  held read closes       code-7 read       write     write
-                                (after the next edge)  closes            opens     falls
-=======  =========  ==========  =====================  ================  ========  =========
-tt       0.65-2.65  4.40        0.61                   8.43              11.11     0.31
-ss_cold  0.87-3.42  5.59        0.81                   10.67             14.01     0.40
-ff_hot   0.51-2.18  3.66        0.47                   7.01              9.30      0.25
-=======  =========  ==========  =====================  ================  ========  =========
+The windows below come from the phase testbench (``signoff sim signoff/kutbeam.toml phase``,
+2026-12-20), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
+loads it with the extracted delay core and the channel top's route estimates. Times are in ns
+after the rising CLK edge, each taken at half of VDD. HOLD is the held read window, which the
+edge pulse ends.
 
-EQ reaches VDD at every corner. It rises 0.04 to 0.06 ns after the previous held read has closed,
-ends at least 1.4 ns before a read opens, and the code-7 read closes at least 2.2 ns before the
+=======  =========  ======  ===========  ==========  =====  =================  =====  =================
+corner   EQ         HOLD    read select  read phase  RD     held read closes   WR     WR closes
+                    falls   latch open               opens  (after next edge)  opens  (after next edge)
+=======  =========  ======  ===========  ==========  =====  =================  =====  =================
+tt       0.75-2.72  0.31    0.62-3.86    4.09-8.09   4.49   0.66               11.19  0.30
+ss_cold  1.01-3.52  0.39    0.82-4.86    5.12-10.19  5.74   0.88               14.09  0.39
+ff_hot   0.60-2.25  0.25    0.49-3.26    3.46-6.79   3.72   0.52               9.37   0.25
+=======  =========  ======  ===========  ==========  =====  =================  =====  =================
+
+The read select latch opens 0.24 to 0.42 ns after HOLD has fallen, so the held read of the old
+cell has ended before the latched select can change, and it closes 0.20 to 0.26 ns before the
+read phase opens. EQ ends 1.77, 2.22 and 1.47 ns before the read opens at tt, ss_cold and
+ff_hot, and the read phase, which also ends the code-7 read, ends at least 2.58 ns before the
 write opens.
+
+A select must be settled at the phase driver's pins before its latch closes, less the latch's
+setup. With 0.2 ns allowed for that setup, the budgets after the rising edge at the phase
+driver's own CLK pin are below. In a group the phase drivers' clocks may differ from the
+sequencer's by up to 0.5 ns, which the group's budgets subtract as well.
+
+=======  ============  ================  ================  ============  ================
+corner   read select   read select       read select       write select  write select
+         latch closes  budget, channel   budget, group     latch closes  budget, group
+=======  ============  ================  ================  ============  ================
+tt       3.86          3.66              3.16              8.09          7.39
+ss_cold  4.86          4.66              4.16              10.19         9.48
+ff_hot   3.26          3.06              2.56              6.79          6.09
+=======  ============  ================  ================  ============  ================
+
+The earliest corner, ff_hot, sets the sequencer's budgets: the read selects must settle within
+3.06 ns of the edge for one channel and within 2.56 ns in a group, and the write selects within
+6.09 ns. The channel's sequencer is constrained to 3 ns for every select.
+
+The latch's own setup was found by moving the read select of one slot in a scratch copy of the
+phase testbench (``signoff sim``, 2026-12-20). A select that crosses half of VDD 0.16, 0.16 and
+0.11 ns before the latch closes at tt, ss_cold and ff_hot is read in its slot, and one 0.05 ns
+later is not. Between the two, at tt, the latch was left undecided, and both the old and the
+new cell were read for the rest of the slot. The 0.2 ns therefore covers the latch's setup with
+0.04 to 0.09 ns to spare.
 
 Power-down and wake:
 
