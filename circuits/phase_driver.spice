@@ -87,9 +87,10 @@ XMPHOLDA HOLD_T S3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.
 XMPHOLDB HOLD_T SLOT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMPHOLDE HOLD EDGE HOLD_T VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Read select window, from the edge to the read phase, and always open while RUN is low.
-* It opens after HOLD has fallen, so the held read of the old cell has ended before the latched
-* select can move, and closes before READ rises. RDLATCH = S3 AND SLOT OR NOT RUN.
+* Read select window, RDLATCH = S3 AND SLOT OR NOT RUN. It opens after the edge pulse has pulled
+* HOLD low, so the old cell's held read has ended before the latched select moves, and it closes
+* with S3, about 0.2 ns before READ rises. It stays open while RUN is low, because HOLD is high
+* then and a stale select would keep a read switch closed in power-down.
 XMNWINA WINDOWN S3 WINDOW_S VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMNWINB WINDOW_S SLOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPWINA WINDOWN S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -123,9 +124,9 @@ XMPWL WLN WL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 XMNWK WL WLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, at least 5:1 weaker than the pass gate with mismatch at ss_cold
 XMPWK WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Read select latch, open from the edge to the read phase. A select that moves early, while a
-* lagging clock still holds the old read, or late, after a leading clock's edge, reaches the read
-* gate only between the held read and the read phase.
+* Read select latch, open from the edge to the read phase. A select that moves while the old
+* cell's held read is still closed (a lagging clock in a group) waits for the window, so the new
+* cell never opens onto the old sample.
 XMNRT RL RDLATCH RD_SEL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRT RL RDLATCHN RD_SEL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L above minimum for leakage
 XMNRL RLN RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
