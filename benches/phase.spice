@@ -13,26 +13,27 @@ VBUSN busn 0 0.65
 VRUN run 0 pwl(0 0 2n 0 2.2n {vdd} 270n {vdd} 270.2n 0)
 VCLK clk 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 19.8n 40n)
 
-* Slot m writes cell m and, up to slot 4, reads cell m + 4, so every read is held. The selects
-* move 1 ns after the edge but for three checks: the read select of slot 2 crosses half VDD 0.5 ns
-* after its edge (a leading clock), that of slot 3 0.5 ns before its edge (a lagging clock), and
-* that of slot 4 6 ns after its edge, after the latch has closed at every corner. Slot 4 therefore
-* reads cell 7 again, and cell 0 follows in slot 5. Every select falls at 271 ns, just after RUN,
-* as in power-down.
-VWS0 wr_sel0 0 pwl(0 0 11n 0 11.2n {vdd} 51n {vdd} 51.2n 0)
-VWS1 wr_sel1 0 pwl(0 0 51n 0 51.2n {vdd} 91n {vdd} 91.2n 0)
-VWS2 wr_sel2 0 pwl(0 0 91n 0 91.2n {vdd} 131n {vdd} 131.2n 0)
-VWS3 wr_sel3 0 pwl(0 0 131n 0 131.2n {vdd} 171n {vdd} 171.2n 0)
-VWS4 wr_sel4 0 pwl(0 0 171n 0 171.2n {vdd} 211n {vdd} 211.2n 0)
-VWS5 wr_sel5 0 pwl(0 0 211n 0 211.2n {vdd} 251n {vdd} 251.2n 0)
-VWS6 wr_sel6 0 pwl(0 0 251n 0 251.2n {vdd} 271n {vdd} 271.2n 0)
+* Slot m writes cell m and, up to slot 4, reads cell m + 4, so every read is held. The selects of
+* a slot move 1 ns after the falling edge half a period ahead of it, as the sequencer sends them,
+* but for three checks: the read select of slot 2 crosses half VDD 0.5 ns after its edge (a late
+* select at a leading clock), that of slot 3 0.5 ns before its edge, and that of slot 4 6 ns after
+* its edge, after the latch has closed at every corner. Slot 4 therefore reads cell 7 again, and
+* cell 0 follows in slot 5. Slot 0's selects rise just after RUN, and every select falls at
+* 271 ns, just after RUN falls, as in power-down.
+VWS0 wr_sel0 0 pwl(0 0 3n 0 3.2n {vdd} 31n {vdd} 31.2n 0)
+VWS1 wr_sel1 0 pwl(0 0 31n 0 31.2n {vdd} 71n {vdd} 71.2n 0)
+VWS2 wr_sel2 0 pwl(0 0 71n 0 71.2n {vdd} 111n {vdd} 111.2n 0)
+VWS3 wr_sel3 0 pwl(0 0 111n 0 111.2n {vdd} 151n {vdd} 151.2n 0)
+VWS4 wr_sel4 0 pwl(0 0 151n 0 151.2n {vdd} 191n {vdd} 191.2n 0)
+VWS5 wr_sel5 0 pwl(0 0 191n 0 191.2n {vdd} 231n {vdd} 231.2n 0)
+VWS6 wr_sel6 0 pwl(0 0 231n 0 231.2n {vdd} 271n {vdd} 271.2n 0)
 VWS7 wr_sel7 0 0
-VRS4 rd_sel4 0 pwl(0 0 11n 0 11.2n {vdd} 51n {vdd} 51.2n 0)
-VRS5 rd_sel5 0 pwl(0 0 51n 0 51.2n {vdd} 90.4n {vdd} 90.6n 0)
+VRS4 rd_sel4 0 pwl(0 0 3n 0 3.2n {vdd} 31n {vdd} 31.2n 0)
+VRS5 rd_sel5 0 pwl(0 0 31n 0 31.2n {vdd} 90.4n {vdd} 90.6n 0)
 VRS6 rd_sel6 0 pwl(0 0 90.4n 0 90.6n {vdd} 129.4n {vdd} 129.6n 0)
 VRS7 rd_sel7 0 pwl(0 0 129.4n 0 129.6n {vdd} 176n {vdd} 176.2n 0)
-VRS0 rd_sel0 0 pwl(0 0 176n 0 176.2n {vdd} 251n {vdd} 251.2n 0)
-VRS1 rd_sel1 0 pwl(0 0 251n 0 251.2n {vdd} 271n {vdd} 271.2n 0)
+VRS0 rd_sel0 0 pwl(0 0 176n 0 176.2n {vdd} 231n {vdd} 231.2n 0)
+VRS1 rd_sel1 0 pwl(0 0 231n 0 231.2n {vdd} 271n {vdd} 271.2n 0)
 VRS2 rd_sel2 0 0
 VRS3 rd_sel3 0 0
 

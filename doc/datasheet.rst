@@ -72,15 +72,15 @@ carries the LNA output of exactly ``40 (code + 1)`` ns before. Code 7 reads a ce
 rewritten in the same slot, so there the read switch opens at the end of the read phase, before
 the write, and the bus holds the sample on its own.
 
-The phase driver holds both selects in latches. The read select latch is open from just after
-the edge until just before the read phase, and the write select latch during the read phase.
-While RUN is low the read select latch is always open, so in power-down the read gates follow
-the sequencer's selects, which are all low. A select that changes while its latch is closed
-reaches the gates only in the next window. A read select that arrives before the edge, as it
-can in a group whose phase drivers' clocks lag the sequencer's, therefore never opens the new
-cell while the old cell's held read is still closed. One that arrives after the window has
-closed leaves the previous slot's cell selected for the whole slot, which is what the select
-budget below rules out.
+The sequencer sends the selects of each slot on the falling CLK edge half a period ahead of it,
+and the phase driver holds both selects in latches. The read select latch is open from just
+after the edge until just before the read phase, and the write select latch during the read
+phase. While RUN is low the read select latch is always open, so in power-down the read gates
+follow the sequencer's selects, which are all low. A select that changes while its latch is
+closed reaches the gates only in the next window, so the new read select, which arrives about
+20 ns before the edge, never opens the new cell while the old cell's held read is still closed.
+One that arrived after the window had closed would leave the previous slot's cell selected for
+the whole slot, which the select timing below rules out.
 
 The windows below come from the phase testbench (``signoff sim signoff/kutbeam.toml phase``,
 2026-12-20), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
@@ -103,23 +103,29 @@ read phase opens. EQ ends 1.77, 2.22 and 1.47 ns before the read opens at tt, ss
 ff_hot, and the read phase, which also ends the code-7 read, ends at least 2.58 ns before the
 write opens.
 
-A select must be settled at the phase driver's pins before its latch closes, less the latch's
-setup. With 0.2 ns allowed for that setup, the budgets after the rising edge at the phase
-driver's own CLK pin are below. In a group the phase drivers' clocks may differ from the
-sequencer's by up to 0.5 ns, which the group's budgets subtract as well.
+A select must be settled at the phase driver's pins before its latch closes after the next
+edge, less the latch's setup, and must not change before the latch of the current slot has
+closed. With 0.2 ns allowed for the setup, the latest settling times after the phase driver's
+own edge are below. In a group the phase drivers' clocks may differ from the sequencer's by up
+to 0.5 ns, which the group's figures subtract as well.
 
 =======  ============  ================  ================  ============  ================
 corner   read select   read select       read select       write select  write select
-         latch closes  budget, channel   budget, group     latch closes  budget, group
+         latch closes  settles, channel  settles, group    latch closes  settles, group
 =======  ============  ================  ================  ============  ================
 tt       3.86          3.66              3.16              8.09          7.39
 ss_cold  4.86          4.66              4.16              10.19         9.48
 ff_hot   3.26          3.06              2.56              6.79          6.09
 =======  ============  ================  ================  ============  ================
 
-The earliest corner, ff_hot, sets the sequencer's budgets: the read selects must settle within
-3.06 ns of the edge for one channel and within 2.56 ns in a group, and the write selects within
-6.09 ns. The channel's sequencer is constrained to 3 ns for every select.
+Both sequencers' SDCs take bounds around these closings: the read select latch closes between
+3.0 and 5.5 ns after the edge and the write select latch between 6.5 and 11 ns, and the phase
+testbench's rows ``read_latch_window`` and ``write_latch_window`` keep the circuit inside these
+bounds at every corner. A select leaves on the falling edge, so in a group a read select must
+reach the pins between 6.2 ns after the edge ahead of its slot (5.5 + 0.5 + 0.2, the current
+slot's latch in a lagging phase driver) and 2.3 ns after its slot's edge (3.0 - 0.5 - 0.2, in a
+leading one). That leaves about half a period on either side for the sequencer's clock tree,
+clock to output and routes.
 
 The latch's own setup was found by moving the read select of one slot in a scratch copy of the
 phase testbench (``signoff sim``, 2026-12-20). A select that crosses half of VDD 0.16, 0.16 and
@@ -140,6 +146,9 @@ Power-down and wake:
 - The code is loaded at the release edge and at each wrap of the slot counter, so a change on
   D2..D0 takes effect at the next frame of eight slots. The read selects stay low until
   ``code + 1`` slots after release, so the bus stays equalised until the first valid sample.
+- A cell is read only once after each write. After a code increase from k to k' the channel
+  reads nothing for k' - k slots instead of repeating samples it has already read, and after a
+  decrease it skips the samples in between.
 
 Performance
 -----------

@@ -626,6 +626,71 @@ phase driver's read window allows, so its setup slack is 0.32 ns. The output loa
 are estimates from the phase driver's and wake switch's device sizes and a route of 200 um
 (400 um for wake_n), and the slack shrinks first if the real routes are longer.
 
+Read select latch
+-----------------
+
+In a group the selects reach nine phase drivers whose clocks may differ by 0.5 ns. With RD_SEL
+feeding the read gate directly, a select that crossed half of VDD 0.5 ns before the edge opened
+the new cell 0.09, 0.33 and -0.06 ns after the edge at tt, ss_cold and ff_hot, with its gate up
+to 1.8 V before EQ, and overlapped the old cell's held read by 0.20 to 0.26 ns (a scratch copy of
+the phase testbench with the earlier phase driver, ``signoff sim``, 2026-12-20). The new cell
+then shared charge with a bus that still held the old sample. A select 6 ns late opened the new
+cell in the middle of the read phase.
+
+Each slice now holds RD_SEL in a latch built like the write select's. Its window, S3 AND SLOT
+OR NOT RUN, comes from a NAND of S3 and SLOT, a NAND with RUN and an inverter. It opens 0.24 to
+0.42 ns after HOLD falls and closes with S3, 0.20 to 0.26 ns before READ. It stays open while
+RUN is low, because HOLD is high in power-down and a stale select would keep a read switch
+closed. The phase testbench now shows no overlap, and the new cell's gate stays at or below
+3.3 mV before its read phase. The extra load on S3 makes the read phase open about 0.1 ns later.
+The latch's own setup is 0.11 to 0.16 ns (a scratch sweep in 0.05 ns steps), and inside it, at
+tt, both cells were read, so the select timing keeps 0.2 ns for it.
+
+Active power rose from 298.6 to 302.2 uW at tt, because the window and the sixteen pass gates
+switch every slot, and power-down current rose by 0.09, 0.09 and 0.24 nA from the new devices'
+leakage (channel testbenches, ``signoff sim`` at the three corners, 2026-12-20). A longer NMOS
+on the devices that are off in power-down did not reduce it.
+
+Two testbench traps met on the way: ngspice reads a vector named ``eq`` as the equality
+operator, so the phase testbench's net is ``equalize``, and at a 0.02 ns step limit the scratch
+sweep stopped with "Timestep too small" at a falling clock edge, so the testbench keeps 0.05 ns,
+which moved its figures by at most 0.004 ns.
+
+Selects on the falling edge
+---------------------------
+
+With the read select latched, the group sequencer's first SDC asked its read selects to settle
+within 2.3 ns of the rising edge at its clk port, and the phase testbench then gave 2.56 ns (the
+latch's closing at ff_hot, 3.26 ns, less 0.5 ns of skew and 0.2 ns of setup). The routed group
+sequencer delivered them at 2.69 ns at the slow corner: 1.08 ns of clock tree, 0.93 ns of clock
+to output of the reset flop, 0.36 ns for the gate that holds the outputs low in power-down and
+0.31 ns for the port buffer (group flow run, 2026-12-20). Repair had already sized the gate and
+the buffer, and no clock tree setting brought the tree under about 1.0 ns.
+
+The gate is needed because a reset that is already asserted at t = 0 gives the flops no edge in
+simulation, and a budget of a few ns counted from the rising edge would stay fragile whatever
+the routes. The sequencer now sends each slot's selects from flops on the falling edge, half a
+period ahead of the slot. The latches are closed then, and they take the selects after the next
+edge, so a select has about half a period to spare on either side. The state still moves on the
+rising edge, and the falling-edge flops take the next slot's selects from it. Both testbenches
+check that the selects change only on falling edges and run and wake_n only on rising ones. In
+the first group flow run with this timing the selects arrived 3.06 ns after the falling edge at
+the slow corner, with every path's slack positive, and the group gained 80 flops (18,002 um2 of
+cells against 15,831).
+
+Group sequencer in co-simulation
+--------------------------------
+
+``tests/test_group_cosim.py`` runs the group's co-simulation wrapper through d_cosim and checks
+every channel's 18 bits after a serial load, and the order of the bits on SDO. Three traps were
+met while writing it. ngspice node names are case-insensitive, so a digital node ``w0`` and an
+analog node ``W0`` are one node, which first left every output unknown. ``eprint`` and
+``eprvcd`` take at most 93 nodes, so the group's 163 output bits cannot be dumped by one of
+them. The group's deck prints "output scheduled with impossible delay" once, 5 to 10 ps into the
+run, and every output is right after it. The routed group's wr_sel ports drive 192 fF with a
+0.84 ns slew at the slow corner, which is inside the library's limit and lands while the write
+select latches are closed.
+
 Supply rejection of the LNA
 ---------------------------
 

@@ -252,7 +252,8 @@ nine-channel group as much as the channel, and they were taken up with the group
      - low
      - The phase driver latches its read select (G4). The selects now leave the sequencer on
        the falling edge half a period ahead of their slot, and both SDCs take the latch windows
-       simulated at each corner, so a select has about half a period to spare on either side.
+       simulated at each corner with margin, so a select has about half a period to spare on
+       either side.
      - ``phase`` testbench at every corner, which prints the windows and the select latches'
        closing, with the project's rows ``read_latch_window`` and ``write_latch_window`` that
        keep them inside the SDCs' values; ``seq_flow`` and ``group_flow`` slack.
@@ -325,8 +326,8 @@ Changes to the plan from simulation
 -----------------------------------
 
 Simulation of the first circuits showed five places where the plan could not stand as written,
-the review of the first working channel added a sixth (W4), and the work on the channel's noise
-and the review of the signed-off channel four more. Each change keeps every limit of
+the review of the first working channel added a sixth (W4), the work on the channel's noise
+and the review of the signed-off channel four more, and the group's sequencer one. Each change keeps every limit of
 the specification, and the design notes give the failing run.
 
 .. list-table::
@@ -379,6 +380,12 @@ the specification, and the design notes give the failing run.
      - EQ reached only 1.60 V at ss_cold and left about 2% of the previous sample on the bus
        (review row S4).
      - Wider PMOS and a wider NMOS on the S2 input, so EQ reaches the rail at every corner.
+   * - Selects on the rising edge, due within the read select latch's window
+     - The routed group sequencer delivered its read selects 2.69 ns after the edge at the slow
+       corner, against 2.56 ns from the latch's closing at ff_hot less 0.5 ns of skew and
+       0.2 ns of setup (group flow run, 2026-12-20).
+     - The selects leave on the falling edge half a period ahead of their slot, and the latches
+       take them after the next edge, with about half a period to spare on either side.
    * - LNA ports VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS
      - ILNA and BIAS were joined by a one-square resistor inside the LNA (review row W4).
      - The LNA has no ILNA pin. The bias mirror's ILNA output drives the BIAS net in the channel

@@ -1,12 +1,13 @@
 # Sequencer constraints: 25 MHz clk, outputs into the phase driver and the wake switch.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Latch windows of the phase driver, in ns after its clk edge, earliest at ff_hot and latest at
-# ss_cold (phase testbench at the three corners, 2026-12-20)
-set read_latch_close_early  3.26
-set read_latch_close_late   4.86
-set write_latch_close_early 6.79
-set write_latch_close_late  10.18
+# Latch windows of the phase driver, in ns after its clk edge: bounds around the phase testbench's
+# closings at ff_hot and ss_cold (3.26 and 4.86 ns read, 6.79 and 10.18 ns write). The phase
+# rows of signoff/kutbeam.toml keep the circuit inside them.
+set read_latch_close_early  3.0
+set read_latch_close_late   5.5
+set write_latch_close_early 6.5
+set write_latch_close_late  11.0
 # setup and hold margin of the latches; the phase driver shares this block's clk net, so no skew
 set select_margin 0.2
 

@@ -239,7 +239,8 @@ runs stay outside CI, and their results are recorded in doc/:
     make noise-check      # the LNA's folded noise from seeded transients at tt against the model, 6 seeds (doc/design_notes.rst)
     make datasheet-plots  # the datasheet's curves, from their own testbench runs (installs matplotlib)
     make plots            # the layout plot, from the GDS with KLayout's Python module ($PYTHON_EXE)
-    make flow             # the sequencer through the stock OpenROAD flow, into build/flow/
+    make flow             # the channel's sequencer through the stock OpenROAD flow, into build/flow/
+    make flow-group       # the group's sequencer through the same flow, into build/flow_group/
     make test-rtl         # the channel's and the group's sequencer testbenches alone in Icarus
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
@@ -266,7 +267,7 @@ a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | rtl/ | the shared slot core, the channel's and the group's sequencers, and their co-simulation wrappers |
 | benches/ | ngspice testbenches, `measure.py`, which turns their records into figures, the core's capacitance testbench, the model's block testbenches and the sequencer's testbench |
 | model/ | the Python model of errors and noise |
-| flow/ | the sequencer's OpenROAD configuration, constraints, hooks and run script |
+| flow/ | the sequencers' OpenROAD configurations, constraints, hooks and run script |
 | layout/ | the Magic Tcl script of the drawn core, and the script that plots a GDS |
 | tests/ | pytest tests of the measurement code, the model and the plot readers, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
