@@ -200,7 +200,9 @@ the waveform table of one load.
 The single channel and the nine-channel group share one slot core (rtl/slot_core.sv): a slot
 counter and write pointer, and for each channel a read pointer with a fresh bit a cell, so that
 a cell is read only once after each write. After a code increase the channel stays silent for
-the slots that have no fresh sample instead of repeating old ones. rtl/sequencer.sv is the
+the slots that have no fresh sample instead of repeating old ones. Each slot's selects leave on
+the falling clock edge half a period ahead of the slot, and the phase driver latches them after
+its own edge, so they have about half a period to spare on either side. rtl/sequencer.sv is the
 channel's, with its code on D2..D0. rtl/group_sequencer.sv is the group's: nine read pointers
 with a mute bit each, a 36-bit serial code chain with a holding register that the slots take at
 the next frame, SDO through a lock-up latch, RST_N and PD. The datasheet gives its pins, the
