@@ -56,18 +56,24 @@ test-rtl:
 	$(PYTHON) benches/seq_bench.py
 	$(PYTHON) benches/seq_bench.py group
 
-# Every configuration runs at once, each into its own log, which is printed when all are done.
-# The group's flow uses two cores for a few minutes and would otherwise add its whole time to
-# CI's. Each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
+# The channel's configuration runs on all cores but one, and the others run one after another
+# on that one beside it, so hardly any core is shared and each run's CPU time stays its own (the
+# group's flow takes a second core for a few minutes). Each log is printed when all are done,
+# and each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
+MAIN_CONFIG := signoff/kutbeam.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+CORES := $(shell nproc)
+SIDE_JOBS := 1
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 signoff: all
 	@rm -rf $(BUILD)/signoff_cpu.txt $(BUILD)/signoff_logs && mkdir -p $(BUILD)/signoff_logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( /usr/bin/time -o $(BUILD)/signoff_logs/$$name.cpu -f "$$config %U %S" \
-	      signoff run $$config > $(BUILD)/signoff_logs/$$name.log 2>&1; \
-	    echo $$? > $(BUILD)/signoff_logs/$$name.status ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
+	@run() { name=$$(basename $$1 .toml); \
+	  /usr/bin/time -o $(BUILD)/signoff_logs/$$name.cpu -f "$$1 %U %S" \
+	    signoff run -j $$2 $$1 > $(BUILD)/signoff_logs/$$name.log 2>&1; \
+	  echo $$? > $(BUILD)/signoff_logs/$$name.status; }; \
+	( for config in $(SIDE_CONFIGS); do run $$config $(SIDE_JOBS); done ) & \
+	run $(MAIN_CONFIG) $(MAIN_JOBS); wait
+	@status=0; for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat $(BUILD)/signoff_logs/$$name.log; \
 	  cat $(BUILD)/signoff_logs/$$name.cpu >> $(BUILD)/signoff_cpu.txt; \
