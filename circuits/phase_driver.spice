@@ -126,13 +126,11 @@ XMPWK WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 
 * Read select latch, open from the edge to the read phase. A select that moves while the old
 * cell's held read is still closed (a lagging clock in a group) waits for the window, so the new
-* cell never opens onto the old sample.
+* cell never opens onto the old sample. The latch is dynamic: RL holds the select on the read
+* gate's inputs, at most one slot before the window refreshes it, and while RUN is low the pass
+* gate stays on. A keeper and its inverter would add 32 devices to the phase driver.
 XMNRT RL RDLATCH RD_SEL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRT RL RDLATCHN RD_SEL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L above minimum for leakage
-XMNRL RLN RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRL RLN RL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNRK RL RLN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, as in the write select latch
-XMPRK RL RLN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * write gate, a NOR of edge, slot and latched select
 XMNWE WR EDGE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the edge pulse closes the write switch at once
