@@ -15,7 +15,8 @@ VRUN run 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 19.8n 40n)
 
 * Sequencer pattern at code 0: slot m writes cell m mod 8 and reads cell m-1.
-* The selects move 1 ns after each rising edge, and nothing is read in slot 0.
+* The selects move 1 ns after each rising edge, and nothing is read in slot 0. The sequencer
+* sends them on the falling edge before, and the select latches take either alike.
 VWS0 wr_sel0 0 pwl(0n 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 322n 0 322.2n {vdd} 362n {vdd} 362.2n 0 642n 0 642.2n {vdd})
 VWS1 wr_sel1 0 pwl(0n 0 42n 0 42.2n {vdd} 82n {vdd} 82.2n 0 362n 0 362.2n {vdd} 402n {vdd} 402.2n 0)
 VWS2 wr_sel2 0 pwl(0n 0 82n 0 82.2n {vdd} 122n {vdd} 122.2n 0 402n 0 402.2n {vdd} 442n {vdd} 442.2n 0)

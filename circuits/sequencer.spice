@@ -6,7 +6,8 @@
 
 * input thresholds
 * XSPICE's default 1 ns delays are cut to 1 ps here and in d_cosim. The outputs' 2 ns edges
-* cross half the supply 1 ns after the clock, which stands in for the flops' clock-to-output delay.
+* cross half the supply 1 ns after the clock edge that launches them, which stands in for the
+* flops' clock-to-output delay.
 ain [CLK PD D2 D1 D0] [clk_d pd_d d2_d d1_d d0_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 

@@ -637,8 +637,8 @@ the phase testbench with the earlier phase driver, ``signoff sim``, 2026-12-20).
 then shared charge with a bus that still held the old sample. A select 6 ns late opened the new
 cell in the middle of the read phase.
 
-Each slice now holds RD_SEL in a latch built like the write select's. Its window, S3 AND SLOT
-OR NOT RUN, comes from a NAND of S3 and SLOT, a NAND with RUN and an inverter. It opens 0.24 to
+Each slice now holds RD_SEL in a latch. Its window, S3 AND SLOT OR NOT RUN, comes from a NAND of
+S3 and SLOT, a NAND with RUN and an inverter. It opens 0.24 to
 0.42 ns after HOLD falls and closes with S3, 0.20 to 0.26 ns before READ. It stays open while
 RUN is low, because HOLD is high in power-down and a stale select would keep a read switch
 closed. The phase testbench now shows no overlap, and the new cell's gate stays at or below
@@ -646,10 +646,20 @@ closed. The phase testbench now shows no overlap, and the new cell's gate stays 
 The latch's own setup is 0.11 to 0.16 ns (a scratch sweep in 0.05 ns steps), and inside it, at
 tt, both cells were read, so the select timing keeps 0.2 ns for it.
 
+The first latch was static, a pass gate, an inverter and a keeper like the write select's.
 Active power rose from 298.6 to 302.2 uW at tt, because the window and the sixteen pass gates
 switch every slot, and power-down current rose by 0.09, 0.09 and 0.24 nA from the new devices'
 leakage (channel testbenches, ``signoff sim`` at the three corners, 2026-12-20). A longer NMOS
-on the devices that are off in power-down did not reduce it.
+on the devices that are off in power-down did not reduce it. Its 53 devices also made every
+whole-channel transient dearer: the channel testbench at tt took 301 CPU-s against 219 before
+(three runs side by side on an idle machine, 2026-12-20), with 2,019 circuit equations against
+1,708 and only 3.5% more time points. CI would then have needed about 178 CPU-minutes against
+its ceiling of 160. The latch is now dynamic: the pass gate holds the select on the read gate's
+inputs for at most one slot before the window refreshes it, and while RUN is low the pass gate
+stays on, so nothing is held in power-down and the clock must run only while RUN is high, as
+it must anyway. That drops 32 devices, and the channel testbench took 260 CPU-s in the same
+comparison. The phase testbench read the same windows to 0.002 ns, with no overlap, at most
+3.3 mV on a new cell's gate and the previous slot's cell read when the select comes too late.
 
 Two testbench traps met on the way: ngspice reads a vector named ``eq`` as the equality
 operator, so the phase testbench's net is ``equalize``, and at a 0.02 ns step limit the scratch
