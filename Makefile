@@ -91,9 +91,9 @@ crossed: all
 	signoff sim sweeps/crossed.toml pedestal --corner $(CROSSED) -j $(JOBS) --samples $(CROSSED_SAMPLES) --out $(BUILD)/crossed_pedestal
 	$(PYTHON) sweeps/figures.py $(BUILD)/crossed $(BUILD)/crossed_pedestal
 
-# The shortest testbenches alone at each crossing, for a design change that does not reach the
-# others. doc/crossed_corners.rst records the result.
-CROSSED_SHORT := lna_noise model channel
+# The shortest testbenches alone at each crossing, the phase driver's windows among them, for a
+# design change that does not reach the others. doc/crossed_corners.rst records the result.
+CROSSED_SHORT := lna_noise model channel phase
 crossed-short: all
 	signoff sim sweeps/crossed.toml $(CROSSED_SHORT) --corner $(CROSSED) -j $(JOBS) --samples 0 --out $(BUILD)/crossed_short
 	$(PYTHON) sweeps/figures.py $(BUILD)/crossed_short

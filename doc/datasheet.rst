@@ -75,7 +75,8 @@ the write, and the bus holds the sample on its own.
 The sequencer sends the selects of each slot on the falling CLK edge half a period ahead of it,
 and the phase driver holds both selects in latches. The read select latch is open from just
 after the edge until just before the read phase, and the write select latch during the read
-phase. While RUN is low the read select latch is always open, so in power-down the read gates
+phase. The read select latch is dynamic: its pass gate holds the select on the read gate's
+inputs for at most one slot. While RUN is low it is always open, so in power-down the read gates
 follow the sequencer's selects, which are all low. A select that changes while its latch is
 closed reaches the gates only in the next window, so the new read select, which arrives about
 20 ns before the edge, never opens the new cell while the old cell's held read is still closed.
