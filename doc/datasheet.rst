@@ -119,14 +119,15 @@ ss_cold  4.86          4.66              4.16              10.19         9.48
 ff_hot   3.26          3.06              2.56              6.79          6.09
 =======  ============  ================  ================  ============  ================
 
-Both sequencers' SDCs take bounds around these closings: the read select latch closes between
-3.0 and 5.5 ns after the edge and the write select latch between 6.5 and 11 ns, and the phase
-testbench's rows ``read_latch_window`` and ``write_latch_window`` keep the circuit inside these
-bounds at every corner. A select leaves on the falling edge, so in a group a read select must
-reach the pins between 6.2 ns after the edge ahead of its slot (5.5 + 0.5 + 0.2, the current
-slot's latch in a lagging phase driver) and 2.3 ns after its slot's edge (3.0 - 0.5 - 0.2, in a
-leading one). That leaves about half a period on either side for the sequencer's clock tree,
-clock to output and routes.
+Both sequencers' SDCs take bounds around these closings that also hold at the seven crossed
+corners (``make crossed-short``, below): the read select latch closes between 2.7 and 5.8 ns
+after the edge and the write select latch between 5.8 and 12 ns. The phase testbench's rows
+``read_latch_window`` and ``write_latch_window`` keep the circuit inside these bounds at every
+locked corner. A select leaves on the falling edge, so in a group a read select must reach the
+pins between 6.5 ns after the edge ahead of its slot (5.8 + 0.5 + 0.2, the current slot's latch
+in a lagging phase driver) and 2.0 ns after its slot's edge (2.7 - 0.5 - 0.2, in a leading one).
+That leaves about half a period on either side for the sequencer's clock tree, clock to output
+and routes.
 
 The latch's own setup was found by moving the read select of one slot in a scratch copy of the
 phase testbench (``signoff sim``, 2026-12-20). A select that crosses half of VDD 0.16, 0.16 and
@@ -572,9 +573,10 @@ converter's tails (2 x 10 uA and its diode), and the phase driver. The channel d
 tt while active and 0.031 to 0.101 uA in power-down with CLK running (power testbench in the CI
 run above). The 10 uA reference into IBIAS comes from the chip's own reference and keeps flowing
 in power-down, 17 to 19 uW while active, and it is not in these figures. The sequencer sits on
-the digital supply. After the stock flow it holds 243 sky130_fd_sc_hd cell instances (2,213 um2
-of cells) on a 6,097 um2 die, with 0.32 ns of setup slack and 0.26 ns of hold slack at its slow
-and fast corners.
+the digital supply. After the stock flow it holds 379 sky130_fd_sc_hd cell instances (3,178 um2
+of cells) on a 10,229 um2 die, with 0.54 ns of setup slack and 0.19 ns of hold slack at its slow
+and fast corners (CI run of commit 7c01b02). The group's sequencer holds 18,002 um2 of cells in
+a 40,006 um2 core, with 0.13 ns of setup slack and 0.22 ns of hold slack.
 
 Nine-channel group sequencer
 ----------------------------
@@ -674,3 +676,37 @@ slept. After PD falls, the second rising edge releases the slots as in the chann
 rises 100 cycles later. A load made during PD takes effect at that release. RST_N must be
 released before PD at power-up; if PD falls while RST_N is still low, the reset wins and no
 wake window follows.
+
+Sequencer timing
+~~~~~~~~~~~~~~~~
+
+The group's sequencer goes through the stock OpenROAD flow on sky130hd and is timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, on CLK at
+25 MHz. Its SDC takes the phase driver's latch windows (Timing, above) with 0.5 ns of skew
+between the sequencer and any of the nine phase drivers and 0.2 ns for the latches' setup, and
+the tile's route of up to 600 um at 0.2 fF/um plus the pins as loads.
+
+==============  =========================================================  ==========
+port            constraint                                                 load, fF
+==============  =========================================================  ==========
+rd_sel[c][7:0]  leaves on the falling edge; settles 6.5 ns after the edge  128
+                ahead of its slot at the earliest and 2.0 ns after its
+                slot's edge at the latest
+wr_sel[7:0]     leaves on the falling edge; settles 12.7 ns after the      192
+                edge ahead of its slot at the earliest and 5.1 ns after
+                its slot's edge at the latest
+run, wake_n     settle within 3 ns of the rising edge                      146, 142
+SDO             into a next group whose CLK lags by up to 0.5 ns, with     122
+                1.5 ns more for that group's own clock tree
+SHIFT, LOAD,    from the array controller, up to half a period after the
+SDI             rising edge; SDI in a chain from the previous group's
+                lock-up latch, 0.5 ns early to 3.5 ns after its falling
+                edge
+PD, RST_N       asynchronous; reach every flop within 10 ns
+==============  =========================================================  ==========
+
+In the CI run of commit 7c01b02 the routed group sequencer had no router marker, antenna
+violation or unrouted net, 0.13 ns of setup slack (wake_n at the slow corner) and 0.22 ns of
+hold slack (at the fast corner). Its selects arrived 3.06 ns after the falling edge at the slow
+corner and 1.14 ns at the fast one, and SDO's hop kept 16.2 ns of setup and 18.3 ns of hold
+slack.

@@ -239,6 +239,43 @@ hd2 testbench grew from 8.7 to 8.75 us with its tones after wake. The pedestal t
 of the budget, and its second round of reads can't be dropped (pedestal testbench warm-up,
 above).
 
+The group's sequencer added a configuration of its own, and the phase driver its read select
+latch. The CI run of 2026-12-20 on commit 7c01b02 took 1226 s and 127.6 CPU-minutes (118.3 for
+kutbeam, 3.2 for delay_core, 6.2 for kutbeam_group). ``make signoff`` now runs kutbeam on seven
+cores and the other two configurations one after another on the eighth, beside it. A first run
+that started all three at once on all cores (commit 8722570, 1763 s and 187.6 CPU-minutes)
+showed how far shared cores inflate the CPU figure: the delay core's own run took 5.7
+CPU-minutes there against 3.2 here. ``sweeps/cpu.py`` read, in CPU-minutes:
+
+=================================  ======  =======  ======  ======================
+testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
+=================================  ======  =======  ======  ======================
+channel                            3.64    3.52     3.64    10.8
+codes                              6.84    6.65     7.01    20.5
+hd2                                5.17    4.68     5.00    14.9
+lna_noise                          0.01    0.01     0.02    0.04
+model                              0.31    0.27     0.32    0.9
+pedestal, 30 samples               16.01   17.12    14.53   47.7
+phase                              0.28    0.26     0.25    0.8
+power                              3.20    3.04     3.30    9.5
+wake                               3.79    3.69     3.94    11.4
+seq_bench (once)                   0.02                     0.02
+seq_flow (once)                    1.94                     1.9
+faults of kutbeam                                           1.2
+=================================  ======  =======  ======  ======================
+
+The delay core's and the group's runs are given whole, as GNU time measured them, because
+their runs went one at a time on one core beside kutbeam: 3.2 and 6.2 CPU-minutes, of which
+the group's flow is most.
+
+These figures are lower than the run on edf06ee although every whole-channel transient is
+dearer, so the machine was faster that day. Side by side on an idle machine the channel
+testbench at tt took 219 CPU-s on commit 0062121, 301 CPU-s with the static read select latch and
+260 CPU-s with the dynamic one (read select latch, above), and the pedestal testbench 0.53 and
+0.60 CPU-minutes without and with the static latch. On a day as slow as that of edf06ee the
+whole run would come near the 160 CPU-minute ceiling, so the next CPU that CI takes must be
+paid for first.
+
 First circuit fault
 -------------------
 
@@ -620,11 +657,14 @@ legalisation. Three things failed on the way (first runs of the flow, 2026-12-20
 - The script's first reader took the line that counts unrouted nets for a slack line. It now
   reads that line first.
 
-The routed sequencer has 243 cell instances on a 6,097 um2 die. Its tightest path is a select
-output at the slow corner, which arrives 2.68 ns after the clock edge against the 3 ns that the
-phase driver's read window allows, so its setup slack is 0.32 ns. The output loads in the SDC
-are estimates from the phase driver's and wake switch's device sizes and a route of 200 um
-(400 um for wake_n), and the slack shrinks first if the real routes are longer.
+The first routed sequencer had 243 cell instances on a 6,097 um2 die, and its tightest path was
+a select at the slow corner, 2.68 ns after the clock edge against 3 ns. With the fresh bits, the
+falling-edge selects and the stock front end it has 379 instances (3,178 um2 of cells) on a
+10,229 um2 die, and its selects have about half a period to spare. The tightest paths are now
+wake_n at the slow corner (0.54 ns of setup slack against its 3 ns) and a code pin into the code
+register at the fast corner (0.19 ns of hold slack) in the CI run of commit 7c01b02. The output
+loads in the SDC are estimates from the phase driver's and wake switch's device sizes and a
+route of 200 um (400 um for wake_n).
 
 Read select latch
 -----------------

@@ -2,12 +2,12 @@
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
 # Latch windows of the phase driver, in ns after its clk edge: bounds around the phase testbench's
-# closings at ff_hot and ss_cold (3.26 and 4.86 ns read, 6.79 and 10.18 ns write). The phase
-# rows of signoff/kutbeam.toml keep the circuit inside them.
-set read_latch_close_early  3.0
-set read_latch_close_late   5.5
-set write_latch_close_early 6.5
-set write_latch_close_late  11.0
+# closings at every locked and crossed corner (2.87 to 5.43 ns read, 5.97 to 11.45 ns write, at
+# ff_cold and ss_hot_1v7). The phase rows of signoff/kutbeam.toml keep the circuit inside them.
+set read_latch_close_early  2.7
+set read_latch_close_late   5.8
+set write_latch_close_early 5.8
+set write_latch_close_late  12.0
 # clk skew between this block and any of the nine phase drivers, and the latches' margin
 set driver_skew   0.5
 set select_margin 0.2

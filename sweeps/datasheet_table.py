@@ -14,12 +14,18 @@ LOCKED = ("tt", "ss_cold", "ff_hot")
 SOURCE = {"model_noise": "model and transistors", "channel_noise": "model", "gate_noise": "model",
           "seq_bench_failures": "RTL", "seq_reset_unknowns": "RTL", "seq_violations": "routed layout",
           "seq_setup_slack": "routed layout", "seq_hold_slack": "routed layout",
-          "held_spread": "extracted core", "read_bus": "extracted core", "supply_rejection": "schematic LNA, extracted core as load"}
+          "held_spread": "extracted core", "read_bus": "extracted core", "supply_rejection": "schematic LNA, extracted core as load",
+          "read_latch_window": "schematic phase driver, extracted core as load",
+          "write_latch_window": "schematic phase driver, extracted core as load",
+          "late_select_overlap": "schematic phase driver, extracted core as load",
+          "early_select_overlap": "schematic phase driver, extracted core as load",
+          "group_seq_failures": "RTL", "group_seq_unknowns": "RTL", "group_violations": "routed layout",
+          "group_setup_slack": "routed layout", "group_hold_slack": "routed layout"}
 
 
 def rows():
     found = {}
-    for name in ("kutbeam.limits.toml", "kutbeam.toml", "delay_core.toml"):
+    for name in ("kutbeam.limits.toml", "kutbeam.toml", "delay_core.toml", "kutbeam_group.toml"):
         for row in tomllib.load(open(ROOT / "signoff" / name, "rb")).get("spec", []):
             found[row["name"]] = row
     return found
