@@ -516,6 +516,17 @@ module group_sequencer_tb;
     plan(ALL_MUTED, word, 0, 0, 0, slots - 1);
   endtask
 
+  // Shifts a word in, loads it one slot into a frame and plans the reads around the next frame
+  // boundary, which it returns.
+  task automatic load_in_frame(input logic [35:0] old_word, input logic [35:0] new_word,
+                               input int span, output int frame_start);
+    shift_in(new_word);
+    until_slot_mod8(1);
+    load_next();
+    frame_start = slot + 6;
+    plan(old_word, new_word, frame_start, 0, slot + 1, frame_start + span);
+  endtask
+
   function automatic int planned_cell(input int group, input int c, input int m);
     logic [35:0] old_word;
     logic [35:0] new_word;
@@ -846,23 +857,11 @@ module group_sequencer_tb;
     start_case();
     rise_codes = pack("071526346", "---------");
     fall_codes = pack("704231607", "---------");
-    shift_in(rise_codes);
-    until_slot_mod8(1);
-    load_next();
-    boundary = slot + 6;
-    plan(next_codes, rise_codes, boundary, 0, slot + 1, boundary + 8);
-    shift_in(fall_codes);
-    until_slot_mod8(1);
-    load_next();
-    boundary = slot + 6;
-    plan(rise_codes, fall_codes, boundary, 0, slot + 1, boundary + 16);
+    load_in_frame(next_codes, rise_codes, 8, boundary);
+    load_in_frame(rise_codes, fall_codes, 16, boundary);
     count_silent(rise_codes, fall_codes, boundary);
     until_slot(boundary + 8);
-    shift_in(rise_codes);
-    until_slot_mod8(1);
-    load_next();
-    boundary = slot + 6;
-    plan(fall_codes, rise_codes, boundary, 0, slot + 1, boundary + 16);
+    load_in_frame(fall_codes, rise_codes, 16, boundary);
     count_silent(fall_codes, rise_codes, boundary);
     until_slot(boundary + 16);
     score("code increase and decrease on every channel, 0 to 7 and 7 to 0 among them");
@@ -871,16 +870,8 @@ module group_sequencer_tb;
     start_case();
     muted_codes   = pack("071526346", "-m--m---m");
     unmuted_codes = pack("071526343", "m---m-m--");
-    shift_in(muted_codes);
-    until_slot_mod8(1);
-    load_next();
-    boundary = slot + 6;
-    plan(rise_codes, muted_codes, boundary, 0, slot + 1, boundary + 8);
-    shift_in(unmuted_codes);
-    until_slot_mod8(1);
-    load_next();
-    boundary = slot + 6;
-    plan(muted_codes, unmuted_codes, boundary, 0, slot + 1, boundary + 24);
+    load_in_frame(rise_codes, muted_codes, 8, boundary);
+    load_in_frame(muted_codes, unmuted_codes, 24, boundary);
     until_slot(boundary + 24);
     score("mute on and off on several channels");
 

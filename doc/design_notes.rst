@@ -701,6 +701,14 @@ it must anyway. That drops 32 devices, and the channel testbench took 260 CPU-s 
 comparison. The phase testbench read the same windows to 0.002 ns, with no overlap, at most
 3.3 mV on a new cell's gate and the previous slot's cell read when the select comes too late.
 
+With the dynamic latch the delay core's ``held_spread`` fell from 0.41 to 0.09 mV at ss_cold and
+the pedestal row from 0.87 to 0.78 mV there (CI run of commit 7c01b02), while tt and ff_hot moved
+by under 0.01 and 0.05 mV. The cause was not traced. Both testbenches start from an operating
+point in which a latch with a keeper settles wherever the solver leaves it, and their first
+round of reads is not settled (pedestal testbench warm-up, above), so a change in how the
+latches start can move the second round by a few tenths of a millivolt. The rows keep their
+limits.
+
 Two testbench traps met on the way: ngspice reads a vector named ``eq`` as the equality
 operator, so the phase testbench's net is ``equalize``, and at a 0.02 ns step limit the scratch
 sweep stopped with "Timestep too small" at a falling clock edge, so the testbench keeps 0.05 ns,
