@@ -158,13 +158,15 @@ Performance
 Every row of the specification is judged by ``signoff run signoff/kutbeam.toml`` at the three
 corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
 ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
-signoff/delay_core.toml``. The locked-corner figures below are those of the CI run of 2026-12-20
-on commit edf06ee (``.ci/run`` in a clean clone, 1327 s on 8 cores), in which both configurations
-ended in ``SIGNOFF PASS``. The crossed corners are those of ``make crossed-short`` on commit
-928d8a7 (lna_noise, model and channel at seven crossings, same circuits), and the rows that it
-does not run say so. The crossed-corner record also keeps the full ``make crossed`` of the
-earlier design. The table was printed by ``sweeps/datasheet_table.py`` from the runs'
-``values.csv``, and its last column names the run of each figure.
+signoff/delay_core.toml`` and the group sequencer's from ``signoff run
+signoff/kutbeam_group.toml``. The locked-corner figures below are those of the CI run of
+2026-12-20 on commit 9b4200f (``.ci/run`` in a clean clone, 1518 s on 8 cores), in which all
+three configurations ended in ``SIGNOFF PASS``. The crossed corners are those of ``make
+crossed-short`` on commit c121deb (lna_noise, model, channel and phase at seven crossings, same
+circuits), and the rows that it does not run say so. The crossed-corner record also keeps the
+full ``make crossed`` of an earlier design. The table was printed by
+``sweeps/datasheet_table.py`` from the runs' ``values.csv``, and its last column names the run
+of each figure.
 
 The last column says what each figure is computed on. The channel rows simulate the delay core
 from its extracted layout and every other block from its schematic, with the channel top's
@@ -192,9 +194,9 @@ derate.
      - 19.53
      - 21.02
      - 17.69
-     - 17.29 at ss_hot_1v7
+     - 17.28 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - lna_noise
      - at most 14
      - uVrms
@@ -203,52 +205,52 @@ derate.
      - 10.85
      - 11 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - delay_step
      - at most 2
      - ns
-     - 0.1643
-     - 0.1832
-     - 0.2371
+     - 0.1693
+     - 0.1879
+     - 0.2102
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - pedestal
      - at most 4
      - mV
-     - 0.5865
-     - 0.8727
-     - 0.3604
+     - 0.5888
+     - 0.7762
+     - 0.3177
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - wake
      - at most 1
      - mV
-     - 0.01272
-     - 0.02117
-     - 0.01702
+     - 0.01277
+     - 0.02116
+     - 0.01678
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - active_power
      - at most 600
      - uW
-     - 298.6
+     - 301.1
      -
      -
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - pd_current
      - at most 2
      - uA
-     - 0.03065
-     - 0.1006
-     - 0.09518
+     - 0.03071
+     - 0.1007
+     - 0.09528
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - function_tt
      - 158 to 162
      - ns
@@ -257,7 +259,7 @@ derate.
      -
      - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - function
      - 158 to 162
      - ns
@@ -266,7 +268,7 @@ derate.
      - 160
      - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - model_noise
      - at most 1
      - dB
@@ -275,7 +277,7 @@ derate.
      - 0.2502
      - 0.3515 at sf_cold
      - model and transistors
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - seq_bench_failures
      - at most 0
      -
@@ -284,7 +286,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - seq_reset_unknowns
      - at most 0
      -
@@ -293,7 +295,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - seq_violations
      - at most 0
      -
@@ -302,43 +304,79 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - seq_setup_slack
      - at least 0
      - ns
-     - 0.3245
+     - 0.5368
      -
      -
      - not run
      - routed layout
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - seq_hold_slack
      - at least 0
      - ns
-     - 0.2562
+     - 0.1931
      -
      -
      - not run
      - routed layout
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - hd2 (stretch)
      - at most -35
      - dBc
-     - -44.29
-     - -43.95
-     - -44.81
+     - -44.28
+     - -43.98
+     - -44.8
      - not run
      - extracted core and schematic blocks
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - channel_noise (stretch)
      - at most 20
      - uVrms
-     - 26.3
-     - 21.26
-     - 34.8
+     - 26.32
+     - 21.2
+     - 34.78
      - 35.62 at ss_hot_1v7
      - model
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
+   * - read_latch_window
+     - 2.7 to 5.8
+     - ns
+     - 3.861
+     - 4.861
+     - 3.259
+     - 2.868 at ff_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 9b4200f, make crossed-short on c121deb
+   * - write_latch_window
+     - 5.8 to 12
+     - ns
+     - 8.094
+     - 10.18
+     - 6.787
+     - 5.973 at ff_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 9b4200f, make crossed-short on c121deb
+   * - late_select_overlap
+     - at most 0
+     - ns
+     - 0
+     - 0
+     - 0
+     - 0 at sf_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 9b4200f, make crossed-short on c121deb
+   * - early_select_overlap
+     - at most 0
+     - ns
+     - 0
+     - 0
+     - 0
+     - 0 at sf_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - gate_noise
      - at most 30
      - uV^2
@@ -347,7 +385,7 @@ derate.
      - 2.525
      - 2.647 at ss_hot_1v7
      - model
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - supply_rejection
      - at least 30
      - dB
@@ -356,16 +394,16 @@ derate.
      - 37.14
      - 36.87 at ss_hot_1v7
      - schematic LNA, extracted core as load
-     - CI run of edf06ee, make crossed-short on 928d8a7
+     - CI run of 9b4200f, make crossed-short on c121deb
    * - held_spread
      - at most 0.5
      - mV
-     - 0.2474
-     - 0.4111
-     - 0.1161
+     - 0.2539
+     - 0.09185
+     - 0.1166
      - not run
      - extracted core
-     - CI run of edf06ee
+     - CI run of 9b4200f
    * - read_bus
      - at most 32
      - fF
@@ -374,7 +412,52 @@ derate.
      - 30.27
      - not run
      - extracted core
-     - CI run of edf06ee
+     - CI run of 9b4200f
+   * - group_seq_failures
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - not run
+     - RTL
+     - CI run of 9b4200f
+   * - group_seq_unknowns
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - not run
+     - RTL
+     - CI run of 9b4200f
+   * - group_violations
+     - at most 0
+     -
+     - 0
+     -
+     -
+     - not run
+     - routed layout
+     - CI run of 9b4200f
+   * - group_setup_slack
+     - at least 0
+     - ns
+     - 0.1341
+     -
+     -
+     - not run
+     - routed layout
+     - CI run of 9b4200f
+   * - group_hold_slack
+     - at least 0
+     - ns
+     - 0.2163
+     -
+     -
+     - not run
+     - routed layout
+     - CI run of 9b4200f
 
 Every row holds but the stretch row channel_noise, which gates nothing. The model's estimate of
 the channel's noise is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
@@ -401,6 +484,12 @@ The rows in the table, in words:
   6 MHz (the project's own row).
 - held_spread is the delay core's own pedestal spread with nominal devices, and read_bus the
   core's share of the 45 fF read bus.
+- read_latch_window and write_latch_window are the closings of the phase driver's select
+  latches after the edge, which the sequencers' SDCs assume, and late_select_overlap and
+  early_select_overlap the time two cells' reads overlap when a read select comes 0.5 ns after
+  or before the edge (the project's own rows).
+- seq_* and group_* are the sequencers' testbench failures and unknown outputs and their routed
+  layouts' violations and worst slack.
 
 Output
 ------

@@ -269,7 +269,9 @@ their runs went one at a time on one core beside kutbeam: 3.2 and 6.2 CPU-minute
 the group's flow is most.
 
 These figures are lower than the run on edf06ee although every whole-channel transient is
-dearer, so the machine was faster that day. Side by side on an idle machine the channel
+dearer, so the machine was faster then. The CI run on commit 9b4200f an hour later, with the
+same circuits and figures, took 1518 s and 157.8 CPU-minutes (146.3 for kutbeam, 4.8 for
+delay_core, 6.7 for kutbeam_group), and every testbench in it ran 20 to 50% longer. Side by side on an idle machine the channel
 testbench at tt took 219 CPU-s on commit 0062121, 301 CPU-s with the static read select latch and
 260 CPU-s with the dynamic one (read select latch, above), and the pedestal testbench 0.53 and
 0.60 CPU-minutes without and with the static latch. On a day as slow as that of edf06ee the

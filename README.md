@@ -40,9 +40,9 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 
 ## Results
 
-Every binding row of the specification is met, and both configurations in signoff/ end in
-`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit edf06ee (`.ci/run` in a
-clean clone, 1327 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
+Every binding row of the specification is met, and all three configurations in signoff/ end in
+`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 9b4200f (`.ci/run` in a
+clean clone, 1518 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
 simulate the drawn core from its extraction and the other blocks from their schematics. The
 datasheet (doc/datasheet.rst) gives each row at each corner and at the crossed corners, with the
@@ -50,21 +50,21 @@ channel's curves.
 
 | row | limit | worst | at | range over corners | judged on | run |
 |---|---|---|---|---|---|---|
-| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.69 dB | ff_hot | 17.69 to 21.02 dB | extracted core | CI, edf06ee |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.85 uVrms | ff_hot | 8.09 to 10.85 uVrms | extracted core as load | CI, edf06ee |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.24 ns | ff_hot | 0.16 to 0.24 ns | extracted core | CI, edf06ee |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.87 mV | ss_cold | 0.36 to 0.87 mV | extracted core | CI, edf06ee |
-| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, edf06ee |
-| active_power | at most 600 uW | 299 uW | tt | | extracted core | CI, edf06ee |
-| pd_current, CLK running | at most 2 uA | 0.101 uA | ss_cold | 0.031 to 0.101 uA | extracted core | CI, edf06ee |
-| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, edf06ee |
-| function, code 3 delay | 158 to 162 ns | 160.13 ns | ss_cold | 159.96 to 160.13 ns | extracted core | CI, edf06ee |
-| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, edf06ee |
-| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, edf06ee |
-| seq_violations | 0 | 0 | | | routed sequencer | CI, edf06ee |
-| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.32, 0.26 ns | slow, fast | | routed sequencer | CI, edf06ee |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -43.9 dBc | ss_cold | -44.8 to -43.9 dBc | extracted core | CI, edf06ee |
-| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.8 uVrms | ff_hot | 21.3 to 34.8 uVrms, missed | model | CI, edf06ee |
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.69 dB | ff_hot | 17.69 to 21.02 dB | extracted core | CI, 9b4200f |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.85 uVrms | ff_hot | 8.09 to 10.85 uVrms | extracted core as load | CI, 9b4200f |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.21 ns | ff_hot | 0.17 to 0.21 ns | extracted core | CI, 9b4200f |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.78 mV | ss_cold | 0.32 to 0.78 mV | extracted core | CI, 9b4200f |
+| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, 9b4200f |
+| active_power | at most 600 uW | 301 uW | tt | | extracted core | CI, 9b4200f |
+| pd_current, CLK running | at most 2 uA | 0.101 uA | ss_cold | 0.031 to 0.101 uA | extracted core | CI, 9b4200f |
+| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, 9b4200f |
+| function, code 3 delay | 158 to 162 ns | 160.12 ns | ss_cold | 159.96 to 160.12 ns | extracted core | CI, 9b4200f |
+| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, 9b4200f |
+| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, 9b4200f |
+| seq_violations | 0 | 0 | | | routed sequencer | CI, 9b4200f |
+| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.54, 0.19 ns | slow, fast | | routed sequencer | CI, 9b4200f |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -44.0 dBc | ss_cold | -44.8 to -44.0 dBc | extracted core | CI, 9b4200f |
+| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.8 uVrms | ff_hot | 21.2 to 34.8 uVrms, missed | model | CI, 9b4200f |
 
 The channel's noise is an estimate of the model, because ngspice has no periodic noise analysis.
 Referred to IN over 4.5 to 7.5 MHz it is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at
@@ -77,28 +77,37 @@ Three attempts at it are recorded in doc/design_notes.rst, and it is listed in s
 A seeded transient of the whole channel (`make noise-check`, tt) read the folded LNA noise
 within 0.3 dB of the model.
 
-The project adds four rows of its own. `supply_rejection` holds the LNA's in-band rejection of
-VDD ripple, referred to IN, to at least 30 dB (37.1 to 38.8 dB). `gate_noise` holds the model's
+The project adds rows of its own. `supply_rejection` holds the LNA's in-band rejection of VDD
+ripple, referred to IN, to at least 30 dB (37.1 to 38.8 dB). `gate_noise` holds the model's
 in-band noise of the LNA's bias resistors and flicker to the plan's 30 uV^2 (1.38 to 2.53 uV^2).
-The delay core's own configuration holds the core's pedestal spread with nominal devices to
-0.5 mV (`held_spread`, 0.12 to 0.41 mV) and its share of the read bus to 32 fF (`read_bus`,
-30.3 to 31.3 fF).
+`read_latch_window` and `write_latch_window` keep the phase driver's select latches closing
+where the sequencers' SDCs assume, 2.7 to 5.8 ns and 5.8 to 12 ns after the edge (3.26 to 4.86
+and 6.79 to 10.18 ns), and `late_select_overlap` and `early_select_overlap` hold the overlap of
+two cells' reads at 0 when a read select comes 0.5 ns late or early. The delay core's own
+configuration holds the core's pedestal spread with nominal devices to 0.5 mV (`held_spread`,
+0.09 to 0.25 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF). The
+group's configuration holds its sequencer's testbench at 0 failures and 0 unknown outputs and
+its routed layout at 0 violations with 0.13 ns of setup and 0.22 ns of hold slack. The group's
+analog rows come with its analog top.
 
-Four planted faults are caught at every corner where they run:
+Five planted faults are caught at every corner where they run:
 
 | fault | slip | caught by |
 |---|---|---|
 | lna_load_length | signal half's load resistor at a tenth of its length | lna_noise |
 | wake_switch_polarity | wake switches' gates from the wrong side of their inverter, closed in operation | gate_noise (model) |
 | missing_bus_shield | VSS line between BUSN and the clock channel left off the drawn core | held_spread (delay core) |
-| read_pointer | sequencer's read pointer one slot short | seq_bench_failures |
+| read_pointer | the slot core's read pointer one slot short | seq_bench_failures |
+| group_fresh_bit | a read that never clears its cell's fresh bit | group_seq_failures |
 
 `make crossed` ran every testbench, the model included, at seven crossed corners (sf cold and ff
 cold with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low) on
 the design before the held read, and every binding row held at each. On the present design
-`make crossed-short` reran lna_noise, the model and the channel testbench at the same crossings
-(commit 928d8a7), and every row that they judge held. The tightest was the gain at ss_hot_1v7,
-17.29 dB against 16.5 dB. doc/crossed_corners.rst records every figure with its margin.
+`make crossed-short` reran lna_noise, the model, the channel testbench and the phase testbench
+at the same crossings (commit c121deb), and every row of the specification that they judge held.
+The tightest was the gain at ss_hot_1v7, 17.28 dB against 16.5 dB. The select latches' closings
+set the SDCs' bounds, which hold at every crossing. doc/crossed_corners.rst records every figure
+with its margin.
 
 ## Drawn core
 
@@ -245,15 +254,15 @@ runs stay outside CI, and their results are recorded in doc/:
     make flow-group       # the group's sequencer through the same flow, into build/flow_group/
     make test-rtl         # the channel's and the group's sequencer testbenches alone in Icarus
 
-`.ci/run` prints its wall time and the CPU time of each signoff run. The CI run of 2026-12-20 on
-commit edf06ee took 1327 s on 8 cores, with 137.8 CPU-minutes of signoff (134.5 for the channel,
-3.3 for the core) against a ceiling of 160, so a 2-core machine needs about 75 minutes. A second
-clean-clone run on commit a6a384f printed the same figures in 1445 s and 147.1 CPU-minutes. Every
-whole-channel testbench ran 25 to 47% longer than in the run on commit 78d3925 (1000 s,
-101.2 CPU-minutes), and the codes testbench's finer time step adds about 1.5 CPU-minutes a
-corner. The machine's speed under full load varies by up to half from run to run, so part of
-the rise may be the machine's. doc/design_notes.rst holds the CPU time of every testbench at
-every corner.
+`.ci/run` prints its wall time and the CPU time of each signoff run. `make signoff` runs the
+channel's configuration on all cores but one and the other two one after another on the last.
+The CI run of 2026-12-20 on commit 9b4200f took 1518 s on 8 cores, with 157.8 CPU-minutes of
+signoff (146.3 for the channel, 4.8 for the core, 6.7 for the group) against a ceiling of 160,
+so a 2-core machine needs about 80 minutes. A run of the same circuits on commit 7c01b02 earlier
+that day took 1226 s and 127.6 CPU-minutes, with the same figures. The machine's speed under
+full load varies that much from run to run. Side by side on an idle machine, the read select
+latch makes every whole-channel transient about a fifth dearer, so the ceiling has little room
+left on a slow day. doc/design_notes.rst holds the CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
