@@ -271,12 +271,15 @@ the group's flow is most.
 These figures are lower than the run on edf06ee although every whole-channel transient is
 dearer, so the machine was faster then. The CI run on commit 9b4200f an hour later, with the
 same circuits and figures, took 1518 s and 157.8 CPU-minutes (146.3 for kutbeam, 4.8 for
-delay_core, 6.7 for kutbeam_group), and every testbench in it ran 20 to 50% longer. Side by side on an idle machine the channel
+delay_core, 6.7 for kutbeam_group), and every testbench in it ran 20 to 50% longer. The run on
+commit 0bfe63e after it took 1575 s and 162.8 CPU-minutes (151.2, 4.0 and 7.6), over the
+ceiling, and signoff/pending lists that. Side by side on an idle machine the channel
 testbench at tt took 219 CPU-s on commit 0062121, 301 CPU-s with the static read select latch and
 260 CPU-s with the dynamic one (read select latch, above), and the pedestal testbench 0.53 and
 0.60 CPU-minutes without and with the static latch. On a day as slow as that of edf06ee the
-whole run would come near the 160 CPU-minute ceiling, so the next CPU that CI takes must be
-paid for first.
+whole run misses the 160 CPU-minute ceiling, as the run on 0bfe63e did, so the latch's cost
+must be paid for before CI takes more. A dynamic write select latch, transparent while RUN is
+low like the read select's, would drop 16 more devices; it has not been tried.
 
 First circuit fault
 -------------------

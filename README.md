@@ -259,10 +259,11 @@ channel's configuration on all cores but one and the other two one after another
 The CI run of 2026-12-20 on commit 9b4200f took 1518 s on 8 cores, with 157.8 CPU-minutes of
 signoff (146.3 for the channel, 4.8 for the core, 6.7 for the group) against a ceiling of 160,
 so a 2-core machine needs about 80 minutes. A run of the same circuits on commit 7c01b02 earlier
-that day took 1226 s and 127.6 CPU-minutes, with the same figures. The machine's speed under
-full load varies that much from run to run. Side by side on an idle machine, the read select
-latch makes every whole-channel transient about a fifth dearer, so the ceiling has little room
-left on a slow day. doc/design_notes.rst holds the CPU time of every testbench at every corner.
+that day took 1226 s and 127.6 CPU-minutes, and one on commit 0bfe63e later took 1575 s and
+162.8 CPU-minutes, over the ceiling, all with the same figures. The machine's speed under full
+load varies that much from run to run. Side by side on an idle machine, the read select latch
+makes every whole-channel transient about a fifth dearer, so the ceiling is missed on a slow
+day, and signoff/pending lists it. doc/design_notes.rst holds the CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
