@@ -273,7 +273,7 @@ dearer, so the machine was faster then. The CI run on commit 9b4200f an hour lat
 same circuits and figures, took 1518 s and 157.8 CPU-minutes (146.3 for kutbeam, 4.8 for
 delay_core, 6.7 for kutbeam_group), and every testbench in it ran 20 to 50% longer. The run on
 commit 0bfe63e after it took 1575 s and 162.8 CPU-minutes (151.2, 4.0 and 7.6), over the
-ceiling, and signoff/pending lists that. Side by side on an idle machine the channel
+ceiling, and the one on commit 1a1f008 1381 s and 146.7 CPU-minutes (134.9, 3.7 and 8.0). Side by side on an idle machine the channel
 testbench at tt took 219 CPU-s on commit 0062121, 301 CPU-s with the static read select latch and
 260 CPU-s with the dynamic one (read select latch, above), and the pedestal testbench 0.53 and
 0.60 CPU-minutes without and with the static latch. On a day as slow as that of edf06ee the

@@ -263,7 +263,7 @@ that day took 1226 s and 127.6 CPU-minutes, and one on commit 0bfe63e later took
 162.8 CPU-minutes, over the ceiling, all with the same figures. The machine's speed under full
 load varies that much from run to run. Side by side on an idle machine, the read select latch
 makes every whole-channel transient about a fifth dearer, so the ceiling is missed on a slow
-day, and signoff/pending lists it. doc/design_notes.rst holds the CPU time of every testbench at every corner.
+day. The last run, on commit 1a1f008, took 1381 s and 146.7 CPU-minutes. doc/design_notes.rst holds the CPU time of every testbench at every corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
