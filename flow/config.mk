@@ -5,7 +5,7 @@ export DESIGN_NAME   = sequencer
 export VERILOG_FILES = $(SEQ_FLOW_DIR)/../rtl/slot_core.sv $(SEQ_FLOW_DIR)/../rtl/sequencer.sv
 export SDC_FILE      = $(SEQ_FLOW_DIR)/sequencer.sdc
 
-# About 140 cells after synthesis: a small core, with room for hold buffers and the tie
+# About 380 cells after the flow: a small core, with room for hold buffers and the tie
 # cells' padding.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
