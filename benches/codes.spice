@@ -17,8 +17,8 @@ BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + le
 + * sin(2 * pi * 6e6 * ((time - {first}) - {spacing} * floor((time - {first}) / {spacing})))
 
 .save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn) v(d2) v(d1) v(d0)
-+ v(xdut.xanalog.rd0) v(xdut.xanalog.rd1) v(xdut.xanalog.rd2) v(xdut.xanalog.rd3)
-+ v(xdut.xanalog.rd4) v(xdut.xanalog.rd5) v(xdut.xanalog.rd6) v(xdut.xanalog.rd7)
++ v(xdut.xanalog.xcore.rd0) v(xdut.xanalog.xcore.rd1) v(xdut.xanalog.xcore.rd2) v(xdut.xanalog.xcore.rd3)
++ v(xdut.xanalog.xcore.rd4) v(xdut.xanalog.xcore.rd5) v(xdut.xanalog.xcore.rd6) v(xdut.xanalog.xcore.rd7)
 
 * At a 2 ns step limit the bus kept up to 3% of the previous sample after EQ in scratch runs of
 * the phase driver and core, where a 0.2 ns limit gives the fine-step result. The equalize
@@ -35,14 +35,14 @@ let busn = v(xdut.busn)
 let d2 = v(d2)
 let d1 = v(d1)
 let d0 = v(d0)
-let rd0 = v(xdut.xanalog.rd0)
-let rd1 = v(xdut.xanalog.rd1)
-let rd2 = v(xdut.xanalog.rd2)
-let rd3 = v(xdut.xanalog.rd3)
-let rd4 = v(xdut.xanalog.rd4)
-let rd5 = v(xdut.xanalog.rd5)
-let rd6 = v(xdut.xanalog.rd6)
-let rd7 = v(xdut.xanalog.rd7)
+let rd0 = v(xdut.xanalog.xcore.rd0)
+let rd1 = v(xdut.xanalog.xcore.rd1)
+let rd2 = v(xdut.xanalog.xcore.rd2)
+let rd3 = v(xdut.xanalog.xcore.rd3)
+let rd4 = v(xdut.xanalog.xcore.rd4)
+let rd5 = v(xdut.xanalog.xcore.rd5)
+let rd6 = v(xdut.xanalog.xcore.rd6)
+let rd7 = v(xdut.xanalog.xcore.rd7)
 set wr_vecnames
 set wr_singlescale
 wrdata codes.txt clk src in outp outn busp busn d2 d1 d0 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7

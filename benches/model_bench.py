@@ -63,8 +63,8 @@ def write_switch(text):
 
 @functools.cache
 def top_wires(root=ROOT):
-    """The channel top's estimated route loads, by net."""
-    text = (root / "circuits" / "kutbeam.spice").read_text()
+    """The channel's estimated route loads, by net: the core's and the route from core to V/I."""
+    text = "".join((root / "circuits" / name).read_text() for name in ("channel_core.spice", "kutbeam.spice"))
     found = {net.lower(): spice_number(value) for net, value in re.findall(r"(?m)^CWIRE_(\w+)\s+\S+\s+\S+\s+(\S+)", text)}
     if not found:
         raise BenchError("the channel top holds no CWIRE_ route estimate")

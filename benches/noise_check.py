@@ -49,12 +49,16 @@ def parameter(name, default=None):
 
 
 def channel_top(root=ROOT):
-    """The channel's analog top from circuits/kutbeam.spice, without the includes of its blocks."""
-    text = (root / "circuits" / "kutbeam.spice").read_text()
-    found = re.search(r"(?ims)^\.subckt\s+kutbeam_analog\b.*?^\.ends\b[^\n]*", text)
-    if not found:
-        raise CheckError("circuits/kutbeam.spice has no subcircuit kutbeam_analog")
-    return found[0]
+    """The channel's analog top and its core, from circuits/kutbeam.spice and circuits/channel_core.spice,
+    without the includes of their blocks."""
+    parts = []
+    for file, name in (("kutbeam.spice", "kutbeam_analog"), ("channel_core.spice", "channel_core")):
+        text = (root / "circuits" / file).read_text()
+        found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+        if not found:
+            raise CheckError(f"circuits/{file} has no subcircuit {name}")
+        parts.append(found[0])
+    return "\n\n".join(parts)
 
 
 def drain_densities(parameters):
