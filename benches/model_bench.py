@@ -29,11 +29,22 @@ class BenchError(Exception):
 
 # netlist reading
 
+def joined(text):
+    return re.sub(r"\r?\n\+", " ", text)
+
+
 def subcircuit(text, name):
-    body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends", joined(text))
     if not body:
         raise BenchError(f"netlist has no subcircuit {name}")
     return [line.split() for line in body[1].splitlines() if line.strip() and not line.startswith("*")]
+
+
+def subcircuit_ports(text, name):
+    header = re.search(rf"(?im)^\.subckt\s+{name}\b(.*)$", joined(text))
+    if not header:
+        raise BenchError(f"netlist has no subcircuit {name}")
+    return [port.upper() for port in header[1].split()]
 
 
 def geometry(words):
@@ -69,6 +80,63 @@ def top_wires(root=ROOT):
     if not found:
         raise BenchError("the channel top holds no CWIRE_ route estimate")
     return found
+
+
+@functools.cache
+def summing_bus(root=ROOT):
+    """Channel count and route capacitance a side of the group's summing bus. The bus is every net
+    that the channel cores' BUSP or BUSN reach through the route's resistors, and each of its
+    capacitors must go to VSS."""
+    circuits = root / "circuits"
+    top = subcircuit((circuits / "kutbeam_group.spice").read_text(), "kutbeam_group")
+    core_ports = subcircuit_ports((circuits / "channel_core.spice").read_text(), "channel_core")
+    converter_ports = subcircuit_ports((circuits / "vi_converter.spice").read_text(), "vi_converter")
+    instances = [words for words in top if words[0].upper().startswith("X")]
+
+    # taps of the channel cores
+    sides = {"p": set(), "n": set()}
+    cores = [words for words in instances if words[-1].lower() == "channel_core"]
+    for words in cores:
+        if len(words) != len(core_ports) + 2:
+            raise BenchError(f"{words[0]} does not have channel_core's {len(core_ports)} ports")
+        for side in sides:
+            sides[side].add(words[1 + core_ports.index(f"BUS{side.upper()}")].upper())
+    if not cores:
+        raise BenchError("the group top holds no channel_core")
+
+    # route nets reached through resistors
+    resistors = [[node.upper() for node in words[1:3]] for words in top if words[0].upper().startswith("R")]
+    for nets in sides.values():
+        grown = True
+        while grown:
+            grown = False
+            for ends in resistors:
+                if (ends[0] in nets) != (ends[1] in nets):
+                    nets.update(ends)
+                    grown = True
+    if sides["p"] & sides["n"]:
+        raise BenchError("the summing bus's two sides share a net")
+
+    converters = [words for words in instances if words[-1].lower() == "vi_converter"]
+    if len(converters) != 1:
+        raise BenchError(f"the group top holds {len(converters)} V/I converters, not one")
+    for side, port in (("p", "INP"), ("n", "INN")):
+        if converters[0][1 + converter_ports.index(port)].upper() not in sides[side]:
+            raise BenchError(f"the V/I converter's {port} is not on the summing bus")
+
+    route = {side: 0.0 for side in sides}
+    for words in top:
+        if not words[0].upper().startswith("C"):
+            continue
+        nodes = [node.upper() for node in words[1:3]]
+        for side, nets in sides.items():
+            on_bus = [node in nets for node in nodes]
+            if any(on_bus):
+                if on_bus != [True, False] and on_bus != [False, True] or not {*nodes} - nets <= {"VSS", "0"}:
+                    raise BenchError(f"{words[0]} on the summing bus goes from {nodes[0]} to {nodes[1]}, not to VSS")
+                route[side] += spice_number(words[3])
+    return {"group_channels": float(len(cores)), "c_route_summing_bus": route["p"],
+            "c_route_summing_bus_n": route["n"]}
 
 
 def transducer(root=ROOT):
@@ -302,6 +370,13 @@ XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
 XLOAD ioutp ioutn 0 sum_load
 {wires({"inp": "outp", "busp": "busp", "busn": "busn"})}
 
+* a second converter on its own, for its input capacitance
+IVI2 ivi2 0 10u
+VVIP vip 0 dc {0.4 * vdd:.4f} ac 0
+VVIN vin 0 dc {0.4 * vdd:.4f} ac 0 180
+XVI2 vdd 0 vip vin ivi2 pd iout2p iout2n vi_converter
+XLOAD2 iout2p iout2n 0 sum_load
+
 .control
 set num_threads=1
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
@@ -311,10 +386,13 @@ let c_write_tracking = abs(imag(i(vinp))) / (2 * pi * {CAP_FREQUENCY:g})
 alter vinp acmag = 0
 alter vbusp acmag = 1
 alter vbusn acmag = 1
+alter vvip acmag = 1
+alter vvin acmag = 1
 alter vwr0 dc = 0
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
 let c_bus_off = abs(imag(i(vbusp))) / (2 * pi * {CAP_FREQUENCY:g})
-{echo(["c_bus_off"])}
+let c_vi_input = abs(imag(i(vvip))) / (2 * pi * {CAP_FREQUENCY:g})
+{echo(["c_bus_off", "c_vi_input"])}
 
 alter vrd0 dc = {vdd}
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
@@ -449,7 +527,7 @@ def bench(folder, header, netlist, vdd, celsius):
     parameters.update(printed(output, ["c_overlap_write", "flicker_alpha", "flicker_k"], "device deck"))
 
     output = run(folder, "caps", caps_deck(header, netlist, vdd, parameters["v_out_cm"]))
-    caps = printed(output, ["c_write_tracking", "c_bus_off", "c_bus_on"], "capacitance deck")
+    caps = printed(output, ["c_write_tracking", "c_bus_off", "c_bus_on", "c_vi_input"], "capacitance deck")
     parameters.update(caps)
     parameters["c_hold"] = caps["c_bus_on"] - caps["c_bus_off"]
     parameters["c_write_node"] = caps["c_write_tracking"] - parameters["c_hold"]
@@ -462,6 +540,10 @@ def bench(folder, header, netlist, vdd, celsius):
     ends = printed(output, ["read_end", "read_end_same_slot"], "cell deck")
     parameters["read_held"] = float(ends["read_end"] > vdd / 2)
     parameters["read_held_same_slot"] = float(ends["read_end_same_slot"] > vdd / 2)
+
+    # summing bus of the group
+    parameters["c_route_bus"] = top_wires()["busp"]
+    parameters.update(summing_bus())
 
     return parameters, transistor_noise(folder)
 

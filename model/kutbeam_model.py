@@ -279,6 +279,20 @@ def gain_db(parameters, frequency):
     return 20 * np.log10(channel_gain(parameters, np.asarray(frequency, dtype=float)))
 
 
+def folded_lna_output(parameters, frequency, sample_rate=SAMPLE_RATE):
+    """Density of OUTP - OUTN as the write sampling leaves it on a cell, every image folded in."""
+    def density(at):
+        return sum(lna_noise_parts(parameters, np.maximum(at, 1.0)).values())
+
+    return aliased_density(density, frequency, sample_rate)
+
+
+def sampled_density(variance, grid, band=BAND, sample_rate=SAMPLE_RATE):
+    """A sampled variance as white density over the Nyquist band, on the band's grid."""
+    width = band[1] - band[0]
+    return np.full_like(grid, variance * fold_fraction(sample_rate, width) / width)
+
+
 def channel_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
     """Input-referred channel noise in band, Vrms, and its parts. ngspice has no periodic noise
     analysis, so this is an estimate: the LNA's output noise aliased by the write sampling, the
@@ -291,15 +305,72 @@ def channel_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
     grid = band_grid(band)
     gain = channel_gain(parameters, grid) ** 2
 
-    def lna_output(frequency):
-        return sum(lna_noise_parts(parameters, np.maximum(frequency, 1.0)).values())
-
-    lna = aliased_density(lna_output, grid, sample_rate) * loss ** 2
-    sampled = 2 * (loss ** 2 * write_switch_variance(hold, write_node, celsius) + read_variance(hold, bus, celsius, held))
-    width = band[1] - band[0]
-    sampled_density = np.full_like(grid, sampled * fold_fraction(sample_rate, width) / width)
-    parts = {"lna_aliased": band_rms(grid, lna / gain, band), "switches": band_rms(grid, sampled_density / gain, band)}
+    lna = folded_lna_output(parameters, grid, sample_rate) * loss ** 2
+    write = sampled_density(2 * loss ** 2 * write_switch_variance(hold, write_node, celsius), grid, band, sample_rate)
+    read = sampled_density(2 * read_variance(hold, bus, celsius, held), grid, band, sample_rate)
+    parts = {"lna_aliased": band_rms(grid, lna / gain, band), "switches": band_rms(grid, (write + read) / gain, band),
+             "write": band_rms(grid, write / gain, band), "bus": band_rms(grid, read / gain, band)}
     total = math.sqrt(parts["lna_aliased"] ** 2 + parts["switches"] ** 2)
+    return total, parts, bus
+
+
+# nine-channel group
+
+def group_bus_capacitance(parameters):
+    """Summing bus a side: every core's read bus, one converter's input and the group's route. A
+    core's bus is the channel's less the channel's route to its converter and that converter."""
+    hold, loss, channel_route, converter, group_route, channels = require(
+        parameters, "c_hold", "read_loss_p", "c_route_bus", "c_vi_input", "c_route_summing_bus", "group_channels")
+    if channels < 1 or channels != int(channels):
+        raise ParameterError(f"group_channels is {channels}")
+    core = bus_capacitance(hold, loss) - channel_route - converter
+    if core <= 0 or converter < 0 or group_route < 0:
+        raise ParameterError(f"summing bus parts are not positive: core {core:g}, converter {converter:g}, "
+                             f"route {group_route:g}")
+    return channels * core + converter + group_route
+
+
+def group_read(parameters):
+    """Read loss of an echo aligned on every channel, N C/(N C + Cbus), and one channel's share,
+    C/(N C + Cbus)."""
+    hold, channels = require(parameters, "c_hold", "group_channels")
+    total = channels * hold + group_bus_capacitance(parameters)
+    return channels * hold / total, hold / total
+
+
+def group_gain(parameters, frequency):
+    """Gain from one element's IN to the summing bus, differential, for an echo that the codes
+    align on every channel."""
+    slope, = require(parameters, "write_slope_p")
+    aligned, _ = group_read(parameters)
+    return np.abs(lna_gain(parameters, frequency)) * aligned * (1 + slope)
+
+
+def summing_bus_kept(hold, bus, channels, celsius):
+    """Variance that the summing bus keeps a side when every read opens, kT (1/Cbus - 1/(N C + Cbus))."""
+    return ktc_variance(bus, celsius) - ktc_variance(channels * hold + bus, celsius)
+
+
+def group_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
+    """Group noise in band for an aligned echo, referred to one element's IN, Vrms, and its parts.
+    Each channel's folded LNA noise and write kT/C reach the bus through its share and add in
+    power, so against the aligned signal they are 1/N of the channel's in power. The summing bus is one
+    term for the whole group: the equalised bus shared into the read and, where the reads open
+    before the slot ends, what the bus keeps then. held is the read kind of every channel."""
+    celsius, hold, write_node = require(parameters, "temp", "c_hold", "c_write_node")
+    channels, = require(parameters, "group_channels")
+    bus = group_bus_capacitance(parameters)
+    _, share = group_read(parameters)
+    grid = band_grid(band)
+    gain = group_gain(parameters, grid) ** 2
+
+    lna = folded_lna_output(parameters, grid, sample_rate) * channels * share ** 2
+    write = sampled_density(2 * channels * share ** 2 * write_switch_variance(hold, write_node, celsius), grid, band,
+                            sample_rate)
+    summing = sampled_density(2 * read_variance(channels * hold, bus, celsius, held), grid, band, sample_rate)
+    parts = {"lna": band_rms(grid, lna / gain, band), "write": band_rms(grid, write / gain, band),
+             "bus": band_rms(grid, summing / gain, band)}
+    total = math.sqrt(sum(part ** 2 for part in parts.values()))
     return total, parts, bus
 
 
@@ -317,6 +388,14 @@ def figures(parameters, transistor_noise_vrms):
     code7_total, code7_parts, _ = channel_noise(parameters, held_same_slot > 0.5)
     total, parts = worst((held_total, held_parts), (code7_total, code7_parts))
     errors = delay_line_errors(parameters)
+
+    # group, at the same read kinds
+    celsius, hold, channels = require(parameters, "temp", "c_hold", "group_channels")
+    group_held, group_held_parts, group_bus = group_noise(parameters, held > 0.5)
+    group_code7, group_code7_parts, _ = group_noise(parameters, held_same_slot > 0.5)
+    group_total, group_parts = worst((group_held, group_held_parts), (group_code7, group_code7_parts))
+    aligned, share = group_read(parameters)
+
     result = {
         "lna_noise_model_uvrms": noise * 1e6,
         "lna_noise_transistor_uvrms": transistor_noise_vrms * 1e6,
@@ -325,12 +404,27 @@ def figures(parameters, transistor_noise_vrms):
         "channel_noise_uvrms": total * 1e6,
         "channel_noise_lna_uvrms": parts["lna_aliased"] * 1e6,
         "channel_noise_switches_uvrms": parts["switches"] * 1e6,
+        "channel_noise_write_uvrms": parts["write"] * 1e6,
+        "channel_noise_bus_uvrms": parts["bus"] * 1e6,
         "channel_noise_codes_0_6_uvrms": held_total * 1e6,
         "channel_noise_switches_codes_0_6_uvrms": held_parts["switches"] * 1e6,
         "channel_noise_code_7_uvrms": code7_total * 1e6,
         "read_held": held,
         "read_held_code_7": held_same_slot,
         "c_bus_ff": bus * 1e15,
+        "group_noise_uvrms": group_total * 1e6,
+        "group_noise_lna_uvrms": group_parts["lna"] * 1e6,
+        "group_noise_write_uvrms": group_parts["write"] * 1e6,
+        "group_noise_bus_uvrms": group_parts["bus"] * 1e6,
+        "group_noise_codes_0_6_uvrms": group_held * 1e6,
+        "group_noise_bus_codes_0_6_uvrms": group_held_parts["bus"] * 1e6,
+        "group_noise_code_7_uvrms": group_code7 * 1e6,
+        "group_noise_bus_code_7_uvrms": group_code7_parts["bus"] * 1e6,
+        "group_bus_ff": group_bus * 1e15,
+        "group_bus_kept_uv": math.sqrt(summing_bus_kept(hold, group_bus, channels, celsius)) * 1e6,
+        "group_gain_db": float(20 * math.log10(group_gain(parameters, CENTRE))),
+        "group_share_db": 20 * math.log10(share),
+        "group_coherent_db": 20 * math.log10(aligned / share),
         "gain_db": float(gain_db(parameters, CENTRE)),
         "lna_gain_db": float(20 * math.log10(abs(lna_gain(parameters, CENTRE)))),
         "pedestal_mv": errors["pedestal"] * 1e3,

@@ -218,3 +218,173 @@ def test_noise_factors_of_a_half_in_weak_inversion():
     factors = model.noise_factors(parameters, "signal")
     assert factors["source_charge"] == pytest.approx(0.0, abs=1e-9)
     assert factors["n_gamma"] == pytest.approx(1.3 * 0.5)
+
+
+# nine-channel group
+
+def group(channels=9, hold=250e-15, bus=40e-15):
+    parameters = {**simple_lna(), "c_hold": hold, "read_loss_p": hold / (hold + bus), "write_slope_p": 0.01,
+                  "c_write_node": 70e-15, "c_route_bus": 10e-15, "c_vi_input": 3e-15,
+                  "c_route_summing_bus": 240e-15, "group_channels": channels}
+    return parameters
+
+
+def test_summing_bus_adds_nine_cores_one_converter_and_the_route():
+    assert model.group_bus_capacitance(group()) == pytest.approx(9 * 27e-15 + 3e-15 + 240e-15)
+
+
+def test_aligned_read_is_nine_shares():
+    aligned, share = model.group_read(group())
+    assert share == pytest.approx(250 / (2250 + 486))
+    assert aligned == pytest.approx(9 * share)
+    assert 20 * math.log10(aligned / share) == pytest.approx(19.085, abs=1e-3)
+
+
+def test_summing_bus_keeps_the_corrected_ktc():
+    kept = model.summing_bus_kept(250e-15, 530e-15, 9, ROOM)
+    assert math.sqrt(kept) == pytest.approx(79.53e-6, rel=1e-3)
+    assert kept > 4 * model.ktc_variance(2780e-15, ROOM)
+
+
+def test_summing_bus_kept_against_the_aligned_signal():
+    hold, bus = 250e-15, 530e-15
+    aligned = 9 * hold / (9 * hold + bus)
+    relative = model.summing_bus_kept(hold, bus, 9, ROOM) / aligned ** 2
+    assert relative == pytest.approx(model.ktc_variance(9 * hold, ROOM) + model.ktc_variance(bus, ROOM), rel=1e-9)
+
+
+def test_summing_bus_limits():
+    hold = 250e-15
+    assert model.summing_bus_kept(hold, 1e-18, 9, ROOM) == pytest.approx(model.ktc_variance(1e-18, ROOM), rel=1e-3)
+    large = 1e-9
+    aligned = 9 * hold / (9 * hold + large)
+    assert model.summing_bus_kept(hold, large, 9, ROOM) / aligned ** 2 == pytest.approx(
+        model.ktc_variance(9 * hold, ROOM), rel=1e-2)
+
+
+def test_open_group_read_adds_what_the_summing_bus_keeps():
+    hold, bus = 250e-15, 486e-15
+    opened = model.read_variance(9 * hold, bus, ROOM)
+    held = model.read_variance(9 * hold, bus, ROOM, held=True)
+    assert opened - held == pytest.approx(model.summing_bus_kept(hold, bus, 9, ROOM), rel=1e-9)
+
+
+def test_group_of_one_on_the_channel_route_is_the_channel():
+    parameters = group(channels=1)
+    parameters["c_route_summing_bus"] = parameters["c_route_bus"]
+    for held in (False, True):
+        total, parts, bus = model.group_noise(parameters, held)
+        channel, channel_parts, channel_bus = model.channel_noise(parameters, held)
+        assert total == pytest.approx(channel, rel=1e-9)
+        assert bus == pytest.approx(channel_bus, rel=1e-9)
+        assert parts["lna"] == pytest.approx(channel_parts["lna_aliased"], rel=1e-9)
+        assert parts["write"] == pytest.approx(channel_parts["write"], rel=1e-9)
+        assert parts["bus"] == pytest.approx(channel_parts["bus"], rel=1e-9)
+    assert model.group_gain(parameters, 6e6) == pytest.approx(model.channel_gain(parameters, 6e6), rel=1e-9)
+
+
+def test_nine_lnas_and_write_switches_average_to_a_third():
+    parameters = group()
+    _, parts, _ = model.group_noise(parameters, held=True)
+    _, channel_parts, _ = model.channel_noise(parameters, held=True)
+    assert parts["lna"] == pytest.approx(channel_parts["lna_aliased"] / 3, rel=1e-9)
+    assert parts["write"] == pytest.approx(channel_parts["write"] / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_summing_bus_term_at_the_input(held):
+    parameters = group()
+    hold, bus = 250e-15, 486e-15
+    aligned = 9 * hold / (9 * hold + bus)
+    variance = (1 - aligned) ** 2 * model.ktc_variance(bus, ROOM)
+    if not held:
+        variance += model.summing_bus_kept(hold, bus, 9, ROOM)
+    expected = math.sqrt(2 * variance * 0.24) / (12.0 * aligned * 1.01)
+    _, parts, _ = model.group_noise(parameters, held)
+    assert parts["bus"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["c_hold", "read_loss_p", "c_route_bus", "c_vi_input", "c_route_summing_bus",
+                                  "group_channels", "c_write_node", "write_slope_p"])
+def test_group_without_a_parameter_fails(name):
+    parameters = group()
+    del parameters[name]
+    with pytest.raises(model.ParameterError):
+        model.group_noise(parameters)
+
+
+@pytest.mark.parametrize("change", [{"group_channels": 0}, {"group_channels": 8.5}, {"c_route_bus": 40e-15},
+                                    {"c_route_summing_bus": -1e-15}, {"c_vi_input": float("nan")}])
+def test_group_with_an_impossible_parameter_fails(change):
+    parameters = {**group(), **change}
+    with pytest.raises(model.ParameterError):
+        model.group_noise(parameters)
+
+
+def every_parameter(held, held_same_slot):
+    parameters = {**cell(-4e-3, -4e-3), **group(), "read_held": held, "read_held_same_slot": held_same_slot,
+                  "bus_pedestal": 0.0}
+    parameters["read_loss_p"] = parameters["c_hold"] / (parameters["c_hold"] + 40e-15)
+    return parameters
+
+
+def test_group_headline_is_the_open_read_in_either_order():
+    first = model.figures(every_parameter(1.0, 0.0), 10e-6)
+    second = model.figures(every_parameter(0.0, 1.0), 10e-6)
+    assert first["group_noise_code_7_uvrms"] > first["group_noise_codes_0_6_uvrms"] + 0.5
+    assert first["group_noise_uvrms"] == pytest.approx(first["group_noise_code_7_uvrms"])
+    assert second["group_noise_uvrms"] == pytest.approx(second["group_noise_codes_0_6_uvrms"])
+    assert first["group_noise_uvrms"] == pytest.approx(second["group_noise_uvrms"])
+    assert first["group_noise_bus_uvrms"] == pytest.approx(first["group_noise_bus_code_7_uvrms"])
+    assert first["group_coherent_db"] == pytest.approx(19.085, abs=1e-3)
+
+
+# summing bus in the group top
+
+def group_top(root, body):
+    circuits = root / "circuits"
+    circuits.mkdir()
+    (circuits / "channel_core.spice").write_text(".subckt channel_core VDD VSS IN\n+ BUSP BUSN\n.ends channel_core\n")
+    (circuits / "vi_converter.spice").write_text(".subckt vi_converter VDD VSS INP INN IOUTP IOUTN\n.ends vi_converter\n")
+    (circuits / "kutbeam_group.spice").write_text(
+        ".subckt kutbeam_group VDD VSS IN1 IN2 IOUTP IOUTN\n" + body + ".ends kutbeam_group\n")
+    return root
+
+
+TWO_CORES = """XCH1 VDD VSS IN1
++ SP1 SN1 channel_core
+XCH2 VDD VSS IN2 SP2 SN2 channel_core
+XVI VDD VSS SP1 SN1 IOUTP IOUTN vi_converter
+RP1 SP1 MIDP 30
+RP2 MIDP SP2 30
+RN1 SN1 SN2 30
+CP1 SP1 VSS 15f
+CPM MIDP VSS 40f
+CP2 SP2 VSS 15f
+CN1 SN1 VSS 20f
+CN2 SN2 VSS 20f
+CIN IN1 VSS 5f
+"""
+
+
+def test_summing_bus_route_follows_the_resistors(tmp_path):
+    found = bench.summing_bus(group_top(tmp_path, TWO_CORES))
+    assert found["group_channels"] == 2
+    assert found["c_route_summing_bus"] == pytest.approx(70e-15)
+    assert found["c_route_summing_bus_n"] == pytest.approx(40e-15)
+
+
+def test_summing_bus_of_the_group_top():
+    found = bench.summing_bus()
+    assert found["group_channels"] == 9
+    assert found["c_route_summing_bus"] == pytest.approx(240e-15)
+    assert found["c_route_summing_bus_n"] == pytest.approx(240e-15)
+
+
+@pytest.mark.parametrize("body", [TWO_CORES + "CX SP1 SN2 1f\n", TWO_CORES + "CX SP1 SP2 1f\n",
+                                  TWO_CORES.replace("XVI VDD VSS SP1 SN1", "XVI VDD VSS IN1 SN1"),
+                                  TWO_CORES.replace("RN1 SN1 SN2", "RN1 SN1 SP2"),
+                                  "".join(line + "\n" for line in TWO_CORES.splitlines()[3:])])
+def test_summing_bus_that_cannot_be_read_fails(tmp_path, body):
+    with pytest.raises(bench.BenchError):
+        bench.summing_bus(group_top(tmp_path, body))
