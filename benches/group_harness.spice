@@ -5,6 +5,9 @@
 .include transducer.spice
 .include ../circuits/sum_load.spice
 
+* KLU solves these transients about a fifth faster
+.options klu
+
 * supplies
 VDD vdd 0 {vdd}
 VSS vss 0 0

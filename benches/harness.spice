@@ -3,6 +3,9 @@
 .include transducer.spice
 .include ../circuits/sum_load.spice
 
+* KLU solves these transients about a fifth faster; .noise must not use it
+.options klu
+
 * supplies
 VDD vdd 0 {vdd}
 VSS vss 0 0

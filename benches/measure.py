@@ -610,6 +610,108 @@ def phase_figures(record):
     return figures
 
 
+# nine-channel group
+
+GROUP_CHANNELS = 9
+ALIGNED_DELAY = 320e-9
+SINGLE_DELAY = 40e-9
+
+
+def burst_alignment(t, reference, t_bus, bus, burst, delay, inverted=False, margin=2 * SLOT):
+    """Delay and gain of one burst on the sampled bus against the reference over that burst alone.
+
+    The bus is taken only within margin of the burst's span shifted by the expected delay, so the
+    group's other bursts, which lie further off, stay out of the fit.
+    """
+    start, stop = burst
+    t_ref, ref = window(t, reference, start, stop)
+    t_out, out = window(t_bus, bus, start + delay - margin, stop + delay + margin)
+    if len(t_out) < 8:
+        raise RecordError(f"bus holds {len(t_out)} samples from {start * 1e9:.0f} ns plus {delay * 1e9:.0f} ns")
+    return align(t_ref, ref, t_out, out, inverted=inverted)
+
+
+def burst_energy(t_bus, bus, start, stop):
+    _, values = window(t_bus, bus, start, stop)
+    if len(values) < 8:
+        raise RecordError(f"bus holds {len(values)} samples from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    values = values - np.median(values)
+    return float(values @ values)
+
+
+def beamform_figures(record):
+    """Aligned gain and delay, one channel's share and the coherent gain, and the active power.
+
+    Element 1's echo marks the aligned set and the record's `single` marks element 8's lone echo
+    ahead of it. Element 1 sits at code 7 and element 8 at code 0.
+    """
+    t = record["scale"]
+    edges = clock_edges(record)
+    t_bus, bus = sample_bus(record, edges)
+    aligned, = one_burst(t, record["src1"])
+    single, = one_burst(t, record["single"])
+    if sum(single) >= sum(aligned):
+        raise RecordError("want the lone echo ahead of the aligned set")
+
+    line = record["outp1"] - record["outn1"]
+    delay, _ = burst_alignment(t, line, t_bus, bus, aligned, ALIGNED_DELAY)
+    _, aligned_gain = burst_alignment(t, record["in1"], t_bus, bus, aligned, ALIGNED_DELAY, inverted=True)
+    _, single_gain = burst_alignment(t, record["in8"], t_bus, bus, single, SINGLE_DELAY, inverted=True)
+    aligned_db = 20 * math.log10(abs(aligned_gain))
+    single_db = 20 * math.log10(abs(single_gain))
+
+    run = record["run"]
+    starts = crossings(t, run, 0.5 * run.max())
+    if len(starts) != 1:
+        raise RecordError(f"RUN rises {len(starts)} times, want once")
+    keep = t >= starts[0] + 5 * SLOT
+    if np.count_nonzero(keep) < 2 or t[-1] - starts[0] < 10 * SLOT:
+        raise RecordError("the record ends before the slots have run")
+    power = -trapezoid(record["i_vdd"][keep] * record["vdd"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+    return {
+        "aligned_gain_db": aligned_db,
+        "aligned_delay_ns": delay * 1e9,
+        "aligned_delay_error_ns": abs(delay - ALIGNED_DELAY) * 1e9,
+        "single_gain_db": single_db,
+        "coherent_gain_db": aligned_db - single_db,
+        "active_uw_per_channel": power * 1e6 / GROUP_CHANNELS,
+    }
+
+
+def misaligned_figures(record):
+    """Gain of the misaligned sum from element 1's IN, by the energy of the sampled bus over that of
+    the sampled IN. Element 1's echo comes first and element 8's last, each read one slot later."""
+    t = record["scale"]
+    edges = clock_edges(record)
+    t_bus, bus = sample_bus(record, edges)
+    _, line_in = sample_bus(record, edges, signal=record["in1"])
+    first, = one_burst(t, record["src1"])
+    last, = one_burst(t, record["src8"])
+    if last[1] <= first[1]:
+        raise RecordError("want element 8's echo after element 1's")
+    energy = burst_energy(t_bus, bus, first[0], last[1] + SINGLE_DELAY + 2 * SLOT)
+    reference = burst_energy(t_bus, line_in, first[0], first[1])
+    return {"misaligned_gain_db": 10 * math.log10(energy / reference)}
+
+def group_power_figures(record, span=0.48e-6):
+    """Power-down current of the group's VDD and of its bias references, over the record's last span."""
+    t = record["scale"]
+    if record["pd"].min() < 0.5 * record["pd"].max() or record["pd"].max() < 0.5:
+        raise RecordError("want PD asserted throughout the record")
+    if record["run"].max() > 0.5 * record["pd"].max():
+        raise RecordError("RUN rose in power-down")
+    keep = t >= t[-1] - span
+    if t[-1] - t[0] < 1.5 * span or np.count_nonzero(keep) < 2:
+        raise RecordError(f"record of {(t[-1] - t[0]) * 1e6:.2f} us is too short for a {span * 1e6:.1f} us average")
+    figures = {}
+    for prefix, current in (("", -record["i_vdd"]), ("ref_", -record["i_ref"])):
+        mean = trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+        figures[f"{prefix}pd_ua"] = mean * 1e6
+        figures[f"{prefix}pd_ua_per_channel"] = mean * 1e6 / GROUP_CHANNELS
+    return figures
+
+
 # command line
 
 CHANNEL = ["clk", "src", "in", "outp", "outn", "busp", "busn"]
@@ -617,6 +719,9 @@ OUTPUT = CHANNEL + ["i_outp", "i_outn"]
 CODES = CHANNEL + ["d2", "d1", "d0"] + [f"rd{cell}" for cell in range(8)]
 WAKE = ["clk", "pd", "busp", "busn"]
 POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
+BEAMFORM = ["clk", "src1", "single", "vdd", "i_vdd", "in1", "in8", "outp1", "outn1", "busp", "busn", "run"]
+MISALIGNED = ["clk", "src1", "src8", "in1", "busp", "busn"]
+GROUP_POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref", "run"]
 PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch"] + [f"wr{cell}" for cell in range(8)]
          + [f"rd{cell}" for cell in range(8)])
 BENCHES = {
@@ -630,6 +735,9 @@ BENCHES = {
     "lna_noise": lna_noise_figures,
     "hd2": lambda folder: hd2_figures(read_record(os.path.join(folder, "hd2.txt"), CHANNEL)),
     "phase": lambda folder: phase_figures(read_record(os.path.join(folder, "phase.txt"), PHASE)),
+    "group_power": lambda folder: group_power_figures(read_record(os.path.join(folder, "group_power.txt"), GROUP_POWER)),
+    "beamform": lambda folder: beamform_figures(read_record(os.path.join(folder, "beamform.txt"), BEAMFORM)),
+    "misaligned": lambda folder: misaligned_figures(read_record(os.path.join(folder, "misaligned.txt"), MISALIGNED)),
 }
 
 

@@ -46,6 +46,7 @@ XLOAD ioutp ioutn 0 sum_load
 .save v(clk) v(busp) v(busn) v(xchannel.rd0) v(xchannel.rd1) v(xchannel.rd2) v(xchannel.rd3) v(xchannel.rd4) v(xchannel.rd5) v(xchannel.rd6) v(xchannel.rd7)
 * The held charge drifts by up to 0.5 mV a cell at the default reltol, so we tighten it.
 .option reltol=1e-4
+.options klu
 .tran 0.2n 682n
 
 .control

@@ -10,8 +10,9 @@ import tomllib
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# the locked rows and the channel configuration's own
-LIMITS = [os.path.join(ROOT, "signoff", name) for name in ("kutbeam.limits.toml", "kutbeam.toml")]
+# the locked rows, the channel configuration's own and the group's
+LIMITS = [os.path.join(ROOT, *path) for path in (("signoff", "kutbeam.limits.toml"), ("signoff", "kutbeam.toml"),
+                                                  ("signoff", "kutbeam_group.toml"), ("sweeps", "group_corners.toml"))]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 RUN = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?(?:_stop_(?P<stop>.+))?$")
 

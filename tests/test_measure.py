@@ -385,3 +385,112 @@ def test_phase_command_prints_figures(tmp_path, monkeypatch, capsys):
     status, out, _ = run_bench("phase", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures_of(out)["rd_select_budget_ns"] == pytest.approx(3.3, abs=0.002)
+
+
+# nine-channel group
+
+SIGMA = 125e-9
+OFFSETS = np.array([0, 1, 2, 3, 4, 5, 6, 7, 4]) * 40e-9
+
+
+def echo(t, centre):
+    x = t - centre
+    return np.exp(-x * x / (2 * SIGMA ** 2)) * np.sin(2 * math.pi * 6e6 * x)
+
+
+def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
+    """The beamforming bench's record for an ideal group: every channel inverts and scales its
+    element's IN by share onto the bus, delayed by 40 ns times (code + 1)."""
+    t = np.arange(0, 3.1e-6, 0.5e-9)
+    clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
+    codes = 7 - np.round(OFFSETS / 40e-9)
+    inputs = [0.002 * echo(t, 2450e-9 + offset) for offset in OFFSETS]
+    lone = 0.002 * echo(t, 1980e-9)
+
+    def delayed(values, delay):
+        return np.interp(t - delay, t, values, left=0.0, right=0.0)
+
+    bus = -share * delayed(lone, 40e-9)
+    for channel, values in enumerate(inputs):
+        bus -= share * delayed(values, 40e-9 * (codes[channel] + 1) + aligned_extra)
+    line = -10 * inputs[0]
+    return {
+        "scale": t, "clk": clock, "src1": inputs[0], "single": lone, "vdd": np.full_like(t, 1.8),
+        "i_vdd": np.full_like(t, current), "in1": inputs[0], "in8": inputs[7] + lone,
+        "outp1": 0.9 + line / 2, "outn1": 0.9 - line / 2, "busp": 0.6 + bus / 2, "busn": 0.6 - bus / 2,
+        "run": np.where(t > 1.62e-6, 1.8, 0.0),
+    }
+
+
+def misaligned_record(share=0.1):
+    t = np.arange(0, 1.18e-6, 0.5e-9)
+    clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
+    inputs = [0.6 + 0.002 * echo(t, 540e-9 + offset) for offset in OFFSETS]
+    bus = sum(-share * np.interp(t - 40e-9, t, values - 0.6, left=0.0, right=0.0) for values in inputs)
+    return {"scale": t, "clk": clock, "src1": inputs[0] - 0.6, "src8": inputs[7] - 0.6, "in1": inputs[0],
+            "busp": 0.6 + bus / 2, "busn": 0.6 - bus / 2}
+
+
+def test_ideal_group_sums_nine_times_one_share():
+    figures = measure.beamform_figures(group_record(share=0.1))
+    assert figures["single_gain_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["aligned_gain_db"] == pytest.approx(20 * math.log10(0.9), abs=0.05)
+    assert figures["coherent_gain_db"] == pytest.approx(20 * math.log10(9), abs=0.05)
+    assert figures["aligned_delay_ns"] == pytest.approx(320.0, abs=0.3)
+    assert figures["active_uw_per_channel"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_late_aligned_sum_reads_its_delay_and_a_smaller_gain():
+    figures = measure.beamform_figures(group_record(share=0.05, aligned_extra=3e-9))
+    assert figures["aligned_delay_ns"] == pytest.approx(323.0, abs=0.3)
+    assert figures["aligned_delay_error_ns"] == pytest.approx(3.0, abs=0.3)
+    assert figures["single_gain_db"] == pytest.approx(-26.02, abs=0.05)
+
+
+def test_group_record_without_the_lone_echo_fails():
+    record = group_record()
+    record["single"] = np.zeros_like(record["scale"])
+    with pytest.raises(measure.RecordError):
+        measure.beamform_figures(record)
+
+
+def test_group_record_with_the_lone_echo_last_fails():
+    record = group_record()
+    record["single"] = np.roll(record["single"], int(1.2e-6 / 0.5e-9))
+    with pytest.raises(measure.RecordError):
+        measure.beamform_figures(record)
+
+
+def test_misaligned_sum_reads_17_7_db_under_the_aligned_gain():
+    figures = measure.misaligned_figures(misaligned_record(share=0.1))
+    assert figures["misaligned_gain_db"] == pytest.approx(20 * math.log10(0.9) - 17.70, abs=0.1)
+    figures = measure.misaligned_figures(misaligned_record(share=0.2))
+    assert figures["misaligned_gain_db"] == pytest.approx(20 * math.log10(1.8) - 17.70, abs=0.1)
+
+
+def test_misaligned_record_with_one_element_silent_fails():
+    record = misaligned_record()
+    record["src8"] = np.zeros_like(record["scale"])
+    with pytest.raises(measure.RecordError):
+        measure.misaligned_figures(record)
+
+
+def group_power_record(current=-9e-7, reference=-9e-5):
+    t = np.arange(0, 0.7205e-6, 1e-9)
+    return {"scale": t, "pd": np.full_like(t, 1.8), "vdd": np.full_like(t, 1.8),
+            "i_vdd": np.where(t > 0.24e-6, current, 10 * current), "vref": np.full_like(t, 1.8),
+            "i_ref": np.full_like(t, reference), "run": np.zeros_like(t)}
+
+
+def test_group_power_down_current_over_the_last_half_microsecond():
+    figures = measure.group_power_figures(group_power_record())
+    assert figures["pd_ua"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["pd_ua_per_channel"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["ref_pd_ua"] == pytest.approx(90.0, rel=1e-3)
+
+
+def test_group_power_down_with_run_rising_fails():
+    record = group_power_record()
+    record["run"] = np.where(record["scale"] > 0.5e-6, 1.8, 0.0)
+    with pytest.raises(measure.RecordError):
+        measure.group_power_figures(record)
