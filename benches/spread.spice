@@ -1,11 +1,6 @@
 * kutbeam group spread: one channel's gain at 6 MHz from IN to its share on the summing bus
-*
-* gain_db = lna_gain_db + cell_gain_db. The LNA's part is an .ac at 6 MHz from the IN pin to
-* OUTP - OUTN, with the LNA loaded as in the channel core: its route and the drawn core's write
-* pair with cell 0 tracking. The cell's part is a short transient of the same drawn core: two
-* levels written into cell 0 from sources and read onto a bus loaded as the group's summing bus
-* loads it. Run with mismatch, each draw is one channel of a group, and the row takes the spread
-* of gain_db over the draws.
+* gain_db is the LNA's gain from an .ac plus cell 0's from a short transient, and each mismatch
+* draw stands for one channel of a group.
 .include transducer.spice
 .include ../circuits/bias_mirror.spice
 .include ../circuits/lna.spice
@@ -17,7 +12,7 @@ VREF reference_supply 0 {vdd}
 IBIAS reference_supply ibias 10u
 VPD pd 0 0
 
-* ---- LNA as in the channel core: bias mirror, wake switch open as in operation
+* LNA as in the channel core, wake switch open
 VWAKE wake_n 0 {vdd}
 VSRC src 0 dc 0 ac 1
 XSOURCE src in 0 transducer
@@ -32,7 +27,7 @@ CWIRE_BIAS bias 0 20f
 CWIRE_OUTP outp 0 30f
 CWIRE_OUTN outn 0 30f
 
-* ---- the drawn core: cell 0 written and read, the other cells idle
+* drawn core, cell 0 written and read
 XCORE inp inn busp busn wr0 0 0 0 0 0 0 0 rd0 0 0 0 0 0 0 0 eq 0 delay_core
 
 * The write pair hangs on the LNA for the .ac (the links) and on sources for the transient (the
@@ -60,8 +55,8 @@ VWR wr0 0 pwl(0 {vdd} 0.95n {vdd} 1.08n 0 42n 0 43.2n {vdd} 52.95n {vdd} 53.08n 
 VRD rd0 0 pwl(0 0 5n 0 5.45n {vdd} 41.25n {vdd} 41.5n 0 57n 0 57.45n {vdd} 93.25n {vdd} 93.5n 0)
 VEQ eq 0 pwl(0 0 1.3n 0 1.8n {vdd} 3.1n {vdd} 3.6n 0 53.3n 0 53.8n {vdd} 55.1n {vdd} 55.6n 0)
 
-* Summing bus beyond this core, a side (architecture.md, group budgets: nine cores' buses, one
-* V/I input and the route, about 530 fF a side, of which this core's own 30.3 to 31.3 fF is drawn):
+* Summing bus beyond this core, a side (nine cores' buses, one V/I input and the route, about
+* 530 fF, of which this core's own 30.3 to 31.3 fF comes from its extraction):
 *   the other eight cores' buses, 8 x 31 fF, 248 fF
 *   the V/I converter's input, 3 fF
 *   the paired route across the tile, 1,600 um at 0.15 fF/um, 240 fF (kutbeam_group.spice)

@@ -2,11 +2,14 @@
 .subckt bias_mirror VDD VSS IBIAS PD ILNA IVI
 
 * reference diode, sinks IBIAS in power-down too
-XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirror's mismatch sets the LNA's bias current and so most of the channel-to-channel gain
+* spread of a group. At w=4 l=2 it spread the 20 uA by about 2% (0.2 dB of gain, sigma), so the
+* devices take 16 times the area at the same W/L.
+XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * outputs, 20 uA to the LNA diode and 10 uA to the V/I
-XM1 XL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XM2 XV IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 XL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
+XM2 XV IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Power-down switches sit in the output drains, so the gate line stays biased
 * by IBIAS and the outputs turn on at once on release.
