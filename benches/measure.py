@@ -617,25 +617,69 @@ ALIGNED_DELAY = 320e-9
 SINGLE_DELAY = 40e-9
 
 
-def burst_alignment(t, reference, t_bus, bus, burst, delay, inverted=False, margin=2 * SLOT):
-    """Delay and gain of one burst on the sampled bus against the reference over that burst alone.
+def pulse_fit(t_ref, ref, t_out, out, delay, inverted=False, frequency=FREQUENCY):
+    """Delay and gain of one sampled pulse against its continuous reference.
 
-    The bus is taken only within margin of the burst's span shifted by the expected delay, so the
-    group's other bursts, which lie further off, stay out of the fit.
+    out = gain * ref(t - delay) + offset by least squares, with the delay searched within half a
+    carrier period of the expected one. The offset is fitted because a short window's median is
+    no baseline for a pulse: on 17 samples of one it sat 0.6 mV off a 1.6 mV peak.
     """
+    if len(t_out) < 8:
+        raise RecordError(f"{len(t_out)} samples are too few for a pulse")
+    period = 1.0 / frequency
+    step = period / 400
+    trial = delay + np.arange(-period / 2, period / 2 + step, step)
+    base = np.median(ref)
+    centred = out - out.mean()
+
+    def shifted(lag):
+        values = np.interp(t_out - lag, t_ref, ref, left=base, right=base)
+        return values - values.mean()
+
+    score = np.array([(shifted(lag) @ centred) / math.sqrt(max(shifted(lag) @ shifted(lag), 1e-300)) for lag in trial])
+    score = -score if inverted else score
+    best = int(np.argmax(score))
+    if best in (0, len(trial) - 1):
+        raise RecordError(f"the pulse lies over half a period from {delay * 1e9:.1f} ns")
+    left, middle, right = score[best - 1 : best + 2]
+    denominator = left - 2 * middle + right
+    lag = trial[best] + (0.5 * (left - right) / denominator if denominator != 0 else 0.0) * step
+    values = shifted(lag)
+    return lag, float(values @ centred / (values @ values))
+
+
+def burst_fit(t, reference, t_bus, bus, burst, delay, inverted=False):
+    """pulse_fit of one burst of the reference against the bus over the same span, delay later."""
     start, stop = burst
     t_ref, ref = window(t, reference, start, stop)
-    t_out, out = window(t_bus, bus, start + delay - margin, stop + delay + margin)
-    if len(t_out) < 8:
-        raise RecordError(f"bus holds {len(t_out)} samples from {start * 1e9:.0f} ns plus {delay * 1e9:.0f} ns")
-    return align(t_ref, ref, t_out, out, inverted=inverted)
+    t_out, out = window(t_bus, bus, start + delay, stop + delay)
+    return pulse_fit(t_ref, ref, t_out, out, delay, inverted)
+
+
+def sampled_ratio(t_bus, bus, span, shift):
+    """Gain of the bus's pulse shift later (earlier where negative) over its pulse within span,
+    sample by sample, each about its own mean. shift must be whole slots, so that both pulses are
+    sampled at the same phase."""
+    slots = shift / SLOT
+    if abs(slots - round(slots)) > 1e-3:
+        raise RecordError(f"the pulses lie {shift * 1e9:.1f} ns apart, not whole slots")
+    index = np.nonzero((t_bus >= span[0]) & (t_bus <= span[1]))[0]
+    later = index + int(round(slots))
+    if len(index) < 8 or later[0] < 0 or later[-1] >= len(bus):
+        raise RecordError(f"the bus holds {len(index)} samples of the first pulse and not all of the second")
+    first, second = bus[index], bus[later]
+    first = first - first.mean()
+    second = second - second.mean()
+    return float(second @ first / (first @ first))
 
 
 def burst_energy(t_bus, bus, start, stop):
+    """Energy of the samples within start and stop about their mean, which a whole pulse leaves
+    at its baseline."""
     _, values = window(t_bus, bus, start, stop)
     if len(values) < 8:
-        raise RecordError(f"bus holds {len(values)} samples from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
-    values = values - np.median(values)
+        raise RecordError(f"{len(values)} samples from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    values = values - values.mean()
     return float(values @ values)
 
 
@@ -643,22 +687,25 @@ def beamform_figures(record):
     """Aligned gain and delay, one channel's share and the coherent gain, and the active power.
 
     Element 1's echo marks the aligned set and the record's `single` marks element 8's lone echo
-    ahead of it. Element 1 sits at code 7 and element 8 at code 0.
+    after it. Element 1 sits at code 7 and element 8 at code 0, and the lone output comes whole
+    slots after the aligned one, so the two are compared sample by sample.
     """
     t = record["scale"]
     edges = clock_edges(record)
     t_bus, bus = sample_bus(record, edges)
     aligned, = one_burst(t, record["src1"])
     single, = one_burst(t, record["single"])
-    if sum(single) >= sum(aligned):
-        raise RecordError("want the lone echo ahead of the aligned set")
+    if sum(single) <= sum(aligned):
+        raise RecordError("want the lone echo after the aligned set")
 
     line = record["outp1"] - record["outn1"]
-    delay, _ = burst_alignment(t, line, t_bus, bus, aligned, ALIGNED_DELAY)
-    _, aligned_gain = burst_alignment(t, record["in1"], t_bus, bus, aligned, ALIGNED_DELAY, inverted=True)
-    _, single_gain = burst_alignment(t, record["in8"], t_bus, bus, single, SINGLE_DELAY, inverted=True)
-    aligned_db = 20 * math.log10(abs(aligned_gain))
-    single_db = 20 * math.log10(abs(single_gain))
+    delay, _ = burst_fit(t, line, t_bus, bus, aligned, ALIGNED_DELAY)
+    _, aligned_gain = burst_fit(t, record["in1"], t_bus, bus, aligned, ALIGNED_DELAY, inverted=True)
+    _, single_gain = burst_fit(t, record["in8"], t_bus, bus, single, SINGLE_DELAY, inverted=True)
+    shift = 0.5 * (aligned[0] + aligned[1]) + ALIGNED_DELAY - 0.5 * (single[0] + single[1]) - SINGLE_DELAY
+    if abs(shift / SLOT - round(shift / SLOT)) > 0.01:
+        raise RecordError(f"the lone output lies {-shift * 1e9:.1f} ns after the aligned one, not whole slots")
+    ratio = sampled_ratio(t_bus, bus, (single[0] + SINGLE_DELAY, single[1] + SINGLE_DELAY), round(shift / SLOT) * SLOT)
 
     run = record["run"]
     starts = crossings(t, run, 0.5 * run.max())
@@ -670,11 +717,11 @@ def beamform_figures(record):
     power = -trapezoid(record["i_vdd"][keep] * record["vdd"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
     return {
-        "aligned_gain_db": aligned_db,
+        "aligned_gain_db": 20 * math.log10(abs(aligned_gain)),
         "aligned_delay_ns": delay * 1e9,
         "aligned_delay_error_ns": abs(delay - ALIGNED_DELAY) * 1e9,
-        "single_gain_db": single_db,
-        "coherent_gain_db": aligned_db - single_db,
+        "single_gain_db": 20 * math.log10(abs(single_gain)),
+        "coherent_gain_db": 20 * math.log10(abs(ratio)),
         "active_uw_per_channel": power * 1e6 / GROUP_CHANNELS,
     }
 
@@ -690,9 +737,10 @@ def misaligned_figures(record):
     last, = one_burst(t, record["src8"])
     if last[1] <= first[1]:
         raise RecordError("want element 8's echo after element 1's")
-    energy = burst_energy(t_bus, bus, first[0], last[1] + SINGLE_DELAY + 2 * SLOT)
+    energy = burst_energy(t_bus, bus, first[0] + SINGLE_DELAY, last[1] + SINGLE_DELAY)
     reference = burst_energy(t_bus, line_in, first[0], first[1])
     return {"misaligned_gain_db": 10 * math.log10(energy / reference)}
+
 
 def group_power_figures(record, span=0.48e-6):
     """Power-down current of the group's VDD and of its bias references, over the record's last span."""

@@ -108,92 +108,91 @@ RCK9 CK8 CK9 40
 CCK9 CK9 VSS 30f
 CCKS CLKS VSS 10f
 
-* Shared control routes from the sequencer to the nine phase drivers (write selects, RUN and
-* WAKE_N, about 1,600 um each at 0.15 fF/um), and each channel's read selects (about 600 um at
-* most). The bridges drive them as ideal sources, so these loads only stand for the routes.
-CWIRE_WR_SEL0 WR_SEL0 VSS 240f
-CWIRE_WR_SEL1 WR_SEL1 VSS 240f
-CWIRE_WR_SEL2 WR_SEL2 VSS 240f
-CWIRE_WR_SEL3 WR_SEL3 VSS 240f
-CWIRE_WR_SEL4 WR_SEL4 VSS 240f
-CWIRE_WR_SEL5 WR_SEL5 VSS 240f
-CWIRE_WR_SEL6 WR_SEL6 VSS 240f
-CWIRE_WR_SEL7 WR_SEL7 VSS 240f
-CWIRE_RUN RUN VSS 240f
-CWIRE_WAKE_N WAKE_N VSS 240f
+* Routes from the sequencer, up to 600 um at 0.2 fF/um each as its SDC takes them, and PD's across
+* the tile. The bridges drive them as ideal sources, so these loads only stand for the routes.
+CWIRE_WR_SEL0 WR_SEL0 VSS 120f
+CWIRE_WR_SEL1 WR_SEL1 VSS 120f
+CWIRE_WR_SEL2 WR_SEL2 VSS 120f
+CWIRE_WR_SEL3 WR_SEL3 VSS 120f
+CWIRE_WR_SEL4 WR_SEL4 VSS 120f
+CWIRE_WR_SEL5 WR_SEL5 VSS 120f
+CWIRE_WR_SEL6 WR_SEL6 VSS 120f
+CWIRE_WR_SEL7 WR_SEL7 VSS 120f
+CWIRE_RUN RUN VSS 120f
+CWIRE_WAKE_N WAKE_N VSS 120f
 CWIRE_PD PD VSS 240f
-CWIRE_RD1_SEL0 RD1_SEL0 VSS 90f
-CWIRE_RD1_SEL1 RD1_SEL1 VSS 90f
-CWIRE_RD1_SEL2 RD1_SEL2 VSS 90f
-CWIRE_RD1_SEL3 RD1_SEL3 VSS 90f
-CWIRE_RD1_SEL4 RD1_SEL4 VSS 90f
-CWIRE_RD1_SEL5 RD1_SEL5 VSS 90f
-CWIRE_RD1_SEL6 RD1_SEL6 VSS 90f
-CWIRE_RD1_SEL7 RD1_SEL7 VSS 90f
-CWIRE_RD2_SEL0 RD2_SEL0 VSS 90f
-CWIRE_RD2_SEL1 RD2_SEL1 VSS 90f
-CWIRE_RD2_SEL2 RD2_SEL2 VSS 90f
-CWIRE_RD2_SEL3 RD2_SEL3 VSS 90f
-CWIRE_RD2_SEL4 RD2_SEL4 VSS 90f
-CWIRE_RD2_SEL5 RD2_SEL5 VSS 90f
-CWIRE_RD2_SEL6 RD2_SEL6 VSS 90f
-CWIRE_RD2_SEL7 RD2_SEL7 VSS 90f
-CWIRE_RD3_SEL0 RD3_SEL0 VSS 90f
-CWIRE_RD3_SEL1 RD3_SEL1 VSS 90f
-CWIRE_RD3_SEL2 RD3_SEL2 VSS 90f
-CWIRE_RD3_SEL3 RD3_SEL3 VSS 90f
-CWIRE_RD3_SEL4 RD3_SEL4 VSS 90f
-CWIRE_RD3_SEL5 RD3_SEL5 VSS 90f
-CWIRE_RD3_SEL6 RD3_SEL6 VSS 90f
-CWIRE_RD3_SEL7 RD3_SEL7 VSS 90f
-CWIRE_RD4_SEL0 RD4_SEL0 VSS 90f
-CWIRE_RD4_SEL1 RD4_SEL1 VSS 90f
-CWIRE_RD4_SEL2 RD4_SEL2 VSS 90f
-CWIRE_RD4_SEL3 RD4_SEL3 VSS 90f
-CWIRE_RD4_SEL4 RD4_SEL4 VSS 90f
-CWIRE_RD4_SEL5 RD4_SEL5 VSS 90f
-CWIRE_RD4_SEL6 RD4_SEL6 VSS 90f
-CWIRE_RD4_SEL7 RD4_SEL7 VSS 90f
-CWIRE_RD5_SEL0 RD5_SEL0 VSS 90f
-CWIRE_RD5_SEL1 RD5_SEL1 VSS 90f
-CWIRE_RD5_SEL2 RD5_SEL2 VSS 90f
-CWIRE_RD5_SEL3 RD5_SEL3 VSS 90f
-CWIRE_RD5_SEL4 RD5_SEL4 VSS 90f
-CWIRE_RD5_SEL5 RD5_SEL5 VSS 90f
-CWIRE_RD5_SEL6 RD5_SEL6 VSS 90f
-CWIRE_RD5_SEL7 RD5_SEL7 VSS 90f
-CWIRE_RD6_SEL0 RD6_SEL0 VSS 90f
-CWIRE_RD6_SEL1 RD6_SEL1 VSS 90f
-CWIRE_RD6_SEL2 RD6_SEL2 VSS 90f
-CWIRE_RD6_SEL3 RD6_SEL3 VSS 90f
-CWIRE_RD6_SEL4 RD6_SEL4 VSS 90f
-CWIRE_RD6_SEL5 RD6_SEL5 VSS 90f
-CWIRE_RD6_SEL6 RD6_SEL6 VSS 90f
-CWIRE_RD6_SEL7 RD6_SEL7 VSS 90f
-CWIRE_RD7_SEL0 RD7_SEL0 VSS 90f
-CWIRE_RD7_SEL1 RD7_SEL1 VSS 90f
-CWIRE_RD7_SEL2 RD7_SEL2 VSS 90f
-CWIRE_RD7_SEL3 RD7_SEL3 VSS 90f
-CWIRE_RD7_SEL4 RD7_SEL4 VSS 90f
-CWIRE_RD7_SEL5 RD7_SEL5 VSS 90f
-CWIRE_RD7_SEL6 RD7_SEL6 VSS 90f
-CWIRE_RD7_SEL7 RD7_SEL7 VSS 90f
-CWIRE_RD8_SEL0 RD8_SEL0 VSS 90f
-CWIRE_RD8_SEL1 RD8_SEL1 VSS 90f
-CWIRE_RD8_SEL2 RD8_SEL2 VSS 90f
-CWIRE_RD8_SEL3 RD8_SEL3 VSS 90f
-CWIRE_RD8_SEL4 RD8_SEL4 VSS 90f
-CWIRE_RD8_SEL5 RD8_SEL5 VSS 90f
-CWIRE_RD8_SEL6 RD8_SEL6 VSS 90f
-CWIRE_RD8_SEL7 RD8_SEL7 VSS 90f
-CWIRE_RD9_SEL0 RD9_SEL0 VSS 90f
-CWIRE_RD9_SEL1 RD9_SEL1 VSS 90f
-CWIRE_RD9_SEL2 RD9_SEL2 VSS 90f
-CWIRE_RD9_SEL3 RD9_SEL3 VSS 90f
-CWIRE_RD9_SEL4 RD9_SEL4 VSS 90f
-CWIRE_RD9_SEL5 RD9_SEL5 VSS 90f
-CWIRE_RD9_SEL6 RD9_SEL6 VSS 90f
-CWIRE_RD9_SEL7 RD9_SEL7 VSS 90f
+CWIRE_RD1_SEL0 RD1_SEL0 VSS 120f
+CWIRE_RD1_SEL1 RD1_SEL1 VSS 120f
+CWIRE_RD1_SEL2 RD1_SEL2 VSS 120f
+CWIRE_RD1_SEL3 RD1_SEL3 VSS 120f
+CWIRE_RD1_SEL4 RD1_SEL4 VSS 120f
+CWIRE_RD1_SEL5 RD1_SEL5 VSS 120f
+CWIRE_RD1_SEL6 RD1_SEL6 VSS 120f
+CWIRE_RD1_SEL7 RD1_SEL7 VSS 120f
+CWIRE_RD2_SEL0 RD2_SEL0 VSS 120f
+CWIRE_RD2_SEL1 RD2_SEL1 VSS 120f
+CWIRE_RD2_SEL2 RD2_SEL2 VSS 120f
+CWIRE_RD2_SEL3 RD2_SEL3 VSS 120f
+CWIRE_RD2_SEL4 RD2_SEL4 VSS 120f
+CWIRE_RD2_SEL5 RD2_SEL5 VSS 120f
+CWIRE_RD2_SEL6 RD2_SEL6 VSS 120f
+CWIRE_RD2_SEL7 RD2_SEL7 VSS 120f
+CWIRE_RD3_SEL0 RD3_SEL0 VSS 120f
+CWIRE_RD3_SEL1 RD3_SEL1 VSS 120f
+CWIRE_RD3_SEL2 RD3_SEL2 VSS 120f
+CWIRE_RD3_SEL3 RD3_SEL3 VSS 120f
+CWIRE_RD3_SEL4 RD3_SEL4 VSS 120f
+CWIRE_RD3_SEL5 RD3_SEL5 VSS 120f
+CWIRE_RD3_SEL6 RD3_SEL6 VSS 120f
+CWIRE_RD3_SEL7 RD3_SEL7 VSS 120f
+CWIRE_RD4_SEL0 RD4_SEL0 VSS 120f
+CWIRE_RD4_SEL1 RD4_SEL1 VSS 120f
+CWIRE_RD4_SEL2 RD4_SEL2 VSS 120f
+CWIRE_RD4_SEL3 RD4_SEL3 VSS 120f
+CWIRE_RD4_SEL4 RD4_SEL4 VSS 120f
+CWIRE_RD4_SEL5 RD4_SEL5 VSS 120f
+CWIRE_RD4_SEL6 RD4_SEL6 VSS 120f
+CWIRE_RD4_SEL7 RD4_SEL7 VSS 120f
+CWIRE_RD5_SEL0 RD5_SEL0 VSS 120f
+CWIRE_RD5_SEL1 RD5_SEL1 VSS 120f
+CWIRE_RD5_SEL2 RD5_SEL2 VSS 120f
+CWIRE_RD5_SEL3 RD5_SEL3 VSS 120f
+CWIRE_RD5_SEL4 RD5_SEL4 VSS 120f
+CWIRE_RD5_SEL5 RD5_SEL5 VSS 120f
+CWIRE_RD5_SEL6 RD5_SEL6 VSS 120f
+CWIRE_RD5_SEL7 RD5_SEL7 VSS 120f
+CWIRE_RD6_SEL0 RD6_SEL0 VSS 120f
+CWIRE_RD6_SEL1 RD6_SEL1 VSS 120f
+CWIRE_RD6_SEL2 RD6_SEL2 VSS 120f
+CWIRE_RD6_SEL3 RD6_SEL3 VSS 120f
+CWIRE_RD6_SEL4 RD6_SEL4 VSS 120f
+CWIRE_RD6_SEL5 RD6_SEL5 VSS 120f
+CWIRE_RD6_SEL6 RD6_SEL6 VSS 120f
+CWIRE_RD6_SEL7 RD6_SEL7 VSS 120f
+CWIRE_RD7_SEL0 RD7_SEL0 VSS 120f
+CWIRE_RD7_SEL1 RD7_SEL1 VSS 120f
+CWIRE_RD7_SEL2 RD7_SEL2 VSS 120f
+CWIRE_RD7_SEL3 RD7_SEL3 VSS 120f
+CWIRE_RD7_SEL4 RD7_SEL4 VSS 120f
+CWIRE_RD7_SEL5 RD7_SEL5 VSS 120f
+CWIRE_RD7_SEL6 RD7_SEL6 VSS 120f
+CWIRE_RD7_SEL7 RD7_SEL7 VSS 120f
+CWIRE_RD8_SEL0 RD8_SEL0 VSS 120f
+CWIRE_RD8_SEL1 RD8_SEL1 VSS 120f
+CWIRE_RD8_SEL2 RD8_SEL2 VSS 120f
+CWIRE_RD8_SEL3 RD8_SEL3 VSS 120f
+CWIRE_RD8_SEL4 RD8_SEL4 VSS 120f
+CWIRE_RD8_SEL5 RD8_SEL5 VSS 120f
+CWIRE_RD8_SEL6 RD8_SEL6 VSS 120f
+CWIRE_RD8_SEL7 RD8_SEL7 VSS 120f
+CWIRE_RD9_SEL0 RD9_SEL0 VSS 120f
+CWIRE_RD9_SEL1 RD9_SEL1 VSS 120f
+CWIRE_RD9_SEL2 RD9_SEL2 VSS 120f
+CWIRE_RD9_SEL3 RD9_SEL3 VSS 120f
+CWIRE_RD9_SEL4 RD9_SEL4 VSS 120f
+CWIRE_RD9_SEL5 RD9_SEL5 VSS 120f
+CWIRE_RD9_SEL6 RD9_SEL6 VSS 120f
+CWIRE_RD9_SEL7 RD9_SEL7 VSS 120f
 
 * the converter's bias line from channel 1
 CWIRE_IVI IVI VSS 10f

@@ -401,11 +401,11 @@ def echo(t, centre):
 def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
     """The beamforming bench's record for an ideal group: every channel inverts and scales its
     element's IN by share onto the bus, delayed by 40 ns times (code + 1)."""
-    t = np.arange(0, 3.1e-6, 0.5e-9)
+    t = np.arange(0, 3.46e-6, 0.5e-9)
     clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
     codes = 7 - np.round(OFFSETS / 40e-9)
-    inputs = [0.002 * echo(t, 2450e-9 + offset) for offset in OFFSETS]
-    lone = 0.002 * echo(t, 1980e-9)
+    inputs = [0.002 * echo(t, 2060e-9 + offset) for offset in OFFSETS]
+    lone = 0.002 * echo(t, 3100e-9)
 
     def delayed(values, delay):
         return np.interp(t - delay, t, values, left=0.0, right=0.0)
@@ -454,9 +454,9 @@ def test_group_record_without_the_lone_echo_fails():
         measure.beamform_figures(record)
 
 
-def test_group_record_with_the_lone_echo_last_fails():
+def test_group_record_with_the_lone_echo_first_fails():
     record = group_record()
-    record["single"] = np.roll(record["single"], int(1.2e-6 / 0.5e-9))
+    record["single"] = np.roll(record["single"], -int(1.2e-6 / 0.5e-9))
     with pytest.raises(measure.RecordError):
         measure.beamform_figures(record)
 
@@ -494,3 +494,21 @@ def test_group_power_down_with_run_rising_fails():
     record["run"] = np.where(record["scale"] > 0.5e-6, 1.8, 0.0)
     with pytest.raises(measure.RecordError):
         measure.group_power_figures(record)
+
+
+def test_group_figures_ignore_a_bus_offset():
+    record = group_record(share=0.1)
+    plain = measure.beamform_figures(record)
+    record["busp"] = record["busp"] + 0.0005
+    shifted = measure.beamform_figures(record)
+    for name in ("aligned_gain_db", "single_gain_db", "coherent_gain_db"):
+        assert shifted[name] == pytest.approx(plain[name], abs=0.01)
+
+
+def test_sampled_ratio_needs_whole_slots():
+    t_bus = np.arange(0, 2e-6, 40e-9)
+    bus = np.sin(t_bus * 1e7)
+    with pytest.raises(measure.RecordError):
+        measure.sampled_ratio(t_bus, bus, (0.2e-6, 0.8e-6), 750e-9)
+    assert measure.sampled_ratio(t_bus, np.where(t_bus < 0.9e-6, bus, 3 * np.roll(bus, 19)), (0.2e-6, 0.8e-6),
+                                 760e-9) == pytest.approx(3.0, rel=1e-6)
