@@ -43,7 +43,7 @@ XCHANNEL vdd 0 in ibias clk pd run wake_n wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel
 + rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 ioutp ioutn outp outn busp busn kutbeam_analog
 XLOAD ioutp ioutn 0 sum_load
 
-.save v(clk) v(busp) v(busn) v(xchannel.rd0) v(xchannel.rd1) v(xchannel.rd2) v(xchannel.rd3) v(xchannel.rd4) v(xchannel.rd5) v(xchannel.rd6) v(xchannel.rd7)
+.save v(clk) v(busp) v(busn) v(xchannel.xcore.rd0) v(xchannel.xcore.rd1) v(xchannel.xcore.rd2) v(xchannel.xcore.rd3) v(xchannel.xcore.rd4) v(xchannel.xcore.rd5) v(xchannel.xcore.rd6) v(xchannel.xcore.rd7)
 * The held charge drifts by up to 0.5 mV a cell at the default reltol, so we tighten it.
 .option reltol=1e-4
 .options klu
@@ -52,14 +52,14 @@ XLOAD ioutp ioutn 0 sum_load
 .control
 set num_threads=1
 run
-let rd0 = v(xchannel.rd0)
-let rd1 = v(xchannel.rd1)
-let rd2 = v(xchannel.rd2)
-let rd3 = v(xchannel.rd3)
-let rd4 = v(xchannel.rd4)
-let rd5 = v(xchannel.rd5)
-let rd6 = v(xchannel.rd6)
-let rd7 = v(xchannel.rd7)
+let rd0 = v(xchannel.xcore.rd0)
+let rd1 = v(xchannel.xcore.rd1)
+let rd2 = v(xchannel.xcore.rd2)
+let rd3 = v(xchannel.xcore.rd3)
+let rd4 = v(xchannel.xcore.rd4)
+let rd5 = v(xchannel.xcore.rd5)
+let rd6 = v(xchannel.xcore.rd6)
+let rd7 = v(xchannel.xcore.rd7)
 set wr_vecnames
 set wr_singlescale
 wrdata pedestal.txt clk busp busn rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7
