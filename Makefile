@@ -111,12 +111,15 @@ wake-long: all
 	signoff sim sweeps/wake_long.toml wake_long --corner tt,ss_cold,ff_hot -j 3 --at stop=31u --out $(BUILD)/wake_long
 	$(PYTHON) sweeps/figures.py $(BUILD)/wake_long
 
-# The group's beamforming rows at the corners that CI leaves out (about 50 CPU-minutes, 15 to 25
-# minutes on 4 cores). doc/group_corners.rst records each run.
-GROUP_CORNERS ?= ss_cold,ff_hot
+# The group's beamforming rows at the corners that CI leaves out, and the misaligned testbench,
+# which CI leaves out, at all three: five runs side by side, about 75 CPU-minutes and 25 minutes.
+# doc/group_corners.rst records each run.
 group-corners: all
-	signoff sim sweeps/group_corners.toml beamform misaligned --corner $(GROUP_CORNERS) -j $(JOBS) --out $(BUILD)/group_corners
-	$(PYTHON) sweeps/figures.py $(BUILD)/group_corners
+	@signoff sim sweeps/group_corners.toml beamform --corner ss_cold,ff_hot -j 2 --out $(BUILD)/group_corners & beamform=$$!; \
+	signoff sim sweeps/group_corners.toml misaligned --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/group_misaligned; \
+	misaligned=$$?; wait $$beamform; beamform=$$?; \
+	$(PYTHON) sweeps/figures.py $(BUILD)/group_corners $(BUILD)/group_misaligned; \
+	test $$beamform = 0 && test $$misaligned = 0
 
 # The datasheet's curves, from their own runs of the benches (about 50 CPU-minutes), into doc/.
 datasheet-plots: all

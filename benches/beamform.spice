@@ -1,4 +1,4 @@
-* kutbeam group: nine Gaussian echoes that the codes align, then one channel alone
+* kutbeam group: one channel alone, then nine Gaussian echoes that the codes align
 .include group_harness.spice
 
 * Power-on reset with PD low: the bias is up from the operating point on, so WAKE_N stays high
@@ -19,25 +19,26 @@ VSDI sdi_source 0 pwl(0 0 150n 0 150.2n {vdd} 230n {vdd} 230.2n 0 510n 0 510.2n 
 * (sigma = 125 ns), about 2 mV peak at IN. A focal point off the sub-array's axis delays
 * element k by o_k = 0, 40, ..., 280 ns for elements 1 to 8 and 160 ns for element 9, and the
 * codes 7 - o_k / 40 align them 320 ns after element 1's echo.
-*   aligned: every element at 2060 ns + o_k, output at 2380 ns, its reads starting two slots
-*     after every channel reads (slot 8 starts at 1980 ns); in the first eight slots the
+*   one channel alone: element 8 (code 0) at 2340 ns, output at 2380 ns, its reads starting two
+*     slots after every channel reads (slot 8 starts at 1980 ns); in the first eight slots the
 *     channels join the bus one by one and its offset steps
-*   one channel alone: element 8 (code 0) at 3100 ns, output at 3140 ns, 19 slots after the
-*     aligned one, so the two outputs are sampled at the same phase of their pulses
+*   aligned: every element at 2820 ns + o_k, output at 3140 ns, 19 slots after the lone one, so
+*     the two outputs are sampled at the same phase of their pulses. The transducer's ringing
+*     keeps the aligned output above a tenth of its peak 480 ns on, so it must come last.
 .param amplitude=4m sigma=125n
 .func echo(x) {exp(-x * x / (2 * sigma * sigma)) * sin(2 * pi * 6e6 * x)}
-BSRC1 src1 0 V = {amplitude} * echo(time - 2060n)
-BSRC2 src2 0 V = {amplitude} * echo(time - 2100n)
-BSRC3 src3 0 V = {amplitude} * echo(time - 2140n)
-BSRC4 src4 0 V = {amplitude} * echo(time - 2180n)
-BSRC5 src5 0 V = {amplitude} * echo(time - 2220n)
-BSRC6 src6 0 V = {amplitude} * echo(time - 2260n)
-BSRC7 src7 0 V = {amplitude} * echo(time - 2300n)
-BSRC8 src8 0 V = {amplitude} * echo(time - 2340n) + v(single)
-BSRC9 src9 0 V = {amplitude} * echo(time - 2220n)
+BSRC1 src1 0 V = {amplitude} * echo(time - 2820n)
+BSRC2 src2 0 V = {amplitude} * echo(time - 2860n)
+BSRC3 src3 0 V = {amplitude} * echo(time - 2900n)
+BSRC4 src4 0 V = {amplitude} * echo(time - 2940n)
+BSRC5 src5 0 V = {amplitude} * echo(time - 2980n)
+BSRC6 src6 0 V = {amplitude} * echo(time - 3020n)
+BSRC7 src7 0 V = {amplitude} * echo(time - 3060n)
+BSRC8 src8 0 V = {amplitude} * echo(time - 3100n) + v(single)
+BSRC9 src9 0 V = {amplitude} * echo(time - 2980n)
 
 * element 8's lone echo, kept apart so that the record marks it
-BSINGLE single 0 V = {amplitude} * echo(time - 3100n)
+BSINGLE single 0 V = {amplitude} * echo(time - 2340n)
 
 .save v(clk) v(src1) v(single) v(vdd) i(vdd) v(in1) v(in8) v(xdut.outp1) v(xdut.outn1)
 + v(xdut.sp1) v(xdut.sn1) v(xdut.run)

@@ -687,16 +687,16 @@ def beamform_figures(record):
     """Aligned gain and delay, one channel's share and the coherent gain, and the active power.
 
     Element 1's echo marks the aligned set and the record's `single` marks element 8's lone echo
-    after it. Element 1 sits at code 7 and element 8 at code 0, and the lone output comes whole
-    slots after the aligned one, so the two are compared sample by sample.
+    ahead of it. Element 1 sits at code 7 and element 8 at code 0, and the aligned output comes
+    whole slots after the lone one, so the two are compared sample by sample.
     """
     t = record["scale"]
     edges = clock_edges(record)
     t_bus, bus = sample_bus(record, edges)
     aligned, = one_burst(t, record["src1"])
     single, = one_burst(t, record["single"])
-    if sum(single) <= sum(aligned):
-        raise RecordError("want the lone echo after the aligned set")
+    if sum(single) >= sum(aligned):
+        raise RecordError("want the lone echo ahead of the aligned set")
 
     line = record["outp1"] - record["outn1"]
     delay, _ = burst_fit(t, line, t_bus, bus, aligned, ALIGNED_DELAY)
@@ -704,7 +704,7 @@ def beamform_figures(record):
     _, single_gain = burst_fit(t, record["in8"], t_bus, bus, single, SINGLE_DELAY, inverted=True)
     shift = 0.5 * (aligned[0] + aligned[1]) + ALIGNED_DELAY - 0.5 * (single[0] + single[1]) - SINGLE_DELAY
     if abs(shift / SLOT - round(shift / SLOT)) > 0.01:
-        raise RecordError(f"the lone output lies {-shift * 1e9:.1f} ns after the aligned one, not whole slots")
+        raise RecordError(f"the aligned output lies {shift * 1e9:.1f} ns after the lone one, not whole slots")
     ratio = sampled_ratio(t_bus, bus, (single[0] + SINGLE_DELAY, single[1] + SINGLE_DELAY), round(shift / SLOT) * SLOT)
 
     run = record["run"]

@@ -468,6 +468,13 @@ XVI vdd 0 busp busn ivi pd ioutp ioutn vi_converter
 XLOAD ioutp ioutn 0 sum_load
 {wires({"inp": "outp", "inn": "outn", **{net: net for net in ("busp", "busn", "eq", "wr0", "rd0")}})}
 
+* In the channel the bus sits at the cells' level when a read opens, where earlier reads left it.
+* Read from the level its leakage leaves, near 0 V, the cell's charge crosses the converter's
+* input capacitance over its whole range, and the read loss moved by 8% with 50 mV of that start.
+* So the bus starts at the middle of the two levels for the first half nanosecond.
+BPREP busp 0 I = (time < 0.5n ? 1m : 0) * (v(busp) - {vcm:.5f})
+BPREN busn 0 I = (time < 0.5n ? 1m : 0) * (v(busn) - {vcm:.5f})
+
 .options reltol=1e-4
 .control
 set num_threads=1

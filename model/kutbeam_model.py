@@ -318,12 +318,14 @@ def channel_noise(parameters, held=False, band=BAND, sample_rate=SAMPLE_RATE):
 
 def group_bus_capacitance(parameters):
     """Summing bus a side: every core's read bus, one converter's input and the group's route. A
-    core's bus is the channel's less the channel's route to its converter and that converter."""
-    hold, loss, channel_route, converter, group_route, channels = require(
-        parameters, "c_hold", "read_loss_p", "c_route_bus", "c_vi_input", "c_route_summing_bus", "group_channels")
+    core's bus is the channel's measured bus less the channel's route to its converter and that
+    converter. The bus that the channel's read loss implies is no measure of it: at ss_cold it
+    came out below the route and the converter together."""
+    channel_bus, channel_route, converter, group_route, channels = require(
+        parameters, "c_bus_off", "c_route_bus", "c_vi_input", "c_route_summing_bus", "group_channels")
     if channels < 1 or channels != int(channels):
         raise ParameterError(f"group_channels is {channels}")
-    core = bus_capacitance(hold, loss) - channel_route - converter
+    core = channel_bus - channel_route - converter
     if core <= 0 or converter < 0 or group_route < 0:
         raise ParameterError(f"summing bus parts are not positive: core {core:g}, converter {converter:g}, "
                              f"route {group_route:g}")

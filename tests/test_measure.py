@@ -404,8 +404,8 @@ def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
     t = np.arange(0, 3.46e-6, 0.5e-9)
     clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
     codes = 7 - np.round(OFFSETS / 40e-9)
-    inputs = [0.002 * echo(t, 2060e-9 + offset) for offset in OFFSETS]
-    lone = 0.002 * echo(t, 3100e-9)
+    inputs = [0.002 * echo(t, 2820e-9 + offset) for offset in OFFSETS]
+    lone = 0.002 * echo(t, 2340e-9)
 
     def delayed(values, delay):
         return np.interp(t - delay, t, values, left=0.0, right=0.0)
@@ -454,9 +454,9 @@ def test_group_record_without_the_lone_echo_fails():
         measure.beamform_figures(record)
 
 
-def test_group_record_with_the_lone_echo_first_fails():
+def test_group_record_with_the_lone_echo_last_fails():
     record = group_record()
-    record["single"] = np.roll(record["single"], -int(1.2e-6 / 0.5e-9))
+    record["single"] = np.roll(record["single"], int(1.0e-6 / 0.5e-9))
     with pytest.raises(measure.RecordError):
         measure.beamform_figures(record)
 

@@ -223,7 +223,8 @@ def test_noise_factors_of_a_half_in_weak_inversion():
 # nine-channel group
 
 def group(channels=9, hold=250e-15, bus=40e-15):
-    parameters = {**simple_lna(), "c_hold": hold, "read_loss_p": hold / (hold + bus), "write_slope_p": 0.01,
+    parameters = {**simple_lna(), "c_hold": hold, "read_loss_p": hold / (hold + bus), "c_bus_off": bus,
+                  "write_slope_p": 0.01,
                   "c_write_node": 70e-15, "c_route_bus": 10e-15, "c_vi_input": 3e-15,
                   "c_route_summing_bus": 240e-15, "group_channels": channels}
     return parameters
@@ -304,7 +305,7 @@ def test_summing_bus_term_at_the_input(held):
     assert parts["bus"] == pytest.approx(expected, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["c_hold", "read_loss_p", "c_route_bus", "c_vi_input", "c_route_summing_bus",
+@pytest.mark.parametrize("name", ["c_hold", "c_bus_off", "c_route_bus", "c_vi_input", "c_route_summing_bus",
                                   "group_channels", "c_write_node", "write_slope_p"])
 def test_group_without_a_parameter_fails(name):
     parameters = group()
