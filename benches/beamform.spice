@@ -19,32 +19,32 @@ VSDI sdi_source 0 pwl(0 0 150n 0 150.2n {vdd} 230n {vdd} 230.2n 0 510n 0 510.2n 
 * (sigma = 125 ns), about 2 mV peak at IN. A focal point off the sub-array's axis delays
 * element k by o_k = 0, 40, ..., 280 ns for elements 1 to 8 and 160 ns for element 9, and the
 * codes 7 - o_k / 40 align them 320 ns after element 1's echo.
-*   one channel alone: element 8 (code 0) at 2340 ns, output at 2380 ns, its reads starting two
-*     slots after every channel reads (slot 8 starts at 1980 ns); in the first eight slots the
-*     channels join the bus one by one and its offset steps
-*   aligned: every element at 2820 ns + o_k, output at 3140 ns, 19 slots after the lone one, so
+*   one channel alone: element 8 (code 0) at 2620 ns, output at 2660 ns, its reads starting in
+*     slot 17. Until then the bus carries the start-up: the cells' first writes pull the LNA
+*     outputs down by 17 mV for eight slots, and code 7 reads those cells eight slots later.
+*   aligned: every element at 3100 ns + o_k, output at 3420 ns, 19 slots after the lone one, so
 *     the two outputs are sampled at the same phase of their pulses. The transducer's ringing
 *     keeps the aligned output above a tenth of its peak 480 ns on, so it must come last.
 .param amplitude=4m sigma=125n
 .func echo(x) {exp(-x * x / (2 * sigma * sigma)) * sin(2 * pi * 6e6 * x)}
-BSRC1 src1 0 V = {amplitude} * echo(time - 2820n)
-BSRC2 src2 0 V = {amplitude} * echo(time - 2860n)
-BSRC3 src3 0 V = {amplitude} * echo(time - 2900n)
-BSRC4 src4 0 V = {amplitude} * echo(time - 2940n)
-BSRC5 src5 0 V = {amplitude} * echo(time - 2980n)
-BSRC6 src6 0 V = {amplitude} * echo(time - 3020n)
-BSRC7 src7 0 V = {amplitude} * echo(time - 3060n)
-BSRC8 src8 0 V = {amplitude} * echo(time - 3100n) + v(single)
-BSRC9 src9 0 V = {amplitude} * echo(time - 2980n)
+BSRC1 src1 0 V = {amplitude} * echo(time - 3100n)
+BSRC2 src2 0 V = {amplitude} * echo(time - 3140n)
+BSRC3 src3 0 V = {amplitude} * echo(time - 3180n)
+BSRC4 src4 0 V = {amplitude} * echo(time - 3220n)
+BSRC5 src5 0 V = {amplitude} * echo(time - 3260n)
+BSRC6 src6 0 V = {amplitude} * echo(time - 3300n)
+BSRC7 src7 0 V = {amplitude} * echo(time - 3340n)
+BSRC8 src8 0 V = {amplitude} * echo(time - 3380n) + v(single)
+BSRC9 src9 0 V = {amplitude} * echo(time - 3260n)
 
 * element 8's lone echo, kept apart so that the record marks it
-BSINGLE single 0 V = {amplitude} * echo(time - 2340n)
+BSINGLE single 0 V = {amplitude} * echo(time - 2620n)
 
 .save v(clk) v(src1) v(single) v(vdd) i(vdd) v(in1) v(in8) v(xdut.outp1) v(xdut.outn1)
 + v(xdut.sp1) v(xdut.sn1) v(xdut.run)
 
 .control
-tran 0.1n 3.46u 0 2n
+tran 0.1n 3.76u 0 2n
 let clk = v(clk)
 let src1 = v(src1)
 let single = v(single)

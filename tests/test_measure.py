@@ -401,11 +401,11 @@ def echo(t, centre):
 def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
     """The beamforming bench's record for an ideal group: every channel inverts and scales its
     element's IN by share onto the bus, delayed by 40 ns times (code + 1)."""
-    t = np.arange(0, 3.46e-6, 0.5e-9)
+    t = np.arange(0, 3.76e-6, 0.5e-9)
     clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
     codes = 7 - np.round(OFFSETS / 40e-9)
-    inputs = [0.002 * echo(t, 2820e-9 + offset) for offset in OFFSETS]
-    lone = 0.002 * echo(t, 2340e-9)
+    inputs = [0.002 * echo(t, 3100e-9 + offset) for offset in OFFSETS]
+    lone = 0.002 * echo(t, 2620e-9)
 
     def delayed(values, delay):
         return np.interp(t - delay, t, values, left=0.0, right=0.0)
