@@ -56,30 +56,23 @@ test-rtl:
 	$(PYTHON) benches/seq_bench.py
 	$(PYTHON) benches/seq_bench.py group
 
-# On six cores or more the three configurations run at once on their own cores, so hardly any
-# core is shared and each run's CPU time stays its own: the group's gets two (its beamforming
-# testbench alone holds one for about a quarter of an hour), the delay core's one and the
-# channel's the rest. On fewer cores they run one after another on all of them. Each log is
-# printed when all are done, and each run's CPU time, its ngspice runs included, goes to
-# build/signoff_cpu.txt for .ci/run.
+# The channel's configuration runs on all cores but one, and the others run one after another
+# on that one beside it, so hardly any core is shared and each run's CPU time stays its own (the
+# group's flow takes a second core for a few minutes). Each log is printed when all are done,
+# and each run's CPU time, its ngspice runs included, goes to build/signoff_cpu.txt for .ci/run.
 MAIN_CONFIG := signoff/kutbeam.toml
-GROUP_CONFIG := signoff/kutbeam_group.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CORES := $(shell nproc)
+SIDE_JOBS := 1
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 signoff: all
 	@rm -rf $(BUILD)/signoff_cpu.txt $(BUILD)/signoff_logs && mkdir -p $(BUILD)/signoff_logs
 	@run() { name=$$(basename $$1 .toml); \
 	  /usr/bin/time -o $(BUILD)/signoff_logs/$$name.cpu -f "$$1 %U %S" \
 	    signoff run -j $$2 $$1 > $(BUILD)/signoff_logs/$$name.log 2>&1; \
 	  echo $$? > $(BUILD)/signoff_logs/$$name.status; }; \
-	if [ $(CORES) -ge 6 ]; then \
-	  for config in $(SIDE_CONFIGS); do \
-	    if [ $$config = $(GROUP_CONFIG) ]; then run $$config 2 & else run $$config 1 & fi; \
-	  done; \
-	  run $(MAIN_CONFIG) $$(( $(CORES) - 3 )); wait; \
-	else \
-	  for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do run $$config $(CORES); done; \
-	fi
+	( for config in $(SIDE_CONFIGS); do run $$config $(SIDE_JOBS); done ) & \
+	run $(MAIN_CONFIG) $(MAIN_JOBS); wait
 	@status=0; for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat $(BUILD)/signoff_logs/$$name.log; \
@@ -111,11 +104,11 @@ wake-long: all
 	signoff sim sweeps/wake_long.toml wake_long --corner tt,ss_cold,ff_hot -j 3 --at stop=31u --out $(BUILD)/wake_long
 	$(PYTHON) sweeps/figures.py $(BUILD)/wake_long
 
-# The group's beamforming rows at the corners that CI leaves out, and the misaligned testbench,
-# which CI leaves out, at all three: five runs side by side, about 75 CPU-minutes and 25 minutes.
-# doc/group_corners.rst records each run.
+# The group's beamforming and misaligned testbenches, which CI leaves out, at the three locked
+# corners: six runs side by side, about 100 CPU-minutes and 25 minutes. doc/group_corners.rst
+# records each run.
 group-corners: all
-	@signoff sim sweeps/group_corners.toml beamform --corner ss_cold,ff_hot -j 2 --out $(BUILD)/group_corners & beamform=$$!; \
+	@signoff sim sweeps/group_corners.toml beamform --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/group_corners & beamform=$$!; \
 	signoff sim sweeps/group_corners.toml misaligned --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/group_misaligned; \
 	misaligned=$$?; wait $$beamform; beamform=$$?; \
 	$(PYTHON) sweeps/figures.py $(BUILD)/group_corners $(BUILD)/group_misaligned; \
