@@ -47,7 +47,7 @@ XVI VDD VSS SP1 SN1 IVI PD IOUTP IOUTN vi_converter
 
 * Summing bus: a paired route through the nine cores in a serpentine, eight 200 um runs, 1,600 um
 * in all, with a VSS line between its nets and outer shields. At about 0.15 fF/um a side that is
-* 240 fF a side, the plan's limit, lumped at the taps (30 fF inside, 15 fF at the ends); 0.3 um
+* 240 fF a side, the route's budget, lumped at the taps (30 fF inside, 15 fF at the ends); 0.3 um
 * of met3 gives about 30 ohm a run.
 CBUSP1 SP1 VSS 15f
 CBUSP2 SP2 VSS 30f

@@ -4,8 +4,9 @@ kutbeam receive channel
 kutbeam is one receive channel of a 3D trans-esophageal echocardiography probe ASIC, built as an
 analog hard macro in SKY130 on the kit's 1.8 V devices. It amplifies the echo of one transducer
 element, delays it by 40 to 320 ns in steps of 40 ns, and hands it to the group's summing node
-as a differential current. A group of channels with their outputs tied together forms one
-micro-beamformer.
+as a differential current. Nine channel cores with their read buses tied into one summing bus,
+one V/I converter and one sequencer form the nine-channel group, the micro-beamformer of a 3 x 3
+sub-array (section "Nine-channel group").
 
 The echo enters a PMOS common-source LNA whose matched replica half gives the negative side of a
 pseudo-differential signal. An eight-cell sample-and-hold delay line, clocked at 25 MHz, writes
@@ -158,13 +159,17 @@ Performance
 Every row of the specification is judged by ``signoff run signoff/kutbeam.toml`` at the three
 corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
 ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
-signoff/delay_core.toml`` and the group sequencer's from ``signoff run
-signoff/kutbeam_group.toml``. The locked-corner figures below are those of the CI run of
-2026-12-20 on commit 9b4200f (``.ci/run`` in a clean clone, 1518 s on 8 cores), in which all
-three configurations ended in ``SIGNOFF PASS``. The crossed corners are those of ``make
-crossed-short`` on commit c121deb (lna_noise, model, channel and phase at seven crossings, same
-circuits), and the rows that it does not run say so. The crossed-corner record also keeps the
-full ``make crossed`` of an earlier design. The table was printed by
+signoff/delay_core.toml``, and the group's power-down, spread and sequencer rows from ``signoff
+run signoff/kutbeam_group.toml``; the group's beamforming rows run behind ``make
+group-corners``. The locked-corner figures below are those of the CI run of
+2026-12-21 on commit 38c738a (``.ci/run`` in a clean clone, 1666 s on 8 cores), in which all three
+configurations ended in ``SIGNOFF PASS``, as in the later CI run of commit a807e4d with the same
+figures. The run of 38c738a also held the group's beamforming rows at tt,
+and the group's beamforming rows at every corner come from the runs of ``make group-corners``
+recorded in doc/group_corners.rst. The crossed corners are those of ``make crossed-short`` on
+commit c121deb (lna_noise, model, channel and phase at seven crossings, same circuits but the
+bias mirror), and the rows that it does not run say so. The crossed-corner record also keeps
+the full ``make crossed`` of an earlier design. The table was printed by
 ``sweeps/datasheet_table.py`` from the runs' ``values.csv``, and its last column names the run
 of each figure.
 
@@ -191,66 +196,66 @@ derate.
    * - gain_6mhz
      - 16.5 to 23.5
      - dB
-     - 19.53
-     - 21.02
-     - 17.69
+     - 19.57
+     - 21.13
+     - 17.66
      - 17.28 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - lna_noise
      - at most 14
      - uVrms
-     - 9.162
-     - 8.092
-     - 10.85
+     - 9.138
+     - 8.039
+     - 10.86
      - 11 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - delay_step
      - at most 2
      - ns
-     - 0.1693
-     - 0.1879
-     - 0.2102
+     - 0.1934
+     - 0.2049
+     - 0.1568
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - pedestal
      - at most 4
      - mV
-     - 0.5888
-     - 0.7762
-     - 0.3177
+     - 0.5459
+     - 0.7824
+     - 0.3074
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - wake
      - at most 1
      - mV
      - 0.01277
-     - 0.02116
-     - 0.01678
+     - 0.0211
+     - 0.01679
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - active_power
      - at most 600
      - uW
-     - 301.1
+     - 302
      -
      -
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - pd_current
      - at most 2
      - uA
-     - 0.03071
-     - 0.1007
-     - 0.09528
+     - 0.03093
+     - 0.102
+     - 0.09523
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - function_tt
      - 158 to 162
      - ns
@@ -259,25 +264,25 @@ derate.
      -
      - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - function
      - 158 to 162
      - ns
      - 160
-     - 160.1
+     - 160.2
      - 160
      - 159.9 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - model_noise
      - at most 1
      - dB
-     - 0.3505
-     - 0.3424
-     - 0.2502
+     - 0.3467
+     - 0.3299
+     - 0.2532
      - 0.3515 at sf_cold
      - model and transistors
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - seq_bench_failures
      - at most 0
      -
@@ -286,7 +291,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - seq_reset_unknowns
      - at most 0
      -
@@ -295,7 +300,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - seq_violations
      - at most 0
      -
@@ -304,7 +309,7 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - seq_setup_slack
      - at least 0
      - ns
@@ -313,7 +318,7 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - seq_hold_slack
      - at least 0
      - ns
@@ -322,25 +327,25 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - hd2 (stretch)
      - at most -35
      - dBc
-     - -44.28
-     - -43.98
-     - -44.8
+     - -44.37
+     - -44.06
+     - -44.79
      - not run
      - extracted core and schematic blocks
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - channel_noise (stretch)
      - at most 20
      - uVrms
-     - 26.32
-     - 21.2
-     - 34.78
+     - 26.23
+     - 20.93
+     - 34.91
      - 35.62 at ss_hot_1v7
      - model
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - read_latch_window
      - 2.7 to 5.8
      - ns
@@ -349,7 +354,7 @@ derate.
      - 3.259
      - 2.868 at ff_cold
      - schematic phase driver, extracted core as load
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - write_latch_window
      - 5.8 to 12
      - ns
@@ -358,7 +363,7 @@ derate.
      - 6.787
      - 5.973 at ff_cold
      - schematic phase driver, extracted core as load
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - late_select_overlap
      - at most 0
      - ns
@@ -367,7 +372,7 @@ derate.
      - 0
      - 0 at sf_cold
      - schematic phase driver, extracted core as load
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - early_select_overlap
      - at most 0
      - ns
@@ -376,34 +381,34 @@ derate.
      - 0
      - 0 at sf_cold
      - schematic phase driver, extracted core as load
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - gate_noise
      - at most 30
      - uV^2
-     - 1.786
-     - 1.377
-     - 2.525
+     - 1.781
+     - 1.368
+     - 2.529
      - 2.647 at ss_hot_1v7
      - model
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - supply_rejection
      - at least 30
      - dB
      - 38.11
-     - 38.77
+     - 38.76
      - 37.14
      - 36.87 at ss_hot_1v7
      - schematic LNA, extracted core as load
-     - CI run of 9b4200f, make crossed-short on c121deb
+     - CI run of 38c738a, make crossed-short on c121deb
    * - held_spread
      - at most 0.5
      - mV
-     - 0.2539
-     - 0.09185
-     - 0.1166
+     - 0.2566
+     - 0.4182
+     - 0.1158
      - not run
      - extracted core
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - read_bus
      - at most 32
      - fF
@@ -412,7 +417,16 @@ derate.
      - 30.27
      - not run
      - extracted core
-     - CI run of 9b4200f
+     - CI run of 38c738a
+   * - group_pd_current
+     - at most 2
+     - uA
+     - 5.159e-05
+     - 0.0001502
+     - 0.05853
+     - not run
+     - nine channel cores, extracted core
+     - CI run of 38c738a
    * - group_seq_failures
      - at most 0
      -
@@ -421,7 +435,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - group_seq_unknowns
      - at most 0
      -
@@ -430,7 +444,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - group_violations
      - at most 0
      -
@@ -439,7 +453,7 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - group_setup_slack
      - at least 0
      - ns
@@ -448,7 +462,7 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
    * - group_hold_slack
      - at least 0
      - ns
@@ -457,13 +471,67 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 9b4200f
+     - CI run of 38c738a
+   * - gain_spread
+     - at most 0.1
+     - dB
+     - 0.08509
+     - 0.08515
+     - 0.0791
+     - not run
+     - schematic LNA and bias, extracted core
+     - CI run of 38c738a
+   * - group_aligned_gain
+     - 16.5 to 23.5
+     - dB
+     - 19.09
+     - 20.56
+     - 17.22
+     - not run
+     - nine channel cores, extracted core
+     - CI run of 38c738a, group corners on 38c738a
+   * - group_sum_delay
+     - at most 2
+     - ns
+     - 0.0641
+     - 0.126
+     - 0.06213
+     - not run
+     - nine channel cores, extracted core
+     - CI run of 38c738a, group corners on 38c738a
+   * - group_coherent_gain
+     - 18.58 to 19.58
+     - dB
+     - 19.07
+     - 18.97
+     - 19.08
+     - not run
+     - nine channel cores, extracted core
+     - CI run of 38c738a, group corners on 38c738a
+   * - group_misaligned_gain
+     - at most 6.5
+     - dB
+     - 2.983
+     - 3.52
+     - -0.3234
+     - not run
+     - nine channel cores, extracted core
+     - make group-corners on e9965e9
+   * - group_active_power
+     - at most 600
+     - uW
+     - 254
+     - 234.9
+     - 274.7
+     - not run
+     - nine channel cores, extracted core
+     - CI run of 38c738a, group corners on 38c738a
 
 Every row holds but the stretch row channel_noise, which gates nothing. The model's estimate of
-the channel's noise is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
-where the held read keeps the hold capacitor on the bus, and 26.3, 21.3 and 34.8 uVrms at code 7,
+the channel's noise is 14.4, 11.8 and 18.7 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
+where the held read keeps the hold capacitor on the bus, and 26.2, 20.9 and 34.9 uVrms at code 7,
 where the bus holds the sample on its own and keeps its kT/C. The row takes the worse code. The
-LNA alone reads 9.16, 8.09 and 10.85 uVrms on transistors (lna_noise), and the transducer's own
+LNA alone reads 9.14, 8.04 and 10.86 uVrms on transistors (lna_noise), and the transducer's own
 noise is about 15 uVrms in band (Low-Power Receive-Electronics for a Miniature 3D Ultrasound
 Probe, section 2.3.3). The design notes give the three attempts at the row.
 
@@ -488,8 +556,10 @@ The rows in the table, in words:
   latches after the edge, which the sequencers' SDCs assume, and late_select_overlap and
   early_select_overlap the time two cells' reads overlap when a read select comes 0.5 ns after
   or before the edge (the project's own rows).
-- seq_* and group_* are the sequencers' testbench failures and unknown outputs and their routed
-  layouts' violations and worst slack.
+- seq_* and group_seq_*, group_violations and group_*_slack are the sequencers' testbench
+  failures and unknown outputs and their routed layouts' violations and worst slack.
+- the other group_* rows and gain_spread are the nine-channel group's (section "Nine-channel
+  group").
 
 Output
 ------
@@ -498,17 +568,17 @@ The next stage integrates the output current, so what it receives is a charge pe
 channel testbench integrates IOUTP - IOUTN over each 40 ns slot and fits it to the signal at IN
 at the channel's delay. In the CI run above, into the testbench's summing-node stand-in (30 kOhm
 and 1 pF a side near 0.3 V), and in a scratch copy of it with 0.3 V sources as a virtual ground
-(``signoff sim``, 2026-12-20):
+(``signoff sim``, 2026-12-20, before the bias mirror took its present size):
 
 =========  ================  ===========  ================  ==========================  ==========
 corner     load              charge per   equivalent        share of the previous       V/I Gm
                              mV at IN     transconductance  slot's sample (leakage)
 =========  ================  ===========  ================  ==========================  ==========
-tt         30 kOhm, 1 pF     12.26 fC     306 uS            -0.5%                       35.7 uS
+tt         30 kOhm, 1 pF     12.27 fC     307 uS            -0.4%                       35.6 uS
 tt         virtual ground    12.57 fC     314 uS            2.7%                        37.5 uS
-ss_cold    30 kOhm, 1 pF     14.09 fC     352 uS            1.0%                        36.2 uS
+ss_cold    30 kOhm, 1 pF     14.24 fC     356 uS            1.1%                        36.3 uS
 ss_cold    virtual ground    14.37 fC     359 uS            4.0%                        37.8 uS
-ff_hot     30 kOhm, 1 pF     9.91 fC      248 uS            -1.3%                       34.7 uS
+ff_hot     30 kOhm, 1 pF     9.83 fC      246 uS            -1.3%                       34.6 uS
 ff_hot     virtual ground    10.21 fC     255 uS            2.1%                        36.8 uS
 =========  ================  ===========  ================  ==========================  ==========
 
@@ -658,48 +728,139 @@ Power
 -----
 
 The power rows count the VDD supply alone: the LNA (2 x 50 uA), its bias diode (20 uA), the V/I
-converter's tails (2 x 10 uA and its diode), and the phase driver. The channel draws 299 uW at
-tt while active and 0.031 to 0.101 uA in power-down with CLK running (power testbench in the CI
-run above). The 10 uA reference into IBIAS comes from the chip's own reference and keeps flowing
+converter's tails (2 x 10 uA and its diode), and the phase driver. The channel draws 302 uW at
+tt while active and 0.031 to 0.102 uA in power-down with CLK running (power testbench in the CI
+run above). A channel of the group draws 235 to 275 uW, because the group has one V/I converter
+for nine channels (section "Nine-channel group"). The 10 uA reference into IBIAS comes from the chip's own reference and keeps flowing
 in power-down, 17 to 19 uW while active, and it is not in these figures. The sequencer sits on
 the digital supply. After the stock flow it holds 379 sky130_fd_sc_hd cell instances (3,178 um2
 of cells) on a 10,229 um2 die, with 0.54 ns of setup slack and 0.19 ns of hold slack at its slow
 and fast corners (CI run of commit 7c01b02). The group's sequencer holds 18,002 um2 of cells in
 a 40,006 um2 core, with 0.13 ns of setup slack and 0.22 ns of hold slack.
 
-Nine-channel group sequencer
-----------------------------
+Nine-channel group
+------------------
 
-Nine channels form the micro-beamformer of a 3 x 3 sub-array. Their delayed samples are summed
-on one shared read bus, so the group needs one sequencer for all nine: one slot counter and write
-pointer shared by every channel, and a read pointer, fresh bits and a mute bit for each channel.
-Its codes arrive serially, so a 45 x 45 array can load its 225 groups through a few pins. The
-sequencer (rtl/group_sequencer.sv) is built and verified. The group's analog top, with the nine
-channel cores on the summing bus and one V/I converter, is not built yet, so the analog pins
-below are the plan's.
+Nine channels form the micro-beamformer of a 3 x 3 sub-array. The group (circuits/kutbeam_group.spice)
+holds nine channel cores, each the channel without its V/I converter, whose read buses are tied
+into one summing bus. In each slot the nine selected cells are read at once and the bus settles
+to the capacitance-weighted mean of their samples, so echoes that the codes align add
+coherently. One V/I converter, biased from channel 1's IVI, reads the summing bus. The other
+eight cores' IVI outputs stay open and draw nothing. One sequencer (rtl/group_sequencer.sv)
+serves all nine channels: one slot counter and write pointer shared by every channel, and a read
+pointer, fresh bits and a mute bit for each channel. Its codes arrive serially, so a 45 x 45
+array can load its 225 groups through a few pins.
+
+The summing bus is a paired route with a VSS line between its nets and outer shields, estimated
+at 240 fF a side over 1,600 um through the nine cores, so each channel's share of its own sample
+is about C/(9C + Cbus), 1/10.8 at tt. CLK runs along a spine past the nine phase drivers.
 
 Pins
 ~~~~
 
-========  =========  ======================================================================
-pin       direction  function
-========  =========  ======================================================================
-VDD, VSS  supply     as for the channel
-IN1..IN9  input      the nine transducer electrodes (analog top, not built yet)
-IBIAS1..9 input      10 uA reference a channel (analog top, not built yet)
-CLK       input      25 MHz sample clock, shared by the nine phase drivers
-RST_N     input      power-on reset, active low, asynchronous
-PD        input      high puts the group to sleep; codes are kept
-SDI       input      serial code data, taken on rising CLK while SHIFT is high
-SHIFT     input      shift enable
-LOAD      input      a rising CLK with LOAD high copies the shift register into the holding
-                     register
-SDO       output     serial code data to the next group, changes only while CLK is low
-IOUTP/N   output     the group's output current (analog top, not built yet)
-========  =========  ======================================================================
+==========  =========  ======================================================================
+pin         direction  function
+==========  =========  ======================================================================
+VDD, VSS    supply     as for the channel
+IN1..IN9    input      the nine transducer electrodes
+IBIAS1..9   input      10 uA reference a channel, into each channel's bias mirror
+CLK         input      25 MHz sample clock, shared by the nine phase drivers and the sequencer
+RST_N       input      power-on reset, active low, asynchronous
+PD          input      high puts the group to sleep; codes are kept
+SDI         input      serial code data, taken on rising CLK while SHIFT is high
+SHIFT       input      shift enable
+LOAD        input      a rising CLK with LOAD high copies the shift register into the holding
+                       register
+SDO         output     serial code data to the next group, changes only while CLK is low
+IOUTP/N     output     the group's output current into the summing node
+==========  =========  ======================================================================
 
 Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] to
 channel c's phase driver, run to the nine clock gates and wake_n to the nine wake switches.
+
+Beamforming
+~~~~~~~~~~~
+
+The beamforming testbench resets the group with PD low, shifts the codes in while the delay
+lines idle, and starts the slots with LOAD. Nine 6 MHz echoes with a Gaussian envelope of 50%
+bandwidth (sigma 125 ns, about 2 mV peak at IN) reach the nine elements through their
+transducer models. A focal point off the sub-array's axis delays element k by 0, 40, ..., 280 ns
+for elements 1 to 8 and 160 ns for element 9, and the codes 7, 6, ..., 0 and 3 align them 320 ns
+after element 1's echo. Element 8's echo alone comes first, and the aligned set 19 slots after
+it. The misaligned testbench sends the same nine echoes with every code at 0, right after reset.
+Both run behind ``make group-corners`` at all three corners, because one of them costs more CPU
+time than CI's budget holds.
+
+======================================  =================  ======  =======  ======
+figure                                  limit              tt      ss_cold  ff_hot
+======================================  =================  ======  =======  ======
+aligned gain, element 1's IN to bus     16.5 to 23.5 dB    19.09   20.56    17.22
+summed delay from channel 1's LNA, ns   320 +- 2           319.94  320.13   319.94
+coherent gain, aligned over one share   18.58 to 19.58 dB  19.07   18.97    19.08
+one channel alone, IN8 to bus, dB                          0.01    1.58     -1.87
+misaligned gain, every code 0           at most 6.5 dB     2.98    3.52     -0.32
+active power a channel, uW              at most 600        254.0   234.9    274.7
+======================================  =================  ======  =======  ======
+
+The misaligned gain comes from ``make group-corners`` on commit e9965e9 and every other figure
+from ``signoff sim sweeps/group_corners.toml beamform --corner tt,ss_cold,ff_hot`` on commit
+38c738a, both on 2026-12-21 (doc/group_corners.rst).
+
+The coherent gain compares the aligned output with element 8's lone output sample by sample,
+each about its own mean, so it needs no reference and ignores the bus's offset. An ideal group
+of nine equal channels reads 19.08 dB, and the misaligned set an ideal 17.7 dB under its
+aligned gain. The aligned gain and the share are fitted against each element's IN with an
+offset of their own, and the summed delay against channel 1's LNA output. The active power is
+the group's VDD power over the running part of the record, divided by nine, so a channel's
+figure carries a ninth of the one V/I converter.
+
+Gain spread and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spread testbench gives one channel's gain at 6 MHz from IN to its share on the summing bus
+(the LNA's from an ``.ac`` and cell 0's from a short transient of the drawn core with the other
+eight channels' cells and the route as its bus load), over 30 mismatch samples a corner. The
+group's power-down testbench starts asleep, with CLK running.
+
+======================================  =================  =======  =======  ======
+figure                                  limit              tt       ss_cold  ff_hot
+======================================  =================  =======  =======  ======
+gain spread, sigma of 30 samples, dB    at most 0.1        0.085    0.085    0.079
+power-down current a channel, uA        at most 2          0.00005  0.00015  0.059
+======================================  =================  =======  =======  ======
+
+Both come from the CI run of commit 38c738a on 2026-12-21. The spread first read 0.18 to
+0.21 dB. Nearly all of it was the bias mirror's spread of the LNA's 20 uA, and the mirror's
+devices now take 16 times the area (design notes, "Channel-to-channel gain spread").
+
+Noise of the group
+~~~~~~~~~~~~~~~~~~
+
+The model estimates the group's noise for an echo that the codes align on all nine channels,
+referred to one element's IN over 4.5 to 7.5 MHz, from the same corner parameters as the
+channel's. Each channel's folded LNA noise and write kT/C reach the summing bus through its
+share and add in power, so against the aligned signal they are a ninth of the channel's. The
+summing bus is one term for the group. When the reads open (code 7) it keeps
+kT(1/Cbus - 1/(9C + Cbus)) a side, and with the held read (codes 0 to 6) only the equalised
+bus's share is left.
+
+=====================================  ======  =======  ======
+uVrms at IN, 4.5 to 7.5 MHz            tt      ss_cold  ff_hot
+=====================================  ======  =======  ======
+nine LNAs, folded                      4.60    3.80     5.85
+nine write switches                    1.09    0.79     1.62
+summing bus, codes 0 to 6              1.12    0.79     1.68
+summing bus, code 7                    6.20    4.85     8.41
+group, codes 0 to 6                    4.86    3.96     6.29
+group, code 7                          7.79    6.21     10.37
+channel, code 7, for comparison        26.23   20.93    34.91
+summing bus a side, fF                 518.4   522.4    514.2
+bus keeps a side at code 7, uV         81.6    76.8     88.6
+=====================================  ======  =======  ======
+
+The figures come from the model testbench in the CI run of commit 38c738a on 2026-12-21. The
+summing bus is nine cores' read buses (the channel's measured bus less its 10 fF route and its
+converter's input), one converter's input and the 240 fF route a side.
 
 Codes
 ~~~~~

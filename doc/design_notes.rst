@@ -754,6 +754,157 @@ run, and every output is right after it. The routed group's wr_sel ports drive 1
 0.84 ns slew at the slow corner, which is inside the library's limit and lands while the write
 select latches are closed.
 
+Nine-channel group in transistors
+---------------------------------
+
+The group top (circuits/kutbeam_group.spice) ties the read buses of nine channel cores into one
+summing bus and reads it with one V/I converter, biased from channel 1's IVI. The channel core is
+the channel without its converter, and the channel's own top is that core plus one converter, so
+the channel's rows run on the same wiring the group uses. The channel's figures did not move with
+the split (gain 19.53 dB and 159.99 ns at tt, ``signoff sim`` of the channel testbench,
+2026-12-21). The summing bus is a paired route through the nine cores, 1,600 um at 0.15 fF/um a
+side, lumped on the nine taps with 30 ohm a run, and CLK runs along a spine past the nine phase
+drivers. The group sequencer's shared outputs take channel 1's port of the co-simulation
+wrapper, and the other ports' copies of the shared bits stay digital and unloaded.
+
+The first beamforming run put the misaligned set (every code 0) first, then element 8 alone, then
+the aligned set, all in one 2.72 us record with the aligned codes shifted in during the first
+two bursts. At tt it read 19.05 dB of aligned gain, 319.89 ns of summed delay, a coherent gain of
+19.14 dB and the misaligned set 16.1 dB under the aligned one (ideal 17.7 dB), and cost 1405
+CPU-s (``signoff sim``, commit ce3c75d). Its length was set by the code change: the misaligned
+reads must end before the new codes apply, and a channel whose code rises from 0 to 7 stays
+silent for seven slots after it (fresh bits). One 23-minute run would have set CI's wall time, so
+the testbench was split in two. The beamforming testbench shifts the codes in while the delay
+lines idle and then runs element 8 alone and the aligned set, and the misaligned testbench
+starts right after reset with the codes that reset leaves (all 0). Element 8 is the lone channel
+because its code is 0 in every set. The misaligned testbench cost 10.4 CPU-minutes at tt in the
+first CI run of the split (commit f345baa), which took the whole run to 158.0 CPU-minutes, so it
+runs behind ``make group-corners`` alone.
+
+Five faults of the measurement were met on the way.
+
+* The gains were first fitted about each window's median, as the channel's testbench does over
+  its 1.2 us burst. Over the 17 to 23 samples of one Gaussian echo the median of the bus sat up
+  to 0.6 mV off its baseline against a 1.6 mV peak, and the lone channel's gain moved by about
+  1 dB with the window's margin. The fit now takes an offset of its own.
+* A fit of each output against its element's IN leaves the LNA's dispersion over the echo's
+  band in the gain, so the coherent gain compares the aligned output with the lone one sample by
+  sample instead. The two are 19 slots apart, so both are sampled at the same phase of their
+  pulses, and each is taken about its own mean.
+* With the lone echo in the first slots after the release, the coherent gain read 17.43 dB,
+  against 19.23 dB from the two fits (``signoff sim`` of sweeps/group_corners.toml,
+  2026-12-21). In the first eight slots the channels join the bus one by one as their reads
+  begin, and each step of the bus's offset entered the lone channel's window.
+* With the aligned set first and the lone echo 19 slots after it, the coherent gain read
+  16.65 dB (CI run of commit f345baa). The transducer's ringing keeps the aligned output at
+  5.5 mV 320 ns after its centre and 1.5 mV after 480 ns, a tenth of its peak and as much as
+  the lone output's own peak. The lone echo now comes first and the aligned set last.
+* With the lone echo's reads starting in slot 10, two slots after every channel reads, the
+  coherent gain read 18.38 dB at tt and 18.80 dB at ss_cold (``signoff sim`` and ``make
+  group-corners``, 2026-12-21). The cells' first writes after the release pull the LNA outputs
+  down by 17 mV for eight slots, and a channel at code 7 reads those cells eight slots later,
+  so the bus's offset kept moving by about 1 mV under the lone echo. Its reads now start in
+  slot 17.
+
+Model read loss with the larger bias mirror
+-------------------------------------------
+
+With the bias mirror at w=16 l=8 the model testbench stopped at ss_cold in the CI run of commit
+f345baa, because the group's core bus came out negative. The model took a core's bus from the
+channel's read loss, and the cell testbench's read loss had moved from 0.894 to 0.965 at
+ss_cold. The LNA's output level rose by 12 mV there, and the testbench read the cell from a bus
+left near 0 V by its leakage, so the cell's charge crossed the converter's input capacitance
+over most of its range, and 50 mV more or less of that start moved the read loss by 8%. The
+channel's own noise estimate at ss_cold rose from 21.2 to 32.7 uVrms with it. The cell
+testbench now starts the bus at the middle of its two input levels, which reads 0.883, 0.895
+and 0.871 at tt, ss_cold and ff_hot (a bus of 37.6 to 37.9 fF at every corner, ``signoff sim``
+on 2026-12-21), and the group's core bus is the channel's measured bus less its route and its
+converter's input.
+
+Time and CPU of the group (G1)
+------------------------------
+
+A nine-channel transient costs about 500 CPU-s per microsecond while the delay lines run and
+about 100 CPU-s per microsecond while they idle with CLK running (``signoff sim`` at tt,
+2026-12-21, with KLU): 1405 CPU-s for the first 2.72 us beamforming record, and 179 CPU-s for
+2 us of power-down. A single channel takes 35 to 70 CPU-s per running microsecond, so the group
+costs about nine to fourteen channels' time.
+
+KLU, ngspice's other sparse solver, solved the channel testbench at tt in 165 CPU-s against
+209 with the default solver, run side by side on the same deck (scratch, 2026-12-21), and the
+figures agreed to 0.002 dB and 0.002 ns. Every transient testbench now sets it; lna_noise keeps
+the default, because KLU breaks ``.noise``. Raising the time step limit from 2 to 4 ns made the
+same run slower (187 CPU-s), so the limit stays; it is also what keeps the bus residue right (bus
+residue and the time step, below). The group's power-down testbench starts from a power-down
+operating point instead of sleeping after a run, and averages the last twelve clock periods of a
+0.72 us record, which cut it from 179 to 72 CPU-s at tt. Two shortcuts failed on the way. A
+``tran`` without a step limit takes its print step as the limit, so a first run with a 0.1 ns
+print step crawled. A 10 ns limit was fast but read -0.013 uA, because the clock's displacement
+currents no longer cancelled over the average, so the testbench keeps the channel's 2 ns.
+
+The group's configuration first ran the beamforming and misaligned testbenches at tt in CI. The
+CI run of commit f345baa, which missed two rows fixed since, took 1438 s and 158.0 CPU-minutes
+(110.6 for kutbeam, 3.1 for delay_core, 44.4 for kutbeam_group, of which beamforming 21.5 and misaligned 10.4). With the
+misaligned testbench moved out, the run of commit 38c738a took 1666 s and 167.4 CPU-minutes
+(124.5, 3.2 and 39.6), over the 160 ceiling, because the machine ran slower and the longer
+beamforming record took 26.7 CPU-minutes alone and set the wall time. ``sweeps/cpu.py`` read,
+in CPU-minutes, for that run:
+
+=================================  ======  =======  ======  ======================
+testbench                          tt      ss_cold  ff_hot  CPU-minutes, 3 corners
+=================================  ======  =======  ======  ======================
+channel                            3.41    3.29     3.40    10.1
+codes                              6.27    6.22     7.36    19.9
+hd2                                5.73    5.64     5.95    17.3
+lna_noise                          0.02    0.02     0.02    0.06
+model                              0.42    0.41     0.38    1.2
+pedestal, 30 samples               15.98   14.82    15.15   46.0
+phase                              0.37    0.35     0.39    1.1
+power                              4.10    3.95     3.27    11.3
+wake                               4.92    4.86     4.91    14.7
+seq_bench and seq_flow (once)      2.46                     2.5
+group: beamform                    26.73                    26.7
+group: group_power                 1.48    1.15     1.14    3.8
+group: spread, 30 samples          0.37    0.38     0.38    1.1
+group: group_seq and group_flow    5.12                     5.1
+=================================  ======  =======  ======  ======================
+
+The beamforming and misaligned testbenches therefore run behind ``make group-corners`` at all
+three corners (doc/group_corners.rst), and the group's configuration keeps its power-down,
+spread, sequencer testbench and flow. The CI run of commit a807e4d then took 1252 s and 139.2
+CPU-minutes (122.2 for kutbeam, 3.6 for delay_core, 13.4 for kutbeam_group), with the same
+figures. Two cheaper records were tried on
+paper and dropped: shifting the codes in on a faster clock while the delay lines idle would save
+about 2 CPU-minutes, and starting the cells from the LNA's level by ``.ic`` would hide the
+start-up after RST_N that the testbench must wait out. Two tolerance changes to the channel's
+testbenches were tried at tt on the same deck and dropped as well: the pedestal testbench with
+a 1 ns step limit ran 5% faster with the same figures, and the codes testbench at
+reltol = 1e-4 with a 2 ns limit ran slower than with its 0.2 ns limit.
+
+Channel-to-channel gain spread
+------------------------------
+
+The spread testbench gives one channel's gain from IN to its share on the summing bus, with
+mismatch: the LNA's gain from an ``.ac`` and cell 0's share from a short transient of the drawn
+core, with the other eight channels' cells, buses and the route as its bus load. Its gates come
+from sources with the phase driver's timing at tt, because the phase driver itself cost 10 CPU-s
+a run against 0.6. With the bias mirror at w=4 l=2 it read a sigma of 0.202, 0.207 and 0.182 dB
+at tt, ss_cold and ff_hot over 30 samples (``signoff sim`` on commit 723d123), against the
+0.1 dB that +-0.3 dB at 3 sigma allows. The cell's share spreads by only 0.006 to 0.013 dB, and
+the LNA carries the rest. A fit over the samples put 0.16 to 0.18 dB on the LNA's 20 uA from the
+mirror (XM0 against XM1, 2.0 to 2.4%), 0.05 to 0.06 dB on the LNA's diode against XM1 and
+0.03 dB on the load resistor. The mirror's three devices now take 16 times the area at the same
+W/L (w=16 l=8), and the same draws read 0.085, 0.085 and 0.079 dB. Two faults were met while
+writing the testbench. Leaving out the extracted hold-node wiring (26 to 30 fF a node) made the
+share 12% high, and a bus left at its leakage level before the first read turned the two sides'
+capacitance mismatch into gain errors of up to 0.2 dB, so the bus now starts at the cells'
+common mode.
+
+The row takes the sigma of the gain with a limit of 0.1 dB rather than its 3 sigma against
+0.3 dB, because signoff's "3sigma" statistic judges the mean less and plus 3 sigma against the
+limits, and on a figure whose mean is the channel's gain that would hold the gain, not its
+spread.
+
 Supply rejection of the LNA
 ---------------------------
 

@@ -264,7 +264,8 @@ Review of the nine-channel group plan
 The plan's section on the nine-channel group went to one reviewer who had no part in it, with
 the specification, the plan, the earlier findings and the channel as built, who worked by
 reading and arithmetic (G rows). The plan carried each fix before the group's work began. The
-group's sequencer is built, and its analog top comes next, so G1, G3 and G5 name that work.
+group's sequencer and its analog top are both built, and each row names the run that now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +285,11 @@ group's sequencer is built, and its analog top comes next, so G1, G3 and G5 name
        release. The slots idle until the first code load after RST_N, so the codes shift in
        while the phase drivers stand still, and then one burst runs.
      - The group sequencer testbench checks that the slots idle until the first load after
-       RST_N. The timed nine-channel run and the CPU table come with the group's analog top,
-       which is not built yet.
+       RST_N. One nine-channel run at tt was timed before any group row was set (1405 CPU-s
+       for a 2.72 us record, about 500 CPU-s per running microsecond and 100 idle), and the
+       design notes give the CPU table of the group's testbenches. The beamforming testbench
+       runs at every corner behind ``make group-corners``, with the misaligned testbench,
+       because with it at tt CI measured 167.4 CPU-minutes against its 160.
    * - G2
      - PD cleared the codes, a chain of 225 groups took 243 us to reload, a SHIFT edge between
        LOAD and the wrap moved every code, and SDO's rising-edge hop had less clock-to-Q than
@@ -303,7 +307,14 @@ group's sequencer is built, and its analog top comes next, so G1, G3 and G5 name
        when the reads open, about 90 uV a side at tt, not kT/(9C + Cbus).
      - medium
      - The corrected formula in the plan's budget and in the model's group term.
-     - The model's group noise figure, which comes with the group's analog top. Not built yet.
+     - The model testbench prints the group's noise beside the channel's at every corner, with
+       the summing bus's term at each read kind, from the group top's route and the V/I
+       converter's measured input. With the plan's values (C = 250 fF, Cbus = 530 fF) the
+       corrected formula gives 79.6 uV a side at 27 C and 88.7 uV at 85 C; the plan's
+       "about 90 uV at tt" is close to kT/Cbus alone. In the CI run of commit 38c738a the
+       summing bus of 514 to 522 fF kept 77 to 89 uV a side, and the group read 6.2, 7.8 and
+       10.4 uVrms at IN at ss_cold, tt and ff_hot at code 7, against the channel's 20.9 to
+       34.9.
    * - G4
      - With the read select unlatched, a phase driver whose CLK leads by 0.5 ns opened its read
        phase before a late select had settled and read the previous slot's cell.
@@ -314,20 +325,25 @@ group's sequencer is built, and its analog top comes next, so G1, G3 and G5 name
      - ``phase`` testbench at every corner (latch windows, a select that arrives late after
        the edge and one that arrives early, with no overlap of the old and the new cell's read);
        the channel's rows at every corner; ``group_flow`` with the selects against the latch
-       windows and 0.5 ns of skew. The group's function testbench at ff_hot comes with its
-       analog top.
+       windows and 0.5 ns of skew; the beamforming testbench at ff_hot (``make
+       group-corners``, summed delay 0.06 ns off 320 ns).
    * - G5
      - channel_core had no IVI port, so the group's V/I converter had no tail current.
      - low
      - IVI on channel_core, the group's V/I converter taking channel 1's.
-     - The group's function testbench, which comes with its analog top. Not built yet.
+     - The beamforming testbench, whose summing bus is read by the one converter on channel
+       1's IVI, at every corner by ``make group-corners`` (aligned gain 17.22 to 20.56 dB,
+       doc/group_corners.rst); the group's power-down testbench in CI; the channel's rows on
+       kutbeam_analog, now channel_core plus vi_converter, with the same figures as before the
+       split at tt.
 
 Changes to the plan from simulation
 -----------------------------------
 
 Simulation of the first circuits showed five places where the plan could not stand as written,
 the review of the first working channel added a sixth (W4), the work on the channel's noise
-and the review of the signed-off channel four more, and the group's sequencer one. Each change keeps every limit of
+and the review of the signed-off channel four more, the group's sequencer one and its analog
+top two. Each change keeps every limit of
 the specification, and the design notes give the failing run.
 
 .. list-table::
@@ -386,6 +402,18 @@ the specification, and the design notes give the failing run.
        0.2 ns of setup (group flow run, 2026-12-20).
      - The selects leave on the falling edge half a period ahead of their slot, and the latches
        take them after the next edge, with about half a period to spare on either side.
+   * - Channel-to-channel gain spread set by MIM matching and the LNA's gm RL
+     - The LNA's bias current set it: the bias mirror at w=4 l=2 spread the 20 uA by about 2%,
+       and one channel's gain spread with a sigma of 0.18 to 0.21 dB against 0.1 dB for
+       +-0.3 dB at 3 sigma. The cell's share spread by 0.006 to 0.013 dB (spread testbench,
+       ``signoff sim`` on commit 723d123).
+     - The mirror's devices take 16 times the area at the same W/L (w=16 l=8). The same draws
+       read 0.079 to 0.085 dB.
+   * - Prototype II measured +-0.5 dB of channel-to-channel gain variation
+     - The thesis gives both figures for prototype II. Its section 5.4.4 reads the measured
+       variation as less than +-0.3 dB for every delay setting (Fig. 5.18), while the
+       comparison table of section 5.4.5 and the requirement of section 5.4.1 give +-0.5 dB.
+     - The spread row holds +-0.3 dB at 3 sigma, the tighter of the two.
    * - LNA ports VDD VSS IN OUTP OUTN ILNA GATE_REP BIAS
      - ILNA and BIAS were joined by a one-square resistor inside the LNA (review row W4).
      - The LNA has no ILNA pin. The bias mirror's ILNA output drives the BIAS net in the channel

@@ -20,13 +20,19 @@ SOURCE = {"model_noise": "model and transistors", "channel_noise": "model", "gat
           "late_select_overlap": "schematic phase driver, extracted core as load",
           "early_select_overlap": "schematic phase driver, extracted core as load",
           "group_seq_failures": "RTL", "group_seq_unknowns": "RTL", "group_violations": "routed layout",
-          "group_setup_slack": "routed layout", "group_hold_slack": "routed layout"}
+          "group_setup_slack": "routed layout", "group_hold_slack": "routed layout",
+          "group_aligned_gain": "nine channel cores, extracted core", "group_sum_delay": "nine channel cores, extracted core",
+          "group_coherent_gain": "nine channel cores, extracted core", "group_active_power": "nine channel cores, extracted core",
+          "group_misaligned_gain": "nine channel cores, extracted core", "group_pd_current": "nine channel cores, extracted core",
+          "gain_spread": "schematic LNA and bias, extracted core"}
 
 
 def rows():
     found = {}
-    for name in ("kutbeam.limits.toml", "kutbeam.toml", "delay_core.toml", "kutbeam_group.toml"):
-        for row in tomllib.load(open(ROOT / "signoff" / name, "rb")).get("spec", []):
+    paths = [ROOT / "signoff" / name for name in ("kutbeam.limits.toml", "kutbeam.toml", "delay_core.toml",
+                                                  "kutbeam_group.toml")]
+    for path in paths + [ROOT / "sweeps" / "group_corners.toml"]:
+        for row in tomllib.load(open(path, "rb")).get("spec", []):
             found[row["name"]] = row
     return found
 

@@ -1,15 +1,21 @@
 # kutbeam
 
 kutbeam is the receive channel of a 3D trans-esophageal echocardiography probe ASIC, built as an
-analog hard macro in SKY130. A PMOS common-source LNA with a matched replica amplifies the
-transducer's echo, from a supply that it filters on chip. An eight-cell pipeline-operated
-sample-and-hold delay line, clocked at 25 MHz, stores it and hands it out 40(code + 1) ns later
-(40 to 320 ns, set by D2..D0). Below code 7 each read keeps its cell on the read bus for the
-rest of the slot. A degenerated
-differential pair turns the delayed voltage into a current for the group's summing node. The
-channel sleeps between frames, and a SystemVerilog sequencer makes the write and read phases and
-times the wake-up switch after power-down. Every block is hand-written SPICE on the kit's 1.8 V
-devices, for 1.7 to 1.9 V and -10 to 85 C.
+analog hard macro in SKY130, and the nine-channel group that sums nine of them in charge mode. A
+PMOS common-source LNA with a matched replica amplifies the transducer's echo, from a supply that
+it filters on chip. An eight-cell pipeline-operated sample-and-hold delay line, clocked at
+25 MHz, stores it and hands it out 40(code + 1) ns later (40 to 320 ns). Below code 7 each read
+keeps its cell on the read bus for the rest of the slot. A degenerated differential pair turns
+the delayed voltage into a current for the summing node. The channel sleeps between frames, and
+a SystemVerilog sequencer makes the write and read phases and times the wake-up switch after
+power-down. Every block is hand-written SPICE on the kit's 1.8 V devices, for 1.7 to 1.9 V and
+-10 to 85 C.
+
+The single channel (circuits/kutbeam.spice) is one channel core with its own V/I converter and
+sequencer, its code on D2..D0. The group (circuits/kutbeam_group.spice) ties the read buses of
+nine channel cores into one summing bus, so that the nine samples of a slot average by charge
+sharing and echoes that the codes align add coherently, and reads the bus with one V/I
+converter. Its sequencer takes the nine codes serially.
 
 ```
             VDD   IBIAS                         CLK  D2..D0  PD
@@ -28,48 +34,61 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
    +---------------------------+                 | gates
    | delay_core (drawn)        |<----------------+
    | 8 cells, 2 x 125 fF MIM   |
-   | units a side, write bus,  |
-   | read bus, bus equalize    |
+   | units a side, write bus,  |        channel_core: everything above this line
+   | read bus, bus equalize    |        but the sequencer
    +------+----------+---------+
           | busp     | busn
        +--+----------+--+
        |  vi_converter  |<-- ivi
        +--+----------+--+
           | IOUTP    | IOUTN  --> summing node (sum_load in testbenches)
+
+
+   nine-channel group (kutbeam_group)
+
+   IN1 --> channel_core 1 --+-- ivi ---------------------------+
+   IN2 --> channel_core 2 --+                                  |
+    ...                     |  busp/busn of all nine tied:     v
+   IN9 --> channel_core 9 --+  summing bus (240 fF route) --> vi_converter --> IOUTP, IOUTN
+             ^  ^  ^
+             |  |  +-- rd_sel[c] (a channel's own), wr_sel, run, wake_n (shared)
+             |  +----- CLK spine
+   group_sequencer (SV) <-- CLK RST_N PD SDI SHIFT LOAD, --> SDO
 ```
 
 ## Results
 
 Every binding row of the specification is met, and all three configurations in signoff/ end in
-`SIGNOFF PASS`. The figures come from the CI run of 2026-12-20 on commit 9b4200f (`.ci/run` in a
-clean clone, 1518 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
-(1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
-simulate the drawn core from its extraction and the other blocks from their schematics. The
-datasheet (doc/datasheet.rst) gives each row at each corner and at the crossed corners, with the
-channel's curves.
+`SIGNOFF PASS`. The channel's figures come from the CI run of 2026-12-21 on commit 38c738a
+(`.ci/run` in a clean clone, 1666 s on 8 cores), at the three corners of the lock: tt (1.8 V,
+27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low).
+Later commits change no circuit or channel testbench, and the CI run on commit a807e4d read the
+same figures. The channel rows simulate the drawn core
+from its extraction and the other blocks from their schematics. The datasheet (doc/datasheet.rst)
+gives each row at each corner and at the crossed corners, with the channel's curves.
 
 | row | limit | worst | at | range over corners | judged on | run |
 |---|---|---|---|---|---|---|
-| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.69 dB | ff_hot | 17.69 to 21.02 dB | extracted core | CI, 9b4200f |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.85 uVrms | ff_hot | 8.09 to 10.85 uVrms | extracted core as load | CI, 9b4200f |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.21 ns | ff_hot | 0.17 to 0.21 ns | extracted core | CI, 9b4200f |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.78 mV | ss_cold | 0.32 to 0.78 mV | extracted core | CI, 9b4200f |
-| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, 9b4200f |
-| active_power | at most 600 uW | 301 uW | tt | | extracted core | CI, 9b4200f |
-| pd_current, CLK running | at most 2 uA | 0.101 uA | ss_cold | 0.031 to 0.101 uA | extracted core | CI, 9b4200f |
-| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, 9b4200f |
-| function, code 3 delay | 158 to 162 ns | 160.12 ns | ss_cold | 159.96 to 160.12 ns | extracted core | CI, 9b4200f |
-| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, 9b4200f |
-| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, 9b4200f |
-| seq_violations | 0 | 0 | | | routed sequencer | CI, 9b4200f |
-| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.54, 0.19 ns | slow, fast | | routed sequencer | CI, 9b4200f |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -44.0 dBc | ss_cold | -44.8 to -44.0 dBc | extracted core | CI, 9b4200f |
-| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.8 uVrms | ff_hot | 21.2 to 34.8 uVrms, missed | model | CI, 9b4200f |
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.66 dB | ff_hot | 17.66 to 21.13 dB | extracted core | CI, 38c738a |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.86 uVrms | ff_hot | 8.04 to 10.86 uVrms | extracted core as load | CI, 38c738a |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.20 ns | ss_cold | 0.16 to 0.20 ns | extracted core | CI, 38c738a |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.78 mV | ss_cold | 0.31 to 0.78 mV | extracted core | CI, 38c738a |
+| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, 38c738a |
+| active_power | at most 600 uW | 302 uW | tt | | extracted core | CI, 38c738a |
+| pd_current, CLK running | at most 2 uA | 0.102 uA | ss_cold | 0.031 to 0.102 uA | extracted core | CI, 38c738a |
+| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, 38c738a |
+| function, code 3 delay | 158 to 162 ns | 160.17 ns | ss_cold | 159.96 to 160.17 ns | extracted core | CI, 38c738a |
+| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, 38c738a |
+| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, 38c738a |
+| seq_violations | 0 | 0 | | | routed sequencer | CI, 38c738a |
+| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.54, 0.19 ns | slow, fast | | routed sequencer | CI, 38c738a |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -44.1 dBc | ss_cold | -44.8 to -44.1 dBc | extracted core | CI, 38c738a |
+| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.9 uVrms | ff_hot | 20.9 to 34.9 uVrms, missed | model | CI, 38c738a |
 
 The channel's noise is an estimate of the model, because ngspice has no periodic noise analysis.
-Referred to IN over 4.5 to 7.5 MHz it is 14.5, 12.0 and 18.6 uVrms at tt, ss_cold and ff_hot at
-codes 0 to 6, and 26.3, 21.3 and 34.8 uVrms at code 7, beside the LNA's own 9.16, 8.09 and
-10.85 uVrms from transistor `.noise` (lna_noise) and the transducer's own floor of about
+Referred to IN over 4.5 to 7.5 MHz it is 14.4, 11.8 and 18.7 uVrms at tt, ss_cold and ff_hot at
+codes 0 to 6, and 26.2, 20.9 and 34.9 uVrms at code 7, beside the LNA's own 9.14, 8.04 and
+10.86 uVrms from transistor `.noise` (lna_noise) and the transducer's own floor of about
 15 uVrms. At codes 0 to 6 each read keeps its cell's 250 fF on the read bus to the end of the
 slot. At code 7 the cell is rewritten in the slot that reads it, so the 38 fF bus holds the
 sample alone and keeps its own kT/C, and the stretch row, which takes the worse code, is missed.
@@ -79,16 +98,16 @@ within 0.3 dB of the model.
 
 The project adds rows of its own. `supply_rejection` holds the LNA's in-band rejection of VDD
 ripple, referred to IN, to at least 30 dB (37.1 to 38.8 dB). `gate_noise` holds the model's
-in-band noise of the LNA's bias resistors and flicker to the plan's 30 uV^2 (1.38 to 2.53 uV^2).
+in-band noise of the LNA's bias resistors and flicker to the plan's 30 uV^2 (1.37 to 2.53 uV^2).
 `read_latch_window` and `write_latch_window` keep the phase driver's select latches closing
 where the sequencers' SDCs assume, 2.7 to 5.8 ns and 5.8 to 12 ns after the edge (3.26 to 4.86
 and 6.79 to 10.18 ns), and `late_select_overlap` and `early_select_overlap` hold the overlap of
 two cells' reads at 0 when a read select comes 0.5 ns late or early. The delay core's own
 configuration holds the core's pedestal spread with nominal devices to 0.5 mV (`held_spread`,
-0.09 to 0.25 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF). The
+0.12 to 0.42 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF). The
 group's configuration holds its sequencer's testbench at 0 failures and 0 unknown outputs and
-its routed layout at 0 violations with 0.13 ns of setup and 0.22 ns of hold slack. The group's
-analog rows come with its analog top.
+its routed layout at 0 violations with 0.13 ns of setup and 0.22 ns of hold slack, and its
+analog rows are in the section "Nine-channel group" below.
 
 Five planted faults are caught at every corner where they run:
 
@@ -183,26 +202,51 @@ the comparison (`noise_error_db`) can fail. It prints its parameters beside its 
 
 ## Nine-channel group
 
-Nine channels on one summing bus form the micro-beamformer of a 3 x 3 sub-array. The group's
-sequencer is built: one slot counter for all nine channels, a read pointer and a mute bit a
-channel, and codes loaded serially. Its analog top (nine channel cores, the summing bus and one
-V/I converter) is not built yet, and signoff/pending lists it.
+Nine channels on one summing bus form the micro-beamformer of a 3 x 3 sub-array. The group top
+holds nine channel cores, the summing bus with its estimated route (a paired route with a VSS
+line between its nets and outer shields, 240 fF a side), the shared select and clock routes, one
+V/I converter biased from channel 1's IVI, and the group sequencer through d_cosim. Each
+channel's share of its own sample is about 1/10.8 of the bus, so nine aligned echoes read about
+0.5 dB under the single channel's gain (19.09 against 19.57 dB at tt).
 
 | pin | direction | function |
 |---|---|---|
-| IN1..IN9, IBIAS1..IBIAS9 | input | the nine elements and their references (analog top, not built yet) |
+| IN1..IN9, IBIAS1..IBIAS9 | input | the nine elements and their 10 uA references |
 | CLK | input | 25 MHz sample clock |
 | RST_N | input | power-on reset, active low; clears every flop, and the slots wait for the first load |
 | PD | input | sleep; clears the slots and the wake timer, keeps every code |
 | SDI, SHIFT | input | serial codes, 36 bits shifted on rising CLK while SHIFT is high, channel 9's mute bit first |
 | LOAD | input | copies the shift register into a holding register, which the slots take at the next frame |
 | SDO | output | serial codes to the next group, through a lock-up latch open while CLK is low |
-| IOUTP, IOUTN | output | the group's output current (analog top, not built yet) |
+| IOUTP, IOUTN | output | the group's output current |
 
 A line's codes shift in while the previous line is received. LOAD on any edge fills the holding
 register, the code register takes it at the edge that starts slot 7, and all nine channels use
-the new codes from the next slot 0. The datasheet's section "Nine-channel group sequencer" has
-the waveform table of one load.
+the new codes from the next slot 0. The datasheet's section "Nine-channel group" has the
+waveform table of one load.
+
+The group's configuration (signoff/kutbeam_group.toml) judges it with rows of the project's
+own. CI runs its power-down, gain-spread and sequencer rows. A nine-channel transient costs
+about 500 CPU-s per simulated microsecond while the delay lines run, and the beamforming
+testbench alone 21 to 27 CPU-minutes a corner, which CI's budget does not hold, so `make
+group-corners` runs it and the misaligned testbench at all three corners (sweeps/group_corners.toml,
+recorded in doc/group_corners.rst).
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| group_aligned_gain, element 1's IN to the sampled summing bus, nine aligned echoes | 16.5 to 23.5 dB | 19.09 | 20.56 | 17.22 | group corners, 38c738a |
+| group_sum_delay, aligned sum against channel 1's LNA output less 320 ns | at most 2 ns | 0.06 | 0.13 | 0.06 | group corners, 38c738a |
+| group_coherent_gain, aligned output over one channel's own | 18.58 to 19.58 dB | 19.07 | 18.97 | 19.08 | group corners, 38c738a |
+| group_misaligned_gain, the same echoes with every code at 0 | at most 6.5 dB | 2.98 | 3.52 | -0.32 | group corners, e9965e9 |
+| group_active_power, a ninth of the group's VDD power | at most 600 uW | 254 | 235 | 275 | group corners, 38c738a |
+| group_pd_current, a ninth of the group's VDD current asleep | at most 2 uA | 0.00005 | 0.00015 | 0.059 | CI, 38c738a |
+| gain_spread, sigma of one channel's gain over 30 mismatch samples | at most 0.1 dB | 0.085 | 0.085 | 0.079 | CI, 38c738a |
+| group noise (model, no row), at IN, worse code | | 7.8 uVrms | 6.2 uVrms | 10.4 uVrms | CI, 38c738a |
+
+"Group corners" are `signoff sim` runs of sweeps/group_corners.toml, the commands of `make
+group-corners`, on 2026-12-21. The gain spread of +-0.3 dB at 3 sigma is held as a sigma of
+0.1 dB. It first read 0.18 to 0.21 dB, nearly all of it the bias mirror's spread of the LNA's
+current, and the mirror's devices now take 16 times the area.
 
 ## Sequencers
 
@@ -245,6 +289,7 @@ runs stay outside CI, and their results are recorded in doc/:
 
     make crossed          # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
     make crossed-short    # lna_noise, model and channel alone at the seven crossed corners (doc/crossed_corners.rst)
+    make group-corners    # the group's beamforming and misaligned testbenches at the three locked corners (doc/group_corners.rst)
     make wake-long        # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
     make model-records    # the model's gain over the band and a cell's error against input level (doc/datasheet.rst)
     make noise-check      # the LNA's folded noise from seeded transients at tt against the model, 6 seeds (doc/design_notes.rst)
@@ -256,14 +301,14 @@ runs stay outside CI, and their results are recorded in doc/:
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. `make signoff` runs the
 channel's configuration on all cores but one and the other two one after another on the last.
-The CI run of 2026-12-20 on commit 9b4200f took 1518 s on 8 cores, with 157.8 CPU-minutes of
-signoff (146.3 for the channel, 4.8 for the core, 6.7 for the group) against a ceiling of 160,
-so a 2-core machine needs about 80 minutes. A run of the same circuits on commit 7c01b02 earlier
-that day took 1226 s and 127.6 CPU-minutes, and one on commit 0bfe63e later took 1575 s and
-162.8 CPU-minutes, over the ceiling, all with the same figures. The machine's speed under full
-load varies that much from run to run. Side by side on an idle machine, the read select latch
-makes every whole-channel transient about a fifth dearer, so the ceiling is missed on a slow
-day. The last run, on commit 1a1f008, took 1381 s and 146.7 CPU-minutes. doc/design_notes.rst holds the CPU time of every testbench at every corner.
+The CI run of 2026-12-21 on commit a807e4d took 1252 s on 8 cores, with 139.2 CPU-minutes of
+signoff (122.2 for the channel, 3.6 for the core, 13.4 for the group) against a ceiling of 160,
+so a 2-core machine needs about 75 minutes. The machine's speed under full load varies by up to a sixth from run to run: the
+channel's configuration took 110.6 and 124.5 CPU-minutes in the two runs before, on the same
+circuits. With the group's beamforming testbench at tt, those two runs measured 158.0 and 167.4
+CPU-minutes (the first with the misaligned testbench too), so both group testbenches run behind
+`make group-corners`. doc/design_notes.rst holds the CPU time of every testbench at every
+corner.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
@@ -275,7 +320,7 @@ a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | folder | contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, and the channel top `kutbeam.spice` |
+| circuits/ | one SPICE subcircuit per block, the channel core, the channel top `kutbeam.spice` and the group top `kutbeam_group.spice` |
 | rtl/ | the shared slot core, the channel's and the group's sequencers, and their co-simulation wrappers |
 | benches/ | ngspice testbenches, `measure.py`, which turns their records into figures, the core's capacitance testbench, the model's block testbenches and the sequencer's testbench |
 | model/ | the Python model of errors and noise |
@@ -284,4 +329,4 @@ a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | tests/ | pytest tests of the measurement code, the model and the plot readers, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI, and the scripts that tabulate their figures, the datasheet's table and the CPU time of a signoff run |
-| doc/ | datasheet with its curves and their script, design review, design notes and the crossed-corner record |
+| doc/ | datasheet with its curves and their script, design review, design notes and the crossed-corner and group-corner records |
