@@ -661,7 +661,7 @@ def sampled_ratio(t_bus, bus, span, shift):
     sample by sample, each about its own mean. shift must be whole slots, so that both pulses are
     sampled at the same phase."""
     slots = shift / SLOT
-    if abs(slots - round(slots)) > 1e-3:
+    if abs(slots - round(slots)) > 0.01:
         raise RecordError(f"the pulses lie {shift * 1e9:.1f} ns apart, not whole slots")
     index = np.nonzero((t_bus >= span[0]) & (t_bus <= span[1]))[0]
     later = index + int(round(slots))
@@ -703,9 +703,7 @@ def beamform_figures(record):
     _, aligned_gain = burst_fit(t, record["in1"], t_bus, bus, aligned, ALIGNED_DELAY, inverted=True)
     _, single_gain = burst_fit(t, record["in8"], t_bus, bus, single, SINGLE_DELAY, inverted=True)
     shift = 0.5 * (aligned[0] + aligned[1]) + ALIGNED_DELAY - 0.5 * (single[0] + single[1]) - SINGLE_DELAY
-    if abs(shift / SLOT - round(shift / SLOT)) > 0.01:
-        raise RecordError(f"the aligned output lies {shift * 1e9:.1f} ns after the lone one, not whole slots")
-    ratio = sampled_ratio(t_bus, bus, (single[0] + SINGLE_DELAY, single[1] + SINGLE_DELAY), round(shift / SLOT) * SLOT)
+    ratio = sampled_ratio(t_bus, bus, (single[0] + SINGLE_DELAY, single[1] + SINGLE_DELAY), shift)
 
     run = record["run"]
     starts = crossings(t, run, 0.5 * run.max())
