@@ -36,9 +36,10 @@ VRS0 rd_sel0 0 pwl(0 0 176n 0 176.2n {vdd} 231n {vdd} 231.2n 0)
 VRS1 rd_sel1 0 pwl(0 0 231n 0 231.2n {vdd} 271n {vdd} 271.2n 0)
 VRS2 rd_sel2 0 0
 VRS3 rd_sel3 0 0
+VRZ rd_zero 0 0
 
 XPHASE vdd 0 clk run wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7
-+ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7
++ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 rd_zero
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize phase_driver
 XCORE inp inn busp busn wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize 0 delay_core
 
