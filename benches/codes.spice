@@ -1,16 +1,17 @@
 * kutbeam delay codes: one 6 MHz burst at each code 0 to 7, through the transducer and the whole channel
 .include harness.spice
 
-* PD released at 200 ns, so slot 0 starts at 300 ns and the slot counter wraps every 320 ns after it.
-* Code k is set 60 ns before the wrap at 4.78 us + k x 640 ns, which loads it.
+* PD released at 200 ns, so slot 0 starts at 4.38 us, after the wake window, and the slot counter
+* wraps every 320 ns after it. Code k is set 60 ns before the wrap at 5.02 us + k x 640 ns, which
+* loads it.
 VPD pd_source 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
-VD0 d0_source 0 pwl(0 0 5360n 0 5360.2n {vdd} 6000n {vdd} 6000.2n 0 6640n 0 6640.2n {vdd} 7280n {vdd} 7280.2n 0
-+ 7920n 0 7920.2n {vdd} 8560n {vdd} 8560.2n 0 9200n 0 9200.2n {vdd})
-VD1 d1_source 0 pwl(0 0 6000n 0 6000.2n {vdd} 7280n {vdd} 7280.2n 0 8560n 0 8560.2n {vdd})
-VD2 d2_source 0 pwl(0 0 7280n 0 7280.2n {vdd})
+VD0 d0_source 0 pwl(0 0 5600n 0 5600.2n {vdd} 6240n {vdd} 6240.2n 0 6880n 0 6880.2n {vdd} 7520n {vdd} 7520.2n 0
++ 8160n 0 8160.2n {vdd} 8800n {vdd} 8800.2n 0 9440n 0 9440.2n {vdd})
+VD1 d1_source 0 pwl(0 0 6240n 0 6240.2n {vdd} 7520n {vdd} 7520.2n 0 8800n 0 8800.2n {vdd})
+VD2 d2_source 0 pwl(0 0 7520n 0 7520.2n {vdd})
 
 * Hann-shaped bursts of 300 ns, one slot after each wrap that loads a new code
-.param first=4.82u spacing=640n length=300n amplitude=4m
+.param first=5.06u spacing=640n length=300n amplitude=4m
 BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + length}
 + && (time - {first}) - {spacing} * floor((time - {first}) / {spacing}) < {length}
 + ? 0.5 - 0.5 * cos(2 * pi * ((time - {first}) - {spacing} * floor((time - {first}) / {spacing})) / {length}) : 0)
@@ -24,7 +25,7 @@ BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + le
 * the phase driver and core, where a 0.2 ns limit gives the fine-step result. The equalize
 * residue is printed in tenths of a percent, so we cap the step here.
 .control
-tran 0.1n 10.4u 4.7u 0.2n
+tran 0.1n 10.64u 4.94u 0.2n
 let clk = v(clk)
 let src = v(src)
 let in = v(in)

@@ -6,7 +6,8 @@ VD2 d2_source 0 0
 VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 
-* Each tone ramps up over 0.3 us and lasts 2.1 us. The first starts once wake_n has risen at 4.26 us.
+* Each tone ramps up over 0.3 us and lasts 2.1 us. The first starts once wake_n has risen at 4.26 us,
+* and the fit begins 1 us into it, well after the delay line's start at 4.38 us.
 .param first=4.3u second=6.6u length=2.1u small=4m large=10m
 BSRC src 0 V = sin(2 * pi * 6e6 * time) * (
 + (time > {first} && time < {first + length} ? {small} * min((time - {first}) / 0.3u, 1) : 0) +

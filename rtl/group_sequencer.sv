@@ -2,7 +2,8 @@
 // a serial code chain. While SHIFT is high each rising clk shifts SDI in, and SDO leaves through
 // a lock-up latch open while clk is low. LOAD copies the chain into a holding register, which
 // the slot core takes at the next frame, so the next line's codes can shift in during this one.
-// The slots start at the first load after RST_N; PD stops them but keeps every code.
+// The slots start at the first load after RST_N. PD stops them but keeps every code, and after
+// PD they start again when the wake window ends.
 `timescale 1ns / 1ps
 
 module group_sequencer #(

@@ -1,9 +1,9 @@
 // Sequencer of the single channel: the shared slot core with one channel, its code on three
-// pins. PD resets every flop at once, and the release edge is the second rising clk edge after
-// PD falls. RUN rises at the release edge while clk is still high, so the late first edge this
-// gives the phase driver lands in a slot with every select low, and slot 0 starts at the next
-// rising edge, its selects already set on the falling edge before it. wake_n stays low until
-// exactly WAKE_CYCLES clock cycles after the release edge.
+// pins. PD resets every flop at once. wake_n falls with PD and rises exactly WAKE_CYCLES clock
+// cycles after the second rising clk edge after PD falls, and the release edge is the second
+// rising edge after wake_n rises. RUN rises at the release edge while clk is still high, so the
+// late first edge this gives the phase driver lands in a slot with every select low, and slot 0
+// starts at the next rising edge, its selects already set on the falling edge before it.
 `timescale 1ns / 1ps
 
 module sequencer #(

@@ -58,13 +58,15 @@ module slot_core #(
   assign active     = ~pd & rst_n;
   assign wake_clear = ~rst_n & ~pd;
 
-  // release synchroniser
+  // Release synchroniser. The slots wait out the wake window, because the delay line would only
+  // sample the settling bias there, and idle it saves the phase driver's power and keeps the
+  // summing bus quiet.
   always_ff @(posedge clk or posedge clear) begin
     if (clear) begin
       release_early <= 1'b0;
       released      <= 1'b0;
     end else begin
-      release_early <= armed;
+      release_early <= armed & ~asleep;
       released      <= release_early;
     end
   end
