@@ -541,21 +541,156 @@ def overlap(t, first, second, level, start, stop, step=1e-12):
 
 # The phase testbench reads cells 4, 5, 6 and 7 in slots 0 to 3. Slot 1 has on-time selects, the
 # read select of slot 2 comes 0.5 ns after its edge and that of slot 3 0.5 ns before it. The select
-# of slot 4 comes after the latch has closed, so that slot reads cell 7 again. RUN falls in slot 6.
+# of slot 4 comes after the latch has closed, so that slot reads cell 7 again. Slot 5 selects cell 0
+# with RD_ZERO, and RUN falls in slot 7. The deck runs at 50% clock duty and again at 25% and 75%.
 
 # clock skew across a group and setup margin, taken off the latch windows for the select budgets
 SKEW = 0.5e-9
 SETUP = 0.2e-9
 # Both gates above a fifth of VDD counts as overlap, which is below the read switch's threshold.
 OVERLAP_FRACTION = 0.2
+# The sequencers' SDCs take the select latches to close 2.7 to 5.8 ns after the rising edge, so the
+# selects that stand over that span are the ones a slot asks for.
+LATCH_WINDOW = (2.7e-9, 5.8e-9)
+DUTIES = (50, 25, 75)
+
+
+def peak(t, values, start, stop):
+    """Highest level in [start, stop], the ends interpolated."""
+    inside = values[(t > start) & (t < stop)]
+    return float(max(np.interp([start, stop], t, values).max(), inside.max(initial=-np.inf)))
+
+
+def time_below(t, values, level, start, stop, step=1e-12):
+    grid = np.arange(start, stop, step)
+    return float(np.count_nonzero(np.interp(grid, t, values) < level) * step)
+
+
+def run_fall(record):
+    t = record["scale"]
+    falls = crossings(t, record["run"], 0.5 * record["run"].max(), rising=False)
+    if len(falls) != 1 or falls[0] > t[-1] - 20e-9:
+        raise RecordError("want RUN to fall once, at least 20 ns before the record ends")
+    return float(falls[0])
+
+
+def asked(record, name, edge, slot):
+    """Whether the select name stands high over the latch window of the slot starting at edge."""
+    t = record["scale"]
+    start, stop = edge + LATCH_WINDOW[0], edge + LATCH_WINDOW[1]
+    values = record[name]
+    levels = np.concatenate([np.interp([start, stop], t, values), values[(t > start) & (t < stop)]])
+    high = levels > 0.5 * record["clk"].max()
+    if high.min() != high.max():
+        raise RecordError(f"{name} moves inside the latch window of slot {slot}")
+    return bool(high[0])
+
+
+def asked_cells(record, kind, edge, slot):
+    return {cell for cell in range(8) if asked(record, f"{kind}_sel{cell}", edge, slot)}
+
+
+def full_slots(record):
+    """Rising edges of the slots that end while RUN is still high, and the edge after the last."""
+    edges = clock_edges(record)
+    edges = edges[edges < run_fall(record)]
+    if len(edges) < 3:
+        raise RecordError(f"{len(edges)} rising edges before RUN falls, want two whole slots")
+    return edges
+
+
+def read_phase(record, edge, after, slot):
+    t = record["scale"]
+    half = 0.5 * record["clk"].max()
+    start = first_crossing(t, record["read"], half, edge, after, True, f"read phase of slot {slot}")
+    stop = first_crossing(t, record["read"], half, start, after, False, f"end of the read phase of slot {slot}")
+    return start, stop
+
+
+def wrong_slots(record):
+    """Slots in which the cells written after the read phase, or read in it, are not those asked for."""
+    t = record["scale"]
+    half = 0.5 * record["clk"].max()
+    edges = full_slots(record)
+    count = 0
+    for slot, (edge, after) in enumerate(zip(edges[:-1], edges[1:])):
+        start, stop = read_phase(record, edge, after, slot)
+        written = {cell for cell in range(8) if peak(t, record[f"wr{cell}"], stop, after) > half}
+        read = {cell for cell in range(8) if peak(t, record[f"rd{cell}"], start, stop) > half}
+        if written != asked_cells(record, "wr", edge, slot) or read != asked_cells(record, "rd", edge, slot):
+            count += 1
+    return count
+
+
+def duty_figures(record, duty):
+    """Wrong slots and the select window's closing in a record taken at duty percent high."""
+    t = record["scale"]
+    edges = clock_edges(record)
+    half = 0.5 * record["clk"].max()
+    falls = crossings(t, record["clk"], half, rising=False)
+    highs = np.array([falls[falls > edge][0] - edge for edge in edges[:-1] if np.any(falls > edge)])
+    fraction = highs.mean() / np.diff(edges).mean()
+    if abs(fraction - duty / 100) > 0.02:
+        raise RecordError(f"clock is high {100 * fraction:.1f}% of the period, want {duty}%")
+    edge, after = edges[1], edges[2]
+    opening = first_crossing(t, record["rdlatch"], half, edge, after, True, "select window opening")
+    closing = first_crossing(t, record["rdlatch"], half, opening, after, False, "select window closing")
+    return {f"duty_{duty}_wrong_slots": wrong_slots(record), f"duty_{duty}_latch_close_ns": (closing - edge) * 1e9}
+
+
+def zeroed_figures(record):
+    """The zeroed read: its cell's gate against the equalize, the held read and the other cells."""
+    t = record["scale"]
+    high = record["clk"].max()
+    half = 0.5 * high
+    edges = full_slots(record)
+    slots = [slot for slot, edge in enumerate(edges[:-1]) if asked(record, "rd_zero", edge, slot)]
+    if len(slots) != 1 or slots[0] + 2 >= len(edges):
+        raise RecordError(f"RD_ZERO asked in slots {slots}, want one with a whole slot after it")
+    slot = slots[0]
+    edge, after, later = edges[slot], edges[slot + 1], edges[slot + 2]
+    cells = asked_cells(record, "rd", edge, slot)
+    following = asked_cells(record, "rd", after, slot + 1)
+    if len(cells) != 1 or len(following) != 1 or cells == following:
+        raise RecordError(f"zeroed slot {slot} selects cells {sorted(cells)} and the next {sorted(following)}, want one each")
+    zeroed = cells.pop()
+    gate = record[f"rd{zeroed}"]
+    opened = first_crossing(t, gate, half, edge, after, True, f"zeroed read in slot {slot}")
+    equalize = record["equalize"]
+    figures = {
+        "zeroed_read_open_ns": (opened - edge) * 1e9,
+        "zeroed_equalize_ns": overlap(t, gate, equalize, half, edge, after) * 1e9,
+        "zeroed_read_gap_ns": time_below(t, gate, half, opened, after) * 1e9,
+        "zeroed_read_close_ns": (first_crossing(t, gate, half, after, later, False, "end of the zeroed read") - after) * 1e9,
+    }
+
+    # Other cells stay shut, the last slot's held cell once it has let go: its rise above the
+    # lowest level it has reached counts.
+    level = OVERLAP_FRACTION * high
+    inside = (t > edge) & (t < after)
+    worst = 0.0
+    for cell in set(range(8)) - {zeroed}:
+        values = record[f"rd{cell}"]
+        if np.interp(edge, t, values) > level:
+            release = first_crossing(t, values, level, edge, after, False, f"end of the held read of cell {cell}")
+            tail = values[inside & (t > release)]
+            worst = max(worst, float(np.max(tail - np.minimum.accumulate(tail), initial=0.0)))
+        else:
+            worst = max(worst, peak(t, values, edge, after))
+    figures["zeroed_other_reads_mv"] = 1e3 * worst
+
+    # The next slot's cell must not close with its equalize.
+    reading = first_crossing(t, record["read"], half, after, later, True, f"read phase of slot {slot + 1}")
+    figures["zeroed_next_glitch_mv"] = 1e3 * peak(t, record[f"rd{following.pop()}"], after, reading)
+    return figures
 
 
 def phase_figures(record):
     """Phase windows of slot 1 after its rising edge, the read select checks and the select budgets."""
     t = record["scale"]
     edges = clock_edges(record)
-    if len(edges) < 7:
-        raise RecordError(f"{len(edges)} rising edges, want seven slots")
+    if len(edges) < 8:
+        raise RecordError(f"{len(edges)} rising edges, want eight slots")
     high = record["clk"].max()
     half = 0.5 * high
 
@@ -576,7 +711,11 @@ def phase_figures(record):
     rd_open = cross("rd5", edge, after, True)
     figures["rd_open_ns"] = rd_open - edge
     figures["held_read_end_ns"] = cross("rd5", after, edges[3], False) - after
-    figures["wr_latch_close_ns"] = cross("read", read_open, after, False) - edge
+
+    # Both select latches take the same window, and cell 1's write latch must follow its select
+    # inside it.
+    figures["wr_latch_close_ns"] = figures["rd_latch_close_ns"]
+    figures["wr_latch_take_ns"] = cross("write_latch", edge, after, True, "cell 1's write latch taking its select") - edge
     figures["wr_open_ns"] = cross("wr1", edge, after, True) - edge
     figures["wr_fall_ns"] = cross("wr1", after - 5e-9, edges[3], False) - after
     figures = {name: value * 1e9 for name, value in figures.items()}
@@ -601,12 +740,21 @@ def phase_figures(record):
     if len(opened) != 1:
         raise RecordError(f"cells {opened} open in slot 4, want exactly one")
     figures["stale_read_cell"] = opened[0]
+    figures.update(zeroed_figures(record))
 
-    falls = crossings(t, record["run"], 0.5 * record["run"].max(), rising=False)
-    if len(falls) != 1 or falls[0] > t[-1] - 20e-9:
-        raise RecordError("want RUN to fall once, at least 20 ns before the record ends")
+    run_fall(record)
     asleep = t > t[-1] - 10e-9
     figures["pd_read_mv"] = 1e3 * max(float(record[f"rd{cell}"][asleep].max()) for cell in range(8))
+    return figures
+
+
+def phase_bench(folder):
+    """Figures of the 50% record, then the wrong slots and select window at each duty."""
+    records = {duty: read_record(os.path.join(folder, "phase.txt" if duty == 50 else f"phase_duty_{duty}.txt"), PHASE)
+               for duty in DUTIES}
+    figures = phase_figures(records[50])
+    for duty, record in records.items():
+        figures.update(duty_figures(record, duty))
     return figures
 
 
@@ -768,8 +916,8 @@ POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
 BEAMFORM = ["clk", "src1", "single", "vdd", "i_vdd", "in1", "in8", "outp1", "outn1", "busp", "busn", "run"]
 MISALIGNED = ["clk", "src1", "src8", "in1", "busp", "busn"]
 GROUP_POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref", "run"]
-PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch"] + [f"wr{cell}" for cell in range(8)]
-         + [f"rd{cell}" for cell in range(8)])
+PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch", "write_latch", "rd_zero"]
+         + [f"{kind}{cell}" for kind in ("wr", "rd", "wr_sel", "rd_sel") for cell in range(8)])
 BENCHES = {
     "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), OUTPUT)),
     "codes": lambda folder: codes_figures(read_record(os.path.join(folder, "codes.txt"), CODES)),
@@ -780,7 +928,7 @@ BENCHES = {
     "power": lambda folder: power_figures(read_record(os.path.join(folder, "power.txt"), POWER)),
     "lna_noise": lna_noise_figures,
     "hd2": lambda folder: hd2_figures(read_record(os.path.join(folder, "hd2.txt"), CHANNEL)),
-    "phase": lambda folder: phase_figures(read_record(os.path.join(folder, "phase.txt"), PHASE)),
+    "phase": phase_bench,
     "group_power": lambda folder: group_power_figures(read_record(os.path.join(folder, "group_power.txt"), GROUP_POWER)),
     "beamform": lambda folder: beamform_figures(read_record(os.path.join(folder, "beamform.txt"), BEAMFORM)),
     "misaligned": lambda folder: misaligned_figures(read_record(os.path.join(folder, "misaligned.txt"), MISALIGNED)),

@@ -323,12 +323,16 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 # phase windows
 
+def phase_record(name="phase_windows.txt"):
+    return measure.read_record(case(name), measure.PHASE)
+
+
 def test_phase_windows_and_budgets():
-    figures = measure.phase_figures(measure.read_record(case("phase_windows.txt"), measure.PHASE))
+    figures = measure.phase_figures(phase_record())
     expected = {"eq_start_ns": 0.75, "eq_end_ns": 2.7, "hold_end_ns": 0.35, "rd_latch_open_ns": 0.6, "rd_latch_close_ns": 4.0,
-                "read_open_ns": 4.1, "rd_open_ns": 4.5, "held_read_end_ns": 0.65, "wr_latch_close_ns": 8.1,
-                "wr_open_ns": 11.0, "wr_fall_ns": 0.3, "rd_select_budget_ns": 3.3, "wr_select_budget_ns": 7.4,
-                "late_read_ns": 4.5, "early_read_ns": 4.5}
+                "read_open_ns": 4.1, "rd_open_ns": 4.5, "held_read_end_ns": 0.65, "wr_latch_close_ns": 4.0,
+                "wr_latch_take_ns": 0.8, "wr_open_ns": 11.0, "wr_fall_ns": 0.3, "rd_select_budget_ns": 3.3,
+                "wr_select_budget_ns": 3.3, "late_read_ns": 4.5, "early_read_ns": 4.5}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.002), name
     assert figures["late_overlap_ns"] == 0 and figures["early_overlap_ns"] == 0
@@ -338,7 +342,7 @@ def test_phase_windows_and_budgets():
 
 
 def test_new_cell_opened_before_the_edge_overlaps_the_held_read():
-    figures = measure.phase_figures(measure.read_record(case("phase_early_open.txt"), measure.PHASE))
+    figures = measure.phase_figures(phase_record("phase_early_open.txt"))
     assert figures["early_read_ns"] == pytest.approx(-0.3, abs=0.002)
     # both above a fifth of VDD from 0.03 ns after the new cell's 50% point less its ramp
     assert figures["early_overlap_ns"] == pytest.approx(0.65 + 0.3 + 2 * 0.03, abs=0.003)
@@ -348,32 +352,134 @@ def test_new_cell_opened_before_the_edge_overlaps_the_held_read():
 
 
 def test_read_gate_left_closed_in_power_down():
-    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
-    record["rd1"] = np.where(record["scale"] > 260e-9, 1.8, record["rd1"])
+    record = phase_record()
+    record["rd1"] = np.where(record["scale"] > 320e-9, 1.8, record["rd1"])
     assert measure.phase_figures(record)["pd_read_mv"] == pytest.approx(1800.0)
 
 
 def test_two_cells_read_in_the_stale_slot_fail():
-    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
+    record = phase_record()
     t = record["scale"]
-    record["rd0"] = np.where((t > 176e-9) & (t < 180e-9), 1.8, record["rd0"])
-    with pytest.raises(measure.RecordError, match=r"cells \[0, 7\] open in slot 4"):
+    record["rd3"] = np.where((t > 176e-9) & (t < 180e-9), 1.8, record["rd3"])
+    with pytest.raises(measure.RecordError, match=r"cells \[3, 7\] open in slot 4"):
         measure.phase_figures(record)
 
 
 def test_phase_without_latch_window_fails():
-    record = measure.read_record(case("phase_windows.txt"), measure.PHASE)
+    record = phase_record()
     record["rdlatch"] = np.zeros_like(record["rdlatch"])
     with pytest.raises(measure.RecordError, match="read select window opening"):
         measure.phase_figures(record)
 
 
+def test_zeroed_read_with_the_equalize_and_held():
+    figures = measure.phase_figures(phase_record())
+    # cell 0 is high 1.4 to 3.4 ns after the edge of slot 5, EQ 0.75 to 2.7 ns
+    assert figures["zeroed_read_open_ns"] == pytest.approx(1.4, abs=0.002)
+    assert figures["zeroed_equalize_ns"] == pytest.approx(1.3, abs=0.003)
+    assert figures["zeroed_read_gap_ns"] == pytest.approx(0.9, abs=0.003)
+    assert figures["zeroed_read_close_ns"] == pytest.approx(0.62, abs=0.002)
+    assert figures["zeroed_other_reads_mv"] == 0 and figures["zeroed_next_glitch_mv"] == 0
+
+
+def test_zeroed_slot_picks_the_worst_other_cell():
+    for first, second in ((0.05, 0.08), (0.08, 0.05)):
+        record = phase_record()
+        t = record["scale"]
+        record["rd3"] = np.where((t > 214.5e-9) & (t < 217.5e-9), first, record["rd3"])
+        record["rd6"] = np.where((t > 229.5e-9) & (t < 232.5e-9), second, record["rd6"])
+        assert measure.phase_figures(record)["zeroed_other_reads_mv"] == pytest.approx(80.0)
+
+
+def test_held_cell_opening_again_in_the_zeroed_slot_counts():
+    record = phase_record()
+    t = record["scale"]
+    # cell 7's held read lets go 0.65 ns after the edge at 210 ns, then comes back to 0.3 V
+    record["rd7"] = np.where((t > 219.5e-9) & (t < 222.5e-9), 0.3, record["rd7"])
+    assert measure.phase_figures(record)["zeroed_other_reads_mv"] == pytest.approx(300.0)
+
+
+def test_next_cell_closing_with_the_equalize_counts():
+    record = phase_record()
+    t = record["scale"]
+    record["rd1"] = np.where((t > 251e-9) & (t < 252.5e-9), 1.8, record["rd1"])
+    assert measure.phase_figures(record)["zeroed_next_glitch_mv"] == pytest.approx(1800.0)
+
+
+def test_zeroed_read_without_rd_zero_fails():
+    record = phase_record()
+    record["rd_zero"] = np.zeros_like(record["rd_zero"])
+    with pytest.raises(measure.RecordError, match=r"RD_ZERO asked in slots \[\]"):
+        measure.phase_figures(record)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("name, duty", [("phase_windows.txt", 50), ("phase_duty_25.txt", 25), ("phase_duty_75.txt", 75)])
+def test_right_cells_count_no_wrong_slot(name, duty):
+    figures = measure.duty_figures(phase_record(name), duty)
+    assert figures[f"duty_{duty}_wrong_slots"] == 0
+    assert figures[f"duty_{duty}_latch_close_ns"] == pytest.approx(4.0, abs=0.002)
+
+
+def test_every_cell_written_a_slot_early_counts_every_slot():
+    # seven slots end while RUN is high
+    assert measure.duty_figures(phase_record("phase_write_early.txt"), 25)["duty_25_wrong_slots"] == 7
+
+
+def test_one_slot_writing_the_wrong_cell_counts_one():
+    assert measure.duty_figures(phase_record("phase_wrong_write.txt"), 75)["duty_75_wrong_slots"] == 1
+
+
+def test_extra_or_missing_read_counts_one():
+    record = phase_record("phase_duty_25.txt")
+    t = record["scale"]
+    record["rd2"] = np.where((t > 95e-9) & (t < 97e-9), 1.8, record["rd2"])
+    assert measure.wrong_slots(record) == 1
+    record = phase_record("phase_duty_25.txt")
+    record["rd5"] = np.where((t > 54e-9) & (t < 60e-9), 0.0, record["rd5"])
+    assert measure.wrong_slots(record) == 1
+
+
+def test_record_at_the_wrong_duty_fails():
+    with pytest.raises(measure.RecordError, match=r"high 25.0% of the period, want 75%"):
+        measure.duty_figures(phase_record("phase_duty_25.txt"), 75)
+
+
+def test_select_moving_inside_the_latch_window_fails():
+    record = phase_record("phase_duty_75.txt")
+    t = record["scale"]
+    record["wr_sel2"] = np.where((t > 94e-9) & (t < 120e-9), 0.0, record["wr_sel2"])
+    with pytest.raises(measure.RecordError, match="wr_sel2 moves inside the latch window of slot 2"):
+        measure.wrong_slots(record)
+
+
+def test_duty_record_without_selects_fails(tmp_path):
+    lines = open(case("phase_duty_25.txt")).read().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    keep = [index for index, name in enumerate(rows[0]) if name != "rd_zero"]
+    (tmp_path / "cut.txt").write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
+    with pytest.raises(measure.RecordError, match="missing vectors rd_zero"):
+        measure.read_record(tmp_path / "cut.txt", measure.PHASE)
+
+
+def copy_phase_records(folder):
+    for name, target in (("phase_windows.txt", "phase.txt"), ("phase_duty_25.txt", "phase_duty_25.txt"),
+                         ("phase_duty_75.txt", "phase_duty_75.txt")):
+        shutil.copy(case(name), folder / target)
+
+
 def test_phase_record_missing_or_garbled_fails(tmp_path, monkeypatch, capsys):
     status, out, err = run_bench("phase", tmp_path, monkeypatch, capsys)
     assert status != 0 and out == "" and "no such record" in err
-    lines = open(case("phase_windows.txt")).read().splitlines()
+    copy_phase_records(tmp_path)
+    (tmp_path / "phase_duty_75.txt").unlink()
+    status, out, err = run_bench("phase", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == "" and "phase_duty_75.txt: no such record" in err
+    copy_phase_records(tmp_path)
+    lines = open(case("phase_duty_25.txt")).read().splitlines()
     lines[200] = lines[200].replace(" ", " x", 1)
-    (tmp_path / "phase.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "phase_duty_25.txt").write_text("\n".join(lines) + "\n")
     status, out, err = run_bench("phase", tmp_path, monkeypatch, capsys)
     assert status != 0 and out == "" and "not a number" in err
     with pytest.raises(measure.RecordError, match="missing vectors"):
@@ -381,10 +487,12 @@ def test_phase_record_missing_or_garbled_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_phase_command_prints_figures(tmp_path, monkeypatch, capsys):
-    shutil.copy(case("phase_windows.txt"), tmp_path / "phase.txt")
+    copy_phase_records(tmp_path)
     status, out, _ = run_bench("phase", tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert figures_of(out)["rd_select_budget_ns"] == pytest.approx(3.3, abs=0.002)
+    figures = figures_of(out)
+    assert figures["rd_select_budget_ns"] == pytest.approx(3.3, abs=0.002)
+    assert [figures[f"duty_{duty}_wrong_slots"] for duty in (25, 50, 75)] == [0, 0, 0]
 
 
 # nine-channel group

@@ -315,43 +315,67 @@ def pulses(windows):
     return [edge for start, stop in windows for edge in ((start, True), (stop, False))]
 
 
-def phase_case(name, early_open=None):
-    """Phase driver gates with known windows after each rising edge, at 10 ns + 40 ns x slot.
+def phase_case(name, high=20e-9, early_open=None, write_shift=0, wrong_write=None):
+    """Phase driver gates and selects with known windows after each rising edge, at 10 ns + 40 ns x slot.
 
-    The slots read cells 4, 5, 6, 7, 7 (a select that came after the latch closed), 0 and 1 and
-    write cells 0 to 6, and RUN falls at 270 ns. The read select latch closes at 4.0 ns on its
-    PMOS gate if pmos_late, else on its NMOS gate. With early_open, cell 7 opens that long after
-    the edge of slot 3 (negative: before it) while cell 6 is still held.
+    The clock is high for high. Slot m writes cell m, and the slots read cells 4, 5, 6, 7, 7 (a
+    select that came after the latch closed), 0 (zeroed), 1 and 2. Each slot's selects move 1 ns
+    after the falling edge ahead of it, but for the read selects of slots 2, 3 and 4, and RUN
+    falls at 310 ns. The select window closes 4.0 ns after each edge. Cell 0's gate in the zeroed
+    slot is high 1.4 to 3.4 ns after its edge and again from 4.3 ns to 0.62 ns after the next. With
+    early_open, cell 7 opens that long after the edge of slot 3 (negative: before it) while cell 6
+    is still held. With write_shift, each slot writes that many cells further on, and wrong_write
+    (slot, cell) makes one slot write another cell.
     """
-    stop = 300e-9
-    edges = 10e-9 + SLOT * np.arange(8)
+    stop = 340e-9
+    edges = 10e-9 + SLOT * np.arange(9)
+    moves = [3e-9] + [edge + high + 1e-9 for edge in edges[:7]] + [311e-9]
     columns = {
-        "clk": pulses([(edge, edge + 20e-9) for edge in edges]),
-        "run": pulses([(2e-9, 270e-9)]),
-        "equalize": pulses([(edge + 0.75e-9, edge + 2.7e-9) for edge in edges[:7]]),
-        "read": pulses([(edge + 4.1e-9, edge + 8.1e-9) for edge in edges[:7]]),
-        "hold": pulses([(-1e-9, edges[0] + 0.35e-9)] + [(edge + 4.05e-9, edge + SLOT + 0.35e-9) for edge in edges[:6]]
-                       + [(edges[6] + 4.05e-9, 2 * stop)]),
+        "clk": pulses([(edge, edge + high) for edge in edges]),
+        "run": pulses([(2e-9, 310e-9)]),
+        "equalize": pulses([(edge + 0.75e-9, edge + 2.7e-9) for edge in edges[:8]]),
+        "read": pulses([(edge + 4.1e-9, edge + 8.1e-9) for edge in edges[:8]]),
+        "hold": pulses([(-1e-9, edges[0] + 0.35e-9)] + [(edge + 4.05e-9, edge + SLOT + 0.35e-9) for edge in edges[:7]]
+                       + [(edges[7] + 4.05e-9, 2 * stop)]),
         # open while RUN is low and from the edge to the read phase
-        "rdlatch": pulses([(-1e-9, 2.2e-9)] + [(edge + 0.6e-9, edge + 4.0e-9) for edge in edges[:7]]
-                          + [(270.3e-9, 2 * stop)]),
+        "rdlatch": pulses([(-1e-9, 2.2e-9)] + [(edge + 0.6e-9, edge + 4.0e-9) for edge in edges[:8]]
+                          + [(310.3e-9, 2 * stop)]),
+        "write_latch": pulses([(edges[1] + 0.8e-9, edges[2] + 0.8e-9)]),
+        "rd_zero": pulses([(moves[5], moves[6])]),
     }
     for cell in range(8):
-        columns[f"wr{cell}"] = pulses([(edges[cell] + 11e-9, edges[cell + 1] + 0.3e-9 if cell < 6 else 2 * stop)]
-                                      if cell < 7 else [])
-    reads = [4, 5, 6, 7, 7, 0, 1]
-    for cell in range(8):
-        held = [(edges[slot] + 4.5e-9, 271.5e-9 if slot == 6 else edges[slot + 1] + 0.65e-9)
-                for slot, read in enumerate(reads) if read == cell]
-        if cell == 7 and early_open is not None:
-            held[0] = (edges[3] + early_open, held[0][1])
-        columns[f"rd{cell}"] = pulses(held)
+        columns[f"wr_sel{cell}"] = pulses([(moves[cell], moves[cell + 1])])
+    read_moves = [3e-9, moves[1], 90.5e-9, 129.5e-9, 176.1e-9, moves[6], moves[7], 311e-9]
+    for cell, (start, end) in zip([4, 5, 6, 7, 0, 1, 2], zip(read_moves[:-1], read_moves[1:])):
+        columns[f"rd_sel{cell}"] = pulses([(start, end)])
+    columns["rd_sel3"] = []
+
+    writes = {cell: [] for cell in range(8)}
+    for slot, edge in enumerate(edges[:8]):
+        cell = (slot + write_shift) % 8
+        if wrong_write is not None and wrong_write[0] == slot:
+            cell = wrong_write[1]
+        writes[cell].append((edge + 11e-9, edges[slot + 1] + 0.3e-9 if slot < 7 else 311.7e-9))
+    columns.update({f"wr{cell}": pulses(windows) for cell, windows in writes.items()})
+
+    reads = {cell: [] for cell in range(8)}
+    for slot, cell in enumerate([4, 5, 6, 7, 7, 0, 1, 2]):
+        end = edges[slot + 1] + 0.65e-9 if slot < 7 else 311.5e-9
+        if slot == 5:
+            reads[cell] += [(edges[slot] + 1.4e-9, edges[slot] + 3.4e-9), (edges[slot] + 4.3e-9, edges[slot + 1] + 0.62e-9)]
+        else:
+            reads[cell].append((edges[slot] + 4.5e-9, end))
+    if early_open is not None:
+        reads[7][0] = (edges[3] + early_open, reads[7][0][1])
+    columns.update({f"rd{cell}": pulses(windows) for cell, windows in reads.items()})
+
     events = np.array([time for transitions in columns.values() for time, _ in transitions])
     t = np.unique(np.round(np.concatenate([np.arange(0, stop, 1e-9), events - 0.05e-9, events + 0.05e-9]), 15))
     t = t[(t >= 0) & (t < stop)]
     record = {"time": t}
     record.update({label: ramps(t, transitions) for label, transitions in columns.items()})
     write(name, record)
+
 
 def main():
     channel_case("channel_code3.txt", 3)
@@ -371,6 +395,10 @@ def main():
     core_caps_case("core_caps.spice")
     phase_case("phase_windows.txt")
     phase_case("phase_early_open.txt", early_open=-0.3e-9)
+    phase_case("phase_duty_25.txt", high=10e-9)
+    phase_case("phase_duty_75.txt", high=30e-9)
+    phase_case("phase_write_early.txt", high=10e-9, write_shift=1)
+    phase_case("phase_wrong_write.txt", high=30e-9, wrong_write=(3, 5))
 
 
 if __name__ == "__main__":
