@@ -1,13 +1,12 @@
 # Group sequencer constraints: 25 MHz clk, selects into nine phase drivers, sdo to the next group.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Latch windows of the phase driver, in ns after its clk edge: bounds around the phase testbench's
-# closings at every locked and crossed corner (2.87 to 5.43 ns read, 5.97 to 11.45 ns write, at
-# ff_cold and ss_hot_1v7). The phase rows of signoff/kutbeam.toml keep the circuit inside them.
-set read_latch_close_early  2.7
-set read_latch_close_late   5.8
-set write_latch_close_early 5.8
-set write_latch_close_late  12.0
+# Select window of the phase driver, in ns after its clk edge. Its wr_sel, rd_sel and rd_zero
+# latches all close with it. The bounds hold the phase testbench's closings at every locked and
+# crossed corner (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7 on commit 39c7438), and the row
+# read_latch_window of signoff/kutbeam.toml keeps the circuit inside them.
+set select_latch_close_early 2.7
+set select_latch_close_late  5.8
 # clk skew between this block and any of the nine phase drivers, and the latches' margin
 set driver_skew   0.5
 set select_margin 0.2
@@ -51,19 +50,16 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports {pd rst_n}] \
 set_false_path -hold -from [get_ports {pd rst_n}]
 
 # Select windows. The selects of a slot leave on the falling edge half a period ahead of it. Each
-# phase driver latches rd_sel from just after its edge until its read phase opens and wr_sel
-# during the read phase, so a select must settle before its latch closes after the next rising
-# edge of a phase driver that leads by the skew, and must not change before the latch of the
-# current slot has closed in one that lags by it. Hence the negative output delays, against the
-# rising edge at the clk port.
-set_output_delay -clock clk -max [expr {-($read_latch_close_early - $driver_skew - $select_margin)}] \
-  [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -min [expr {-($read_latch_close_late + $driver_skew + $select_margin)}] \
-  [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -max [expr {-($write_latch_close_early - $driver_skew - $select_margin)}] \
-  [get_ports {wr_sel[*]}]
-set_output_delay -clock clk -min [expr {-($write_latch_close_late + $driver_skew + $select_margin)}] \
-  [get_ports {wr_sel[*]}]
+# phase driver latches them from just after its edge until shortly before its read phase opens,
+# so a select must settle before the window closes after the next rising edge of a phase driver
+# that leads by the skew, and must not change before the window of the current slot has closed
+# in one that lags by it. Hence the negative output delays, against the rising edge at the clk
+# port.
+set selects [get_ports {wr_sel[*] rd_sel[*] rd_zero[*]}]
+set_output_delay -clock clk -max \
+  [expr {-($select_latch_close_early - $driver_skew - $select_margin)}] $selects
+set_output_delay -clock clk -min \
+  [expr {-($select_latch_close_late + $driver_skew + $select_margin)}] $selects
 
 # run and wake_n leave on the rising edge and settle within 3 ns of it.
 set_output_delay -clock clk -max [expr {$period - 3.0}] [get_ports {run wake_n}]
@@ -86,11 +82,13 @@ set_output_delay -clock next_clk -min -0.5 [get_ports sdo]
 # flow/sequencer.sdc.
 #   wr_sel: nine phase drivers' write latches, 9 x 8 fF while open; 120 + 72 = 192 fF.
 #   rd_sel: one phase driver's read latch, 8 fF; 120 + 8 = 128 fF.
+#   rd_zero: one phase driver's rd_zero latch and the gates behind it, 7.3 fF; 128 fF, rounded up.
 #   run: nine clock gates' first NAND, 9 x 2.9 fF; 120 + 26 = 146 fF.
 #   wake_n: nine wake switches, 9 x 2.4 fF; 120 + 22 = 142 fF.
 #   sdo: the next group's sdi, a flop's D pin of 2.1 fF at the fast corner; 120 + 2 = 122 fF.
 set_load 0.192 [get_ports {wr_sel[*]}]
 set_load 0.128 [get_ports {rd_sel[*]}]
+set_load 0.128 [get_ports {rd_zero[*]}]
 set_load 0.146 [get_ports run]
 set_load 0.142 [get_ports wake_n]
 set_load 0.122 [get_ports sdo]

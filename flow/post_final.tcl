@@ -22,12 +22,13 @@ set handle [open $report a]
 puts $handle "unrouted nets $unrouted of $nets"
 close $handle
 
-# Worst paths into the selects and sdo at each corner, where the design has them.
+# Worst paths into the selects and sdo at each corner, where the design has them. A bare name
+# takes every bit of a bus, while a pattern such as rd_zero[*] stops the script with a stoi error
+# where the port is no bus (the channel's rd_zero).
 foreach corner $::env(CORNERS) {
-  foreach {ports delays} {{wr_sel[*]} max {rd_sel[*]} max sdo {max min}} {
-    set found [get_ports -quiet $ports]
+  foreach {name delays} {wr_sel max rd_sel max rd_zero max sdo {max min}} {
+    set found [get_ports -quiet $name]
     if {[llength $found] == 0} continue
-    set name [string map {{[*]} {}} $ports]
     foreach delay $delays {
       report_checks -path_delay $delay -scenes $corner -to $found -group_path_count 1000 \
         -endpoint_path_count 1 -format json -digits 4 \

@@ -1,13 +1,12 @@
 # Sequencer constraints: 25 MHz clk, outputs into the phase driver and the wake switch.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Latch windows of the phase driver, in ns after its clk edge: bounds around the phase testbench's
-# closings at every locked and crossed corner (2.87 to 5.43 ns read, 5.97 to 11.45 ns write, at
-# ff_cold and ss_hot_1v7). The phase rows of signoff/kutbeam.toml keep the circuit inside them.
-set read_latch_close_early  2.7
-set read_latch_close_late   5.8
-set write_latch_close_early 5.8
-set write_latch_close_late  12.0
+# Select window of the phase driver, in ns after its clk edge. Its wr_sel, rd_sel and rd_zero
+# latches all close with it. The bounds hold the phase testbench's closings at every locked and
+# crossed corner (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7 on commit 39c7438), and the row
+# read_latch_window of signoff/kutbeam.toml keeps the circuit inside them.
+set select_latch_close_early 2.7
+set select_latch_close_late  5.8
 # setup and hold margin of the latches; the phase driver shares this block's clk net, so no skew
 set select_margin 0.2
 
@@ -39,18 +38,13 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd] -to [all_registers
 set_false_path -hold -from [get_ports pd]
 
 # Select windows. The selects of a slot leave on the falling edge half a period ahead of it. The
-# phase driver latches rd_sel from just after its edge until its read phase opens and wr_sel
-# during the read phase, so a select must settle before its latch closes after the next rising
-# edge, and must not change before the latch of the current slot has closed. Hence the negative
-# output delays, against the rising edge at the clk port, which the phase driver shares.
-set_output_delay -clock clk -max [expr {-($read_latch_close_early - $select_margin)}] \
-  [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -min [expr {-($read_latch_close_late + $select_margin)}] \
-  [get_ports {rd_sel[*]}]
-set_output_delay -clock clk -max [expr {-($write_latch_close_early - $select_margin)}] \
-  [get_ports {wr_sel[*]}]
-set_output_delay -clock clk -min [expr {-($write_latch_close_late + $select_margin)}] \
-  [get_ports {wr_sel[*]}]
+# phase driver latches them from just after its edge until shortly before its read phase opens,
+# so a select must settle before the window closes after the next rising edge, and must not
+# change before the window of the current slot has closed. Hence the negative output delays,
+# against the rising edge at the clk port, which the phase driver shares.
+set selects [get_ports {wr_sel[*] rd_sel[*] rd_zero}]
+set_output_delay -clock clk -max [expr {-($select_latch_close_early - $select_margin)}] $selects
+set_output_delay -clock clk -min [expr {-($select_latch_close_late + $select_margin)}] $selects
 
 # run and wake_n leave on the rising edge and settle within 3 ns of it.
 set_output_delay -clock clk -max [expr {$period - 3.0}] [get_ports {run wake_n}]
@@ -64,11 +58,15 @@ set_output_delay -clock clk -min 0.0 [get_ports {run wake_n}]
 #           (inverter gates 0.42/0.15 and 0.84/0.25, keeper drains), 8 fF in all; route 200 um,
 #           40 fF; 48 fF.
 #   rd_sel: the read select's latch, built like the write select's, 8 fF; route 40 fF; 48 fF.
+#   rd_zero: a pass gate of half that width (0.42/0.15 and 0.42/0.18), and with the latch open
+#            its channel and node ZL (gates 0.65/0.15 and 1.68/0.25), 7.3 fF; route 40 fF;
+#            48 fF, rounded up.
 #   run: the first NAND gate of the clock gate, NMOS 0.65/0.15 and PMOS 0.84/0.25, 2.9 fF; route
 #        40 fF; 43 fF.
 #   wake_n: the local inverter (0.42/0.15 each) and the two PMOS switches (0.42/0.15), 2.4 fF;
 #           route 400 um to the front end, 80 fF; 83 fF.
 set_load 0.048 [get_ports {wr_sel[*]}]
 set_load 0.048 [get_ports {rd_sel[*]}]
+set_load 0.048 [get_ports rd_zero]
 set_load 0.043 [get_ports run]
 set_load 0.083 [get_ports wake_n]
