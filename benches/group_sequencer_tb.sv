@@ -134,7 +134,7 @@ module group_model #(
       if (!pd) begin
         if (running) begin
           next_slot(hold_before);
-        end else if (armed_before) begin
+        end else if (armed_before && !waking) begin
           release_count++;
           if (release_count == 2) begin
             running  = 1'b1;
@@ -647,8 +647,8 @@ module group_sequencer_tb;
                       "low and wake_n %b"}, where, wr_a, run_a, wake_n_a, rd_a, zero_a, wake_level));
   endtask
 
-  // wake_n must rise exactly at the (2 + WAKE)th rising edge after PD fell, which is the
-  // WAKE-th edge after the release edge
+  // wake_n must rise exactly at the (2 + WAKE)th rising edge after PD fell, and the slots start
+  // two edges after it
   task automatic time_wake(input string where);
     int fall_edge;
     fall_edge = edges;
@@ -666,7 +666,7 @@ module group_sequencer_tb;
 
   task automatic release_pd(input string where, input logic [35:0] word, input int slots);
     pd   = 1'b0;
-    slot = -3;
+    slot = -(5 + WAKE);
     plan_release(word, slots);
     time_wake(where);
   endtask
@@ -966,7 +966,7 @@ module group_sequencer_tb;
       plan_new[1] = word_b;
       check_both  = 1'b1;
       pd   = 1'b0;
-      slot = -3;
+      slot = -(5 + WAKE);
       until_slot(32);
       check_both = 1'b0;
       score($sformatf("SDO chain of two groups, B's clock %s A's by 0.5 ns",
@@ -983,7 +983,10 @@ module group_sequencer_tb;
     pd = 1'b1;
     #1 expect_reset("PD with every channel zeroing a cell", 1'b0);
     cycles(3);
-    release_pd("after PD with every channel muted", muted_codes, 16);
+    release_pd("after PD with every channel muted", muted_codes, 3);
+    if (zero_a !== '0 || run_a !== 1'b0)
+      fail($sformatf("slots running as wake_n rises: run %b rd_zero %b", run_a, zero_a));
+    until_slot(2);
     if (zero_a !== '1)
       fail($sformatf("every channel muted after PD: rd_zero %b", zero_a));
     rst_n = 1'b0;

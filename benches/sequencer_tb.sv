@@ -5,7 +5,9 @@ module sequencer_tb;
 
   localparam realtime PERIOD = 40.0;
   localparam int      WAKE = 100;
-  localparam int      RELEASE_EDGE = 2;
+  // wake_n rises WAKE edges after the second edge after PD falls, and the slots wait two more
+  localparam int      WAKE_EDGE = 2 + WAKE;
+  localparam int      RELEASE_EDGE = WAKE_EDGE + 2;
 
   // PD starts high through its initialiser, which gives the flops no edge at t = 0
   logic       clk = 1'b0;
@@ -46,8 +48,8 @@ module sequencer_tb;
   end
 
   // Reference model
-  // edges counts rising clk edges since PD last fell. The release edge is edge 2, slot m starts
-  // at edge m + 3, and each frame reads with the code taken at the edge before its slot 0. Every
+  // edges counts rising clk edges since PD last fell. wake_n rises at edge 102, the release edge
+  // is edge 104, slot m starts at edge m + 105, and each frame reads with the code taken at the edge before its slot 0. Every
   // slot selects the pointer's cell, but reads it only while fresh: the last slot's read clears
   // its bit, then the last slot's write sets its own. A slot that reads nothing raises rd_zero.
   int         edges = 0;
@@ -82,7 +84,7 @@ module sequencer_tb;
       model_fresh = '0;
 
     expect_run    = edges >= RELEASE_EDGE;
-    expect_wake_n = edges >= RELEASE_EDGE + WAKE;
+    expect_wake_n = edges >= WAKE_EDGE;
     expect_wr     = '0;
     expect_rd     = '0;
     expect_zero   = 1'b0;
@@ -201,18 +203,18 @@ module sequencer_tb;
     #(PERIOD / 4);
   endtask
 
-  // The wake_n rise must come exactly WAKE cycles after the release edge. It is timed against
-  // edges, the rising clk edges counted since PD fell.
+  // The wake_n rise must come exactly WAKE cycles after the second edge after PD falls. It is
+  // timed against edges, the rising clk edges counted since PD fell.
   task automatic time_wake(input string where, input realtime fall_time);
-    for (int k = 0; k < RELEASE_EDGE + WAKE + 10 && wake_n !== 1'b1; k++) begin
+    for (int k = 0; k < WAKE_EDGE + 10 && wake_n !== 1'b1; k++) begin
       @(posedge clk);
       #0.5;
     end
-    if (wake_n !== 1'b1 || edges != RELEASE_EDGE + WAKE)
+    if (wake_n !== 1'b1 || edges != WAKE_EDGE)
       fail($sformatf("%s: wake_n %b at edge %0d after PD fell, expected to rise at edge %0d",
-                     where, wake_n, edges, RELEASE_EDGE + WAKE));
+                     where, wake_n, edges, WAKE_EDGE));
     else
-      $display("%s: wake_n rose %0.1f ns after PD fell, %0d cycles after the release edge",
+      $display("%s: wake_n rose %0.1f ns after PD fell, %0d cycles after the second edge",
                where, last_edge - fall_time, WAKE);
   endtask
 
