@@ -43,7 +43,13 @@ $(BUILD)/layout/delay_core.gds: layout/delay_core.tcl
 plots: $(BUILD)/layout/delay_core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py $< $(LAYOUT_PLOT)
 
+# The channel testbench at tt: one ngspice run on one core.
 sim: all
+	@echo "make sim: signoff sim signoff/kutbeam.toml channel --corner tt"
+	@echo "  benches/channel.spice: a 6 MHz burst through the transducer model and the whole channel at"
+	@echo "  code 3, 6.5 us of transient from a power-down release, with the extracted delay core."
+	@echo "  It prints the gain and the delay at code 3 and judges gain_6mhz and function_tt."
+	@echo "  About 2 minutes on an idle machine and 3 to 4 under load (107 CPU-s at tt on 2026-12-21)."
 	signoff sim signoff/kutbeam.toml channel --corner tt
 
 test: all test-python signoff pending
