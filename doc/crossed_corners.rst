@@ -179,7 +179,40 @@ The select latches' closings reach further than at the locked corners:
 
 This run judged them against the sequencers' first bounds, 3.0 to 5.5 ns and 6.5 to 11 ns, set
 from the locked corners alone, and missed both at ff_cold and the write bound at ss_hot_1v7. Both
-SDCs and the rows ``read_latch_window`` and ``write_latch_window`` now take 2.7 to 5.8 ns and 5.8
-to 12 ns, which hold every crossing with at least 0.17 ns to spare. The selects still have about
-half a period to spare on either side.
+SDCs and the rows ``read_latch_window`` and ``write_latch_window`` then took 2.7 to 5.8 ns and 5.8
+to 12 ns, which held every crossing with at least 0.17 ns to spare. The selects still had about
+half a period to spare on either side. The write select latch has since moved into the read
+select's window (below).
 
+
+The review repairs: zeroed loads, the select window and the idle wake window
+-----------------------------------------------------------------------------
+
+The write select latch then moved into the read select's window, the phase driver gained the
+zeroed-load read for a channel with nothing to read, and the slots now wait out the wake window
+after a PD release. ``make crossed-short`` reran lna_noise, the model, the channel and the phase
+testbench at the seven crossings on commit d3b18a8 (2026-12-21), and every row of the
+specification that they judge held, as did every row of the project's own. The phase testbench
+now runs its select pattern with the clock high for 20, 10 and 30 ns, and it found no slot at
+any crossing in which a wrong cell was written or read.
+
+.. code-block:: text
+
+   ============  =========  =========  ========  ===========  ===============  ============  ================
+   corner        gain_6mhz  lna_noise  function  model_noise  channel_noise    select latch  supply_rejection
+                                                              (code 7)         closes, ns
+   ============  =========  =========  ========  ===========  ===============  ============  ================
+   sf_cold       21.25      8.017      160       0.339        20.95            4.669         38.87
+   ff_cold       21.51      7.947      160       0.3398       20.48            2.945         39
+   ff_hot_1v7    17.58      10.89      160       0.2577       35.14            4.092         37.09
+   ss_hot_1v7    17.33      10.97      159.9     0.2474       35.56            5.566         36.87
+   ss_hot_1v9    17.42      10.94      159.9     0.2429       35.25            4.5           36.92
+   fs_hot_1v7    17.44      10.92      159.9     0.2539       35.1             4.59          36.98
+   fs_hot_1v9    17.53      10.9       160       0.2496       34.8             3.766         37.03
+   limit         16.5-23.5  14         158-162   1.0          20 (stretch)     2.7 to 5.8    30
+   ============  =========  =========  ========  ===========  ===============  ============  ================
+
+Both select latches now close together, 2.945 to 5.566 ns after the edge, which the sequencers'
+SDCs take as 2.7 to 5.8 ns for every select, so the tightest crossing keeps 0.23 ns on either
+side. The least gain is 17.33 dB at ss_hot_1v7, 0.05 dB above the run on commit c121deb, and
+codes 0 to 6 read 11.7 to 18.8 uVrms of channel noise in the model.

@@ -1205,3 +1205,52 @@ whole channel, though, the searched fit read -0.1 to 1.1% from code to code at t
 holds only seven to ten large samples, and what the fit does not model (most likely the cells'
 own gains and pedestals and the write kicks on the line input) moves it by that much. The residue is now taken
 from the bus itself just before each read opens, which needs no model of the line.
+
+Write select latch and the clock's duty cycle
+---------------------------------------------
+
+The sequencer sends each slot's selects on the falling edge, and the phase driver's write select
+latch was open during the read phase, which closes 6.8 to 10.2 ns after the rising edge at the
+locked corners and 11.45 ns at ss_hot_1v7. A clock high for less than that let the latch take
+the next slot's write select, so every cell was written a slot early and the channel read
+40 (code + 2) ns (review row B2: 200.1 ns at code 3 with a 20% duty clock at ss_cold). The write
+select latch now shares the read select's window, S3 AND SLOT OR NOT RUN, which closes 2.95 to
+5.57 ns after the edge at the locked and crossed corners. SLOT holds the write gate shut through
+the window, and the read gate's held term sees the slot's write select from the start of the
+read phase. The window now drives seventeen pass gates (the zeroed-load flag of the next entry
+is the seventeenth), so its NAND and inverter take twice the width, and the latches close at the
+same time as before to 0.003 ns at tt.
+
+The phase testbench now runs its select pattern three times, with the clock high for 20, 10
+and 30 ns, and the selects moving 1 ns after each falling edge. It counts the slots in which a
+cell other than the one the selects ask for is written or read. With the old phase driver the
+same deck counted 7 of 7 slots wrong at 25% duty at ss_hot_1v7 (each slot wrote the next slot's
+cell) and 0 at ss_cold, where the latch closed 0.9 ns before the select moved, and 7 of 7 at 20%
+duty at ss_cold (``signoff sim`` of a scratch copy, 2026-12-21). With the new one every count is
+0 at 25, 50 and 75% duty at the three locked and the seven crossed corners, and the write latch
+node takes its select 0.60 to 1.04 ns after the edge, against 5.44 ns at ss_cold with the old
+latch. The three runs cost about 67 CPU-s a corner against 26 for one.
+
+Delay line idle through the wake window
+---------------------------------------
+
+After a PD release the sequencer used to start the slots at once, so the delay line sampled
+the LNA's outputs while its bias was still settling, and the converter passed those samples to
+the summing node, for the 4 us of the wake window. Nothing useful is sampled there, and the
+phase driver switches every slot. The slots now start two rising edges after wake_n rises, so
+the delay line idles (RUN low, CLK gated at the phase driver's input) through the wake window,
+and the first slot starts 4.38 us after PD falls in the testbenches (PD released at 200 ns).
+
+Every whole-channel testbench passes through a PD release, and an idle channel costs ngspice
+far less than a running one. At tt the channel testbench took 107 CPU-s against 208 before, and
+the wake, power and hd2 testbenches 130, 86 and 212 CPU-s (``signoff sim``, 2026-12-21, with
+other runs sharing the machine). The codes testbench took 350 CPU-s, because its 0.2 ns step
+limit holds through the idle part too. The CPU table below has the figures of the CI run.
+
+The cells' first writes pull the LNA outputs down for about eight slots, so the channel
+testbench's burst now starts at 4.7 us and the codes testbench's first code loads at 5.02 us.
+The power testbench takes its active power over the microsecond before PD rises again at
+5.5 us, with the delay line running. The wake row now covers the delay line's own start as well:
+the output 5 us after release reads 0.082, 0.022 and 0.018 mV from its settled value at
+ss_cold, tt and ff_hot, against 0.021, 0.013 and 0.017 mV before (``signoff sim``, 2026-12-21,
+and the CI run of commit 38c738a). Each bus side on its own settles to within 1.3 mV at ss_cold.
