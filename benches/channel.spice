@@ -7,15 +7,16 @@ VD2 d2_source 0 0
 VD1 d1_source 0 pwl(0 0 100n 0 100.2n {vdd})
 VD0 d0_source 0 pwl(0 0 100n 0 100.2n {vdd})
 
-* Hann-shaped 6 MHz burst of 1.2 us, about 2 mV peak at IN. It starts once the cells' first
-* writes, which pull the LNA outputs down for eight slots, are over.
-.param start=4.7u length=1.2u amplitude=4m
+* Hann-shaped 6 MHz burst of 1.2 us, about 2 mV peak at IN. It starts 20 slots after the delay
+* line, once the start-up after the wake window is over: the cells' first writes pull the LNA
+* outputs down for eight slots, and one run at ff_hot wrote irregularly for sixteen.
+.param start=5.2u length=1.2u amplitude=4m
 BSRC src 0 V = {amplitude} * (time > {start} && time < {start + length} ? 0.5 - 0.5 * cos(2 * pi * (time - {start}) / {length}) : 0) * sin(2 * pi * 6e6 * (time - {start}))
 
 .save v(clk) v(src) v(in) v(xdut.outp) v(xdut.outn) v(xdut.busp) v(xdut.busn) i(vsensep) i(vsensen)
 
 .control
-tran 0.1n 6.5u 4.5u 2n
+tran 0.1n 7u 5u 2n
 let clk = v(clk)
 let src = v(src)
 let in = v(in)

@@ -2,16 +2,16 @@
 .include harness.spice
 
 * PD released at 200 ns, so slot 0 starts at 4.38 us, after the wake window, and the slot counter
-* wraps every 320 ns after it. Code k is set 60 ns before the wrap at 5.02 us + k x 640 ns, which
-* loads it.
+* wraps every 320 ns after it. Code k is set 60 ns before the wrap at 5.34 us + k x 640 ns, which
+* loads it, 24 slots after the start-up.
 VPD pd_source 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
-VD0 d0_source 0 pwl(0 0 5600n 0 5600.2n {vdd} 6240n {vdd} 6240.2n 0 6880n 0 6880.2n {vdd} 7520n {vdd} 7520.2n 0
-+ 8160n 0 8160.2n {vdd} 8800n {vdd} 8800.2n 0 9440n 0 9440.2n {vdd})
-VD1 d1_source 0 pwl(0 0 6240n 0 6240.2n {vdd} 7520n {vdd} 7520.2n 0 8800n 0 8800.2n {vdd})
-VD2 d2_source 0 pwl(0 0 7520n 0 7520.2n {vdd})
+VD0 d0_source 0 pwl(0 0 5920n 0 5920.2n {vdd} 6560n {vdd} 6560.2n 0 7200n 0 7200.2n {vdd} 7840n {vdd} 7840.2n 0
++ 8480n 0 8480.2n {vdd} 9120n {vdd} 9120.2n 0 9760n 0 9760.2n {vdd})
+VD1 d1_source 0 pwl(0 0 6560n 0 6560.2n {vdd} 7840n {vdd} 7840.2n 0 9120n 0 9120.2n {vdd})
+VD2 d2_source 0 pwl(0 0 7840n 0 7840.2n {vdd})
 
 * Hann-shaped bursts of 300 ns, one slot after each wrap that loads a new code
-.param first=5.06u spacing=640n length=300n amplitude=4m
+.param first=5.38u spacing=640n length=300n amplitude=4m
 BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + length}
 + && (time - {first}) - {spacing} * floor((time - {first}) / {spacing}) < {length}
 + ? 0.5 - 0.5 * cos(2 * pi * ((time - {first}) - {spacing} * floor((time - {first}) / {spacing})) / {length}) : 0)
@@ -25,7 +25,7 @@ BSRC src 0 V = {amplitude} * (time > {first} && time < {first + 7 * spacing + le
 * the phase driver and core, where a 0.2 ns limit gives the fine-step result. The equalize
 * residue is printed in tenths of a percent, so we cap the step here.
 .control
-tran 0.1n 10.64u 4.94u 0.2n
+tran 0.1n 10.96u 5.26u 0.2n
 let clk = v(clk)
 let src = v(src)
 let in = v(in)

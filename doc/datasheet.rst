@@ -34,7 +34,7 @@ VDD       supply     1.7 to 1.9 V for the LNA, bias, delay line, phase driver an
 VSS       supply     ground and substrate
 IN        input      transducer electrode; DC set inside through 510 kOhm to the LNA bias
 IBIAS     input      10 uA reference into the pin, sunk to VSS, also in power-down
-CLK       input      25 MHz sample clock; only rising edges set timing
+CLK       input      25 MHz sample clock, high for 10 to 30 ns; rising edges set timing
 PD        input      high puts the channel to sleep and resets the sequencer at once
 D2..D0    input      delay code; delay = 40 (code + 1) ns
 IOUTP     output     output current into the summing node, positive side
@@ -42,7 +42,8 @@ IOUTN     output     output current into the summing node, negative side
 ========  =========  ======================================================================
 
 The sequencer is placed beside the macro on the digital supply. Its outputs (wr_sel[7:0],
-rd_sel[7:0], run and wake_n) drive the phase driver and the wake switch inside the macro.
+rd_sel[7:0], rd_zero, run and wake_n) drive the phase driver and the wake switch inside the
+macro.
 
 Operating conditions
 --------------------
@@ -53,7 +54,7 @@ quantity                  condition
 supply                    1.7 to 1.9 V
 temperature               -10 to 85 C
 reference current         10 uA into IBIAS
-clock                     25 MHz, rise and fall about 0.2 ns, any duty cycle
+clock                     25 MHz, rise and fall about 0.2 ns, high for 10 to 30 ns a period
 source                    transducer of 2.5 kOhm at its 6 MHz series resonance, Q of 2
                           (Butterworth-Van Dyke model: Rs 3.95 kOhm, Ls 210 uH, Cs 3.35 pF, Cp 8.2 pF)
 signal                    up to 5 mV peak at IN in the 4.5 to 7.5 MHz band
@@ -74,15 +75,33 @@ rewritten in the same slot, so there the read switch opens at the end of the rea
 the write, and the bus holds the sample on its own.
 
 The sequencer sends the selects of each slot on the falling CLK edge half a period ahead of it,
-and the phase driver holds both selects in latches. The read select latch is open from just
-after the edge until just before the read phase, and the write select latch during the read
-phase. The read select latch is dynamic: its pass gate holds the select on the read gate's
-inputs for at most one slot. While RUN is low it is always open, so in power-down the read gates
-follow the sequencer's selects, which are all low. A select that changes while its latch is
-closed reaches the gates only in the next window, so the new read select, which arrives about
-20 ns before the edge, never opens the new cell while the old cell's held read is still closed.
-One that arrived after the window had closed would leave the previous slot's cell selected for
-the whole slot, which the select timing below rules out.
+and the phase driver holds them in latches that share one window, open from just after the
+rising edge until just before the read phase. The write gate stays shut through that window, so
+a write select that moves there cannot open a cell early. The read select latch is dynamic: its
+pass gate holds the select on the read gate's inputs for at most one slot. While RUN is low the
+window is always open, so in power-down the gates follow the sequencer's selects, which are all
+low. A select that changes while its latch is closed reaches the gates only in the next window,
+so the new read select, which arrives about 20 ns before the edge, never opens the new cell
+while the old cell's held read is still closed. One that arrived after the window had closed
+would leave the previous slot's cell selected for the whole slot, which the select timing below
+rules out.
+
+Because the selects move on the falling edge and the window closes at most 5.57 ns after the
+rising edge, the clock's high and low times matter only at their extremes. The phase testbench
+runs the select pattern with CLK high for 10, 20 and 30 ns of the 40 ns period at every locked
+and crossed corner, and every slot writes and reads the cells that its selects ask for. CLK must
+therefore be high for 10 to 30 ns. Outside that range the margins shrink: a high time below the
+window's closing plus the sequencer's clock-to-output lets a latch take the next slot's select,
+and a low time below the sequencer's select delay lets a select arrive after the window.
+
+A channel of the group that has nothing to read in a slot (muted, or silent after a code
+increase) gets its pointer's cell selected with rd_zero high. The phase driver then closes that
+cell's read switch with EQ as well as in the read phase and the held read, so the equalize
+empties the cell and it stays on the summing bus as a load while the other channels share their
+charge. Between the end of EQ and the read phase its switch opens for 0.7 to 1.3 ns, while the
+bus floats with every other read switch open. The single channel raises rd_zero in the slots
+after a code increase and after release before its first fresh sample, where nothing else is on
+its bus.
 
 The windows below come from the phase testbench (``signoff sim signoff/kutbeam.toml phase``,
 2026-12-20), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
@@ -142,13 +161,16 @@ Power-down and wake:
 - PD high turns off the bias mirror's outputs, the LNA and the V/I converter, and resets every
   flop of the sequencer at once. The clock may stop while PD is high, and a PD pulse shorter
   than a clock period still resets the channel.
-- After PD falls, the second rising CLK edge releases the sequencer. The delay line starts at
-  slot 0 on the next edge, and the clock must run from release on.
-- wake_n stays low for 100 clock cycles (4.0 us) after release, while the wake switch shorts
-  the gate bias resistors. The output is within 1 mV of its settled value 5 us after release.
+- After PD falls, wake_n stays low for 100 clock cycles (4.0 us) from the second rising CLK
+  edge, while the wake switch shorts the gate bias resistors. The clock must run from PD's fall
+  on.
+- The delay line idles through the wake window. The second rising edge after wake_n rises
+  releases the slots (RUN rises), and slot 0 starts on the next edge, the 105th after PD falls
+  (4.18 us after it in the testbenches). The output is within 1 mV of its settled value 5 us
+  after PD falls.
 - The code is loaded at the release edge and at each wrap of the slot counter, so a change on
-  D2..D0 takes effect at the next frame of eight slots. The read selects stay low until
-  ``code + 1`` slots after release, so the bus stays equalised until the first valid sample.
+  D2..D0 takes effect at the next frame of eight slots. Until ``code + 1`` slots after release
+  no cell holds a sample, so those slots read nothing and empty their pointer's cell instead.
 - A cell is read only once after each write. After a code increase from k to k' the channel
   reads nothing for k' - k slots instead of repeating samples it has already read, and after a
   decrease it skips the samples in between.
@@ -775,8 +797,9 @@ SDO         output     serial code data to the next group, changes only while CL
 IOUTP/N     output     the group's output current into the summing node
 ==========  =========  ======================================================================
 
-Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] to
-channel c's phase driver, run to the nine clock gates and wake_n to the nine wake switches.
+Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] and
+rd_zero[c] to channel c's phase driver, run to the nine clock gates and wake_n to the nine wake
+switches.
 
 Beamforming
 ~~~~~~~~~~~
@@ -877,8 +900,12 @@ bits 31..28     channel 8: mute, code[2:0]
 bits 3..0       channel 1: mute, code[2:0]
 ==============  ======================================
 
-A muted channel reads no cell, for a dead element or to shade the sub-array's edge. The code
-register takes the holding register at the edge that starts slot 7, and the new codes apply
+A muted channel reads no sample, for a dead element or to shade the sub-array's edge. It still
+puts an emptied cell on the summing bus in every slot (Timing, above), so a mute no longer
+raises the other channels' gain, and neither do the silent slots after a code increase.
+MUTED_FIGS
+
+The code register takes the holding register at the edge that starts slot 7, and the new codes apply
 from the next slot 0, so every channel changes at the same frame boundary. Shifting for the next
 line can start on the edge after LOAD while this line is still received. A load on the very edge
 that starts slot 7 waits for the following frame.
@@ -922,8 +949,8 @@ wake timer                            cleared, wake_n high            cleared, w
 After RST_N the delay lines idle, with run and every select low, while the codes shift in. The
 first LOAD starts them: run rises two edges after the load edge, and slot 0 starts on the edge
 after that. A reset by RST_N alone, with PD low, leaves wake_n high, because the bias has not
-slept. After PD falls, the second rising edge releases the slots as in the channel, and wake_n
-rises 100 cycles later. A load made during PD takes effect at that release. RST_N must be
+slept. After PD falls, wake_n rises 100 cycles after the second rising edge and the slots start
+two edges after that, as in the channel. A load made during PD takes effect at that release. RST_N must be
 released before PD at power-up; if PD falls while RST_N is still low, the reset wins and no
 wake window follows.
 

@@ -1247,8 +1247,17 @@ the wake, power and hd2 testbenches 130, 86 and 212 CPU-s (``signoff sim``, 2026
 other runs sharing the machine). The codes testbench took 350 CPU-s, because its 0.2 ns step
 limit holds through the idle part too. The CPU table below has the figures of the CI run.
 
-The cells' first writes pull the LNA outputs down for about eight slots, so the channel
-testbench's burst now starts at 4.7 us and the codes testbench's first code loads at 5.02 us.
+The cells' first writes pull the LNA outputs down for about eight slots. With the burst 0.3 us
+after slot 0, the channel testbench at ff_hot read 17.668 dB in every run on this machine but
+the first CI run of the change (commit 6bf28b2), which read 17.361 dB. That run's deck, netlist
+and sequencer were the same, and its record shows the delay line writing irregularly for its
+first sixteen slots: some slots of the first frame left their cell unwritten, and the next
+frame's writes found those cells empty. The same deck rerun in the same clone with the same
+environment read 17.361 dB again, and with more nodes saved and an earlier record start it read
+17.668 dB, so the difference follows ngspice's time steps and was not traced further. The channel
+testbench's burst now starts 20 slots after the delay line (5.2 us) and the codes testbench's
+first code loads 24 slots after it (5.34 us), clear of that start-up. The wake row, which begins
+5 us after PD falls, read the same at ff_hot in both kinds of run (0.0178 mV).
 The power testbench takes its active power over the microsecond before PD rises again at
 5.5 us, with the delay line running. The wake row now covers the delay line's own start as well:
 the output 5 us after release reads 0.082, 0.022 and 0.018 mV from its settled value at

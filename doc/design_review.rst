@@ -337,13 +337,59 @@ it.
        kutbeam_analog, now channel_core plus vi_converter, with the same figures as before the
        split at tt.
 
+Review of the channel and group as built
+----------------------------------------
+
+The channel with its held read, filtered LNA supply and latched read selects, and the
+nine-channel group, were then read as netlists and run by one reviewer who had no part in them
+(B rows). Two faults could be shown, and both are repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A muted channel raised every other channel's gain. The summing bus then averaged over
+       8C + Cbus instead of 9C + Cbus, so one channel's gain rose by 0.82 to 0.86 dB with one
+       channel muted and by 2.7 to 2.9 dB with four, and the silent slots after a code increase
+       did the same for those slots. Every group testbench read all nine channels.
+     - high
+     - A channel with nothing to read in a slot (muted, or its pointer's cell not fresh) still
+       selects its pointer's cell, with its new select rd_zero high. Its phase driver closes
+       that cell's read switch with EQ as well, so the nine equalize switches empty it, and it
+       stays on the summing bus as an empty 250 fF load through the read and the held read. At
+       code 7 the cell is the one written in the slot, and it leaves the bus at the end of the
+       read phase as a code-7 read does. Fresh bits follow the real reads only.
+     - MUTED_COVER
+   * - B2
+     - The clock's duty cycle mattered, although the datasheet allowed any. The selects leave on
+       the falling edge, and the write select latch was open through the read phase, closing up
+       to 10.18 ns (ss_cold) and 11.45 ns (ss_hot_1v7) after the rising edge, so a clock high for
+       less than about 11.5 ns let it take the next slot's select: the channel read 200.1 ns at
+       code 3 with a 20% duty clock at ss_cold.
+     - medium
+     - The write select latch shares the read select's window, from just after the rising edge
+       to S3, which closes 2.95 to 5.57 ns after the edge at the locked and crossed corners.
+       The sequencers' SDCs take 2.7 to 5.8 ns for every select. The datasheet states the clock
+       high and low times that the phase testbench runs.
+     - ``phase`` testbench at every corner with the clock high for 20, 10 and 30 ns (rows
+       ``duty_50_wrong_slots``, ``duty_25_wrong_slots`` and ``duty_75_wrong_slots``, each 0),
+       and ``write_latch_window`` at 2.7 to 5.8 ns; ``make crossed-short`` on commit d3b18a8
+       ran it at the seven crossed corners, all 0. The same deck on the old phase driver counted
+       7 wrong slots of 7 at 25% duty at ss_hot_1v7 and at 20% duty at ss_cold.
+
 Changes to the plan from simulation
 -----------------------------------
 
 Simulation of the first circuits showed five places where the plan could not stand as written,
 the review of the first working channel added a sixth (W4), the work on the channel's noise
-and the review of the signed-off channel four more, the group's sequencer one and its analog
-top two. Each change keeps every limit of
+and the review of the signed-off channel four more, the group's sequencer one, its analog
+top two and the repairs of the channel and group as built one. Each change keeps every limit of
 the specification, and the design notes give the failing run.
 
 .. list-table::
@@ -418,3 +464,12 @@ the specification, and the design notes give the failing run.
      - ILNA and BIAS were joined by a one-square resistor inside the LNA (review row W4).
      - The LNA has no ILNA pin. The bias mirror's ILNA output drives the BIAS net in the channel
        top.
+   * - Slots start at the release edge after PD, two edges after PD falls
+     - The delay line ran through the 4 us wake window, sampling the LNA while its bias settled
+       and passing those samples to the summing node, with the phase driver switching every
+       slot. Every whole-channel testbench passes through that window, and the running delay
+       line made it their dearest part: the channel testbench took 208 CPU-s at tt, and 107 with
+       the delay line idle there (``signoff sim``, 2026-12-21).
+     - The slots start two edges after wake_n rises, so the delay line idles with RUN low
+       through the wake window. The wake row still holds at every corner, now with the delay
+       line's own start inside its 5 us.
