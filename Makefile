@@ -104,15 +104,14 @@ wake-long: all
 	signoff sim sweeps/wake_long.toml wake_long --corner tt,ss_cold,ff_hot -j 3 --at stop=31u --out $(BUILD)/wake_long
 	$(PYTHON) sweeps/figures.py $(BUILD)/wake_long
 
-# The group's beamforming and misaligned testbenches, which CI leaves out, at the three locked
-# corners: six runs side by side, about 100 CPU-minutes and 25 minutes. doc/group_corners.rst
-# records each run.
+# The group's beamforming testbench, its case with channels 1, 3, 7 and 9 muted and the misaligned
+# testbench, which CI leaves out, at the three locked corners: nine runs, at most GROUP_JOBS at
+# once. Each costs 20 to 30 CPU-minutes. doc/group_corners.rst records each run.
+GROUP_JOBS ?= 4
 group-corners: all
-	@signoff sim sweeps/group_corners.toml beamform --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/group_corners & beamform=$$!; \
-	signoff sim sweeps/group_corners.toml misaligned --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/group_misaligned; \
-	misaligned=$$?; wait $$beamform; beamform=$$?; \
-	$(PYTHON) sweeps/figures.py $(BUILD)/group_corners $(BUILD)/group_misaligned; \
-	test $$beamform = 0 && test $$misaligned = 0
+	@signoff sim sweeps/group_corners.toml beamform beamform_muted misaligned --corner tt,ss_cold,ff_hot \
+	  -j $(GROUP_JOBS) --out $(BUILD)/group_corners; status=$$?; \
+	$(PYTHON) sweeps/figures.py $(BUILD)/group_corners && test $$status = 0
 
 # The datasheet's curves, from their own runs of the benches (about 50 CPU-minutes), into doc/.
 datasheet-plots: all

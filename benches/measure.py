@@ -783,6 +783,7 @@ BENCHES = {
     "phase": lambda folder: phase_figures(read_record(os.path.join(folder, "phase.txt"), PHASE)),
     "group_power": lambda folder: group_power_figures(read_record(os.path.join(folder, "group_power.txt"), GROUP_POWER)),
     "beamform": lambda folder: beamform_figures(read_record(os.path.join(folder, "beamform.txt"), BEAMFORM)),
+    "beamform_muted": lambda folder: beamform_figures(read_record(os.path.join(folder, "beamform_muted.txt"), BEAMFORM)),
     "misaligned": lambda folder: misaligned_figures(read_record(os.path.join(folder, "misaligned.txt"), MISALIGNED)),
 }
 

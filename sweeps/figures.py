@@ -138,16 +138,54 @@ def row_matrix(outs, rows):
     print("all rows\n\n" + grid(["corner"] + names, table) + "\n")
 
 
+# The lone channel's gain with channels 1, 3, 7 and 9 muted must stay within this of its gain with
+# all nine read, or the muted channels' cells have left the summing bus's load.
+MUTED_SHIFT = 0.3
+
+
+def muted_comparison(tables):
+    """The lone channel's gain of beamform_muted less that of beamform, at each corner of either."""
+    corners = defaultdict(dict)
+    for table in tables:
+        for bench in ("beamform", "beamform_muted"):
+            for corner, figures in table.get(bench, {}).items():
+                gains = [run["single_gain_db"] for run in figures if "single_gain_db" in run]
+                if len(gains) != len(figures):
+                    raise SystemExit(f"figures.py: {bench} at {corner} printed no single_gain_db")
+                corners[corner][bench] = gains[-1]
+    rows = []
+    for corner, gains in corners.items():
+        if len(gains) < 2:
+            missing = "beamform" if "beamform" not in gains else "beamform_muted"
+            rows.append([corner] + [number(gains[bench]) if bench in gains else "" for bench in ("beamform", "beamform_muted")]
+                        + ["", f"no {missing} run"])
+            continue
+        shift = gains["beamform_muted"] - gains["beamform"]
+        rows.append([corner, number(gains["beamform"]), number(gains["beamform_muted"]), number(shift),
+                     "held" if abs(shift) <= MUTED_SHIFT else "missed"])
+    return rows
+
+
+def muted_table(tables):
+    rows = muted_comparison(tables)
+    if rows:
+        header = ["corner", "lone gain, nine read", "lone gain, four muted", "difference", f"within {MUTED_SHIFT} dB"]
+        print("lone channel's gain with channels 1, 3, 7 and 9 muted (dB)\n\n" + grid(header, rows) + "\n")
+
+
 def main(outs):
     if not outs:
         print("usage: figures.py OUT [OUT ...] (folders of signoff sim --out)", file=sys.stderr)
         return 2
     rows = limits()
+    tables = []
     for out in outs:
         print(f"== {out}\n")
         margin_table(out, rows)
-        figure_tables(runs(out))
+        tables.append(runs(out))
+        figure_tables(tables[-1])
     row_matrix(outs, rows)
+    muted_table(tables)
     return 0
 
 

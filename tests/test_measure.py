@@ -398,9 +398,10 @@ def echo(t, centre):
     return np.exp(-x * x / (2 * SIGMA ** 2)) * np.sin(2 * math.pi * 6e6 * x)
 
 
-def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
+def group_record(share=0.1, aligned_extra=0.0, current=-1e-3, muted=(), muted_weight=0.0):
     """The beamforming bench's record for an ideal group: every channel inverts and scales its
-    element's IN by share onto the bus, delayed by 40 ns times (code + 1)."""
+    element's IN by share onto the bus, delayed by 40 ns times (code + 1). Muted channels (1 to 9)
+    add muted_weight times their share."""
     t = np.arange(0, 3.76e-6, 0.5e-9)
     clock = np.where((t - 20e-9) % 40e-9 < 20e-9, 1.8, 0.0) * (t > 0.1e-9)
     codes = 7 - np.round(OFFSETS / 40e-9)
@@ -412,7 +413,8 @@ def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
 
     bus = -share * delayed(lone, 40e-9)
     for channel, values in enumerate(inputs):
-        bus -= share * delayed(values, 40e-9 * (codes[channel] + 1) + aligned_extra)
+        weight = muted_weight if channel + 1 in muted else 1.0
+        bus -= weight * share * delayed(values, 40e-9 * (codes[channel] + 1) + aligned_extra)
     line = -10 * inputs[0]
     return {
         "scale": t, "clk": clock, "src1": inputs[0], "single": lone, "vdd": np.full_like(t, 1.8),
@@ -420,6 +422,12 @@ def group_record(share=0.1, aligned_extra=0.0, current=-1e-3):
         "outp1": 0.9 + line / 2, "outn1": 0.9 - line / 2, "busp": 0.6 + bus / 2, "busn": 0.6 - bus / 2,
         "run": np.where(t > 1.62e-6, 1.8, 0.0),
     }
+
+
+def write_record(path, record):
+    names = ["time"] + [name for name in record if name != "scale"]
+    columns = np.column_stack([record["scale"]] + [record[name] for name in names[1:]])
+    np.savetxt(path, columns, fmt="%.10e", header=" ".join(names), comments="")
 
 
 def misaligned_record(share=0.1):
@@ -459,6 +467,40 @@ def test_group_record_with_the_lone_echo_last_fails():
     record["single"] = np.roll(record["single"], int(1.0e-6 / 0.5e-9))
     with pytest.raises(measure.RecordError):
         measure.beamform_figures(record)
+
+
+def test_four_muted_channels_leave_five_shares_aligned():
+    figures = measure.beamform_figures(group_record(share=0.1, muted=(1, 3, 7, 9)))
+    assert figures["single_gain_db"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["aligned_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
+    assert figures["coherent_gain_db"] == pytest.approx(20 * math.log10(5), abs=0.05)
+
+
+def test_muted_channels_that_leak_a_third_read_high():
+    figures = measure.beamform_figures(group_record(share=0.1, muted=(1, 3, 7, 9), muted_weight=1 / 3))
+    assert figures["coherent_gain_db"] == pytest.approx(20 * math.log10(5 + 4 / 3), abs=0.05)
+    assert figures["single_gain_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_beamform_muted_reads_its_own_record(tmp_path, monkeypatch, capsys):
+    status, out, err = run_bench("beamform_muted", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == "" and "beamform_muted.txt: no such record" in err
+    write_record(tmp_path / "beamform.txt", group_record(share=0.1))
+    status, out, err = run_bench("beamform_muted", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == ""
+    write_record(tmp_path / "beamform_muted.txt", group_record(share=0.1, muted=(1, 3, 7, 9)))
+    status, out, _ = run_bench("beamform_muted", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures_of(out)["coherent_gain_db"] == pytest.approx(20 * math.log10(5), abs=0.05)
+
+
+def test_beamform_muted_garbled_record_fails(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "beamform_muted.txt", group_record(share=0.1, muted=(1, 3, 7, 9)))
+    lines = (tmp_path / "beamform_muted.txt").read_text().splitlines()
+    lines[500] = lines[500].replace(" ", " x", 1)
+    (tmp_path / "beamform_muted.txt").write_text("\n".join(lines) + "\n")
+    status, out, err = run_bench("beamform_muted", tmp_path, monkeypatch, capsys)
+    assert status != 0 and out == "" and "not a number" in err
 
 
 def test_misaligned_sum_reads_17_7_db_under_the_aligned_gain():
