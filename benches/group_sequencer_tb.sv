@@ -4,8 +4,7 @@
 // Reference model
 // Its state changes at the same rising edges as the design's. The shift register starts unknown
 // and is cleared by the first rising edge under reset, because a reset that is already low at
-// t = 0 gives the design's flops no edge, and sdo is only defined from then on. Every slot selects
-// each channel's pointer cell, and rd_zero marks the channels that do not read it.
+// t = 0 gives the design's flops no edge, and sdo is only defined from then on.
 module group_model #(
   parameter int WAKE = 100
 ) (
@@ -29,13 +28,11 @@ module group_model #(
   int          wake_count = 0;
   int          slot = 0;
   logic [7:0]  fresh [9];
-  int          select_cell [9];
   int          read_cell [9];
 
   // expected outputs
   logic [7:0]      wr_sel;
   logic [8:0][7:0] rd_sel;
-  logic [8:0]      rd_zero;
   logic            run;
   logic            wake_n;
   logic            sdo;
@@ -45,10 +42,8 @@ module group_model #(
     active = rst_n === 1'b1 && pd === 1'b0 && running;
     run    = active;
     wr_sel = active && slot >= 0 ? 8'b1 << (slot % 8) : '0;
-    for (int c = 0; c < 9; c++) begin
-      rd_sel[c]  = active && select_cell[c] >= 0 ? 8'b1 << select_cell[c] : '0;
-      rd_zero[c] = active && select_cell[c] >= 0 && read_cell[c] < 0;
-    end
+    for (int c = 0; c < 9; c++)
+      rd_sel[c] = active && read_cell[c] >= 0 ? 8'b1 << read_cell[c] : '0;
     wake_n = pd === 1'b0 && !waking;
   endtask
 
@@ -58,9 +53,8 @@ module group_model #(
     wake_count    = 0;
     slot          = 0;
     for (int c = 0; c < 9; c++) begin
-      fresh[c]       = '0;
-      select_cell[c] = -1;
-      read_cell[c]   = -1;
+      fresh[c]     = '0;
+      read_cell[c] = -1;
     end
   endtask
 
@@ -104,7 +98,6 @@ module group_model #(
       end
       code = frame_codes[4 * c +: 3];
       index = (slot - code - 1 + 8) % 8;
-      select_cell[c] = index;
       read_cell[c] = !frame_codes[4 * c + 3] && fresh[c][index] ? index : -1;
     end
 
@@ -164,8 +157,7 @@ endmodule
 
 
 // Compares one design instance with its own model after every clock edge, watches for unknown or
-// stray output changes, and checks that no cell is read twice without a write between and that
-// no channel but a muted one zeroes a sample it has not read.
+// stray output changes, and checks that no cell is read twice without a write between.
 module group_check #(
   parameter NAME = "A",
   parameter int WAKE = 100
@@ -179,7 +171,6 @@ module group_check #(
   input logic            sdo,
   input logic [7:0]      wr_sel,
   input logic [8:0][7:0] rd_sel,
-  input logic [8:0]      rd_zero,
   input logic            run,
   input logic            wake_n
 );
@@ -224,15 +215,14 @@ module group_check #(
       fail($sformatf("wr_sel %b run %b wake_n %b, model %b %b %b (model slot %0d)",
                      wr_sel, run, wake_n, model.wr_sel, model.run, model.wake_n, model.slot));
     for (int c = 0; c < 9; c++)
-      if (rd_sel[c] !== model.rd_sel[c] || rd_zero[c] !== model.rd_zero[c])
-        fail($sformatf("channel %0d rd_sel %b rd_zero %b, model %b %b (model slot %0d)",
-                       c + 1, rd_sel[c], rd_zero[c], model.rd_sel[c], model.rd_zero[c], model.slot));
+      if (rd_sel[c] !== model.rd_sel[c])
+        fail($sformatf("channel %0d rd_sel %b, model %b (model slot %0d)",
+                       c + 1, rd_sel[c], model.rd_sel[c], model.slot));
     compare_sdo("rising");
   endtask
 
-  // No cell is read twice without a write between, and a zeroed load falls on exactly one cell,
-  // which holds no unread sample unless the channel is muted. A read in a slot comes before that
-  // slot's own write, which matters at code 7. Only rd_sel with rd_zero low is a read.
+  // No cell is read twice without a write between. A read in a slot comes before that slot's own
+  // write, which matters at code 7.
   task automatic check_reads();
     int index;
     if (rst_n !== 1'b1 || pd !== 1'b0) begin
@@ -241,20 +231,15 @@ module group_check #(
       return;
     end
     for (int c = 0; c < 9; c++) begin
-      if (rd_sel[c] === '0) begin
-        if (rd_zero[c] !== 1'b0)
-          fail($sformatf("channel %0d rd_zero %b with no cell selected", c + 1, rd_zero[c]));
+      if (rd_sel[c] === '0)
         continue;
-      end
       index = cell_of(rd_sel[c]);
       if (index < 0) begin
         fail($sformatf("channel %0d rd_sel %b is not one-hot", c + 1, rd_sel[c]));
-      end else if (rd_zero[c] === 1'b0) begin
+      end else begin
         if (!written[c][index])
           fail($sformatf("channel %0d reads cell %0d with no write since its last read", c + 1, index));
         written[c][index] = 1'b0;
-      end else if (written[c][index] && !model.frame_codes[4 * c + 3]) begin
-        fail($sformatf("channel %0d zeroes cell %0d, written since its last read", c + 1, index));
       end
     end
     index = cell_of(wr_sel);
@@ -290,14 +275,13 @@ module group_check #(
   always @(rst_n or pd) last_control = $realtime;
 
   function automatic bit outputs_unknown();
-    return ^{wr_sel, rd_sel, rd_zero, run, wake_n} === 1'bx
-           || (model.sdo !== 1'bx && sdo !== 1'b0 && sdo !== 1'b1);
+    return ^{wr_sel, rd_sel, run, wake_n} === 1'bx || (model.sdo !== 1'bx && sdo !== 1'b0 && sdo !== 1'b1);
   endfunction
 
   task automatic count_unknown(input string where);
     unknowns++;
-    fail($sformatf("unknown output %s: sdo %b wr_sel %b run %b wake_n %b rd_sel %b rd_zero %b",
-                   where, sdo, wr_sel, run, wake_n, rd_sel, rd_zero));
+    fail($sformatf("unknown output %s: sdo %b wr_sel %b run %b wake_n %b rd_sel %b",
+                   where, sdo, wr_sel, run, wake_n, rd_sel));
   endtask
 
   // A slot's selects change on the falling edge half a period ahead of it, run and wake_n on
@@ -318,7 +302,7 @@ module group_check #(
       fail("sdo changed while clk was high");
   endtask
 
-  always @(wr_sel or rd_sel or rd_zero)
+  always @(wr_sel or rd_sel)
     fork
       judge_change($realtime, 1'b1);
     join_none
@@ -372,69 +356,64 @@ module group_sequencer_tb;
   wire            sdo_a, sdo_b;
   wire [7:0]      wr_a, wr_b;
   wire [8:0][7:0] rd_a, rd_b;
-  wire [8:0]      zero_a, zero_b;
   wire            run_a, run_b;
   wire            wake_n_a, wake_n_b;
 
   // Group A takes SDI from the bench and group B takes A's SDO
   group_sequencer #(.WAKE_CYCLES(WAKE)) dut_a (
-    .clk     (clk_a),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .sdi     (sdi),
-    .shift   (shift),
-    .load    (load),
-    .sdo     (sdo_a),
-    .wr_sel  (wr_a),
-    .rd_sel  (rd_a),
-    .rd_zero (zero_a),
-    .run     (run_a),
-    .wake_n  (wake_n_a)
+    .clk    (clk_a),
+    .rst_n  (rst_n),
+    .pd     (pd),
+    .sdi    (sdi),
+    .shift  (shift),
+    .load   (load),
+    .sdo    (sdo_a),
+    .wr_sel (wr_a),
+    .rd_sel (rd_a),
+    .run    (run_a),
+    .wake_n (wake_n_a)
   );
 
   group_sequencer #(.WAKE_CYCLES(WAKE)) dut_b (
-    .clk     (clk_b),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .sdi     (sdo_a),
-    .shift   (shift),
-    .load    (load),
-    .sdo     (sdo_b),
-    .wr_sel  (wr_b),
-    .rd_sel  (rd_b),
-    .rd_zero (zero_b),
-    .run     (run_b),
-    .wake_n  (wake_n_b)
+    .clk    (clk_b),
+    .rst_n  (rst_n),
+    .pd     (pd),
+    .sdi    (sdo_a),
+    .shift  (shift),
+    .load   (load),
+    .sdo    (sdo_b),
+    .wr_sel (wr_b),
+    .rd_sel (rd_b),
+    .run    (run_b),
+    .wake_n (wake_n_b)
   );
 
   group_check #(.NAME("A"), .WAKE(WAKE)) check_a (
-    .clk     (clk_a),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .sdi     (sdi),
-    .shift   (shift),
-    .load    (load),
-    .sdo     (sdo_a),
-    .wr_sel  (wr_a),
-    .rd_sel  (rd_a),
-    .rd_zero (zero_a),
-    .run     (run_a),
-    .wake_n  (wake_n_a)
+    .clk    (clk_a),
+    .rst_n  (rst_n),
+    .pd     (pd),
+    .sdi    (sdi),
+    .shift  (shift),
+    .load   (load),
+    .sdo    (sdo_a),
+    .wr_sel (wr_a),
+    .rd_sel (rd_a),
+    .run    (run_a),
+    .wake_n (wake_n_a)
   );
 
   group_check #(.NAME("B"), .WAKE(WAKE)) check_b (
-    .clk     (clk_b),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .sdi     (sdo_a),
-    .shift   (shift),
-    .load    (load),
-    .sdo     (sdo_b),
-    .wr_sel  (wr_b),
-    .rd_sel  (rd_b),
-    .rd_zero (zero_b),
-    .run     (run_b),
-    .wake_n  (wake_n_b)
+    .clk    (clk_b),
+    .rst_n  (rst_n),
+    .pd     (pd),
+    .sdi    (sdo_a),
+    .shift  (shift),
+    .load   (load),
+    .sdo    (sdo_b),
+    .wr_sel (wr_b),
+    .rd_sel (rd_b),
+    .run    (run_b),
+    .wake_n (wake_n_b)
   );
 
   int errors = 0;
@@ -513,8 +492,7 @@ module group_sequencer_tb;
   // A closed form of the reads around one code change at slot boundary, with the old codes
   // steady before it. Reads count only writes from slot since on. After an increase from x to y
   // the channel stays silent until its pointer reaches the writes from slot boundary - x - 1 on,
-  // which the old code never read. A release is a change from every channel muted. Every slot
-  // selects the pointer's cell, (m - code - 1) mod 8, and a silent or muted channel zeroes it.
+  // which the old code never read. A release is a change from every channel muted.
   logic [35:0] plan_old [2];
   logic [35:0] plan_new [2];
   int          plan_boundary = 0;
@@ -549,18 +527,6 @@ module group_sequencer_tb;
     plan(old_word, new_word, frame_start, 0, slot + 1, frame_start + span);
   endtask
 
-  function automatic int planned_code(input int group, input int c, input int m);
-    logic [35:0] word;
-    word = m < plan_boundary ? plan_old[group] : plan_new[group];
-    return word[4 * c +: 3];
-  endfunction
-
-  function automatic bit planned_mute(input int group, input int c, input int m);
-    logic [35:0] word;
-    word = m < plan_boundary ? plan_old[group] : plan_new[group];
-    return word[4 * c + 3];
-  endfunction
-
   function automatic int planned_cell(input int group, input int c, input int m);
     logic [35:0] old_word;
     logic [35:0] new_word;
@@ -585,46 +551,27 @@ module group_sequencer_tb;
     return written >= plan_since ? written % 8 : -1;
   endfunction
 
-  // zeroed loads that the plan has checked, in all, of muted channels and at code 7
-  int zeroed_checked = 0;
-  int zeroed_muted = 0;
-  int zeroed_code_7 = 0;
-
   task automatic check_plan(input int group, input logic [7:0] wr_sel, input logic [8:0][7:0] rd_sel,
-                            input logic [8:0] rd_zero, input logic run);
-    int         code;
-    int         pointer;
-    bit         zeroed;
-    logic [7:0] expected;
+                            input logic run);
+    int           index;
+    logic [7:0]   expected;
     if (wr_sel !== 8'b1 << (slot % 8) || run !== 1'b1)
       fail($sformatf("group %s slot %0d: wr_sel %b run %b", group ? "B" : "A", slot, wr_sel, run));
     for (int c = 0; c < 9; c++) begin
-      code     = planned_code(group, c, slot);
-      pointer  = ((slot - code - 1) % 8 + 8) % 8;
-      expected = 8'b1 << pointer;
-      zeroed   = planned_cell(group, c, slot) < 0;
-      if (rd_sel[c] !== expected || rd_zero[c] !== zeroed)
-        fail($sformatf("group %s slot %0d channel %0d: rd_sel %b rd_zero %b, planned %b %b",
-                       group ? "B" : "A", slot, c + 1, rd_sel[c], rd_zero[c], expected, zeroed));
-      if (code == 7 && rd_zero[c] === 1'b1 && rd_sel[c] !== wr_sel)
-        fail($sformatf("group %s slot %0d channel %0d: code 7 zeroes %b, not the cell written %b",
-                       group ? "B" : "A", slot, c + 1, rd_sel[c], wr_sel));
-      if (zeroed) begin
-        zeroed_checked++;
-        if (planned_mute(group, c, slot))
-          zeroed_muted++;
-        if (code == 7)
-          zeroed_code_7++;
-      end
+      index = planned_cell(group, c, slot);
+      expected = index >= 0 ? 8'b1 << index : '0;
+      if (rd_sel[c] !== expected)
+        fail($sformatf("group %s slot %0d channel %0d: rd_sel %b, planned %b",
+                       group ? "B" : "A", slot, c + 1, rd_sel[c], expected));
     end
   endtask
 
   always @(posedge clk_a) begin
     #1;
     if (slot >= check_from && slot <= check_to) begin
-      check_plan(0, wr_a, rd_a, zero_a, run_a);
+      check_plan(0, wr_a, rd_a, run_a);
       if (check_both)
-        check_plan(1, wr_b, rd_b, zero_b, run_b);
+        check_plan(1, wr_b, rd_b, run_b);
     end
   end
 
@@ -634,17 +581,16 @@ module group_sequencer_tb;
 
   always @(posedge clk_a) begin
     #1;
-    if (expect_idle && (wr_a !== '0 || rd_a !== '0 || zero_a !== '0 || run_a !== 1'b0))
-      fail($sformatf("slots not idle: wr_sel %b run %b rd_sel %b rd_zero %b", wr_a, run_a, rd_a,
-                     zero_a));
+    if (expect_idle && (wr_a !== '0 || rd_a !== '0 || run_a !== 1'b0))
+      fail($sformatf("slots not idle: wr_sel %b run %b rd_sel %b", wr_a, run_a, rd_a));
     if (expect_awake && wake_n_a !== 1'b1)
       fail($sformatf("wake_n %b, expected high", wake_n_a));
   end
 
   task automatic expect_reset(input string where, input logic wake_level);
-    if (wr_a !== '0 || rd_a !== '0 || zero_a !== '0 || run_a !== 1'b0 || wake_n_a !== wake_level)
-      fail($sformatf({"%s: wr_sel %b run %b wake_n %b rd_sel %b rd_zero %b, expected every select ",
-                      "low and wake_n %b"}, where, wr_a, run_a, wake_n_a, rd_a, zero_a, wake_level));
+    if (wr_a !== '0 || rd_a !== '0 || run_a !== 1'b0 || wake_n_a !== wake_level)
+      fail($sformatf("%s: wr_sel %b run %b wake_n %b rd_sel %b, expected every select low and wake_n %b",
+                     where, wr_a, run_a, wake_n_a, rd_a, wake_level));
   endtask
 
   // wake_n must rise exactly at the (2 + WAKE)th rising edge after PD fell, and the slots start
@@ -679,13 +625,12 @@ module group_sequencer_tb;
     load_next();
   endtask
 
-  // Silent slots after a code change at boundary: every channel zeroes its pointer's cell for
-  // max(0, new - old) slots and then reads once a slot
+  // Silent slots after a code change at boundary: every channel reads nothing for
+  // max(0, new - old) slots and then once a slot
   task automatic count_silent(input logic [35:0] old_word, input logic [35:0] new_word, input int boundary);
     int silent [9];
     int first_read [9];
     int expected;
-    bit reads;
     for (int c = 0; c < 9; c++) begin
       silent[c] = 0;
       first_read[c] = -1;
@@ -695,12 +640,11 @@ module group_sequencer_tb;
       @(posedge clk_a);
       #1;
       for (int c = 0; c < 9; c++) begin
-        reads = rd_a[c] !== '0 && zero_a[c] === 1'b0;
-        if (!reads && first_read[c] < 0)
+        if (rd_a[c] === '0 && first_read[c] < 0)
           silent[c]++;
-        else if (reads && first_read[c] < 0)
+        else if (rd_a[c] !== '0 && first_read[c] < 0)
           first_read[c] = j;
-        else if (!reads)
+        else if (rd_a[c] === '0)
           fail($sformatf("channel %0d silent again in slot %0d after its first read", c + 1, slot));
       end
     end
@@ -736,7 +680,6 @@ module group_sequencer_tb;
   logic [35:0] fall_codes;
   logic [35:0] muted_codes;
   logic [35:0] unmuted_codes;
-  logic [35:0] remuted_codes;
   logic [35:0] next_codes;
   logic [35:0] word_a;
   logic [35:0] word_b;
@@ -766,18 +709,14 @@ module group_sequencer_tb;
     plan_release(first_codes, 32);
     load = 1'b1;
     @(posedge clk_a);
-    #1 if (run_a !== 1'b0 || zero_a !== '0)
-      fail($sformatf("load edge: run %b rd_zero %b", run_a, zero_a));
+    #1 if (run_a !== 1'b0) fail("run high at the load edge");
     #(PERIOD / 4 - 1) load = 1'b0;
     @(posedge clk_a);
-    #1 if (run_a !== 1'b0 || zero_a !== '0)
-      fail($sformatf("one edge after the load: run %b rd_zero %b", run_a, zero_a));
+    #1 if (run_a !== 1'b0) fail("run high one edge after the load");
     @(posedge clk_a);
-    #1 if (run_a !== 1'b1 || wr_a !== '0 || rd_a !== '0 || zero_a !== '0)
-      fail($sformatf("release edge: run %b wr_sel %b rd_sel %b rd_zero %b", run_a, wr_a, rd_a, zero_a));
+    #1 if (run_a !== 1'b1 || wr_a !== '0) fail($sformatf("release edge: run %b wr_sel %b", run_a, wr_a));
     @(posedge clk_a);
-    #1 if (wr_a !== 8'b1 || zero_a !== '1)
-      fail($sformatf("slot 0: wr_sel %b rd_zero %b, expected every channel zeroed", wr_a, zero_a));
+    #1 if (wr_a !== 8'b1) fail($sformatf("slot 0: wr_sel %b", wr_a));
     #(PERIOD / 4 - 1);
     score("RST_N alone with PD low keeps wake_n high and idles the slots until the first load");
 
@@ -928,17 +867,12 @@ module group_sequencer_tb;
     score("code increase and decrease on every channel, 0 to 7 and 7 to 0 among them");
 
     // 14: mute on and off
-    // The last word unmutes channels 1, 5 and 7 with a higher code. Each reads from the boundary
-    // on the cells that it zeroed while muted, because a zeroed load leaves a cell fresh.
     start_case();
     muted_codes   = pack("071526346", "-m--m---m");
     unmuted_codes = pack("071526343", "m---m-m--");
-    remuted_codes = pack("771566543", "--m------");
     load_in_frame(rise_codes, muted_codes, 8, boundary);
     load_in_frame(muted_codes, unmuted_codes, 24, boundary);
     until_slot(boundary + 24);
-    load_in_frame(unmuted_codes, remuted_codes, 16, boundary);
-    until_slot(boundary + 16);
     score("mute on and off on several channels");
 
     // 15, 16: two groups chained through SDO, 72 bits, B's clock lagging and then leading A's
@@ -973,34 +907,6 @@ module group_sequencer_tb;
                       run_number == 0 ? "lagging" : "leading"));
     end
 
-    // 17: every channel muted, then PD and RST_N in slots of zeroed loads
-    start_case();
-    muted_codes = pack("603471255", "mmmmmmmmm");
-    load_in_frame(word_a, muted_codes, 4, boundary);
-    until_slot(boundary + 4);
-    if (zero_a !== '1)
-      fail($sformatf("every channel muted: rd_zero %b", zero_a));
-    pd = 1'b1;
-    #1 expect_reset("PD with every channel zeroing a cell", 1'b0);
-    cycles(3);
-    release_pd("after PD with every channel muted", muted_codes, 3);
-    if (zero_a !== '0 || run_a !== 1'b0)
-      fail($sformatf("slots running as wake_n rises: run %b rd_zero %b", run_a, zero_a));
-    until_slot(2);
-    if (zero_a !== '1)
-      fail($sformatf("every channel muted after PD: rd_zero %b", zero_a));
-    rst_n = 1'b0;
-    #1 expect_reset("RST_N with every channel zeroing a cell", 1'b1);
-    #(PERIOD - 1);
-    cycles(2);
-    rst_n = 1'b1;
-    expect_idle = 1'b1;
-    cycles(10);
-    expect_idle = 1'b0;
-    score("every channel muted zeroes its pointer's cell each slot, PD and RST_N clear rd_zero");
-
-    $display("zeroed loads checked against the plan: %0d, %0d of them muted and %0d at code 7",
-             zeroed_checked, zeroed_muted, zeroed_code_7);
     $display("group sequencer tests: %0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failures());
     $display("unknown_outputs = %0d", check_a.unknowns + check_b.unknowns);

@@ -541,8 +541,8 @@ def overlap(t, first, second, level, start, stop, step=1e-12):
 
 # The phase testbench reads cells 4, 5, 6 and 7 in slots 0 to 3. Slot 1 has on-time selects, the
 # read select of slot 2 comes 0.5 ns after its edge and that of slot 3 0.5 ns before it. The select
-# of slot 4 comes after the latch has closed, so that slot reads cell 7 again. Slot 5 selects cell 0
-# with RD_ZERO, and RUN falls in slot 7. The deck runs at 50% clock duty and again at 25% and 75%.
+# of slot 4 comes after the latch has closed, so that slot reads cell 7 again. Slots 5 and 6 read
+# cells 0 and 1, and RUN falls in slot 7. The deck runs at 50% clock duty and again at 25% and 75%.
 
 # clock skew across a group and setup margin, taken off the latch windows for the select budgets
 SKEW = 0.5e-9
@@ -559,11 +559,6 @@ def peak(t, values, start, stop):
     """Highest level in [start, stop], the ends interpolated."""
     inside = values[(t > start) & (t < stop)]
     return float(max(np.interp([start, stop], t, values).max(), inside.max(initial=-np.inf)))
-
-
-def time_below(t, values, level, start, stop, step=1e-12):
-    grid = np.arange(start, stop, step)
-    return float(np.count_nonzero(np.interp(grid, t, values) < level) * step)
 
 
 def run_fall(record):
@@ -638,53 +633,6 @@ def duty_figures(record, duty):
     return {f"duty_{duty}_wrong_slots": wrong_slots(record), f"duty_{duty}_latch_close_ns": (closing - edge) * 1e9}
 
 
-def zeroed_figures(record):
-    """The zeroed read: its cell's gate against the equalize, the held read and the other cells."""
-    t = record["scale"]
-    high = record["clk"].max()
-    half = 0.5 * high
-    edges = full_slots(record)
-    slots = [slot for slot, edge in enumerate(edges[:-1]) if asked(record, "rd_zero", edge, slot)]
-    if len(slots) != 1 or slots[0] + 2 >= len(edges):
-        raise RecordError(f"RD_ZERO asked in slots {slots}, want one with a whole slot after it")
-    slot = slots[0]
-    edge, after, later = edges[slot], edges[slot + 1], edges[slot + 2]
-    cells = asked_cells(record, "rd", edge, slot)
-    following = asked_cells(record, "rd", after, slot + 1)
-    if len(cells) != 1 or len(following) != 1 or cells == following:
-        raise RecordError(f"zeroed slot {slot} selects cells {sorted(cells)} and the next {sorted(following)}, want one each")
-    zeroed = cells.pop()
-    gate = record[f"rd{zeroed}"]
-    opened = first_crossing(t, gate, half, edge, after, True, f"zeroed read in slot {slot}")
-    equalize = record["equalize"]
-    figures = {
-        "zeroed_read_open_ns": (opened - edge) * 1e9,
-        "zeroed_equalize_ns": overlap(t, gate, equalize, half, edge, after) * 1e9,
-        "zeroed_read_gap_ns": time_below(t, gate, half, opened, after) * 1e9,
-        "zeroed_read_close_ns": (first_crossing(t, gate, half, after, later, False, "end of the zeroed read") - after) * 1e9,
-    }
-
-    # Other cells stay shut, the last slot's held cell once it has let go: its rise above the
-    # lowest level it has reached counts.
-    level = OVERLAP_FRACTION * high
-    inside = (t > edge) & (t < after)
-    worst = 0.0
-    for cell in set(range(8)) - {zeroed}:
-        values = record[f"rd{cell}"]
-        if np.interp(edge, t, values) > level:
-            release = first_crossing(t, values, level, edge, after, False, f"end of the held read of cell {cell}")
-            tail = values[inside & (t > release)]
-            worst = max(worst, float(np.max(tail - np.minimum.accumulate(tail), initial=0.0)))
-        else:
-            worst = max(worst, peak(t, values, edge, after))
-    figures["zeroed_other_reads_mv"] = 1e3 * worst
-
-    # The next slot's cell must not close with its equalize.
-    reading = first_crossing(t, record["read"], half, after, later, True, f"read phase of slot {slot + 1}")
-    figures["zeroed_next_glitch_mv"] = 1e3 * peak(t, record[f"rd{following.pop()}"], after, reading)
-    return figures
-
-
 def phase_figures(record):
     """Phase windows of slot 1 after its rising edge, the read select checks and the select budgets."""
     t = record["scale"]
@@ -740,7 +688,6 @@ def phase_figures(record):
     if len(opened) != 1:
         raise RecordError(f"cells {opened} open in slot 4, want exactly one")
     figures["stale_read_cell"] = opened[0]
-    figures.update(zeroed_figures(record))
 
     run_fall(record)
     asleep = t > t[-1] - 10e-9
@@ -916,7 +863,7 @@ POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref"]
 BEAMFORM = ["clk", "src1", "single", "vdd", "i_vdd", "in1", "in8", "outp1", "outn1", "busp", "busn", "run"]
 MISALIGNED = ["clk", "src1", "src8", "in1", "busp", "busn"]
 GROUP_POWER = ["pd", "vdd", "i_vdd", "vref", "i_ref", "run"]
-PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch", "write_latch", "rd_zero"]
+PHASE = (["clk", "run", "equalize", "read", "hold", "rdlatch", "write_latch"]
          + [f"{kind}{cell}" for kind in ("wr", "rd", "wr_sel", "rd_sel") for cell in range(8)])
 BENCHES = {
     "channel": lambda folder: channel_figures(read_record(os.path.join(folder, "channel.txt"), OUTPUT)),

@@ -411,9 +411,8 @@ CELL_TIMES = {"input": 40e-9, "held": 70e-9, "after": 120.5e-9}
 def cell_deck(header, netlist, vdd, vcm, source_resistance):
     low, high = vcm - LEVEL_STEP, vcm + LEVEL_STEP
     selects = [f"VWS{cell} wr_sel{cell} 0 0" for cell in range(1, 8)] + [f"VRS{cell} rd_sel{cell} 0 0" for cell in range(1, 8)]
-    selects.append("VRZ rd_zero 0 0")
     ports = " ".join(["vdd 0 clk run", *(f"wr_sel{cell}" for cell in range(8)), *(f"rd_sel{cell}" for cell in range(8)),
-                      "rd_zero", *(f"wr{cell}" for cell in range(8)), *(f"rd{cell}" for cell in range(8)), "eq"])
+                      *(f"wr{cell}" for cell in range(8)), *(f"rd{cell}" for cell in range(8)), "eq"])
     clocks = {name: name for name in CORE_CLOCKS}
     runs = []
     for index in (1, 2):

@@ -97,7 +97,7 @@ def select_line(name, cell, vdd, late):
 def deck(header, netlist, vdd, stop):
     writes = [select_line("VWR_SEL", cell, vdd, 0) for cell in range(8)]
     reads = [select_line("VRD_SEL", cell, vdd, 1) for cell in range(8)]
-    selects = " ".join(f"wr_sel{cell}" for cell in range(8)) + " " + " ".join(f"rd_sel{cell}" for cell in range(8)) + " 0"
+    selects = " ".join(f"wr_sel{cell}" for cell in range(8)) + " " + " ".join(f"rd_sel{cell}" for cell in range(8))
     return f"""* kutbeam sampled noise: drain noise of the LNA halves from seeded sources, 6 MHz tone, code 0
 .include {header}
 .include {netlist}

@@ -15,9 +15,8 @@ VRUN run 0 {vdd}
 VCLK clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 19.8n 40n)
 
 * Sequencer pattern at code 0: slot m writes cell m mod 8 and reads cell m-1.
-* The selects move 1 ns after each rising edge. The sequencer sends them on the falling edge
-* before, and the select latches take either alike. Slot 0 has nothing fresh to read, so cell 7
-* is emptied there and kept on the bus as a load.
+* The selects move 1 ns after each rising edge, and nothing is read in slot 0. The sequencer
+* sends them on the falling edge before, and the select latches take either alike.
 VWS0 wr_sel0 0 pwl(0n 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 322n 0 322.2n {vdd} 362n {vdd} 362.2n 0 642n 0 642.2n {vdd})
 VWS1 wr_sel1 0 pwl(0n 0 42n 0 42.2n {vdd} 82n {vdd} 82.2n 0 362n 0 362.2n {vdd} 402n {vdd} 402.2n 0)
 VWS2 wr_sel2 0 pwl(0n 0 82n 0 82.2n {vdd} 122n {vdd} 122.2n 0 402n 0 402.2n {vdd} 442n {vdd} 442.2n 0)
@@ -33,8 +32,7 @@ VRS3 rd_sel3 0 pwl(0n 0 162n 0 162.2n {vdd} 202n {vdd} 202.2n 0 482n 0 482.2n {v
 VRS4 rd_sel4 0 pwl(0n 0 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0 522n 0 522.2n {vdd} 562n {vdd} 562.2n 0)
 VRS5 rd_sel5 0 pwl(0n 0 242n 0 242.2n {vdd} 282n {vdd} 282.2n 0 562n 0 562.2n {vdd} 602n {vdd} 602.2n 0)
 VRS6 rd_sel6 0 pwl(0n 0 282n 0 282.2n {vdd} 322n {vdd} 322.2n 0 602n 0 602.2n {vdd} 642n {vdd} 642.2n 0)
-VRS7 rd_sel7 0 pwl(0n 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 322n 0 322.2n {vdd} 362n {vdd} 362.2n 0 642n 0 642.2n {vdd})
-VRZ rd_zero 0 pwl(0n 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0)
+VRS7 rd_sel7 0 pwl(0n 0 322n 0 322.2n {vdd} 362n {vdd} 362.2n 0 642n 0 642.2n {vdd})
 
 * zero input through the transducer
 VSRC src 0 0
@@ -42,7 +40,7 @@ XSOURCE src in 0 transducer
 
 * channel without its sequencer
 XCHANNEL vdd 0 in ibias clk pd run wake_n wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7
-+ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 rd_zero ioutp ioutn outp outn busp busn kutbeam_analog
++ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 ioutp ioutn outp outn busp busn kutbeam_analog
 XLOAD ioutp ioutn 0 sum_load
 
 .save v(clk) v(busp) v(busn) v(xchannel.xcore.rd0) v(xchannel.xcore.rd1) v(xchannel.xcore.rd2) v(xchannel.xcore.rd3) v(xchannel.xcore.rd4) v(xchannel.xcore.rd5) v(xchannel.xcore.rd6) v(xchannel.xcore.rd7)

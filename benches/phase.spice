@@ -25,9 +25,8 @@ VCLK clk 0 pulse(0 {vdd} 9.9n 0.2n 0.2n {high-0.2n} 40n)
 * are timed from the rising edge instead: that of slot 2 crosses half VDD 0.5 ns after its edge
 * (a late select at a leading clock), that of slot 3 0.5 ns before its edge, and that of slot 4
 * 6 ns after its edge, after the latch has closed at every corner. Slot 4 therefore reads cell 7
-* again. Slot 5 selects cell 0 with RD_ZERO, a zeroed load, and slot 6 reads cell 1. Slot 0's
-* selects rise just after RUN, and every select falls at 311 ns, just after RUN falls, as in
-* power-down.
+* again, and cells 0 and 1 follow in slots 5 and 6. Slot 0's selects rise just after RUN, and every
+* select falls at 311 ns, just after RUN falls, as in power-down.
 VWS0 wr_sel0 0 pwl(0 0 3n 0 3.2n {vdd} {move1} {vdd} {move1+0.2n} 0)
 VWS1 wr_sel1 0 pwl(0 0 {move1} 0 {move1+0.2n} {vdd} {move2} {vdd} {move2+0.2n} 0)
 VWS2 wr_sel2 0 pwl(0 0 {move2} 0 {move2+0.2n} {vdd} {move3} {vdd} {move3+0.2n} 0)
@@ -44,10 +43,9 @@ VRS0 rd_sel0 0 pwl(0 0 176n 0 176.2n {vdd} {move6} {vdd} {move6+0.2n} 0)
 VRS1 rd_sel1 0 pwl(0 0 {move6} 0 {move6+0.2n} {vdd} {move7} {vdd} {move7+0.2n} 0)
 VRS2 rd_sel2 0 pwl(0 0 {move7} 0 {move7+0.2n} {vdd} 311n {vdd} 311.2n 0)
 VRS3 rd_sel3 0 0
-VRZ rd_zero 0 pwl(0 0 {move5} 0 {move5+0.2n} {vdd} {move6} {vdd} {move6+0.2n} 0)
 
 XPHASE vdd 0 clk run wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7
-+ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 rd_zero
++ rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize phase_driver
 XCORE inp inn busp busn wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 equalize 0 delay_core
 
@@ -74,7 +72,7 @@ CWIRE_RD7 rd7 0 5f
 + v(wr0) v(wr1) v(wr2) v(wr3) v(wr4) v(wr5) v(wr6) v(wr7)
 + v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
 + v(wr_sel0) v(wr_sel1) v(wr_sel2) v(wr_sel3) v(wr_sel4) v(wr_sel5) v(wr_sel6) v(wr_sel7)
-+ v(rd_sel0) v(rd_sel1) v(rd_sel2) v(rd_sel3) v(rd_sel4) v(rd_sel5) v(rd_sel6) v(rd_sel7) v(rd_zero)
++ v(rd_sel0) v(rd_sel1) v(rd_sel2) v(rd_sel3) v(rd_sel4) v(rd_sel5) v(rd_sel6) v(rd_sel7)
 
 .control
 set num_threads=1
@@ -101,7 +99,7 @@ foreach duty 50 25 75
   let write_latch = v(xphase.xslice1.wl)
   wrdata $record clk run equalize read hold rdlatch write_latch wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7
   + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 wr_sel0 wr_sel1 wr_sel2 wr_sel3 wr_sel4 wr_sel5 wr_sel6 wr_sel7
-  + rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7 rd_zero
+  + rd_sel0 rd_sel1 rd_sel2 rd_sel3 rd_sel4 rd_sel5 rd_sel6 rd_sel7
 end
 .endc
 .end

@@ -16,19 +16,17 @@ module sequencer_tb;
   logic [2:0] code = 3'd3;
   logic [7:0] wr_sel;
   logic [7:0] rd_sel;
-  logic       rd_zero;
   logic       run;
   logic       wake_n;
 
   sequencer dut (
-    .clk     (clk),
-    .pd      (pd),
-    .code    (code),
-    .wr_sel  (wr_sel),
-    .rd_sel  (rd_sel),
-    .rd_zero (rd_zero),
-    .run     (run),
-    .wake_n  (wake_n)
+    .clk    (clk),
+    .pd     (pd),
+    .code   (code),
+    .wr_sel (wr_sel),
+    .rd_sel (rd_sel),
+    .run    (run),
+    .wake_n (wake_n)
   );
 
   int errors = 0;
@@ -49,9 +47,9 @@ module sequencer_tb;
 
   // Reference model
   // edges counts rising clk edges since PD last fell. wake_n rises at edge 102, the release edge
-  // is edge 104, slot m starts at edge m + 105, and each frame reads with the code taken at the edge before its slot 0. Every
-  // slot selects the pointer's cell, but reads it only while fresh: the last slot's read clears
-  // its bit, then the last slot's write sets its own. A slot that reads nothing raises rd_zero.
+  // is edge 104, slot m starts at edge m + 105, and each frame reads with the code taken at the
+  // edge before its slot 0. A cell is read only while fresh: the last slot's read clears its bit,
+  // then the last slot's write sets its own.
   int         edges = 0;
   int         slot_number;
   int         pointer;
@@ -60,8 +58,6 @@ module sequencer_tb;
   realtime    last_edge = -1.0;
   logic [7:0] expect_wr = '0;
   logic [7:0] expect_rd = '0;
-  logic       expect_zero = 1'b0;
-  logic [7:0] model_read = '0;
   logic       expect_run;
   logic       expect_wake_n;
 
@@ -79,7 +75,7 @@ module sequencer_tb;
 
     slot_number = edges - RELEASE_EDGE - 1;
     if (slot_number >= 0)
-      model_fresh = (model_fresh & ~model_read) | expect_wr;
+      model_fresh = (model_fresh & ~expect_rd) | expect_wr;
     else
       model_fresh = '0;
 
@@ -87,36 +83,30 @@ module sequencer_tb;
     expect_wake_n = edges >= WAKE_EDGE;
     expect_wr     = '0;
     expect_rd     = '0;
-    expect_zero   = 1'b0;
-    model_read    = '0;
     if (slot_number >= 0) begin
-      expect_wr   = 8'b1 << (slot_number % 8);
-      pointer     = ((slot_number - model_code - 1) % 8 + 8) % 8;
-      expect_rd   = 8'b1 << pointer;
-      expect_zero = !model_fresh[pointer];
-      if (!expect_zero)
-        model_read = expect_rd;
+      expect_wr = 8'b1 << (slot_number % 8);
+      pointer = ((slot_number - model_code - 1) % 8 + 8) % 8;
+      if (model_fresh[pointer])
+        expect_rd = 8'b1 << pointer;
       if (slot_number % 8 == 7)
         model_code = code;
     end
 
     #1;
-    if (wr_sel !== expect_wr || rd_sel !== expect_rd || rd_zero !== expect_zero
-        || run !== expect_run || wake_n !== expect_wake_n)
-      fail($sformatf({"edge %0d: wr_sel %b rd_sel %b rd_zero %b run %b wake_n %b, ",
-                      "model %b %b %b %b %b"}, edges, wr_sel, rd_sel, rd_zero, run, wake_n,
-                     expect_wr, expect_rd, expect_zero, expect_run, expect_wake_n));
+    if (wr_sel !== expect_wr || rd_sel !== expect_rd || run !== expect_run
+        || wake_n !== expect_wake_n)
+      fail($sformatf("edge %0d: wr_sel %b rd_sel %b run %b wake_n %b, model %b %b %b %b",
+                     edges, wr_sel, rd_sel, run, wake_n,
+                     expect_wr, expect_rd, expect_run, expect_wake_n));
   end
 
-  // Re-read and zeroed-load monitor
-  // Apart from the model, a cell that the outputs read (rd_sel with rd_zero low) must have been
-  // written in an earlier slot since the outputs last read it. A zeroed load must fall on exactly
-  // one cell, and never on one that holds such a sample, which would then be lost.
+  // Re-read monitor
+  // Apart from the model, a cell that the outputs read must have been written in an earlier
+  // slot since the outputs last read it.
   logic [7:0] seen_written = '0;
   logic [7:0] seen_write = '0;
   logic [7:0] seen_read = '0;
   int         rereads = 0;
-  int         lost_samples = 0;
 
   always @(posedge clk) begin
     #1;
@@ -124,27 +114,21 @@ module sequencer_tb;
       seen_written = '0;
     end else begin
       seen_written = (seen_written & ~seen_read) | seen_write;
-      if (rd_zero && !$onehot(rd_sel)) begin
-        fail($sformatf("edge %0d: rd_zero high with rd_sel %b", edges, rd_sel));
-      end else if (rd_zero && (rd_sel & seen_written) != '0) begin
-        lost_samples++;
-        fail($sformatf("edge %0d: rd_sel %b zeroes a cell written since its last read",
-                       edges, rd_sel));
-      end else if (!rd_zero && (rd_sel & ~seen_written) != '0) begin
+      if ((rd_sel & ~seen_written) != '0) begin
         rereads++;
         fail($sformatf("edge %0d: rd_sel %b reads a cell not written since its last read",
                        edges, rd_sel));
       end
     end
     seen_write = wr_sel;
-    seen_read = rd_zero ? '0 : rd_sel;
+    seen_read = rd_sel;
   end
 
   // Unknown and stray-change monitor
   // Every output change is checked, and a strobe every 0.1 ns, off the stimulus grid, catches
   // an output that sits at x or z without changing.
   function automatic logic outputs_unknown();
-    return ^{wr_sel, rd_sel, rd_zero, run, wake_n} === 1'bx;
+    return ^{wr_sel, rd_sel, run, wake_n} === 1'bx;
   endfunction
 
   // The selects of a slot change on the falling edge half a period ahead of it, and run and
@@ -153,15 +137,15 @@ module sequencer_tb;
 
   always @(negedge clk) last_fall = $realtime;
 
-  always @(wr_sel or rd_sel or rd_zero or run or wake_n) begin
+  always @(wr_sel or rd_sel or run or wake_n) begin
     if (outputs_unknown()) begin
       unknowns++;
-      fail($sformatf("unknown output: wr_sel %b rd_sel %b rd_zero %b run %b wake_n %b",
-                     wr_sel, rd_sel, rd_zero, run, wake_n));
+      fail($sformatf("unknown output: wr_sel %b rd_sel %b run %b wake_n %b",
+                     wr_sel, rd_sel, run, wake_n));
     end
   end
 
-  always @(wr_sel or rd_sel or rd_zero) begin
+  always @(wr_sel or rd_sel) begin
     if (!pd && $realtime != last_fall)
       fail("select changed away from a falling clk edge");
   end
@@ -184,9 +168,9 @@ module sequencer_tb;
 
   // Helpers
   task automatic expect_reset(input string where);
-    if (wr_sel !== '0 || rd_sel !== '0 || rd_zero !== 1'b0 || run !== 1'b0 || wake_n !== 1'b0)
-      fail($sformatf("%s: outputs not in reset (wr_sel %b rd_sel %b rd_zero %b run %b wake_n %b)",
-                     where, wr_sel, rd_sel, rd_zero, run, wake_n));
+    if (wr_sel !== '0 || rd_sel !== '0 || run !== 1'b0 || wake_n !== 1'b0)
+      fail($sformatf("%s: outputs not in reset (wr_sel %b rd_sel %b run %b wake_n %b)",
+                     where, wr_sel, rd_sel, run, wake_n));
   endtask
 
   // waits a quarter period past the next rising edge, away from every edge
@@ -296,7 +280,6 @@ module sequencer_tb;
     score("wake_n low for 100 cycles after release, active low", mark, 1);
 
     // 5: read select at code 3
-    // Slots 0 to 3 come before the first sample, so they zero their cells instead of reading.
     mark = errors;
     power_down(3);
     code = 3'd3;
@@ -307,10 +290,10 @@ module sequencer_tb;
       #1;
       if (wr_sel !== 8'b1 << (m % 8))
         fail($sformatf("code 3, slot %0d: wr_sel %b", m, wr_sel));
-      if (rd_sel !== 8'b1 << ((m + 4) % 8))
-        fail($sformatf("code 3, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel, (m + 4) % 8));
-      if (rd_zero !== (m < 4))
-        fail($sformatf("code 3, slot %0d: rd_zero %b", m, rd_zero));
+      if (m < 4 && rd_sel !== '0)
+        fail($sformatf("code 3, slot %0d: rd_sel %b before the first sample", m, rd_sel));
+      if (m >= 4 && rd_sel !== 8'b1 << ((m - 4) % 8))
+        fail($sformatf("code 3, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel, (m - 4) % 8));
     end
     score("code 3 reads cell (m - 4) mod 8, none in slots 0 to 3", mark, 0);
 
@@ -326,7 +309,7 @@ module sequencer_tb;
 
     // 7: code change within a frame takes effect at the next frame
     // Code 3 to 6 at slot 16: cells 1 to 3 were read at slots 13 to 15, so slots 16 to 18 are
-    // silent and zero them again, and slot 19 reads cell 4.
+    // silent, and slot 19 reads cell 4.
     mark = errors;
     power_down(2);
     code = 3'd3;
@@ -334,25 +317,20 @@ module sequencer_tb;
     repeat (RELEASE_EDGE + 10 + 1) @(posedge clk);
     #(PERIOD / 4) code = 3'd6;
     repeat (5) @(posedge clk);
-    #1 if (rd_sel !== 8'b1 << 3 || rd_zero !== 1'b0)
-      fail($sformatf("slot 15 after a code change: rd_sel %b rd_zero %b", rd_sel, rd_zero));
+    #1 if (rd_sel !== 8'b1 << 3) fail($sformatf("slot 15 after a code change: rd_sel %b", rd_sel));
     for (int m = 16; m < 19; m++) begin
       @(posedge clk);
-      #1 if (rd_sel !== 8'b1 << (m - 15) || rd_zero !== 1'b1)
-        fail($sformatf("slot %0d after a code change: rd_sel %b rd_zero %b, expected cell %0d",
-                       m, rd_sel, rd_zero, m - 15));
+      #1 if (rd_sel !== '0) fail($sformatf("slot %0d after a code change: rd_sel %b", m, rd_sel));
     end
     @(posedge clk);
-    #1 if (rd_sel !== 8'b1 << 4 || rd_zero !== 1'b0)
-      fail($sformatf("slot 19 after a code change: rd_sel %b rd_zero %b", rd_sel, rd_zero));
+    #1 if (rd_sel !== 8'b1 << 4) fail($sformatf("slot 19 after a code change: rd_sel %b", rd_sel));
     repeat (16) @(posedge clk);
     #1;
     score("code change takes effect at the next frame", mark, 0);
 
     // 8: code increase 0 to 7 at a wrap
     // Cells 0 to 6 were read at slots 9 to 15 and are not rewritten before slots 16 to 22 would
-    // read them again, so those slots are silent. Each of them zeroes the cell that it is about
-    // to write. Slot 23 reads cell 7, written at slot 15.
+    // read them again, so those slots are silent. Slot 23 reads cell 7, written at slot 15.
     mark = errors;
     power_down(2);
     code = 3'd0;
@@ -360,19 +338,15 @@ module sequencer_tb;
     repeat (RELEASE_EDGE + 12 + 1) @(posedge clk);
     #(PERIOD / 4) code = 3'd7;
     repeat (3) @(posedge clk);
-    #1 if (rd_sel !== 8'b1 << 6 || rd_zero !== 1'b0)
-      fail($sformatf("code 0, slot 15: rd_sel %b rd_zero %b", rd_sel, rd_zero));
+    #1 if (rd_sel !== 8'b1 << 6) fail($sformatf("code 0, slot 15: rd_sel %b", rd_sel));
     for (int m = 16; m < 23; m++) begin
       @(posedge clk);
-      #1 if (rd_sel !== wr_sel || wr_sel !== 8'b1 << (m % 8) || rd_zero !== 1'b1)
-        fail($sformatf("code 0 to 7, slot %0d: wr_sel %b rd_sel %b rd_zero %b", m, wr_sel, rd_sel,
-                       rd_zero));
+      #1 if (rd_sel !== '0) fail($sformatf("code 0 to 7, slot %0d: rd_sel %b", m, rd_sel));
     end
     for (int m = 23; m < 40; m++) begin
       @(posedge clk);
-      #1 if (rd_sel !== 8'b1 << (m % 8) || rd_zero !== 1'b0)
-        fail($sformatf("code 7, slot %0d: rd_sel %b rd_zero %b, expected cell %0d read", m, rd_sel,
-                       rd_zero, m % 8));
+      #1 if (rd_sel !== 8'b1 << (m % 8))
+        fail($sformatf("code 7, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel, m % 8));
     end
     score("code increase 0 to 7 reads no cell twice", mark, 0);
 
@@ -386,13 +360,12 @@ module sequencer_tb;
     repeat (RELEASE_EDGE + 12 + 1) @(posedge clk);
     #(PERIOD / 4) code = 3'd0;
     repeat (3) @(posedge clk);
-    #1 if (rd_sel !== 8'b1 << 7 || rd_zero !== 1'b0)
-      fail($sformatf("code 7, slot 15: rd_sel %b rd_zero %b", rd_sel, rd_zero));
+    #1 if (rd_sel !== 8'b1 << 7) fail($sformatf("code 7, slot 15: rd_sel %b", rd_sel));
     for (int m = 16; m < 40; m++) begin
       @(posedge clk);
-      #1 if (rd_sel !== 8'b1 << ((m + 7) % 8) || rd_zero !== 1'b0)
-        fail($sformatf("code 7 to 0, slot %0d: rd_sel %b rd_zero %b, expected cell %0d read", m,
-                       rd_sel, rd_zero, (m + 7) % 8));
+      #1 if (rd_sel !== 8'b1 << ((m + 7) % 8))
+        fail($sformatf("code 7 to 0, slot %0d: rd_sel %b, expected cell %0d", m, rd_sel,
+                       (m + 7) % 8));
     end
     score("code decrease 7 to 0 reads every slot", mark, 0);
 
@@ -412,43 +385,9 @@ module sequencer_tb;
     end
     score("code changes between every pair of codes", mark, 0);
 
-    // 11: code 7 from the release, and PD in a slot with nothing to read
-    // Every slot selects the cell that it writes. Slots 0 to 7 find it empty and zero it, and
-    // from slot 8 on each reads it before writing it again.
-    mark = errors;
-    power_down(2);
-    code = 3'd7;
-    pd = 1'b0;
-    for (int k = 1; k <= RELEASE_EDGE; k++) begin
-      @(posedge clk);
-      #1 if (rd_sel !== '0 || rd_zero !== 1'b0)
-        fail($sformatf("edge %0d after PD fell, before slot 0: rd_sel %b rd_zero %b", k, rd_sel,
-                       rd_zero));
-    end
-    for (int m = 0; m < 24; m++) begin
-      @(posedge clk);
-      #1 if (wr_sel !== 8'b1 << (m % 8) || rd_sel !== wr_sel || rd_zero !== (m < 8))
-        fail($sformatf("code 7, slot %0d: wr_sel %b rd_sel %b rd_zero %b", m, wr_sel, rd_sel,
-                       rd_zero));
-    end
-    power_down(2);
-    pd = 1'b0;
-    repeat (RELEASE_EDGE + 3) @(posedge clk);
-    #(PERIOD / 4);
-    if (rd_zero !== 1'b1)
-      fail("code 7, slot 2: rd_zero low before the first sample");
-    pd = 1'b1;
-    #1 expect_reset("PD rise with rd_zero high");
-    repeat (2) @(posedge clk);
-    #(PERIOD / 4) pd = 1'b0;
-    repeat (RELEASE_EDGE + 16) @(posedge clk);
-    #1;
-    score("code 7 zeroes the cell it writes until the first sample, PD clears rd_zero", mark, 0);
-
     $display("sequencer reset tests: %0d passed, %0d failed", passed_reset, failed_reset);
     $display("sequencer slot tests: %0d passed, %0d failed", passed_slots, failed_slots);
     $display("re-read cells: %0d", rereads);
-    $display("zeroed cells that held a sample: %0d", lost_samples);
     $display("failures = %0d", errors);
     $display("unknown_outputs = %0d", unknowns);
     if (errors != 0)

@@ -7,7 +7,7 @@
 .include phase_driver.spice
 .include delay_core.spice
 
-.subckt channel_core VDD VSS IN IBIAS CLK PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RD_ZERO IVI
+.subckt channel_core VDD VSS IN IBIAS CLK PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 IVI
 + OUTP OUTN BUSP BUSN
 
 * front end; IVI is the bias mirror's 10 uA sink for a V/I converter's tail diode, left open
@@ -17,7 +17,7 @@ XLNA VDD VSS IN OUTP OUTN GATE_REP BIAS lna
 XWAKE IN GATE_REP BIAS WAKE_N VDD VSS wake_switch
 
 * delay line
-XPHASE VDD VSS CLK RUN WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RD_ZERO WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ phase_driver
+XPHASE VDD VSS CLK RUN WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ phase_driver
 XCORE OUTP OUTN BUSP BUSN WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ VSS delay_core
 
 * Estimated loads of the routes inside the core outside the drawn delay core (input, bias line,

@@ -10,37 +10,37 @@
 
 * logic
 XSEQ CLKS RST_N PD SDI SHIFT LOAD SDO WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RUN WAKE_N
-+ RD1_SEL0 RD1_SEL1 RD1_SEL2 RD1_SEL3 RD1_SEL4 RD1_SEL5 RD1_SEL6 RD1_SEL7 RD1_ZERO
-+ RD2_SEL0 RD2_SEL1 RD2_SEL2 RD2_SEL3 RD2_SEL4 RD2_SEL5 RD2_SEL6 RD2_SEL7 RD2_ZERO
-+ RD3_SEL0 RD3_SEL1 RD3_SEL2 RD3_SEL3 RD3_SEL4 RD3_SEL5 RD3_SEL6 RD3_SEL7 RD3_ZERO
-+ RD4_SEL0 RD4_SEL1 RD4_SEL2 RD4_SEL3 RD4_SEL4 RD4_SEL5 RD4_SEL6 RD4_SEL7 RD4_ZERO
-+ RD5_SEL0 RD5_SEL1 RD5_SEL2 RD5_SEL3 RD5_SEL4 RD5_SEL5 RD5_SEL6 RD5_SEL7 RD5_ZERO
-+ RD6_SEL0 RD6_SEL1 RD6_SEL2 RD6_SEL3 RD6_SEL4 RD6_SEL5 RD6_SEL6 RD6_SEL7 RD6_ZERO
-+ RD7_SEL0 RD7_SEL1 RD7_SEL2 RD7_SEL3 RD7_SEL4 RD7_SEL5 RD7_SEL6 RD7_SEL7 RD7_ZERO
-+ RD8_SEL0 RD8_SEL1 RD8_SEL2 RD8_SEL3 RD8_SEL4 RD8_SEL5 RD8_SEL6 RD8_SEL7 RD8_ZERO
-+ RD9_SEL0 RD9_SEL1 RD9_SEL2 RD9_SEL3 RD9_SEL4 RD9_SEL5 RD9_SEL6 RD9_SEL7 RD9_ZERO group_sequencer
++ RD1_SEL0 RD1_SEL1 RD1_SEL2 RD1_SEL3 RD1_SEL4 RD1_SEL5 RD1_SEL6 RD1_SEL7
++ RD2_SEL0 RD2_SEL1 RD2_SEL2 RD2_SEL3 RD2_SEL4 RD2_SEL5 RD2_SEL6 RD2_SEL7
++ RD3_SEL0 RD3_SEL1 RD3_SEL2 RD3_SEL3 RD3_SEL4 RD3_SEL5 RD3_SEL6 RD3_SEL7
++ RD4_SEL0 RD4_SEL1 RD4_SEL2 RD4_SEL3 RD4_SEL4 RD4_SEL5 RD4_SEL6 RD4_SEL7
++ RD5_SEL0 RD5_SEL1 RD5_SEL2 RD5_SEL3 RD5_SEL4 RD5_SEL5 RD5_SEL6 RD5_SEL7
++ RD6_SEL0 RD6_SEL1 RD6_SEL2 RD6_SEL3 RD6_SEL4 RD6_SEL5 RD6_SEL6 RD6_SEL7
++ RD7_SEL0 RD7_SEL1 RD7_SEL2 RD7_SEL3 RD7_SEL4 RD7_SEL5 RD7_SEL6 RD7_SEL7
++ RD8_SEL0 RD8_SEL1 RD8_SEL2 RD8_SEL3 RD8_SEL4 RD8_SEL5 RD8_SEL6 RD8_SEL7
++ RD9_SEL0 RD9_SEL1 RD9_SEL2 RD9_SEL3 RD9_SEL4 RD9_SEL5 RD9_SEL6 RD9_SEL7 group_sequencer
 
 * Channel cores. Each reads onto its own tap of the summing bus (SP1..SP9, SN1..SN9) and takes CLK
 * from its own tap of the clock spine (CK1..CK9). Only channel 1's IVI feeds the converter; the
 * other eight bias mirrors' V/I outputs stay open and draw nothing.
 XCH1 VDD VSS IN1 IBIAS1 CK1 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD1_SEL0 RD1_SEL1 RD1_SEL2 RD1_SEL3 RD1_SEL4 RD1_SEL5 RD1_SEL6 RD1_SEL7 RD1_ZERO IVI OUTP1 OUTN1 SP1 SN1 channel_core
++ RD1_SEL0 RD1_SEL1 RD1_SEL2 RD1_SEL3 RD1_SEL4 RD1_SEL5 RD1_SEL6 RD1_SEL7 IVI OUTP1 OUTN1 SP1 SN1 channel_core
 XCH2 VDD VSS IN2 IBIAS2 CK2 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD2_SEL0 RD2_SEL1 RD2_SEL2 RD2_SEL3 RD2_SEL4 RD2_SEL5 RD2_SEL6 RD2_SEL7 RD2_ZERO IVI_OPEN2 OUTP2 OUTN2 SP2 SN2 channel_core
++ RD2_SEL0 RD2_SEL1 RD2_SEL2 RD2_SEL3 RD2_SEL4 RD2_SEL5 RD2_SEL6 RD2_SEL7 IVI_OPEN2 OUTP2 OUTN2 SP2 SN2 channel_core
 XCH3 VDD VSS IN3 IBIAS3 CK3 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD3_SEL0 RD3_SEL1 RD3_SEL2 RD3_SEL3 RD3_SEL4 RD3_SEL5 RD3_SEL6 RD3_SEL7 RD3_ZERO IVI_OPEN3 OUTP3 OUTN3 SP3 SN3 channel_core
++ RD3_SEL0 RD3_SEL1 RD3_SEL2 RD3_SEL3 RD3_SEL4 RD3_SEL5 RD3_SEL6 RD3_SEL7 IVI_OPEN3 OUTP3 OUTN3 SP3 SN3 channel_core
 XCH4 VDD VSS IN4 IBIAS4 CK4 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD4_SEL0 RD4_SEL1 RD4_SEL2 RD4_SEL3 RD4_SEL4 RD4_SEL5 RD4_SEL6 RD4_SEL7 RD4_ZERO IVI_OPEN4 OUTP4 OUTN4 SP4 SN4 channel_core
++ RD4_SEL0 RD4_SEL1 RD4_SEL2 RD4_SEL3 RD4_SEL4 RD4_SEL5 RD4_SEL6 RD4_SEL7 IVI_OPEN4 OUTP4 OUTN4 SP4 SN4 channel_core
 XCH5 VDD VSS IN5 IBIAS5 CK5 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD5_SEL0 RD5_SEL1 RD5_SEL2 RD5_SEL3 RD5_SEL4 RD5_SEL5 RD5_SEL6 RD5_SEL7 RD5_ZERO IVI_OPEN5 OUTP5 OUTN5 SP5 SN5 channel_core
++ RD5_SEL0 RD5_SEL1 RD5_SEL2 RD5_SEL3 RD5_SEL4 RD5_SEL5 RD5_SEL6 RD5_SEL7 IVI_OPEN5 OUTP5 OUTN5 SP5 SN5 channel_core
 XCH6 VDD VSS IN6 IBIAS6 CK6 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD6_SEL0 RD6_SEL1 RD6_SEL2 RD6_SEL3 RD6_SEL4 RD6_SEL5 RD6_SEL6 RD6_SEL7 RD6_ZERO IVI_OPEN6 OUTP6 OUTN6 SP6 SN6 channel_core
++ RD6_SEL0 RD6_SEL1 RD6_SEL2 RD6_SEL3 RD6_SEL4 RD6_SEL5 RD6_SEL6 RD6_SEL7 IVI_OPEN6 OUTP6 OUTN6 SP6 SN6 channel_core
 XCH7 VDD VSS IN7 IBIAS7 CK7 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD7_SEL0 RD7_SEL1 RD7_SEL2 RD7_SEL3 RD7_SEL4 RD7_SEL5 RD7_SEL6 RD7_SEL7 RD7_ZERO IVI_OPEN7 OUTP7 OUTN7 SP7 SN7 channel_core
++ RD7_SEL0 RD7_SEL1 RD7_SEL2 RD7_SEL3 RD7_SEL4 RD7_SEL5 RD7_SEL6 RD7_SEL7 IVI_OPEN7 OUTP7 OUTN7 SP7 SN7 channel_core
 XCH8 VDD VSS IN8 IBIAS8 CK8 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD8_SEL0 RD8_SEL1 RD8_SEL2 RD8_SEL3 RD8_SEL4 RD8_SEL5 RD8_SEL6 RD8_SEL7 RD8_ZERO IVI_OPEN8 OUTP8 OUTN8 SP8 SN8 channel_core
++ RD8_SEL0 RD8_SEL1 RD8_SEL2 RD8_SEL3 RD8_SEL4 RD8_SEL5 RD8_SEL6 RD8_SEL7 IVI_OPEN8 OUTP8 OUTN8 SP8 SN8 channel_core
 XCH9 VDD VSS IN9 IBIAS9 CK9 PD RUN WAKE_N WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7
-+ RD9_SEL0 RD9_SEL1 RD9_SEL2 RD9_SEL3 RD9_SEL4 RD9_SEL5 RD9_SEL6 RD9_SEL7 RD9_ZERO IVI_OPEN9 OUTP9 OUTN9 SP9 SN9 channel_core
++ RD9_SEL0 RD9_SEL1 RD9_SEL2 RD9_SEL3 RD9_SEL4 RD9_SEL5 RD9_SEL6 RD9_SEL7 IVI_OPEN9 OUTP9 OUTN9 SP9 SN9 channel_core
 
 * one V/I converter on the summing bus, beside channel 1
 XVI VDD VSS SP1 SN1 IVI PD IOUTP IOUTN vi_converter
@@ -129,7 +129,6 @@ CWIRE_RD1_SEL4 RD1_SEL4 VSS 120f
 CWIRE_RD1_SEL5 RD1_SEL5 VSS 120f
 CWIRE_RD1_SEL6 RD1_SEL6 VSS 120f
 CWIRE_RD1_SEL7 RD1_SEL7 VSS 120f
-CWIRE_RD1_ZERO RD1_ZERO VSS 120f
 CWIRE_RD2_SEL0 RD2_SEL0 VSS 120f
 CWIRE_RD2_SEL1 RD2_SEL1 VSS 120f
 CWIRE_RD2_SEL2 RD2_SEL2 VSS 120f
@@ -138,7 +137,6 @@ CWIRE_RD2_SEL4 RD2_SEL4 VSS 120f
 CWIRE_RD2_SEL5 RD2_SEL5 VSS 120f
 CWIRE_RD2_SEL6 RD2_SEL6 VSS 120f
 CWIRE_RD2_SEL7 RD2_SEL7 VSS 120f
-CWIRE_RD2_ZERO RD2_ZERO VSS 120f
 CWIRE_RD3_SEL0 RD3_SEL0 VSS 120f
 CWIRE_RD3_SEL1 RD3_SEL1 VSS 120f
 CWIRE_RD3_SEL2 RD3_SEL2 VSS 120f
@@ -147,7 +145,6 @@ CWIRE_RD3_SEL4 RD3_SEL4 VSS 120f
 CWIRE_RD3_SEL5 RD3_SEL5 VSS 120f
 CWIRE_RD3_SEL6 RD3_SEL6 VSS 120f
 CWIRE_RD3_SEL7 RD3_SEL7 VSS 120f
-CWIRE_RD3_ZERO RD3_ZERO VSS 120f
 CWIRE_RD4_SEL0 RD4_SEL0 VSS 120f
 CWIRE_RD4_SEL1 RD4_SEL1 VSS 120f
 CWIRE_RD4_SEL2 RD4_SEL2 VSS 120f
@@ -156,7 +153,6 @@ CWIRE_RD4_SEL4 RD4_SEL4 VSS 120f
 CWIRE_RD4_SEL5 RD4_SEL5 VSS 120f
 CWIRE_RD4_SEL6 RD4_SEL6 VSS 120f
 CWIRE_RD4_SEL7 RD4_SEL7 VSS 120f
-CWIRE_RD4_ZERO RD4_ZERO VSS 120f
 CWIRE_RD5_SEL0 RD5_SEL0 VSS 120f
 CWIRE_RD5_SEL1 RD5_SEL1 VSS 120f
 CWIRE_RD5_SEL2 RD5_SEL2 VSS 120f
@@ -165,7 +161,6 @@ CWIRE_RD5_SEL4 RD5_SEL4 VSS 120f
 CWIRE_RD5_SEL5 RD5_SEL5 VSS 120f
 CWIRE_RD5_SEL6 RD5_SEL6 VSS 120f
 CWIRE_RD5_SEL7 RD5_SEL7 VSS 120f
-CWIRE_RD5_ZERO RD5_ZERO VSS 120f
 CWIRE_RD6_SEL0 RD6_SEL0 VSS 120f
 CWIRE_RD6_SEL1 RD6_SEL1 VSS 120f
 CWIRE_RD6_SEL2 RD6_SEL2 VSS 120f
@@ -174,7 +169,6 @@ CWIRE_RD6_SEL4 RD6_SEL4 VSS 120f
 CWIRE_RD6_SEL5 RD6_SEL5 VSS 120f
 CWIRE_RD6_SEL6 RD6_SEL6 VSS 120f
 CWIRE_RD6_SEL7 RD6_SEL7 VSS 120f
-CWIRE_RD6_ZERO RD6_ZERO VSS 120f
 CWIRE_RD7_SEL0 RD7_SEL0 VSS 120f
 CWIRE_RD7_SEL1 RD7_SEL1 VSS 120f
 CWIRE_RD7_SEL2 RD7_SEL2 VSS 120f
@@ -183,7 +177,6 @@ CWIRE_RD7_SEL4 RD7_SEL4 VSS 120f
 CWIRE_RD7_SEL5 RD7_SEL5 VSS 120f
 CWIRE_RD7_SEL6 RD7_SEL6 VSS 120f
 CWIRE_RD7_SEL7 RD7_SEL7 VSS 120f
-CWIRE_RD7_ZERO RD7_ZERO VSS 120f
 CWIRE_RD8_SEL0 RD8_SEL0 VSS 120f
 CWIRE_RD8_SEL1 RD8_SEL1 VSS 120f
 CWIRE_RD8_SEL2 RD8_SEL2 VSS 120f
@@ -192,7 +185,6 @@ CWIRE_RD8_SEL4 RD8_SEL4 VSS 120f
 CWIRE_RD8_SEL5 RD8_SEL5 VSS 120f
 CWIRE_RD8_SEL6 RD8_SEL6 VSS 120f
 CWIRE_RD8_SEL7 RD8_SEL7 VSS 120f
-CWIRE_RD8_ZERO RD8_ZERO VSS 120f
 CWIRE_RD9_SEL0 RD9_SEL0 VSS 120f
 CWIRE_RD9_SEL1 RD9_SEL1 VSS 120f
 CWIRE_RD9_SEL2 RD9_SEL2 VSS 120f
@@ -201,7 +193,6 @@ CWIRE_RD9_SEL4 RD9_SEL4 VSS 120f
 CWIRE_RD9_SEL5 RD9_SEL5 VSS 120f
 CWIRE_RD9_SEL6 RD9_SEL6 VSS 120f
 CWIRE_RD9_SEL7 RD9_SEL7 VSS 120f
-CWIRE_RD9_ZERO RD9_ZERO VSS 120f
 
 * the converter's bias line from channel 1
 CWIRE_IVI IVI VSS 10f

@@ -1,5 +1,5 @@
 * Phase generator and gate drivers for the delay line
-.subckt phase_driver VDD VSS CLK RUN WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 RD_ZERO WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ
+.subckt phase_driver VDD VSS CLK RUN WR_SEL0 WR_SEL1 WR_SEL2 WR_SEL3 WR_SEL4 WR_SEL5 WR_SEL6 WR_SEL7 RD_SEL0 RD_SEL1 RD_SEL2 RD_SEL3 RD_SEL4 RD_SEL5 RD_SEL6 RD_SEL7 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 EQ
 
 * PMOS sit at L = 0.25 (0.18 on the edge path), because minimum-length PMOS leak about
 * 30 nA each at ff_hot and the phase driver must idle at leakage in power-down.
@@ -70,26 +70,10 @@ XMPEQB EQ_S S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 XMPEQA EQ SLOTN EQ_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * read phase
-XMNREADA READ S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNREADA READ S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ sixteen gate loads
 XMNREADB READ S6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPREADB READ_S S6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPREADA READ S3 READ_S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Zeroed load. A channel with nothing to read in a slot (muted, or silent after a code increase)
-* still gets its pointer's cell selected, with RD_ZERO high. That cell closes with EQ as well, so
-* the equalize clears its charge and it stays on the bus as an empty 250 fF through the read, and
-* the summing bus keeps the same capacitance whatever is read. RD_ZERO is latched like the read
-* select. OPEN = READ OR EQ AND ZL, which the read gates take in place of READ.
-XMNZT ZL RDLATCH RD_ZERO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPZT ZL RDLATCHN RD_ZERO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L above minimum for leakage
-XMNOPR OPENN READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMNOPE OPENN EQ OPEN_S VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMNOPZ OPEN_S ZL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMPOPR OPEN_T READ VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPOPE OPENN EQ OPEN_T VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPOPZ OPENN ZL OPEN_T VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNOPEN OPEN OPENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sixteen gate loads
-XMPOPEN OPEN OPENN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Held read window, from the read phase to the next rising edge. A read cell that is not
 * written in the same slot keeps its switch closed through it, so the hold capacitor stays on
@@ -111,7 +95,7 @@ XMNWINA WINDOWN S3 WINDOW_S VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 
 XMNWINB WINDOW_S SLOT VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPWINA WINDOWN S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPWINB WINDOWN SLOT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNLATA RDLATCH WINDOWN LATCH_S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ seventeen pass gates
+XMNLATA RDLATCH WINDOWN LATCH_S VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sixteen pass gates
 XMNLATB LATCH_S RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPLATA RDLATCH WINDOWN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMPLATB RDLATCH RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -119,18 +103,18 @@ XMNLATN RDLATCHN RDLATCH VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 a
 XMPLATN RDLATCHN RDLATCH VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * cells, one slice each
-XSLICE0 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
-XSLICE1 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
-XSLICE2 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
-XSLICE3 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
-XSLICE4 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
-XSLICE5 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
-XSLICE6 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
-XSLICE7 VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
+XSLICE0 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL0 RD_SEL0 WR0 RD0 phase_slice
+XSLICE1 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL1 RD_SEL1 WR1 RD1 phase_slice
+XSLICE2 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL2 RD_SEL2 WR2 RD2 phase_slice
+XSLICE3 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL3 RD_SEL3 WR3 RD3 phase_slice
+XSLICE4 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL4 RD_SEL4 WR4 RD4 phase_slice
+XSLICE5 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL5 RD_SEL5 WR5 RD5 phase_slice
+XSLICE6 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL6 RD_SEL6 WR6 RD6 phase_slice
+XSLICE7 VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL7 RD_SEL7 WR7 RD7 phase_slice
 .ends phase_driver
 
 * Gate drivers of one cell: latched write and read selects, write gate, read gate
-.subckt phase_slice VDD VSS OPEN HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL RD_SEL WR RD
+.subckt phase_slice VDD VSS READ HOLD EDGE SLOT RDLATCH RDLATCHN WR_SEL RD_SEL WR RD
 
 * Write select latch, open in the select window while SLOT keeps the write gate shut. Open in the
 * read phase instead, it took the next slot's select whenever the clock was high for less than
@@ -158,13 +142,13 @@ XMPWX WP WLN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 p
 XMPWE WQ EDGE WP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMPWS WR SLOT WQ VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Read gate, RDN = NOT(RL AND (OPEN OR HOLD AND WLN)), then the driver. A cell that is
+* Read gate, RDN = NOT(RL AND (READ OR HOLD AND WLN)), then the driver. A cell that is
 * written in this slot (code 7) opens at the end of the read phase, before its write.
-XMNRDA RDN OPEN RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNRDA RDN READ RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDH RDN HOLD RD_H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDW RD_H WLN RD_S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRDB RD_S RL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRDA RD_T OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPRDA RD_T READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDH RDN HOLD RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDW RDN WLN RD_T VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPRDB RDN RL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,10 +1,11 @@
 # Group sequencer constraints: 25 MHz clk, selects into nine phase drivers, sdo to the next group.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Select window of the phase driver, in ns after its clk edge. Its wr_sel, rd_sel and rd_zero
-# latches all close with it. The bounds hold the phase testbench's closings at every locked and
-# crossed corner (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7 on commit 39c7438), and the row
-# read_latch_window of signoff/kutbeam.toml keeps the circuit inside them.
+# Select window of the phase driver, in ns after its clk edge. Its wr_sel and rd_sel latches both
+# close with it. The bounds hold the phase testbench's closings at every locked and crossed corner
+# (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7, make crossed-short on commit d3b18a8), and the
+# rows read_latch_window and write_latch_window of signoff/kutbeam.toml keep the circuit inside
+# them.
 set select_latch_close_early 2.7
 set select_latch_close_late  5.8
 # clk skew between this block and any of the nine phase drivers, and the latches' margin
@@ -55,7 +56,7 @@ set_false_path -hold -from [get_ports {pd rst_n}]
 # that leads by the skew, and must not change before the window of the current slot has closed
 # in one that lags by it. Hence the negative output delays, against the rising edge at the clk
 # port.
-set selects [get_ports {wr_sel[*] rd_sel[*] rd_zero[*]}]
+set selects [get_ports {wr_sel[*] rd_sel[*]}]
 set_output_delay -clock clk -max \
   [expr {-($select_latch_close_early - $driver_skew - $select_margin)}] $selects
 set_output_delay -clock clk -min \
@@ -82,13 +83,11 @@ set_output_delay -clock next_clk -min -0.5 [get_ports sdo]
 # flow/sequencer.sdc.
 #   wr_sel: nine phase drivers' write latches, 9 x 8 fF while open; 120 + 72 = 192 fF.
 #   rd_sel: one phase driver's read latch, 8 fF; 120 + 8 = 128 fF.
-#   rd_zero: one phase driver's rd_zero latch and the gates behind it, 7.3 fF; 128 fF, rounded up.
 #   run: nine clock gates' first NAND, 9 x 2.9 fF; 120 + 26 = 146 fF.
 #   wake_n: nine wake switches, 9 x 2.4 fF; 120 + 22 = 142 fF.
 #   sdo: the next group's sdi, a flop's D pin of 2.1 fF at the fast corner; 120 + 2 = 122 fF.
 set_load 0.192 [get_ports {wr_sel[*]}]
 set_load 0.128 [get_ports {rd_sel[*]}]
-set_load 0.128 [get_ports {rd_zero[*]}]
 set_load 0.146 [get_ports run]
 set_load 0.142 [get_ports wake_n]
 set_load 0.122 [get_ports sdo]

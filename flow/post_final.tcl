@@ -23,10 +23,10 @@ puts $handle "unrouted nets $unrouted of $nets"
 close $handle
 
 # Worst paths into the selects and sdo at each corner, where the design has them. A bare name
-# takes every bit of a bus, while a pattern such as rd_zero[*] stops the script with a stoi error
-# where the port is no bus (the channel's rd_zero).
+# takes every bit of a bus, while a pattern such as name[*] stops the script with a stoi error
+# where the port is no bus.
 foreach corner $::env(CORNERS) {
-  foreach {name delays} {wr_sel max rd_sel max rd_zero max sdo {max min}} {
+  foreach {name delays} {wr_sel max rd_sel max sdo {max min}} {
     set found [get_ports -quiet $name]
     if {[llength $found] == 0} continue
     foreach delay $delays {

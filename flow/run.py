@@ -22,7 +22,7 @@ DESIGNS = {
     "group": ("group_sequencer", ROOT / "flow" / "group.mk", ROOT / "build" / "flow_group"),
 }
 # select ports of the group and their bit counts
-SELECTS = {"rd_sel": 72, "rd_zero": 9, "wr_sel": 8}
+SELECTS = {"rd_sel": 72, "wr_sel": 8}
 # The sequencers' clk period. The selects leave on the falling edge, and their delay is counted
 # from it.
 PERIOD_NS = 40.0

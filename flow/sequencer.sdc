@@ -1,10 +1,11 @@
 # Sequencer constraints: 25 MHz clk, outputs into the phase driver and the wake switch.
 # Times in ns and loads in pF, the Liberty units of sky130_fd_sc_hd.
 
-# Select window of the phase driver, in ns after its clk edge. Its wr_sel, rd_sel and rd_zero
-# latches all close with it. The bounds hold the phase testbench's closings at every locked and
-# crossed corner (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7 on commit 39c7438), and the row
-# read_latch_window of signoff/kutbeam.toml keeps the circuit inside them.
+# Select window of the phase driver, in ns after its clk edge. Its wr_sel and rd_sel latches both
+# close with it. The bounds hold the phase testbench's closings at every locked and crossed corner
+# (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7, make crossed-short on commit d3b18a8), and the
+# rows read_latch_window and write_latch_window of signoff/kutbeam.toml keep the circuit inside
+# them.
 set select_latch_close_early 2.7
 set select_latch_close_late  5.8
 # setup and hold margin of the latches; the phase driver shares this block's clk net, so no skew
@@ -42,7 +43,7 @@ set_false_path -hold -from [get_ports pd]
 # so a select must settle before the window closes after the next rising edge, and must not
 # change before the window of the current slot has closed. Hence the negative output delays,
 # against the rising edge at the clk port, which the phase driver shares.
-set selects [get_ports {wr_sel[*] rd_sel[*] rd_zero}]
+set selects [get_ports {wr_sel[*] rd_sel[*]}]
 set_output_delay -clock clk -max [expr {-($select_latch_close_early - $select_margin)}] $selects
 set_output_delay -clock clk -min [expr {-($select_latch_close_late + $select_margin)}] $selects
 
@@ -58,15 +59,11 @@ set_output_delay -clock clk -min 0.0 [get_ports {run wake_n}]
 #           (inverter gates 0.42/0.15 and 0.84/0.25, keeper drains), 8 fF in all; route 200 um,
 #           40 fF; 48 fF.
 #   rd_sel: the read select's latch, built like the write select's, 8 fF; route 40 fF; 48 fF.
-#   rd_zero: a pass gate of half that width (0.42/0.15 and 0.42/0.18), and with the latch open
-#            its channel and node ZL (gates 0.65/0.15 and 1.68/0.25), 7.3 fF; route 40 fF;
-#            48 fF, rounded up.
 #   run: the first NAND gate of the clock gate, NMOS 0.65/0.15 and PMOS 0.84/0.25, 2.9 fF; route
 #        40 fF; 43 fF.
 #   wake_n: the local inverter (0.42/0.15 each) and the two PMOS switches (0.42/0.15), 2.4 fF;
 #           route 400 um to the front end, 80 fF; 83 fF.
 set_load 0.048 [get_ports {wr_sel[*]}]
 set_load 0.048 [get_ports {rd_sel[*]}]
-set_load 0.048 [get_ports rd_zero]
 set_load 0.043 [get_ports run]
 set_load 0.083 [get_ports wake_n]

@@ -18,7 +18,6 @@ module group_sequencer #(
   output logic            sdo,
   output logic [7:0]      wr_sel,
   output logic [8:0][7:0] rd_sel,
-  output logic [8:0]      rd_zero,
   output logic            run,
   output logic            wake_n
 );
@@ -76,8 +75,7 @@ module group_sequencer #(
     .code   (code),
     .mute   (mute),
     .wr_sel (wr_sel),
-    .rd_sel  (rd_sel),
-    .rd_zero (rd_zero),
+    .rd_sel (rd_sel),
     .run    (run),
     .wake_n (wake_n)
   );

@@ -14,7 +14,6 @@ module sequencer #(
   input  logic [2:0] code,
   output logic [7:0] wr_sel,
   output logic [7:0] rd_sel,
-  output logic       rd_zero,
   output logic       run,
   output logic       wake_n
 );
@@ -30,8 +29,7 @@ module sequencer #(
     .code   (code),
     .mute   (1'b0),
     .wr_sel (wr_sel),
-    .rd_sel  (rd_sel),
-    .rd_zero (rd_zero),
+    .rd_sel (rd_sel),
     .run    (run),
     .wake_n (wake_n)
   );

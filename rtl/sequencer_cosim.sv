@@ -3,35 +3,32 @@
 
 module sequencer_cosim (
   input  logic [4:0]  inputs,
-  output logic [18:0] outputs
+  output logic [17:0] outputs
 );
 
   logic [7:0]  wr_sel;
   logic [7:0]  rd_sel;
-  logic        rd_zero;
   logic        run;
   logic        wake_n;
-  logic [18:0] state;
+  logic [17:0] state;
 
   // d_cosim maps the first node of a list to the most significant bit, so the inputs arrive as
-  // {CLK, PD, D2, D1, D0} and the outputs leave as {WR_SEL0..7, RD_SEL0..7, RD_ZERO, RUN, WAKE_N}.
+  // {CLK, PD, D2, D1, D0} and the outputs leave as {WR_SEL0..7, RD_SEL0..7, RUN, WAKE_N}.
   sequencer core (
     .clk    (inputs[4]),
     .pd     (inputs[3]),
     .code   (inputs[2:0]),
     .wr_sel (wr_sel),
-    .rd_sel  (rd_sel),
-    .rd_zero (rd_zero),
+    .rd_sel (rd_sel),
     .run    (run),
     .wake_n (wake_n)
   );
 
   always_comb begin
     for (int k = 0; k < 8; k++) begin
-      state[18 - k] = wr_sel[k];
-      state[10 - k] = rd_sel[k];
+      state[17 - k] = wr_sel[k];
+      state[9 - k]  = rd_sel[k];
     end
-    state[2] = rd_zero;
     state[1] = run;
     state[0] = wake_n;
   end

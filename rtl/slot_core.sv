@@ -3,8 +3,6 @@
 // cell (m - code - 1) mod 8, but only while that cell is fresh: written since it was last read.
 // A fresh bit a cell and channel makes a code change silence the channel for the slots it would
 // otherwise repeat, and at code 7 the slot's write sets the bit again after its read cleared it.
-// A channel with nothing to read still selects its pointer's cell, with rd_zero high, so that its
-// phase driver empties that cell with the equalize and leaves it on the summing bus as a load.
 // Codes and mute bits are taken at the release edge and at the edge that starts slot 7. The
 // selects of each slot leave on the falling clk edge half a period ahead of it, so the phase
 // drivers' select latches, open only after their own rising edge, take them with about half a
@@ -23,7 +21,6 @@ module slot_core #(
   input  logic [CHANNELS-1:0]        mute,
   output logic [7:0]                 wr_sel,
   output logic [CHANNELS-1:0][7:0]   rd_sel,
-  output logic [CHANNELS-1:0]        rd_zero,
   output logic                       run,
   output logic                       wake_n
 );
@@ -42,10 +39,8 @@ module slot_core #(
   logic [CHANNELS-1:0][7:0]  fresh_next;
   logic [CHANNELS-1:0][2:0]  pointer;
   logic [CHANNELS-1:0][7:0]  read_next;
-  logic [CHANNELS-1:0][7:0]  select_next;
   logic [7:0]                write_out;
   logic [CHANNELS-1:0][7:0]  read_out;
-  logic [CHANNELS-1:0]       zero_out;
   logic [CHANNELS-1:0][2:0]  code_q;
   logic [CHANNELS-1:0]       mute_q;
   logic                      wake_early;
@@ -75,9 +70,8 @@ module slot_core #(
   always_comb begin
     for (int c = 0; c < CHANNELS; c++) begin
       fresh_next[c] = (fresh[c] & ~read_q[c]) | write_q;
-      pointer[c]     = slot - code_q[c] - 3'd1;
-      select_next[c] = 8'b1 << pointer[c];
-      read_next[c]   = fresh_next[c] & select_next[c] & {8{~mute_q[c]}};
+      pointer[c]    = slot - code_q[c] - 3'd1;
+      read_next[c]  = fresh_next[c] & (8'b1 << pointer[c]) & {8{~mute_q[c]}};
     end
   end
 
@@ -106,13 +100,9 @@ module slot_core #(
     if (clear) begin
       write_out <= '0;
       read_out  <= '0;
-      zero_out  <= '0;
     end else if (released) begin
       write_out <= 8'b1 << slot;
-      for (int c = 0; c < CHANNELS; c++) begin
-        read_out[c] <= select_next[c];
-        zero_out[c] <= ~|read_next[c];
-      end
+      read_out  <= read_next;
     end
   end
 
@@ -157,7 +147,6 @@ module slot_core #(
   // flops no edge, and this keeps every output defined from the first instant all the same.
   assign wr_sel = write_out & {8{active}};
   assign rd_sel = read_out & {CHANNELS{{8{active}}}};
-  assign rd_zero = zero_out & {CHANNELS{active}};
   assign run    = run_q & active;
   assign wake_n = ~pd & (~rst_n | ~asleep);
 

@@ -40,7 +40,7 @@ def levels(changes):
 
 
 def output_nodes():
-    nodes = [f"c{channel}_{bit}" for channel in range(1, 10) for bit in range(18, -1, -1)]
+    nodes = [f"c{channel}_{bit}" for channel in range(1, 10) for bit in range(17, -1, -1)]
     return nodes + ["sdo"]
 
 
@@ -101,12 +101,11 @@ def test_selects_run_and_wake_in_port_order(outputs):
         slot = number - FIRST_SLOT_EDGE
         time = edge(number) + 5e-9
         for channel, code in enumerate(CODES, start=1):
-            write = [outputs(f"c{channel}_{18 - k}", time) for k in range(8)]
-            read = [outputs(f"c{channel}_{10 - k}", time) for k in range(8)]
+            write = [outputs(f"c{channel}_{17 - k}", time) for k in range(8)]
+            read = [outputs(f"c{channel}_{9 - k}", time) for k in range(8)]
             reads = channel not in MUTED and slot > code
             assert write == [int(slot >= 0 and k == slot % 8) for k in range(8)], (number, channel)
-            assert read == [int(slot >= 0 and k == (slot - code - 1) % 8) for k in range(8)], (number, channel)
-            assert outputs(f"c{channel}_2", time) == int(slot >= 0 and not reads), (number, channel)
+            assert read == [int(reads and k == (slot - code - 1) % 8) for k in range(8)], (number, channel)
             assert outputs(f"c{channel}_1", time) == int(slot >= -1)
             assert outputs(f"c{channel}_0", time) == 1
 

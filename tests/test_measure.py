@@ -372,47 +372,6 @@ def test_phase_without_latch_window_fails():
         measure.phase_figures(record)
 
 
-def test_zeroed_read_with_the_equalize_and_held():
-    figures = measure.phase_figures(phase_record())
-    # cell 0 is high 1.4 to 3.4 ns after the edge of slot 5, EQ 0.75 to 2.7 ns
-    assert figures["zeroed_read_open_ns"] == pytest.approx(1.4, abs=0.002)
-    assert figures["zeroed_equalize_ns"] == pytest.approx(1.3, abs=0.003)
-    assert figures["zeroed_read_gap_ns"] == pytest.approx(0.9, abs=0.003)
-    assert figures["zeroed_read_close_ns"] == pytest.approx(0.62, abs=0.002)
-    assert figures["zeroed_other_reads_mv"] == 0 and figures["zeroed_next_glitch_mv"] == 0
-
-
-def test_zeroed_slot_picks_the_worst_other_cell():
-    for first, second in ((0.05, 0.08), (0.08, 0.05)):
-        record = phase_record()
-        t = record["scale"]
-        record["rd3"] = np.where((t > 214.5e-9) & (t < 217.5e-9), first, record["rd3"])
-        record["rd6"] = np.where((t > 229.5e-9) & (t < 232.5e-9), second, record["rd6"])
-        assert measure.phase_figures(record)["zeroed_other_reads_mv"] == pytest.approx(80.0)
-
-
-def test_held_cell_opening_again_in_the_zeroed_slot_counts():
-    record = phase_record()
-    t = record["scale"]
-    # cell 7's held read lets go 0.65 ns after the edge at 210 ns, then comes back to 0.3 V
-    record["rd7"] = np.where((t > 219.5e-9) & (t < 222.5e-9), 0.3, record["rd7"])
-    assert measure.phase_figures(record)["zeroed_other_reads_mv"] == pytest.approx(300.0)
-
-
-def test_next_cell_closing_with_the_equalize_counts():
-    record = phase_record()
-    t = record["scale"]
-    record["rd1"] = np.where((t > 251e-9) & (t < 252.5e-9), 1.8, record["rd1"])
-    assert measure.phase_figures(record)["zeroed_next_glitch_mv"] == pytest.approx(1800.0)
-
-
-def test_zeroed_read_without_rd_zero_fails():
-    record = phase_record()
-    record["rd_zero"] = np.zeros_like(record["rd_zero"])
-    with pytest.raises(measure.RecordError, match=r"RD_ZERO asked in slots \[\]"):
-        measure.phase_figures(record)
-
-
 # duty cycle
 
 @pytest.mark.parametrize("name, duty", [("phase_windows.txt", 50), ("phase_duty_25.txt", 25), ("phase_duty_75.txt", 75)])
@@ -457,9 +416,9 @@ def test_select_moving_inside_the_latch_window_fails():
 def test_duty_record_without_selects_fails(tmp_path):
     lines = open(case("phase_duty_25.txt")).read().splitlines()
     rows = [line.split() for line in lines[1:]]
-    keep = [index for index, name in enumerate(rows[0]) if name != "rd_zero"]
+    keep = [index for index, name in enumerate(rows[0]) if name != "rd_sel5"]
     (tmp_path / "cut.txt").write_text("\n".join(" ".join(row[index] for index in keep) for row in rows) + "\n")
-    with pytest.raises(measure.RecordError, match="missing vectors rd_zero"):
+    with pytest.raises(measure.RecordError, match="missing vectors rd_sel5"):
         measure.read_record(tmp_path / "cut.txt", measure.PHASE)
 
 

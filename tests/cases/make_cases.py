@@ -319,11 +319,9 @@ def phase_case(name, high=20e-9, early_open=None, write_shift=0, wrong_write=Non
     """Phase driver gates and selects with known windows after each rising edge, at 10 ns + 40 ns x slot.
 
     The clock is high for high. Slot m writes cell m, and the slots read cells 4, 5, 6, 7, 7 (a
-    select that came after the latch closed), 0 (zeroed), 1 and 2. Each slot's selects move 1 ns
-    after the falling edge ahead of it, but for the read selects of slots 2, 3 and 4, and RUN
-    falls at 310 ns. The select window closes 4.0 ns after each edge. Cell 0's gate in the zeroed
-    slot is high 1.4 to 3.4 ns after its edge and again from 4.3 ns to 0.62 ns after the next. With
-    early_open, cell 7 opens that long after the edge of slot 3 (negative: before it) while cell 6
+    select that came after the latch closed), 0, 1 and 2. Each slot's selects move 1 ns after the
+    falling edge ahead of it, but for the read selects of slots 2, 3 and 4, and RUN falls at
+    310 ns. The select window closes 4.0 ns after each edge. With early_open, cell 7 opens that long after the edge of slot 3 (negative: before it) while cell 6
     is still held. With write_shift, each slot writes that many cells further on, and wrong_write
     (slot, cell) makes one slot write another cell.
     """
@@ -341,7 +339,6 @@ def phase_case(name, high=20e-9, early_open=None, write_shift=0, wrong_write=Non
         "rdlatch": pulses([(-1e-9, 2.2e-9)] + [(edge + 0.6e-9, edge + 4.0e-9) for edge in edges[:8]]
                           + [(310.3e-9, 2 * stop)]),
         "write_latch": pulses([(edges[1] + 0.8e-9, edges[2] + 0.8e-9)]),
-        "rd_zero": pulses([(moves[5], moves[6])]),
     }
     for cell in range(8):
         columns[f"wr_sel{cell}"] = pulses([(moves[cell], moves[cell + 1])])
@@ -361,10 +358,7 @@ def phase_case(name, high=20e-9, early_open=None, write_shift=0, wrong_write=Non
     reads = {cell: [] for cell in range(8)}
     for slot, cell in enumerate([4, 5, 6, 7, 7, 0, 1, 2]):
         end = edges[slot + 1] + 0.65e-9 if slot < 7 else 311.5e-9
-        if slot == 5:
-            reads[cell] += [(edges[slot] + 1.4e-9, edges[slot] + 3.4e-9), (edges[slot] + 4.3e-9, edges[slot + 1] + 0.62e-9)]
-        else:
-            reads[cell].append((edges[slot] + 4.5e-9, end))
+        reads[cell].append((edges[slot] + 4.5e-9, end))
     if early_open is not None:
         reads[7][0] = (edges[3] + early_open, reads[7][0][1])
     columns.update({f"rd{cell}": pulses(windows) for cell, windows in reads.items()})
