@@ -42,8 +42,7 @@ IOUTN     output     output current into the summing node, negative side
 ========  =========  ======================================================================
 
 The sequencer is placed beside the macro on the digital supply. Its outputs (wr_sel[7:0],
-rd_sel[7:0], rd_zero, run and wake_n) drive the phase driver and the wake switch inside the
-macro.
+rd_sel[7:0], run and wake_n) drive the phase driver and the wake switch inside the macro.
 
 Operating conditions
 --------------------
@@ -93,15 +92,6 @@ and crossed corner, and every slot writes and reads the cells that its selects a
 therefore be high for 10 to 30 ns. Outside that range the margins shrink: a high time below the
 window's closing plus the sequencer's clock-to-output lets a latch take the next slot's select,
 and a low time below the sequencer's select delay lets a select arrive after the window.
-
-A channel of the group that has nothing to read in a slot (muted, or silent after a code
-increase) gets its pointer's cell selected with rd_zero high. The phase driver then closes that
-cell's read switch with EQ as well as in the read phase and the held read, so the equalize
-empties the cell and it stays on the summing bus as a load while the other channels share their
-charge. Between the end of EQ and the read phase its switch opens for 0.7 to 1.3 ns, while the
-bus floats with every other read switch open. The single channel raises rd_zero in the slots
-after a code increase and after release before its first fresh sample, where nothing else is on
-its bus.
 
 The windows below come from the phase testbench (``signoff sim signoff/kutbeam.toml phase``,
 2026-12-20), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
@@ -169,8 +159,8 @@ Power-down and wake:
   (4.18 us after it in the testbenches). The output is within 1 mV of its settled value 5 us
   after PD falls.
 - The code is loaded at the release edge and at each wrap of the slot counter, so a change on
-  D2..D0 takes effect at the next frame of eight slots. Until ``code + 1`` slots after release
-  no cell holds a sample, so those slots read nothing and empty their pointer's cell instead.
+  D2..D0 takes effect at the next frame of eight slots. The read selects stay low until
+  ``code + 1`` slots after release, so the bus stays equalised until the first valid sample.
 - A cell is read only once after each write. After a code increase from k to k' the channel
   reads nothing for k' - k slots instead of repeating samples it has already read, and after a
   decrease it skips the samples in between.
@@ -797,9 +787,8 @@ SDO         output     serial code data to the next group, changes only while CL
 IOUTP/N     output     the group's output current into the summing node
 ==========  =========  ======================================================================
 
-Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] and
-rd_zero[c] to channel c's phase driver, run to the nine clock gates and wake_n to the nine wake
-switches.
+Inside the group the sequencer drives wr_sel[7:0] to all nine phase drivers, rd_sel[c][7:0] to
+channel c's phase driver, run to the nine clock gates and wake_n to the nine wake switches.
 
 Beamforming
 ~~~~~~~~~~~
@@ -900,10 +889,13 @@ bits 31..28     channel 8: mute, code[2:0]
 bits 3..0       channel 1: mute, code[2:0]
 ==============  ======================================
 
-A muted channel reads no sample, for a dead element or to shade the sub-array's edge. It still
-puts an emptied cell on the summing bus in every slot (Timing, above), so a mute no longer
-raises the other channels' gain, and neither do the silent slots after a code increase.
-MUTED_FIGS
+A muted channel reads no cell, for a dead element or to shade the sub-array's edge. Its
+cells then stay off the summing bus, which averages over fewer cells, so every other channel's
+gain rises while the mute lasts: by 0.82 to 0.85 dB with one channel muted and by 3.87 to
+4.08 dB with four, over the three corners (``muted`` testbench, ``signoff sim`` on 2026-12-21).
+The silent slots after a code increase raise the others' gain in the same way for those slots.
+Both are open faults of the group (signoff/pending), so a sub-array shaded by mutes needs its
+weights corrected by that much.
 
 The code register takes the holding register at the edge that starts slot 7, and the new codes apply
 from the next slot 0, so every channel changes at the same frame boundary. Shifting for the next

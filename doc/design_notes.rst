@@ -1217,9 +1217,8 @@ the next slot's write select, so every cell was written a slot early and the cha
 select latch now shares the read select's window, S3 AND SLOT OR NOT RUN, which closes 2.95 to
 5.57 ns after the edge at the locked and crossed corners. SLOT holds the write gate shut through
 the window, and the read gate's held term sees the slot's write select from the start of the
-read phase. The window now drives seventeen pass gates (the zeroed-load flag of the next entry
-is the seventeenth), so its NAND and inverter take twice the width, and the latches close at the
-same time as before to 0.003 ns at tt.
+read phase. The window now drives sixteen pass gates, so its NAND and inverter take twice the
+width, and the latches close at the same time as before to 0.003 ns at tt.
 
 The phase testbench now runs its select pattern three times, with the clock high for 20, 10
 and 30 ns, and the selects moving 1 ns after each falling edge. It counts the slots in which a
@@ -1263,3 +1262,44 @@ The power testbench takes its active power over the microsecond before PD rises 
 the output 5 us after release reads 0.082, 0.022 and 0.018 mV from its settled value at
 ss_cold, tt and ff_hot, against 0.021, 0.013 and 0.017 mV before (``signoff sim``, 2026-12-21,
 and the CI run of commit 38c738a). Each bus side on its own settles to within 1.3 mV at ss_cold.
+
+Gain with channels muted: three attempts
+----------------------------------------
+
+A muted channel reads no cell, so the summing bus averages over 8C + Cbus instead of 9C + Cbus
+and every other channel's gain rises (review row B1). The ``muted`` testbench gives one channel's
+gain from IN to its share on the summing bus, as the spread testbench does, with the other eight
+channels' cells in groups of four, three and one switched as the phase driver switches them. On
+the design as it stands it reads +0.84, +0.85 and +0.82 dB with one channel muted and +3.98, +4.08
+and +3.87 dB with four, at tt, ss_cold and ff_hot (``signoff sim``, 2026-12-21), against our own
+rows' +-0.3 dB. With three muted it reads +2.80, +2.86 and +2.73 dB, which is what the review
+gives for four. Every attempt below kept a muted or silent channel's cell on the bus as a load
+and had to empty it first, and the equalize switch with the 1 um read switch could not.
+
+1. A channel with nothing to read still selected its pointer's cell, with a new select RD_ZERO,
+   and its phase driver closed that cell's read switch with EQ as well as in the read phase and
+   the held read (commit 39c7438). The capacitance held (0.001 dB of shift with the muted cells
+   empty), but the switch closed 1.3 to 1.8 ns after the edge at tt, EQ fell at 2.4 to 2.9 ns,
+   and the cell kept 34%, 80% and 13% of its own sample at tt, ss_cold and ff_hot, so a muted
+   channel still reached the sum at that fraction of a read channel. With channels 1, 3, 7 and 9
+   muted the beamforming testbench read the aligned sum at 16.16, 18.32 and 14.95 dB over one
+   channel's share against 13.98 (``make group-corners`` on commit e72eee8, doc/group_corners.rst),
+   and the four-muted shift read -0.51 dB at tt.
+2. The same, with a muted channel's writes turned off, so that its cells would empty further in
+   every frame (scratch copy, 2026-12-21). An emptied cell that sits on the bus through the read
+   takes the bus's value, though, and carries it into its next zeroing, so the leak turned into an
+   echo of the sum: -1.39 dB of shift with four muted at ss_cold.
+3. The cell's read switch closed from just after the edge through the whole of EQ and into the
+   read phase (scratch copy, 2026-12-21). With the testbench's gates driven that way the shifts met
+   the rows at tt and ff_hot and the leak fell to -43 and -61 dB, but ss_cold still left about 45%
+   in the cell (-27 dB, four-muted shift -0.52 dB), because the read switch is weak at the bus's
+   0.78 V there. In the phase driver, a read that opens with the slot latch also opens before the
+   latched select has moved, and the next slot's cell saw a 0.45 V (tt) to 0.69 V (ss_cold)
+   glitch on its gate in the phase testbench.
+
+Each attempt let a muted channel's own signal through, which a mute must not do, so the design
+keeps muted channels off the bus and both rows stay in signoff/pending. Emptying a cell well
+enough needs a path of its own, for example an empty pair with its own shorting switch in the
+drawn core that a channel with nothing to read switches onto the bus, which its read bus budget
+must then hold. The near-field mode's gate switches, which disconnect the LNA's gate from IN,
+could also mute a channel at its input and let it read its cells as usual.

@@ -342,7 +342,7 @@ Review of the channel and group as built
 
 The channel with its held read, filtered LNA supply and latched read selects, and the
 nine-channel group, were then read as netlists and run by one reviewer who had no part in them
-(B rows). Two faults could be shown, and both are repaired.
+(B rows). Two faults could be shown. B2 is repaired, and B1 is still open.
 
 .. list-table::
    :header-rows: 1
@@ -356,16 +356,18 @@ nine-channel group, were then read as netlists and run by one reviewer who had n
    * - B1
      - A muted channel raised every other channel's gain. The summing bus then averaged over
        8C + Cbus instead of 9C + Cbus, so one channel's gain rose by 0.82 to 0.86 dB with one
-       channel muted and by 2.7 to 2.9 dB with four, and the silent slots after a code increase
+       channel muted and by about 3.9 dB with four, and the silent slots after a code increase
        did the same for those slots. Every group testbench read all nine channels.
      - high
-     - A channel with nothing to read in a slot (muted, or its pointer's cell not fresh) still
-       selects its pointer's cell, with its new select rd_zero high. Its phase driver closes
-       that cell's read switch with EQ as well, so the nine equalize switches empty it, and it
-       stays on the summing bus as an empty 250 fF load through the read and the held read. At
-       code 7 the cell is the one written in the slot, and it leaves the bus at the end of the
-       read phase as a code-7 read does. Fresh bits follow the real reads only.
-     - MUTED_COVER
+     - Not repaired. Three attempts kept a muted or silent channel's pointer cell on the bus,
+       emptied by the equalize, and each held the capacitance but let the muted channel's own
+       sample through, because EQ and the 1 um read switch leave 13 to 80% of a cell's charge
+       (design notes, "Gain with channels muted: three attempts"). A muted channel therefore
+       still reads no cell. A switched empty pair in the drawn core, or a mute at the LNA's
+       input with the near-field mode's gate switches, is the way on.
+     - ``muted`` testbench at every corner (rows ``muted_one_shift`` and ``muted_four_shift``,
+       missed and listed in signoff/pending: +0.82 to +0.85 dB and +3.87 to +4.08 dB); the
+       beamforming testbench with channels 1, 3, 7 and 9 muted behind ``make group-corners``.
    * - B2
      - The clock's duty cycle mattered, although the datasheet allowed any. The selects leave on
        the falling edge, and the write select latch was open through the read phase, closing up

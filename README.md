@@ -7,8 +7,8 @@ it filters on chip. An eight-cell pipeline-operated sample-and-hold delay line, 
 25 MHz, stores it and hands it out 40(code + 1) ns later (40 to 320 ns). Below code 7 each read
 keeps its cell on the read bus for the rest of the slot. A degenerated differential pair turns
 the delayed voltage into a current for the summing node. The channel sleeps between frames, and
-a SystemVerilog sequencer makes the write and read phases and times the wake-up switch after
-power-down. Every block is hand-written SPICE on the kit's 1.8 V devices, for 1.7 to 1.9 V and
+a SystemVerilog sequencer makes the write and read phases, times the wake-up switch after
+power-down and keeps the delay line idle until the wake window is over. Every block is hand-written SPICE on the kit's 1.8 V devices, for 1.7 to 1.9 V and
 -10 to 85 C.
 
 The single channel (circuits/kutbeam.spice) is one channel core with its own V/I converter and
@@ -253,9 +253,11 @@ current, and the mirror's devices now take 16 times the area.
 The single channel and the nine-channel group share one slot core (rtl/slot_core.sv): a slot
 counter and write pointer, and for each channel a read pointer with a fresh bit a cell, so that
 a cell is read only once after each write. After a code increase the channel stays silent for
-the slots that have no fresh sample instead of repeating old ones. Each slot's selects leave on
-the falling clock edge half a period ahead of the slot, and the phase driver latches them after
-its own edge, so they have about half a period to spare on either side. rtl/sequencer.sv is the
+the slots that have no fresh sample instead of repeating old ones. After a PD release the slots
+start two clock edges after wake_n rises, so the delay line idles through the 4 us wake window.
+Each slot's selects leave on the falling clock edge half a period ahead of the slot, and the
+phase driver latches both in one window that closes 2.9 to 5.6 ns after its own edge, so they
+have about half a period to spare on either side and the clock may be high for 10 to 30 ns. rtl/sequencer.sv is the
 channel's, with its code on D2..D0. rtl/group_sequencer.sv is the group's: nine read pointers
 with a mute bit each, a 36-bit serial code chain with a holding register that the slots take at
 the next frame, SDO through a lock-up latch, RST_N and PD. The datasheet gives its pins, the
@@ -279,7 +281,7 @@ windows (datasheet, "Timing").
 
 ## Use
 
-    make sim     # the channel testbench at tt: a 6 MHz burst through the whole channel at code 3
+    make sim     # the channel testbench at tt: a 6 MHz burst through the whole channel at code 3, about 2 minutes
     make test    # tests of the measurement code and model, signoff run of every configuration in signoff/, signoff/pending
 
 `make` builds the sequencer for ngspice's Icarus co-simulation and draws the core
@@ -288,8 +290,8 @@ prints signoff/pending, the list of every limit not yet met and every part not y
 runs stay outside CI, and their results are recorded in doc/:
 
     make crossed          # every testbench once at the seven crossed corners, pedestal with 10 samples (doc/crossed_corners.rst)
-    make crossed-short    # lna_noise, model and channel alone at the seven crossed corners (doc/crossed_corners.rst)
-    make group-corners    # the group's beamforming and misaligned testbenches at the three locked corners (doc/group_corners.rst)
+    make crossed-short    # lna_noise, model, channel and phase alone at the seven crossed corners (doc/crossed_corners.rst)
+    make group-corners    # the group's beamforming testbench, with and without mutes, and the misaligned one at the three locked corners (doc/group_corners.rst)
     make wake-long        # the wake testbench to 31 us at the three locked corners (doc/design_notes.rst)
     make model-records    # the model's gain over the band and a cell's error against input level (doc/datasheet.rst)
     make noise-check      # the LNA's folded noise from seeded transients at tt against the model, 6 seeds (doc/design_notes.rst)
