@@ -1303,3 +1303,40 @@ enough needs a path of its own, for example an empty pair with its own shorting 
 drawn core that a channel with nothing to read switches onto the bus, which its read bus budget
 must then hold. The near-field mode's gate switches, which disconnect the LNA's gate from IN,
 could also mute a channel at its input and let it read its cells as usual.
+
+CPU after the review repairs
+----------------------------
+
+The delay line now idles through the wake window, and the CI run of commit 39493c1 on
+2026-12-21 took 744 s on 8 cores and 89.3 CPU-minutes of signoff (75.1 for the channel, 2.7 for
+the delay core, 11.5 for the group), on a machine with nothing else running. ``sweeps/cpu.py``
+read, in CPU-minutes, with the CI run of commit 38c738a beside it (the channel's run there on a
+slower day, 124.5 against 110.6 CPU-minutes for the same circuits in the run before it):
+
+=================================  ======  =======  ======  =================  =================
+testbench                          tt      ss_cold  ff_hot  3 corners, 39493c1  3 corners, 38c738a
+=================================  ======  =======  ======  =================  =================
+channel                            1.51    1.53     1.49    4.5                10.1
+codes                              4.22    3.99     4.06    12.3               19.9
+hd2                                2.55    2.58     2.49    7.6                17.3
+lna_noise                          0.01    0.01     0.01    0.03               0.06
+model                              0.35    0.34     0.36    1.1                1.2
+pedestal, 30 samples               12.69   12.01    12.74   37.4               46.0
+phase, three clock duties          1.06    0.97     1.10    3.1                1.1
+power                              1.01    1.00     0.96    3.0                11.3
+wake                               1.52    1.47     1.47    4.5                14.7
+seq_bench and seq_flow (once)      2.12                     2.1                2.5
+group: group_power                 2.53    2.52     6.04    11.1               3.8
+group: spread, 30 samples          0.47    0.47     0.57    1.5                1.1
+group: muted                       0.02    0.04     0.02    0.08
+group: group_seq and group_flow    6.03                     6.0                5.1
+=================================  ======  =======  ======  =================  =================
+
+The five whole-channel testbenches went from 73.3 to 32.0 CPU-minutes over the three corners.
+The pedestal testbench, which starts from the active operating point and never passes a wake
+window, went from 46.0 to 37.4, which is the machine's own speed, so about 30 of the 41 CPU-minutes
+saved come from the idle wake window. The codes testbench keeps its 0.2 ns step limit through the
+idle part and saves least. The phase testbench now runs three clock duties. The group's
+power-down testbench took 2.5, 2.5 and 6.0 CPU-minutes against 1.5, 1.2 and 1.1 in the run of
+38c738a, a rise that was not traced. The near-field mode's testbench and the extracted front end will add to every
+whole-channel run, and the ceiling of 160 CPU-minutes leaves them about 70.

@@ -58,36 +58,37 @@ IN |      lna      |  |                wr_sel| rd_sel | wake_n|
 
 ## Results
 
-Every binding row of the specification is met, and all three configurations in signoff/ end in
-`SIGNOFF PASS`. The channel's figures come from the CI run of 2026-12-21 on commit 38c738a
-(`.ci/run` in a clean clone, 1666 s on 8 cores), at the three corners of the lock: tt (1.8 V,
-27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low).
-Later commits change no circuit or channel testbench, and the CI run on commit a807e4d read the
-same figures. The channel rows simulate the drawn core
-from its extraction and the other blocks from their schematics. The datasheet (doc/datasheet.rst)
-gives each row at each corner and at the crossed corners, with the channel's curves.
+Every binding row of the specification is met. The channel's and the delay core's
+configurations end in `SIGNOFF PASS`, and the group's in `SIGNOFF OPEN`, because its two rows
+of gain with channels muted are missed and listed in signoff/pending (section "Nine-channel
+group"). The channel's figures come from the CI run of 2026-12-21 on commit 39493c1 (`.ci/run`
+in a clean clone, 744 s on 8 cores), at the three corners of the lock: tt (1.8 V, 27 C), ss_cold
+(1.7 V, -10 C, resistors and capacitors high) and ff_hot (1.9 V, 85 C, low). The channel rows
+simulate the drawn core from its extraction and the other blocks from their schematics. The
+datasheet (doc/datasheet.rst) gives each row at each corner and at the crossed corners, with the
+channel's curves.
 
 | row | limit | worst | at | range over corners | judged on | run |
 |---|---|---|---|---|---|---|
-| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.66 dB | ff_hot | 17.66 to 21.13 dB | extracted core | CI, 38c738a |
-| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.86 uVrms | ff_hot | 8.04 to 10.86 uVrms | extracted core as load | CI, 38c738a |
-| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.20 ns | ss_cold | 0.16 to 0.20 ns | extracted core | CI, 38c738a |
-| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.78 mV | ss_cold | 0.31 to 0.78 mV | extracted core | CI, 38c738a |
-| wake, output 5 us after power-down release | at most 1 mV | 0.021 mV | ss_cold | 0.013 to 0.021 mV | extracted core | CI, 38c738a |
-| active_power | at most 600 uW | 302 uW | tt | | extracted core | CI, 38c738a |
-| pd_current, CLK running | at most 2 uA | 0.102 uA | ss_cold | 0.031 to 0.102 uA | extracted core | CI, 38c738a |
-| function_tt, code 3 delay | 158 to 162 ns | 159.99 ns | tt | | extracted core | CI, 38c738a |
-| function, code 3 delay | 158 to 162 ns | 160.17 ns | ss_cold | 159.96 to 160.17 ns | extracted core | CI, 38c738a |
-| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, 38c738a |
-| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, 38c738a |
-| seq_violations | 0 | 0 | | | routed sequencer | CI, 38c738a |
-| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.54, 0.19 ns | slow, fast | | routed sequencer | CI, 38c738a |
-| hd2 (stretch), 2 mV peak | at most -35 dBc | -44.1 dBc | ss_cold | -44.8 to -44.1 dBc | extracted core | CI, 38c738a |
-| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.9 uVrms | ff_hot | 20.9 to 34.9 uVrms, missed | model | CI, 38c738a |
+| gain_6mhz, IN to sampled delay-line output at 6 MHz | 16.5 to 23.5 dB | 17.66 dB | ff_hot | 17.66 to 21.13 dB | extracted core | CI, 39493c1 |
+| lna_noise, referred to IN, 4.5 to 7.5 MHz | at most 14 uVrms | 10.86 uVrms | ff_hot | 8.04 to 10.86 uVrms | extracted core as load | CI, 39493c1 |
+| delay_step, codes 1 to 7 against code 0 | at most 2 ns | 0.21 ns | ss_cold | 0.18 to 0.21 ns | extracted core | CI, 39493c1 |
+| pedestal, 3 sigma of 30 mismatch samples | at most 4 mV | 0.74 mV | ss_cold | 0.31 to 0.74 mV | extracted core | CI, 39493c1 |
+| wake, output 5 us after power-down release | at most 1 mV | 0.082 mV | ss_cold | 0.018 to 0.082 mV | extracted core | CI, 39493c1 |
+| active_power | at most 600 uW | 302 uW | tt | | extracted core | CI, 39493c1 |
+| pd_current, CLK running | at most 2 uA | 0.102 uA | ss_cold | 0.031 to 0.102 uA | extracted core | CI, 39493c1 |
+| function_tt, code 3 delay | 158 to 162 ns | 159.97 ns | tt | | extracted core | CI, 39493c1 |
+| function, code 3 delay | 158 to 162 ns | 160.16 ns | ss_cold | 159.97 to 160.16 ns | extracted core | CI, 39493c1 |
+| model_noise, model against transistor .noise | at most 1 dB | 0.35 dB | tt | 0.25 to 0.35 dB | model | CI, 39493c1 |
+| seq_bench_failures, seq_reset_unknowns | 0 | 0, 0 | | | RTL in Icarus | CI, 39493c1 |
+| seq_violations | 0 | 0 | | | routed sequencer | CI, 39493c1 |
+| seq_setup_slack, seq_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.54, 0.19 ns | slow, fast | | routed sequencer | CI, 39493c1 |
+| hd2 (stretch), 2 mV peak | at most -35 dBc | -44.3 dBc | tt | -44.6 to -44.3 dBc | extracted core | CI, 39493c1 |
+| channel_noise (stretch), model estimate, worse code | at most 20 uVrms | 34.9 uVrms | ff_hot | 20.9 to 34.9 uVrms, missed | model | CI, 39493c1 |
 
 The channel's noise is an estimate of the model, because ngspice has no periodic noise analysis.
 Referred to IN over 4.5 to 7.5 MHz it is 14.4, 11.8 and 18.7 uVrms at tt, ss_cold and ff_hot at
-codes 0 to 6, and 26.2, 20.9 and 34.9 uVrms at code 7, beside the LNA's own 9.14, 8.04 and
+codes 0 to 6, and 26.6, 20.9 and 34.9 uVrms at code 7, beside the LNA's own 9.14, 8.04 and
 10.86 uVrms from transistor `.noise` (lna_noise) and the transducer's own floor of about
 15 uVrms. At codes 0 to 6 each read keeps its cell's 250 fF on the read bus to the end of the
 slot. At code 7 the cell is rewritten in the slot that reads it, so the 38 fF bus holds the
@@ -99,15 +100,18 @@ within 0.3 dB of the model.
 The project adds rows of its own. `supply_rejection` holds the LNA's in-band rejection of VDD
 ripple, referred to IN, to at least 30 dB (37.1 to 38.8 dB). `gate_noise` holds the model's
 in-band noise of the LNA's bias resistors and flicker to the plan's 30 uV^2 (1.37 to 2.53 uV^2).
-`read_latch_window` and `write_latch_window` keep the phase driver's select latches closing
-where the sequencers' SDCs assume, 2.7 to 5.8 ns and 5.8 to 12 ns after the edge (3.26 to 4.86
-and 6.79 to 10.18 ns), and `late_select_overlap` and `early_select_overlap` hold the overlap of
-two cells' reads at 0 when a read select comes 0.5 ns late or early. The delay core's own
-configuration holds the core's pedestal spread with nominal devices to 0.5 mV (`held_spread`,
-0.12 to 0.42 mV) and its share of the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF). The
-group's configuration holds its sequencer's testbench at 0 failures and 0 unknown outputs and
-its routed layout at 0 violations with 0.13 ns of setup and 0.22 ns of hold slack, and its
-analog rows are in the section "Nine-channel group" below.
+`read_latch_window` and `write_latch_window` keep the phase driver's select latches, which share
+one window, closing where the sequencers' SDCs assume, 2.7 to 5.8 ns after the edge (3.34 to
+4.97 ns). `duty_50_wrong_slots`, `duty_25_wrong_slots` and `duty_75_wrong_slots` hold at 0 the
+slots in which the phase testbench writes or reads a cell other than the one its selects ask
+for, with the clock high for 20, 10 and 30 ns of its 40 ns period (0 at every corner).
+`late_select_overlap` and `early_select_overlap` hold the overlap of two cells' reads at 0 when
+a read select comes 0.5 ns late or early. The delay core's own configuration holds the core's
+pedestal spread with nominal devices to 0.5 mV (`held_spread`, 0.12 to 0.42 mV) and its share of
+the read bus to 32 fF (`read_bus`, 30.3 to 31.3 fF). The group's configuration holds its
+sequencer's testbench at 0 failures and 0 unknown outputs and its routed layout at 0 violations
+with 0.13 ns of setup and 0.20 ns of hold slack, and its analog rows are in the section
+"Nine-channel group" below.
 
 Five planted faults are caught at every corner where they run:
 
@@ -226,11 +230,20 @@ the new codes from the next slot 0. The datasheet's section "Nine-channel group"
 waveform table of one load.
 
 The group's configuration (signoff/kutbeam_group.toml) judges it with rows of the project's
-own. CI runs its power-down, gain-spread and sequencer rows. A nine-channel transient costs
-about 500 CPU-s per simulated microsecond while the delay lines run, and the beamforming
-testbench alone 21 to 27 CPU-minutes a corner, which CI's budget does not hold, so `make
-group-corners` runs it and the misaligned testbench at all three corners (sweeps/group_corners.toml,
-recorded in doc/group_corners.rst).
+own. CI runs its power-down, gain-spread, muted-gain and sequencer rows. A nine-channel transient
+costs about 500 CPU-s per simulated microsecond while the delay lines run, and the beamforming
+testbench alone 21 to 34 CPU-minutes a corner, so `make group-corners` runs it, its case with
+channels 1, 3, 7 and 9 muted and the misaligned testbench at all three corners
+(sweeps/group_corners.toml, recorded in doc/group_corners.rst).
+
+A muted channel reads no cell, so the summing bus averages over fewer cells and every other
+channel's gain rises while the mute lasts, as do the silent slots after a code increase (a
+fault found in review). The rows `muted_one_shift` and `muted_four_shift` hold that rise to
++-0.3 dB and are missed: +0.82 to +0.85 dB with one channel muted and +3.87 to +4.08 dB with
+four. Three attempts to keep a muted channel's cell on the bus as an empty load each let that
+channel's own sample through, because the equalize and the read switch cannot empty a cell in
+the time they have (doc/design_notes.rst, "Gain with channels muted: three attempts"), so the
+rows stay in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -239,9 +252,11 @@ recorded in doc/group_corners.rst).
 | group_coherent_gain, aligned output over one channel's own | 18.58 to 19.58 dB | 19.07 | 18.97 | 19.08 | group corners, 38c738a |
 | group_misaligned_gain, the same echoes with every code at 0 | at most 6.5 dB | 2.98 | 3.52 | -0.32 | group corners, e9965e9 |
 | group_active_power, a ninth of the group's VDD power | at most 600 uW | 254 | 235 | 275 | group corners, 38c738a |
-| group_pd_current, a ninth of the group's VDD current asleep | at most 2 uA | 0.00005 | 0.00015 | 0.059 | CI, 38c738a |
-| gain_spread, sigma of one channel's gain over 30 mismatch samples | at most 0.1 dB | 0.085 | 0.085 | 0.079 | CI, 38c738a |
-| group noise (model, no row), at IN, worse code | | 7.8 uVrms | 6.2 uVrms | 10.4 uVrms | CI, 38c738a |
+| group_pd_current, a ninth of the group's VDD current asleep | at most 2 uA | 0.00004 | 0.00015 | 0.042 | CI, 39493c1 |
+| gain_spread, sigma of one channel's gain over 30 mismatch samples | at most 0.1 dB | 0.085 | 0.085 | 0.079 | CI, 39493c1 |
+| muted_one_shift, one channel's gain with one other muted, against all read | -0.3 to 0.3 dB | 0.84 | 0.85 | 0.82 | CI, 39493c1, missed |
+| muted_four_shift, the same with four muted | -0.3 to 0.3 dB | 3.98 | 4.08 | 3.87 | CI, 39493c1, missed |
+| group noise (model, no row), at IN, worse code | | 7.8 uVrms | 6.2 uVrms | 10.4 uVrms | CI, 39493c1 |
 
 "Group corners" are `signoff sim` runs of sweeps/group_corners.toml, the commands of `make
 group-corners`, on 2026-12-21. The gain spread of +-0.3 dB at 3 sigma is held as a sigma of
@@ -303,14 +318,13 @@ runs stay outside CI, and their results are recorded in doc/:
 
 `.ci/run` prints its wall time and the CPU time of each signoff run. `make signoff` runs the
 channel's configuration on all cores but one and the other two one after another on the last.
-The CI run of 2026-12-21 on commit a807e4d took 1252 s on 8 cores, with 139.2 CPU-minutes of
-signoff (122.2 for the channel, 3.6 for the core, 13.4 for the group) against a ceiling of 160,
-so a 2-core machine needs about 75 minutes. The machine's speed under full load varies by up to a sixth from run to run: the
-channel's configuration took 110.6 and 124.5 CPU-minutes in the two runs before, on the same
-circuits. With the group's beamforming testbench at tt, those two runs measured 158.0 and 167.4
-CPU-minutes (the first with the misaligned testbench too), so both group testbenches run behind
-`make group-corners`. doc/design_notes.rst holds the CPU time of every testbench at every
-corner.
+The CI run of 2026-12-21 on commit 39493c1 took 744 s on 8 cores, with 89.3 CPU-minutes of
+signoff (75.1 for the channel, 2.7 for the core, 11.5 for the group) against a ceiling of 160,
+so a 2-core machine needs about 45 minutes. The CI run of commit a807e4d took 1252 s and 139.2
+CPU-minutes. Most of the difference is the delay line idling through the wake window, which
+every whole-channel testbench passes, and the machine's speed, which varies by up to a sixth
+from run to run under full load. doc/design_notes.rst holds the CPU time of every testbench at
+every corner, with the room this leaves for the near-field mode and the drawn front end.
 
 The project needs these tools on the machine: ngspice 45 with its Icarus co-simulation library,
 Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen
