@@ -93,51 +93,53 @@ therefore be high for 10 to 30 ns. Outside that range the margins shrink: a high
 window's closing plus the sequencer's clock-to-output lets a latch take the next slot's select,
 and a low time below the sequencer's select delay lets a select arrive after the window.
 
-The windows below come from the phase testbench (``signoff sim signoff/kutbeam.toml phase``,
-2026-12-20), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
+The windows below come from the phase testbench in the CI run of commit 39493c1
+(2026-12-21), which drives the phase driver with an ideal 25 MHz clock and ideal selects and
 loads it with the extracted delay core and the channel top's route estimates. Times are in ns
 after the rising CLK edge, each taken at half of VDD. HOLD is the held read window, which the
-edge pulse ends.
+edge pulse ends, and the select window is where both select latches are open.
 
-=======  =========  ======  ===========  ==========  =====  =================  =====  =================
-corner   EQ         HOLD    read select  read phase  RD     held read closes   WR     WR closes
-                    falls   latch open               opens  (after next edge)  opens  (after next edge)
-=======  =========  ======  ===========  ==========  =====  =================  =====  =================
-tt       0.75-2.72  0.31    0.62-3.86    4.09-8.09   4.49   0.66               11.19  0.30
-ss_cold  1.01-3.52  0.39    0.82-4.86    5.12-10.19  5.74   0.88               14.09  0.39
-ff_hot   0.60-2.25  0.25    0.49-3.26    3.46-6.79   3.72   0.52               9.37   0.25
-=======  =========  ======  ===========  ==========  =====  =================  =====  =================
+=======  =========  ======  ==========  ==========  =====  =================  =====  =================
+corner   EQ         HOLD    select      read phase  RD     held read closes   WR     WR closes
+                    falls   window      opens       opens  (after next edge)  opens  (after next edge)
+=======  =========  ======  ==========  ==========  =====  =================  =====  =================
+tt       0.75-2.72  0.31    0.65-3.96   3.95        4.38   0.66               11.20  0.30
+ss_cold  1.01-3.52  0.39    0.86-4.97   4.96        5.57   0.88               14.10  0.39
+ff_hot   0.59-2.24  0.25    0.52-3.34   3.33        3.65   0.52               9.40   0.25
+=======  =========  ======  ==========  ==========  =====  =================  =====  =================
 
-The read select latch opens 0.24 to 0.42 ns after HOLD has fallen, so the held read of the old
-cell has ended before the latched select can change, and it closes 0.20 to 0.26 ns before the
-read phase opens. EQ ends 1.77, 2.22 and 1.47 ns before the read opens at tt, ss_cold and
-ff_hot, and the read phase, which also ends the code-7 read, ends at least 2.58 ns before the
-write opens.
+The select window opens 0.27 to 0.47 ns after HOLD has fallen, so the held read of the old cell
+has ended before a latched select can change, and it closes within 0.01 ns of the read phase's
+opening. EQ ends 1.66, 2.05 and 1.41 ns before the read opens at tt, ss_cold and ff_hot. The
+write select latch takes its select 0.61 to 1.03 ns after the edge, while SLOT still holds every
+write gate shut.
 
-A select must be settled at the phase driver's pins before its latch closes after the next
-edge, less the latch's setup, and must not change before the latch of the current slot has
+A select must be settled at the phase driver's pins before the window closes after the next
+edge, less the latch's setup, and must not change before the window of the current slot has
 closed. With 0.2 ns allowed for the setup, the latest settling times after the phase driver's
 own edge are below. In a group the phase drivers' clocks may differ from the sequencer's by up
 to 0.5 ns, which the group's figures subtract as well.
 
-=======  ============  ================  ================  ============  ================
-corner   read select   read select       read select       write select  write select
-         latch closes  settles, channel  settles, group    latch closes  settles, group
-=======  ============  ================  ================  ============  ================
-tt       3.86          3.66              3.16              8.09          7.39
-ss_cold  4.86          4.66              4.16              10.19         9.48
-ff_hot   3.26          3.06              2.56              6.79          6.09
-=======  ============  ================  ================  ============  ================
+=======  ============  ================  ================
+corner   window        select settles,   select settles,
+         closes        channel           group
+=======  ============  ================  ================
+tt       3.96          3.76              3.26
+ss_cold  4.97          4.77              4.27
+ff_hot   3.34          3.14              2.64
+=======  ============  ================  ================
 
 Both sequencers' SDCs take bounds around these closings that also hold at the seven crossed
-corners (``make crossed-short``, below): the read select latch closes between 2.7 and 5.8 ns
-after the edge and the write select latch between 5.8 and 12 ns. The phase testbench's rows
+corners (``make crossed-short``, below): the window closes between 2.7 and 5.8 ns after the
+edge, for the read and the write selects alike. The phase testbench's rows
 ``read_latch_window`` and ``write_latch_window`` keep the circuit inside these bounds at every
-locked corner. A select leaves on the falling edge, so in a group a read select must reach the
-pins between 6.5 ns after the edge ahead of its slot (5.8 + 0.5 + 0.2, the current slot's latch
-in a lagging phase driver) and 2.0 ns after its slot's edge (2.7 - 0.5 - 0.2, in a leading one).
-That leaves about half a period on either side for the sequencer's clock tree, clock to output
-and routes.
+locked corner. A select leaves on the falling edge, so in a group a select must reach the pins
+between 6.5 ns after the edge ahead of its slot (5.8 + 0.5 + 0.2, the current slot's latch in a
+lagging phase driver) and 2.0 ns after its slot's edge (2.7 - 0.5 - 0.2, in a leading one). That
+leaves about half a period on either side for the sequencer's clock tree, clock to output and
+routes. The clock's high time must exceed the window's closing plus the select's hold, and its
+low time the sequencer's select delay; the phase testbench runs 10, 20 and 30 ns high at every
+corner with no wrong cell written or read.
 
 The latch's own setup was found by moving the read select of one slot in a scratch copy of the
 phase testbench (``signoff sim``, 2026-12-20). A select that crosses half of VDD 0.16, 0.16 and
@@ -747,8 +749,9 @@ for nine channels (section "Nine-channel group"). The 10 uA reference into IBIAS
 in power-down, 17 to 19 uW while active, and it is not in these figures. The sequencer sits on
 the digital supply. After the stock flow it holds 379 sky130_fd_sc_hd cell instances (3,178 um2
 of cells) on a 10,229 um2 die, with 0.54 ns of setup slack and 0.19 ns of hold slack at its slow
-and fast corners (CI run of commit 7c01b02). The group's sequencer holds 18,002 um2 of cells in
-a 40,006 um2 core, with 0.13 ns of setup slack and 0.22 ns of hold slack.
+and fast corners (CI run of commit 7c01b02). The group's sequencer holds 18,010 um2 of cells in
+a 40,006 um2 core, with 0.13 ns of setup slack and 0.20 ns of hold slack (CI run of commit
+39493c1).
 
 Nine-channel group
 ------------------
@@ -961,9 +964,7 @@ port            constraint                                                 load,
 rd_sel[c][7:0]  leaves on the falling edge; settles 6.5 ns after the edge  128
                 ahead of its slot at the earliest and 2.0 ns after its
                 slot's edge at the latest
-wr_sel[7:0]     leaves on the falling edge; settles 12.7 ns after the      192
-                edge ahead of its slot at the earliest and 5.1 ns after
-                its slot's edge at the latest
+wr_sel[7:0]     as rd_sel                                                  192
 run, wake_n     settle within 3 ns of the rising edge                      146, 142
 SDO             into a next group whose CLK lags by up to 0.5 ns, with     122
                 1.5 ns more for that group's own clock tree
@@ -974,8 +975,7 @@ SDI             rising edge; SDI in a chain from the previous group's
 PD, RST_N       asynchronous; reach every flop within 10 ns
 ==============  =========================================================  ==========
 
-In the CI run of commit 7c01b02 the routed group sequencer had no router marker, antenna
-violation or unrouted net, 0.13 ns of setup slack (wake_n at the slow corner) and 0.22 ns of
-hold slack (at the fast corner). Its selects arrived 3.06 ns after the falling edge at the slow
-corner and 1.14 ns at the fast one, and SDO's hop kept 16.2 ns of setup and 18.3 ns of hold
-slack.
+In the CI run of commit 39493c1 the routed group sequencer had no router marker, antenna
+violation or unrouted net, 0.13 ns of setup slack and 0.20 ns of hold slack, with 18,010 um2 of
+cells in a 40,006 um2 core. Its read and write selects arrived 3.08 and 3.00 ns after the falling
+edge at the slow corner, and SDO's hop kept 16.2 ns of setup and 18.3 ns of hold slack.
