@@ -173,19 +173,17 @@ Performance
 Every row of the specification is judged by ``signoff run signoff/kutbeam.toml`` at the three
 corners of the lock: tt (1.8 V, 27 C), ss_cold (1.7 V, -10 C, resistors and capacitors high) and
 ff_hot (1.9 V, 85 C, low). The delay core's own rows come from ``signoff run
-signoff/delay_core.toml``, and the group's power-down, spread and sequencer rows from ``signoff
-run signoff/kutbeam_group.toml``; the group's beamforming rows run behind ``make
-group-corners``. The locked-corner figures below are those of the CI run of
-2026-12-21 on commit 38c738a (``.ci/run`` in a clean clone, 1666 s on 8 cores), in which all three
-configurations ended in ``SIGNOFF PASS``, as in the later CI run of commit a807e4d with the same
-figures. The run of 38c738a also held the group's beamforming rows at tt,
-and the group's beamforming rows at every corner come from the runs of ``make group-corners``
-recorded in doc/group_corners.rst. The crossed corners are those of ``make crossed-short`` on
-commit c121deb (lna_noise, model, channel and phase at seven crossings, same circuits but the
-bias mirror), and the rows that it does not run say so. The crossed-corner record also keeps
-the full ``make crossed`` of an earlier design. The table was printed by
-``sweeps/datasheet_table.py`` from the runs' ``values.csv``, and its last column names the run
-of each figure.
+signoff/delay_core.toml``, and the group's power-down, spread, muted-gain and sequencer rows
+from ``signoff run signoff/kutbeam_group.toml``; the group's beamforming rows run behind ``make
+group-corners``. The locked-corner figures below are those of the CI run of 2026-12-21 on commit
+39493c1 (``.ci/run`` in a clean clone, 744 s on 8 cores), in which the channel's and the core's
+configurations ended in ``SIGNOFF PASS`` and the group's in ``SIGNOFF OPEN``, with its two
+muted-gain rows missed and pending. The group's beamforming rows come from the run of ``make
+group-corners`` recorded in doc/group_corners.rst, and the crossed corners from ``make
+crossed-short`` (lna_noise, model, channel and phase at seven crossings), both on the same
+design. The rows that it does not run say so, and the crossed-corner record keeps the full
+``make crossed`` of an earlier design. The table was printed by ``sweeps/datasheet_table.py``
+from the runs' ``values.csv``, and its last column names the run of each figure.
 
 The last column says what each figure is computed on. The channel rows simulate the delay core
 from its extracted layout and every other block from its schematic, with the channel top's
@@ -567,9 +565,13 @@ The rows in the table, in words:
 - held_spread is the delay core's own pedestal spread with nominal devices, and read_bus the
   core's share of the 45 fF read bus.
 - read_latch_window and write_latch_window are the closings of the phase driver's select
-  latches after the edge, which the sequencers' SDCs assume, and late_select_overlap and
+  latches after the edge, which the sequencers' SDCs assume, duty_50_wrong_slots,
+  duty_25_wrong_slots and duty_75_wrong_slots the slots of the phase testbench that write or read
+  a wrong cell with the clock high for 20, 10 and 30 ns, and late_select_overlap and
   early_select_overlap the time two cells' reads overlap when a read select comes 0.5 ns after
   or before the edge (the project's own rows).
+- muted_one_shift and muted_four_shift are the rise of one channel's gain onto the summing bus
+  with one and four other channels muted (the group's own rows, missed).
 - seq_* and group_seq_*, group_violations and group_*_slack are the sequencers' testbench
   failures and unknown outputs and their routed layouts' violations and worst slack.
 - the other group_* rows and gain_spread are the nine-channel group's (section "Nine-channel
