@@ -185,16 +185,16 @@ half a period to spare on either side. The write select latch has since moved in
 select's window (below).
 
 
-The review repairs: zeroed loads, the select window and the idle wake window
------------------------------------------------------------------------------
+The review repairs: the select window and the idle wake window
+--------------------------------------------------------------
 
-The write select latch then moved into the read select's window, the phase driver gained the
-zeroed-load read for a channel with nothing to read, and the slots now wait out the wake window
-after a PD release. ``make crossed-short`` reran lna_noise, the model, the channel and the phase
-testbench at the seven crossings on commit d3b18a8 (2026-12-21), and every row of the
-specification that they judge held, as did every row of the project's own. The phase testbench
-now runs its select pattern with the clock high for 20, 10 and 30 ns, and it found no slot at
-any crossing in which a wrong cell was written or read.
+The write select latch then moved into the read select's window, and the slots now wait out the
+wake window after a PD release. ``make crossed-short`` reran lna_noise, the model, the channel and
+the phase testbench at the seven crossings on commit c40663b (2026-12-21, the circuits of the CI
+run of commit 39493c1), and every row of the specification that they judge held, as did every
+row of the project's own but the stretch row channel_noise. The phase testbench now runs its
+select pattern with the clock high for 20, 10 and 30 ns, and it found no slot at any crossing in
+which a wrong cell was written or read.
 
 .. code-block:: text
 
@@ -202,17 +202,19 @@ any crossing in which a wrong cell was written or read.
    corner        gain_6mhz  lna_noise  function  model_noise  channel_noise    select latch  supply_rejection
                                                               (code 7)         closes, ns
    ============  =========  =========  ========  ===========  ===============  ============  ================
-   sf_cold       21.25      8.017      160       0.339        20.95            4.669         38.87
-   ff_cold       21.51      7.947      160       0.3398       20.48            2.945         39
-   ff_hot_1v7    17.58      10.89      160       0.2577       35.14            4.092         37.09
-   ss_hot_1v7    17.33      10.97      159.9     0.2474       35.56            5.566         36.87
-   ss_hot_1v9    17.42      10.94      159.9     0.2429       35.25            4.5           36.92
-   fs_hot_1v7    17.44      10.92      159.9     0.2539       35.1             4.59          36.98
-   fs_hot_1v9    17.53      10.9       160       0.2496       34.8             3.766         37.03
+   sf_cold       21.25      8.017      160       0.339        20.95            4.657         38.87
+   ff_cold       21.5       7.947      160       0.3398       20.48            2.94          39
+   ff_hot_1v7    17.58      10.89      160       0.2577       35.14            4.085         37.09
+   ss_hot_1v7    17.32      10.97      159.9     0.2474       35.53            5.551         36.87
+   ss_hot_1v9    17.42      10.94      159.9     0.2429       35.34            4.49          36.92
+   fs_hot_1v7    17.44      10.92      159.9     0.2539       35.1             4.58          36.98
+   fs_hot_1v9    17.53      10.9       160       0.2496       34.8             3.757         37.03
    limit         16.5-23.5  14         158-162   1.0          20 (stretch)     2.7 to 5.8    30
    ============  =========  =========  ========  ===========  ===============  ============  ================
 
-Both select latches now close together, 2.945 to 5.566 ns after the edge, which the sequencers'
-SDCs take as 2.7 to 5.8 ns for every select, so the tightest crossing keeps 0.23 ns on either
-side. The least gain is 17.33 dB at ss_hot_1v7, 0.05 dB above the run on commit c121deb, and
-codes 0 to 6 read 11.7 to 18.8 uVrms of channel noise in the model.
+Both select latches now close together, 2.94 to 5.55 ns after the edge, which the sequencers'
+SDCs take as 2.7 to 5.8 ns for every select, so the tightest crossing keeps 0.24 ns on either
+side. The least gain is 17.32 dB at ss_hot_1v7, 0.04 dB above the run on commit c121deb. An
+earlier run of the same command on commit d3b18a8, with the zeroed-load read that was later
+withdrawn (the design notes, "Gain with channels muted: three attempts"), read the same gains
+and latch closings to within 0.02 dB and 0.02 ns.

@@ -381,7 +381,7 @@ nine-channel group, were then read as netlists and run by one reviewer who had n
        high and low times that the phase testbench runs.
      - ``phase`` testbench at every corner with the clock high for 20, 10 and 30 ns (rows
        ``duty_50_wrong_slots``, ``duty_25_wrong_slots`` and ``duty_75_wrong_slots``, each 0),
-       and ``write_latch_window`` at 2.7 to 5.8 ns; ``make crossed-short`` on commit d3b18a8
+       and ``write_latch_window`` at 2.7 to 5.8 ns; ``make crossed-short`` on commit c40663b
        ran it at the seven crossed corners, all 0. The same deck on the old phase driver counted
        7 wrong slots of 7 at 25% duty at ss_hot_1v7 and at 20% duty at ss_cold.
 
