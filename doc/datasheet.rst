@@ -211,90 +211,90 @@ derate.
      - 19.57
      - 21.13
      - 17.66
-     - 17.28 at ss_hot_1v7
+     - 17.32 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - lna_noise
      - at most 14
      - uVrms
      - 9.138
      - 8.039
      - 10.86
-     - 11 at ss_hot_1v7
+     - 10.97 at ss_hot_1v7
      - extracted core and schematic blocks
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - delay_step
      - at most 2
      - ns
-     - 0.1934
-     - 0.2049
-     - 0.1568
+     - 0.1813
+     - 0.2101
+     - 0.1869
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - pedestal
      - at most 4
      - mV
-     - 0.5459
-     - 0.7824
-     - 0.3074
+     - 0.4791
+     - 0.7388
+     - 0.3139
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - wake
      - at most 1
      - mV
-     - 0.01277
-     - 0.0211
-     - 0.01679
+     - 0.02181
+     - 0.08239
+     - 0.01784
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - active_power
      - at most 600
      - uW
-     - 302
+     - 302.5
      -
      -
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - pd_current
      - at most 2
      - uA
-     - 0.03093
-     - 0.102
-     - 0.09523
+     - 0.0311
+     - 0.1022
+     - 0.09539
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - function_tt
      - 158 to 162
      - ns
      - 160
      -
      -
-     - 159.9 at ss_hot_1v7
+     - 159.9 at ss_hot_1v9
      - extracted core and schematic blocks
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - function
      - 158 to 162
      - ns
      - 160
      - 160.2
      - 160
-     - 159.9 at ss_hot_1v7
+     - 159.9 at ss_hot_1v9
      - extracted core and schematic blocks
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - model_noise
      - at most 1
      - dB
      - 0.3467
      - 0.3299
      - 0.2532
-     - 0.3515 at sf_cold
+     - 0.3398 at ff_cold
      - model and transistors
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - seq_bench_failures
      - at most 0
      -
@@ -303,7 +303,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - seq_reset_unknowns
      - at most 0
      -
@@ -312,7 +312,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - seq_violations
      - at most 0
      -
@@ -321,61 +321,88 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - seq_setup_slack
      - at least 0
      - ns
-     - 0.5368
+     - 0.543
      -
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - seq_hold_slack
      - at least 0
      - ns
-     - 0.1931
+     - 0.1939
      -
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - hd2 (stretch)
      - at most -35
      - dBc
-     - -44.37
-     - -44.06
-     - -44.79
+     - -44.27
+     - -44.64
+     - -44.56
      - not run
      - extracted core and schematic blocks
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - channel_noise (stretch)
      - at most 20
      - uVrms
-     - 26.23
+     - 26.6
      - 20.93
-     - 34.91
-     - 35.62 at ss_hot_1v7
+     - 34.92
+     - 35.53 at ss_hot_1v7
      - model
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - read_latch_window
      - 2.7 to 5.8
      - ns
-     - 3.861
-     - 4.861
-     - 3.259
-     - 2.868 at ff_cold
+     - 3.956
+     - 4.974
+     - 3.338
+     - 2.94 at ff_cold
      - schematic phase driver, extracted core as load
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - write_latch_window
-     - 5.8 to 12
+     - 2.7 to 5.8
      - ns
-     - 8.094
-     - 10.18
-     - 6.787
-     - 5.973 at ff_cold
+     - 3.956
+     - 4.974
+     - 3.338
+     - 2.94 at ff_cold
      - schematic phase driver, extracted core as load
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
+   * - duty_25_wrong_slots
+     - at most 0
+     - slots
+     - 0
+     - 0
+     - 0
+     - 0 at sf_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 39493c1, make crossed-short on c40663b
+   * - duty_50_wrong_slots
+     - at most 0
+     - slots
+     - 0
+     - 0
+     - 0
+     - 0 at sf_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 39493c1, make crossed-short on c40663b
+   * - duty_75_wrong_slots
+     - at most 0
+     - slots
+     - 0
+     - 0
+     - 0
+     - 0 at sf_cold
+     - schematic phase driver, extracted core as load
+     - CI run of 39493c1, make crossed-short on c40663b
    * - late_select_overlap
      - at most 0
      - ns
@@ -384,7 +411,7 @@ derate.
      - 0
      - 0 at sf_cold
      - schematic phase driver, extracted core as load
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - early_select_overlap
      - at most 0
      - ns
@@ -393,16 +420,16 @@ derate.
      - 0
      - 0 at sf_cold
      - schematic phase driver, extracted core as load
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - gate_noise
      - at most 30
      - uV^2
      - 1.781
      - 1.368
      - 2.529
-     - 2.647 at ss_hot_1v7
+     - 2.641 at ss_hot_1v7
      - model
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - supply_rejection
      - at least 30
      - dB
@@ -411,16 +438,16 @@ derate.
      - 37.14
      - 36.87 at ss_hot_1v7
      - schematic LNA, extracted core as load
-     - CI run of 38c738a, make crossed-short on c121deb
+     - CI run of 39493c1, make crossed-short on c40663b
    * - held_spread
      - at most 0.5
      - mV
-     - 0.2566
-     - 0.4182
+     - 0.2568
+     - 0.4183
      - 0.1158
      - not run
      - extracted core
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - read_bus
      - at most 32
      - fF
@@ -429,16 +456,16 @@ derate.
      - 30.27
      - not run
      - extracted core
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_pd_current
      - at most 2
      - uA
-     - 5.159e-05
-     - 0.0001502
-     - 0.05853
+     - 4.295e-05
+     - 0.0001465
+     - 0.04233
      - not run
      - nine channel cores, extracted core
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_seq_failures
      - at most 0
      -
@@ -447,7 +474,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_seq_unknowns
      - at most 0
      -
@@ -456,7 +483,7 @@ derate.
      -
      - not run
      - RTL
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_violations
      - at most 0
      -
@@ -465,25 +492,25 @@ derate.
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_setup_slack
      - at least 0
      - ns
-     - 0.1341
+     - 0.134
      -
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - group_hold_slack
      - at least 0
      - ns
-     - 0.2163
+     - 0.2005
      -
      -
      - not run
      - routed layout
-     - CI run of 38c738a
+     - CI run of 39493c1
    * - gain_spread
      - at most 0.1
      - dB
@@ -492,56 +519,84 @@ derate.
      - 0.0791
      - not run
      - schematic LNA and bias, extracted core
-     - CI run of 38c738a
+     - CI run of 39493c1
+   * - muted_one_shift
+     - -0.3 to 0.3
+     - dB
+     - 0.8377
+     - 0.854
+     - 0.8171
+     - not run
+     - schematic LNA and bias, extracted core
+     - CI run of 39493c1
+   * - muted_four_shift
+     - -0.3 to 0.3
+     - dB
+     - 3.979
+     - 4.076
+     - 3.867
+     - not run
+     - schematic LNA and bias, extracted core
+     - CI run of 39493c1
    * - group_aligned_gain
      - 16.5 to 23.5
      - dB
      - 19.09
-     - 20.56
+     - 20.55
      - 17.22
      - not run
      - nine channel cores, extracted core
-     - CI run of 38c738a, group corners on 38c738a
+     - make group-corners on c40663b
    * - group_sum_delay
      - at most 2
      - ns
-     - 0.0641
-     - 0.126
-     - 0.06213
+     - 0.06435
+     - 0.1259
+     - 0.06177
      - not run
      - nine channel cores, extracted core
-     - CI run of 38c738a, group corners on 38c738a
+     - make group-corners on c40663b
    * - group_coherent_gain
      - 18.58 to 19.58
      - dB
      - 19.07
-     - 18.97
-     - 19.08
+     - 18.98
+     - 19.06
      - not run
      - nine channel cores, extracted core
-     - CI run of 38c738a, group corners on 38c738a
+     - make group-corners on c40663b
    * - group_misaligned_gain
      - at most 6.5
      - dB
      - 2.983
-     - 3.52
-     - -0.3234
+     - 3.519
+     - 1.345
      - not run
      - nine channel cores, extracted core
-     - make group-corners on e9965e9
+     - make group-corners on c40663b
    * - group_active_power
      - at most 600
      - uW
-     - 254
-     - 234.9
-     - 274.7
+     - 254.4
+     - 235.3
+     - 275.1
      - not run
      - nine channel cores, extracted core
-     - CI run of 38c738a, group corners on 38c738a
+     - make group-corners on c40663b
+   * - group_muted_ratio
+     - 13.48 to 14.48
+     - dB
+     - 13.98
+     - 13.98
+     - 13.97
+     - not run
+     - nine channel cores, extracted core
+     - make group-corners on c40663b
 
-Every row holds but the stretch row channel_noise, which gates nothing. The model's estimate of
-the channel's noise is 14.4, 11.8 and 18.7 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
-where the held read keeps the hold capacitor on the bus, and 26.2, 20.9 and 34.9 uVrms at code 7,
+Every row holds but the stretch row channel_noise, which gates nothing, and the group's two
+muted-gain rows, which are open (section "Nine-channel group"). The model's estimate of the
+channel's noise is 14.4, 11.8 and 18.6 uVrms at tt, ss_cold and ff_hot at codes 0 to 6,
+where the held read keeps the hold capacitor on the bus, and 26.6, 20.9 and 34.9 uVrms at code 7,
 where the bus holds the sample on its own and keeps its kT/C. The row takes the worse code. The
 LNA alone reads 9.14, 8.04 and 10.86 uVrms on transistors (lna_noise), and the transducer's own
 noise is about 15 uVrms in band (Low-Power Receive-Electronics for a Miniature 3D Ultrasound
@@ -811,17 +866,20 @@ time than CI's budget holds.
 ======================================  =================  ======  =======  ======
 figure                                  limit              tt      ss_cold  ff_hot
 ======================================  =================  ======  =======  ======
-aligned gain, element 1's IN to bus     16.5 to 23.5 dB    19.09   20.56    17.22
+aligned gain, element 1's IN to bus     16.5 to 23.5 dB    19.09   20.55    17.22
 summed delay from channel 1's LNA, ns   320 +- 2           319.94  320.13   319.94
-coherent gain, aligned over one share   18.58 to 19.58 dB  19.07   18.97    19.08
-one channel alone, IN8 to bus, dB                          0.01    1.58     -1.87
-misaligned gain, every code 0           at most 6.5 dB     2.98    3.52     -0.32
-active power a channel, uW              at most 600        254.0   234.9    274.7
+coherent gain, aligned over one share   18.58 to 19.58 dB  19.07   18.98    19.06
+one channel alone, IN8 to bus, dB                          0.01    1.57     -1.84
+misaligned gain, every code 0           at most 6.5 dB     2.98    3.52     1.35
+aligned over one share, four muted      13.48 to 14.48 dB  13.98   13.98    13.97
+one channel alone, four muted, dB                          4.02    5.57     2.05
+active power a channel, uW              at most 600        254.4   235.3    275.1
 ======================================  =================  ======  =======  ======
 
-The misaligned gain comes from ``make group-corners`` on commit e9965e9 and every other figure
-from ``signoff sim sweeps/group_corners.toml beamform --corner tt,ss_cold,ff_hot`` on commit
-38c738a, both on 2026-12-21 (doc/group_corners.rst).
+Every figure comes from ``make group-corners`` on commit c40663b on 2026-12-21
+(doc/group_corners.rst). The muted case mutes channels 1, 3, 7 and 9 and keeps the lone echo on
+element 8. Its lone channel reads 3.9 to 4.0 dB more than with all nine read, because the
+summing bus then averages over five cells (Codes, below).
 
 The coherent gain compares the aligned output with element 8's lone output sample by sample,
 each about its own mean, so it needs no reference and ignores the bus's offset. An ideal group
@@ -843,10 +901,10 @@ group's power-down testbench starts asleep, with CLK running.
 figure                                  limit              tt       ss_cold  ff_hot
 ======================================  =================  =======  =======  ======
 gain spread, sigma of 30 samples, dB    at most 0.1        0.085    0.085    0.079
-power-down current a channel, uA        at most 2          0.00005  0.00015  0.059
+power-down current a channel, uA        at most 2          0.00004  0.00015  0.042
 ======================================  =================  =======  =======  ======
 
-Both come from the CI run of commit 38c738a on 2026-12-21. The spread first read 0.18 to
+Both come from the CI run of commit 39493c1 on 2026-12-21. The spread first read 0.18 to
 0.21 dB. Nearly all of it was the bias mirror's spread of the LNA's 20 uA, and the mirror's
 devices now take 16 times the area (design notes, "Channel-to-channel gain spread").
 
@@ -870,12 +928,12 @@ summing bus, codes 0 to 6              1.12    0.79     1.68
 summing bus, code 7                    6.20    4.85     8.41
 group, codes 0 to 6                    4.86    3.96     6.29
 group, code 7                          7.79    6.21     10.37
-channel, code 7, for comparison        26.23   20.93    34.91
+channel, code 7, for comparison        26.60   20.93    34.92
 summing bus a side, fF                 518.4   522.4    514.2
 bus keeps a side at code 7, uV         81.6    76.8     88.6
 =====================================  ======  =======  ======
 
-The figures come from the model testbench in the CI run of commit 38c738a on 2026-12-21. The
+The figures come from the model testbench in the CI run of commit 39493c1 on 2026-12-21. The
 summing bus is nine cores' read buses (the channel's measured bus less its 10 fF route and its
 converter's input), one converter's input and the 240 fF route a side.
 

@@ -20,6 +20,39 @@ load would move.
 Runs
 ----
 
+``make group-corners GROUP_JOBS=6`` on commit c40663b (the circuits of the CI run of commit
+39493c1, with the write select in the select window, the delay line idle through the wake window
+and muted channels off the summing bus) ran the nine runs on 2026-12-21 in about 45 minutes
+beside a ``make crossed-short`` on two cores, 210.5 CPU-minutes in all. Every row held, the
+muted case's ratio among them, because a muted channel now adds nothing to the sum and the
+ratio does not see the bus's capacitance. The lone channel's gain with channels 1, 3, 7 and 9
+muted read 4.0 dB over its gain with all nine read at every corner, which is the open fault of
+the group's ``muted`` testbench (signoff/pending). ``sweeps/figures.py`` printed:
+
+=======  ============  ============  ==============  =========  ===========  ==============  ==================  ===========
+corner   aligned gain  summed delay  coherent        lone       misaligned   muted ratio     lone gain, muted    power a
+         dB            error, ns     gain, dB        share, dB  gain, dB     dB              less nine read, dB  channel, uW
+=======  ============  ============  ==============  =========  ===========  ==============  ==================  ===========
+tt       19.09         0.064         19.07           0.011      2.98         13.98           4.009               254.4
+ss_cold  20.55         0.126         18.98           1.570      3.52         13.98           4.000               235.3
+ff_hot   17.22         0.062         19.06           -1.844     1.35         13.97           3.897               275.1
+limit    16.5 to 23.5  at most 2     18.58 to 19.58             at most 6.5  13.48 to 14.48  within 0.3          at most 600
+=======  ============  ============  ==============  =========  ===========  ==============  ==================  ===========
+
+The CPU time of each run in CPU-minutes, from ``sweeps/cpu.py``, was:
+
+===============  =======  =======  =======
+testbench        tt       ss_cold  ff_hot
+===============  =======  =======  =======
+beamform         29.4     28.0     28.4
+beamform_muted   28.9     28.1     28.3
+misaligned       13.4     13.1     13.0
+===============  =======  =======  =======
+
+The run below, on the phase driver that emptied a muted channel's cell with the equalize, was
+the first attempt at the muted fault. That phase driver has since been withdrawn (the design
+notes, "Gain with channels muted: three attempts").
+
 ``make group-corners`` on commit e72eee8, with the phase driver that empties a muted or silent
 channel's cell with the equalize (commit 39c7438), ran the nine runs on 2026-12-21 in 62.7
 minutes, 229 CPU-minutes in all. The beamforming and misaligned testbenches held every row. The

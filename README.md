@@ -127,9 +127,10 @@ Five planted faults are caught at every corner where they run:
 cold with passives high, ff hot at 1.7 V, ss and fs hot at 1.7 and 1.9 V with passives low) on
 the design before the held read, and every binding row held at each. On the present design
 `make crossed-short` reran lna_noise, the model, the channel testbench and the phase testbench
-at the same crossings (commit c121deb), and every row of the specification that they judge held.
-The tightest was the gain at ss_hot_1v7, 17.28 dB against 16.5 dB. The select latches' closings
-set the SDCs' bounds, which hold at every crossing. doc/crossed_corners.rst records every figure
+at the same crossings (commit c40663b), and every row of the specification that they judge held.
+The tightest was the gain at ss_hot_1v7, 17.32 dB against 16.5 dB. The select latches' closings
+set the SDCs' bounds, which hold at every crossing, and no crossing wrote or read a wrong cell at
+25, 50 or 75% clock duty. doc/crossed_corners.rst records every figure
 with its margin.
 
 ## Drawn core
@@ -247,19 +248,21 @@ rows stay in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| group_aligned_gain, element 1's IN to the sampled summing bus, nine aligned echoes | 16.5 to 23.5 dB | 19.09 | 20.56 | 17.22 | group corners, 38c738a |
-| group_sum_delay, aligned sum against channel 1's LNA output less 320 ns | at most 2 ns | 0.06 | 0.13 | 0.06 | group corners, 38c738a |
-| group_coherent_gain, aligned output over one channel's own | 18.58 to 19.58 dB | 19.07 | 18.97 | 19.08 | group corners, 38c738a |
-| group_misaligned_gain, the same echoes with every code at 0 | at most 6.5 dB | 2.98 | 3.52 | -0.32 | group corners, e9965e9 |
-| group_active_power, a ninth of the group's VDD power | at most 600 uW | 254 | 235 | 275 | group corners, 38c738a |
+| group_aligned_gain, element 1's IN to the sampled summing bus, nine aligned echoes | 16.5 to 23.5 dB | 19.09 | 20.55 | 17.22 | group corners, c40663b |
+| group_sum_delay, aligned sum against channel 1's LNA output less 320 ns | at most 2 ns | 0.06 | 0.13 | 0.06 | group corners, c40663b |
+| group_coherent_gain, aligned output over one channel's own | 18.58 to 19.58 dB | 19.07 | 18.98 | 19.06 | group corners, c40663b |
+| group_misaligned_gain, the same echoes with every code at 0 | at most 6.5 dB | 2.98 | 3.52 | 1.35 | group corners, c40663b |
+| group_muted_ratio, channels 1, 3, 7 and 9 muted, aligned over one channel's own | 13.48 to 14.48 dB | 13.98 | 13.98 | 13.97 | group corners, c40663b |
+| group_active_power, a ninth of the group's VDD power | at most 600 uW | 254 | 235 | 275 | group corners, c40663b |
 | group_pd_current, a ninth of the group's VDD current asleep | at most 2 uA | 0.00004 | 0.00015 | 0.042 | CI, 39493c1 |
 | gain_spread, sigma of one channel's gain over 30 mismatch samples | at most 0.1 dB | 0.085 | 0.085 | 0.079 | CI, 39493c1 |
 | muted_one_shift, one channel's gain with one other muted, against all read | -0.3 to 0.3 dB | 0.84 | 0.85 | 0.82 | CI, 39493c1, missed |
 | muted_four_shift, the same with four muted | -0.3 to 0.3 dB | 3.98 | 4.08 | 3.87 | CI, 39493c1, missed |
 | group noise (model, no row), at IN, worse code | | 7.8 uVrms | 6.2 uVrms | 10.4 uVrms | CI, 39493c1 |
 
-"Group corners" are `signoff sim` runs of sweeps/group_corners.toml, the commands of `make
-group-corners`, on 2026-12-21. The gain spread of +-0.3 dB at 3 sigma is held as a sigma of
+"Group corners" is `make group-corners` on commit c40663b (the circuits of the CI run of
+39493c1), on 2026-12-21. With channels 1, 3, 7 and 9 muted the lone channel's gain there read
+3.9 to 4.0 dB over its gain with all nine read, the open fault above. The gain spread of +-0.3 dB at 3 sigma is held as a sigma of
 0.1 dB. It first read 0.18 to 0.21 dB, nearly all of it the bias mirror's spread of the LNA's
 current, and the mirror's devices now take 16 times the area.
 
