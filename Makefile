@@ -47,9 +47,9 @@ plots: $(BUILD)/layout/delay_core.gds
 sim: all
 	@echo "make sim: signoff sim signoff/kutbeam.toml channel --corner tt"
 	@echo "  benches/channel.spice: a 6 MHz burst through the transducer model and the whole channel at"
-	@echo "  code 3, 6.5 us of transient from a power-down release, with the extracted delay core."
-	@echo "  It prints the gain and the delay at code 3 and judges gain_6mhz and function_tt."
-	@echo "  About 2 minutes on an idle machine and 3 to 4 under load (107 CPU-s at tt on 2026-12-21)."
+	@echo "  code 3, 7 us of transient from a power-down release, with the extracted delay core."
+	@echo "  It prints the gain and the delay at code 3 and judges gain_6mhz, function_tt and function."
+	@echo "  About 2 minutes on an idle machine, more under load (91 CPU-s in the CI run of 39493c1)."
 	signoff sim signoff/kutbeam.toml channel --corner tt
 
 test: all test-python signoff pending
