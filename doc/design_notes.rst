@@ -1338,5 +1338,8 @@ window, went from 46.0 to 37.4, which is the machine's own speed, so about 30 of
 saved come from the idle wake window. The codes testbench keeps its 0.2 ns step limit through the
 idle part and saves least. The phase testbench now runs three clock duties. The group's
 power-down testbench took 2.5, 2.5 and 6.0 CPU-minutes against 1.5, 1.2 and 1.1 in the run of
-38c738a, a rise that was not traced. The near-field mode's testbench and the extracted front end will add to every
-whole-channel run, and the ceiling of 160 CPU-minutes leaves them about 70.
+38c738a, a rise that was not traced. The CI run of commit e363f3e, later and with only documents
+changed, read the same figures in 950 s and 113.2 CPU-minutes (96.4, 3.3 and 13.5) on the same
+quiet machine, so the machine's own speed still moves the figure by about a quarter. The
+near-field mode's testbench and the extracted front end will add to every whole-channel run, and
+the ceiling of 160 CPU-minutes leaves them about 45 to 70.

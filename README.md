@@ -323,8 +323,9 @@ runs stay outside CI, and their results are recorded in doc/:
 channel's configuration on all cores but one and the other two one after another on the last.
 The CI run of 2026-12-21 on commit 39493c1 took 744 s on 8 cores, with 89.3 CPU-minutes of
 signoff (75.1 for the channel, 2.7 for the core, 11.5 for the group) against a ceiling of 160,
-so a 2-core machine needs about 45 minutes. The CI run of commit a807e4d took 1252 s and 139.2
-CPU-minutes. Most of the difference is the delay line idling through the wake window, which
+so a 2-core machine needs about 45 minutes. The CI run of commit e363f3e, which changed only
+documents, read the same figures in 950 s and 113.2 CPU-minutes, and the CI run of commit
+a807e4d took 1252 s and 139.2 CPU-minutes. Most of the difference is the delay line idling through the wake window, which
 every whole-channel testbench passes, and the machine's speed, which varies by up to a sixth
 from run to run under full load. doc/design_notes.rst holds the CPU time of every testbench at
 every corner, with the room this leaves for the near-field mode and the drawn front end.
