@@ -137,9 +137,7 @@ locked corner. A select leaves on the falling edge, so in a group a select must 
 between 6.5 ns after the edge ahead of its slot (5.8 + 0.5 + 0.2, the current slot's latch in a
 lagging phase driver) and 2.0 ns after its slot's edge (2.7 - 0.5 - 0.2, in a leading one). That
 leaves about half a period on either side for the sequencer's clock tree, clock to output and
-routes. The clock's high time must exceed the window's closing plus the select's hold, and its
-low time the sequencer's select delay; the phase testbench runs 10, 20 and 30 ns high at every
-corner with no wrong cell written or read.
+routes.
 
 The latch's own setup was found by moving the read select of one slot in a scratch copy of the
 phase testbench (``signoff sim``, 2026-12-20). A select that crosses half of VDD 0.16, 0.16 and

@@ -337,6 +337,67 @@ it.
        kutbeam_analog, now channel_core plus vi_converter, with the same figures as before the
        split at tt.
 
+Review of the near-field mode and floorplan plan
+------------------------------------------------
+
+The plan's near-field mode (an LNA bypass for echoes up to 100 mVrms) and the channel's
+floorplan with its drawn blocks went to one reviewer who had no part in them, with the
+specification, the plan, the earlier findings and the channel as built, who worked by reading,
+hand calculation and one scratch deck (N rows). The plan carries each fix. Neither the mode nor
+the drawn front end is built yet, so no test covers these rows today. Each names the test or run
+that the plan asks of that work, and signoff/pending lists both parts as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - In near-field mode the cells' charge moved both LNA gates for microseconds. IN has no DC
+       path through the transducer, so the first near-field writes at ss_cold pulled IN and the
+       replica gate about 39 mV toward the cells' level, which only Rb restores (6 to 9 us).
+       The LNA's gain after a return was low for 17 to 25 us.
+     - high
+     - Gate switches open in near field, so the LNA's gates hold their bias through Rb, and
+       clamps tie IN and the replica capacitor to BIAS during the mode.
+     - Not built yet: the mode's nf_return row at every corner after a 2 us window, and a
+       13 us window once behind ``make nf-long``, recorded.
+   * - N2
+     - Near-field HD2 failed the plan's own row: -28.2, -27.6 and -30.5 dBc at tt, ss_cold and
+       ff_hot against -35, because the LNA's gate capacitance swings with a 100 mV echo on the
+       2.5 kOhm source.
+     - high
+     - The gate switches above take the LNA's gate off IN in near field; nf_hd2 is driven at
+       141 mV peak.
+     - Not built yet: nf_hd2 at every corner on transistors.
+   * - N3
+     - The floorplan counted the group sequencer's cells, not its routed block: 18,002 um2 of
+       cells sit in a 40,006 um2 core, about 4,450 um2 an element, so the blocks were 24% over
+       the channel's 35,500 um2.
+     - medium
+     - The budget takes the routed footprint, with halving the supply filter's decap as the
+       main lever and a denser sequencer floorplan as the flow's.
+     - Not built yet: the channel floorplan's area table, with the drawn front end.
+   * - N4
+     - Halving the decap doubles the diode's matching resistor, so the bias line drops about
+       0.17 V, to about 0.27 V at ss_cold, where the bias mirror's output keeps only 30 to 60 mV
+       above its saturation voltage and sets gain_spread.
+     - medium
+     - A mirror output with a lower saturation voltage if the lever is taken, with gain_spread
+       and wake rerun.
+     - Not built yet: gain_spread and wake at ss_cold on the drawn front end.
+   * - N5
+     - The stated 80 dB input range did not follow from the plan's figures: its low end was the
+       LNA's noise, not the sampled channel's, and no row drove the high end of 100 mVrms.
+     - low
+     - The range is stated from the channel's noise (74.6 to 78.5 dB at codes 0 to 6), and
+       nf_hd2 is driven at 141 mV peak.
+     - Not built yet: nf_hd2, and the input range in the README and datasheet with the mode.
+
 Review of the channel and group as built
 ----------------------------------------
 

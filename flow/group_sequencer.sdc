@@ -3,7 +3,7 @@
 
 # Select window of the phase driver, in ns after its clk edge. Its wr_sel and rd_sel latches both
 # close with it. The bounds hold the phase testbench's closings at every locked and crossed corner
-# (2.95 ns at ff_cold to 5.57 ns at ss_hot_1v7, make crossed-short on commit d3b18a8), and the
+# (2.94 ns at ff_cold to 5.55 ns at ss_hot_1v7, make crossed-short on commit c40663b), and the
 # rows read_latch_window and write_latch_window of signoff/kutbeam.toml keep the circuit inside
 # them.
 set select_latch_close_early 2.7

@@ -138,8 +138,8 @@ def row_matrix(outs, rows):
     print("all rows\n\n" + grid(["corner"] + names, table) + "\n")
 
 
-# The lone channel's gain with channels 1, 3, 7 and 9 muted must stay within this of its gain with
-# all nine read, or the muted channels' cells have left the summing bus's load.
+# The lone channel's gain with channels 1, 3, 7 and 9 muted against its gain with all nine read:
+# beyond this the muted channels' cells are missing from the summing bus's load.
 MUTED_SHIFT = 0.3
 
 
