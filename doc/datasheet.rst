@@ -35,7 +35,8 @@ VSS       supply     ground and substrate
 IN        input      transducer electrode; DC set inside through 510 kOhm to the LNA bias
 IBIAS     input      10 uA reference into the pin, sunk to VSS, also in power-down
 CLK       input      25 MHz sample clock, high for 10 to 30 ns; rising edges set timing
-PD        input      high puts the channel to sleep and resets the sequencer at once
+PD        input      high puts the channel to sleep and resets the sequencer at once, and must be
+                     high at power-up
 D2..D0    input      delay code; delay = 40 (code + 1) ns
 IOUTP     output     output current into the summing node, positive side
 IOUTN     output     output current into the summing node, negative side
@@ -148,6 +149,9 @@ new cell were read for the rest of the slot. The 0.2 ns therefore covers the lat
 
 Power-down and wake:
 
+- PD is the sequencer's only reset, so it must be high while the supply comes up, or be pulsed
+  once before the first frame. Otherwise some power-up states of the sequencer's flops keep RUN
+  low and the delay line idle until the first PD.
 - PD high turns off the bias mirror's outputs, the LNA and the V/I converter, and resets every
   flop of the sequencer at once. The clock may stop while PD is high, and a PD pulse shorter
   than a clock period still resets the channel.
